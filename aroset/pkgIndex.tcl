@@ -1,0 +1,6 @@
+package ifneeded aroset 0.1 [list apply {{dir} {
+    foreach name {aroset dictfile kit spice schematic netlist check cli} {
+        uplevel #0 [list source [file join $dir $name.tcl]]
+    }
+    package provide aroset 0.1
+}} $dir]

@@ -1,0 +1,162 @@
+Design review table
+===================
+
+The plan for Aroset and betaref was read by reviewers who each hunted one kind of failure, and later by a second reader who worked from the plan and the specification alone. Each finding is a row here: the case that fails, how serious it is, the fix (or why there is none), and the test or sign-off run that covers it. "Not built yet" means the part that the row guards does not exist in the build, and the row's item is on signoff/pending until it does.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - Row
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - serious
+     - A one-stage op-amp with a PMOS input pair cannot drive the gate of M5 up to VDD - Vsg5 (2.0 to 2.8 V over the corners), so the CTAT loop saturates at tt and at ff_hot.
+     - NMOS input pair with a PMOS mirror load; Aroset checks input and output range at ss_cold and ff_hot, at 2.7 V and 3.6 V.
+     - Not built yet (op-amp and its range check).
+   * - S2
+     - serious
+     - pfet_g5v0d10v5 mirrors near 50 nA move 1.7 to 3 %/V even at L = 20 um, so plain mirrors miss the 1 %/V line row.
+     - Low-voltage cascodes on every PMOS copy. The core has them now: M1c and M2c, biased from Mbp and Rb so that M2 keeps its drain-source span near Rb times the bias current.
+     - Core cascodes built; the line bench and the estimate-against-simulation test are not built yet.
+   * - S3
+     - serious
+     - The VREF sigma budget left out the resistors, which alone take 0.72 to 0.77 % of VREF with few wide segments.
+     - One variance budget over every device at 1 % / 1.3, 0.69 um segments, R2 of many segments.
+     - Not built yet (sizing budget, Monte Carlo comparison, vref_sigma).
+   * - S4
+     - serious
+     - ngspice ignores the stated temperature coefficient of res_xhigh_po, so a design tuned on flat resistors drifts 120 to 136 ppm/C in silicon while CI passes.
+     - The row drift_resistor_tc on a bench that applies the stated coefficient; tables carry it; the solve centres R1/Rs between both cases.
+     - Not built yet (tables, solve, drift_tc bench).
+   * - S5
+     - serious
+     - Halving L of an nfet_03v3_nvt pair leaves every model bin, ngspice stops, and a crash counts as no catch.
+     - The offset fault quarters the pair's width at the same L; bins are read from the model file and sizes outside them are refused.
+     - Not built yet (tables step and the op-amp).
+   * - S6
+     - serious
+     - The start-up fault can be masked: ngspice ignores an .ic on a missing net, and under a layout fault only nets labelled in the top cell keep their names.
+     - Every net that a bench forces or probes is labelled on metal in the top cell; the start-up deck checks the forced state.
+     - Labels built for the core nets (vgn, vgp, vcp, vrs, vrb, vm1, vm2). The start-up deck and its test are not built yet.
+   * - S7
+     - serious
+     - CI does not close on 2 cores when every fault rebuilds tables and tuning and each Monte Carlo sample is its own deck.
+     - `make views` is every fault's build; Monte Carlo pairs are separate instances in one deck; a CI run pinned to 2 cores is timed.
+     - `make views` as the guard-ring fault's build; doc/ci_time.md.
+   * - M1
+     - minor
+     - With one Rs segment R1/Rs moves in 8 to 10 % steps.
+     - Rs of at least 5 segments.
+     - The core has Rs of 5 segments; the sizing test is not built yet.
+   * - M2
+     - minor
+     - With about 100 R1 segments a shorted one changes R1 by under 1 %, inside LVS's tolerance.
+     - R1 of at most 50 segments. The second review's case 3 questions this cap (below).
+     - Not built yet (R1 and its fault).
+   * - M3
+     - minor
+     - Cutting M4 to 8 units is no cut when beta is 8 or less.
+     - The beta fault cuts M4 to beta/3.
+     - Not built yet (the beta fault needs the drift bench). The array generator already draws any unit count with dummies in the free places.
+   * - M4
+     - minor
+     - With the op-amp pair at 2/3 of the offset variance, the shrunk-pair fault is missed about 3 % of the time.
+     - The pair carries at least 85 % of the offset variance; a test on the ratio.
+     - Not built yet.
+   * - M5
+     - minor
+     - No DC bench sees an oscillating CTAT loop.
+     - A loop bench and the row loop_phase_margin (at least 45 degrees at every corner).
+     - Not built yet.
+   * - M6
+     - minor
+     - The gates of M5 and Mc with the compensation capacitor slew for 60 to 84 us of the 100 us at 60 to 100 nA of tail.
+     - The op-amp tail is sized for start-up too.
+     - Not built yet (startup_time at ss_cold).
+   * - M7
+     - minor
+     - A fully-on nfet_g5v0d10v5 gets negative thermal noise from the kit.
+     - No such switch in the noise path.
+     - Not built yet (noise bench).
+   * - M8
+     - minor
+     - MC_MM_SWITCH=1 set before the tt section gives no spread.
+     - Own decks use the tt_mm section.
+     - Not built yet (mismatch fit).
+   * - M9
+     - minor
+     - A pair's sigma is sqrt(2) times a device's.
+     - Fits are compared like with like.
+     - Not built yet (mismatch fit test).
+   * - M10
+     - minor
+     - The paper's 0.087 mV/C is k/q, and Vgs3 - Vgs4 carries body effect.
+     - n is applied explicitly and the voltage across Rs is taken from a simulated M3/M4 pair.
+     - The core's op bench prints the voltage across Rs and I1; the hand check against n VT ln(beta) / Rs is a test (doc/betaref.rst). The solve is not built yet.
+   * - M11
+     - minor
+     - lambda = 0.01 /V gives 1 %/V, not 0.9.
+     - Text fixed in the plan.
+     - None needed.
+   * - M12
+     - minor
+     - A negative current against a lone max fails.
+     - Benches print currents as magnitudes.
+     - The op bench prints idd_ua and i1_ua as magnitudes.
+   * - M13
+     - minor
+     - A CACE parameter with results for some conditions only looked complete.
+     - Count the conditions that the limits imply; not-a-number goes to the fallback.
+     - Not built yet (CACE fallback test).
+   * - M14
+     - minor
+     - A GDS left in the fault copy could let the ring check pass.
+     - The check reads only the GDS of its own build.
+     - `make views` empties build/layout before Magic writes the GDS; the guard-ring fault in signoff's faults check.
+   * - M15
+     - minor
+     - Pending rows on drc or lvs of a block with no layout cover nothing failing.
+     - bridgefe's open rows are keyed on spec items.
+     - signoff/pending keys bridgefe's rows as bridgefe:spec:ROW.
+   * - M16
+     - minor
+     - A non-converged sweep point could be interpolated over.
+     - The tables step fails.
+     - Not built yet (tables test).
+   * - M17
+     - minor
+     - "R2 about 1 MOhm" gives no written VREF target.
+     - VREF near 0.6 V (designs/betaref/design.tcl, vref_target).
+     - Not built yet (op row with VREF, datasheet).
+   * - M18
+     - minor
+     - bridgefe: first-stage gain near 0.6 V common mode is limited to about 5; 0.5 % excitation error needs about 0.45 mV offset sigma; 80 dB CMRR needs about 0.05 % resistor matching.
+     - Topology and resistor type chosen together from the budget.
+     - Not built yet (bridgefe).
+   * - M19
+     - minor
+     - nfet_03v3_nvt conducts 0.5 to 30 uA at Vgs = 0.
+     - Never used as an off switch.
+     - Not built yet (start-up and op-amp).
+   * - M20
+     - minor
+     - A 2 um wide start-up device leaks about 79 pA at ff and 125 C, near the 0.1 % of I1 rule.
+     - Start-up devices small and long, checked at ff_hot.
+     - Not built yet.
+   * - M21
+     - minor
+     - Area once sigma is closed is about 27,000 to 38,000 um2.
+     - Prefer more segments to wider ones.
+     - Stretch row area; printed by every signoff run once the full layout exists.
+   * - M22
+     - minor
+     - With the stated resistor coefficient the PTAT current at 125 C is about 1.28 times the simulated one.
+     - Current budget with the coefficient applied.
+     - Not built yet (drift_tc bench printing idd).

@@ -1,0 +1,37 @@
+# Aroset
+
+Aroset is a sizing tool for low-power analog blocks on SKY130, written in Tcl. It turns design equations and the kit's own device data into sized xschem schematics and Magic layouts. It is being proved on betaref, an all-MOS beta-multiplier voltage reference for 3.3 V on thick-oxide devices, and later on bridgefe, a resistive-bridge front end fed from it.
+
+At present the build carries the central cells of betaref: the beta-multiplier core (M3 and M4 in a common-centroid array, Rs, the cascoded PMOS mirror and its bias) through schematic, layout and sign-off. The design notes are in doc/betaref.rst.
+
+## Commands
+
+Both commands set up and run everything on a fresh machine of the project's kind (Debian with the EDA tools and the sky130A kit under PDK_ROOT):
+
+| Command | Does |
+|---|---|
+| `make` | builds betaref from the committed sizing file: schematic, netlist, layout and the guard-ring check |
+| `make test` | the Tcl tests, the full build and `signoff run signoff/betaref.toml`, then prints signoff/pending |
+
+CI runs `bash .ci/run`, which installs the Debian packages it uses and calls `make test`.
+
+Other targets: `make views` writes the schematic, netlist and layout from the committed sizing only (every planted fault is built this way), `make ringcheck` runs the guard-ring check on the GDS of the last build.
+
+## Sign-off
+
+The project needs the `signoff` command, which judges what the build made (DRC, LVS, extraction, the specification's rows over corners and mismatch, and the planted faults). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list signoff/pending, with its reason.
+
+The specifications are signoff/betaref.limits.toml and signoff/bridgefe.limits.toml, copies of locked files that are never edited here. signoff/betaref.toml adds the project's part: the cell, its views, the benches and the faults.
+
+## Layout of the repository
+
+| Folder | Holds |
+|---|---|
+| aroset/, bin/ | the tool (`tclsh bin/aroset` lists its steps) |
+| designs/betaref/ | design.tcl (choices) and sizing.tcl (every size) |
+| xschem/ | the generated schematic and symbol |
+| layout/ | the Magic layout generator and the guard-ring check |
+| benches/ | ngspice decks that signoff runs |
+| signoff/ | the sign-off configuration, the copied limits and the pending list |
+| doc/ | design notes and the design-review table |
+| tests/ | Tcl tests; tests/cases holds own inputs, tests/faults the planted test bugs, tests/misses the listed misses |
