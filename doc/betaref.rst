@@ -115,7 +115,7 @@ The test fails when the two differ by more than a factor of 1.6 either way, whic
 The drop across Rs
 ~~~~~~~~~~~~~~~~~~
 
-A second reading of the plan claimed that with M4's body at VSS the drop across Rs is VT ln(beta), 82 mV at 27 C, not n VT ln(beta). In the EKV model that holds in weak inversion, because the source of M4 moves against a fixed body and the slope factor n is itself the body-effect factor. The simulation of this core does not show it: the drop is 122.3 mV, 1.49 times VT ln(beta), and it stays there when M3 is pushed deeper into weak inversion. Three single ngspice runs on scratch copies of the same decks (not kept in the repository) gave:
+A second reading of the Aroset architecture claimed that with M4's body at VSS the drop across Rs is VT ln(beta), 82 mV at 27 C, not n VT ln(beta). In the EKV model that holds in weak inversion, because the source of M4 moves against a fixed body and the slope factor n is itself the body-effect factor. The simulation of this core does not show it: the op bench gives a drop of 122.3 mV, 1.49 times VT ln(beta), and it stays there when M3 is pushed deeper into weak inversion. tests/rs_drop.test runs three copies of the core in one ngspice deck (tests/cases/rs_drop.sp, with the copies written from the sizing file) and checks each against a bound: the committed copy must lie between 1.3 and 1.7 times VT ln(beta), where the claim gives 1.0. It gave:
 
 .. list-table::
    :header-rows: 1
@@ -124,13 +124,35 @@ A second reading of the plan claimed that with M4's body at VSS the drop across 
      - V(Rs) (mV)
      - Over VT ln(beta)
    * - committed core, M4 body at VSS
-     - 122.3
+     - 122.2
      - 1.49
    * - M4 body tied to its source
      - 177.9
      - 2.16
-   * - Rs of 20 segments (I1 = 56 nA)
+   * - Rs of 20 segments instead of 5
      - 123.9
      - 1.51
 
 In the kit's BSIM model the subthreshold slope and the body effect are separate parameters, so the EKV identity that the claim rests on need not hold, and it does not here. We did not take the two apart further. The drop and its temperature slope are therefore taken from a simulated M3/M4 pair when R1/Rs is solved, as the architecture says, and not from either formula.
+
+Layout
+------
+
+layout/betaref.tcl draws the cell in Magic from the sizing file with the kit's device generators. From bottom to top, all inside one p+ guard ring:
+
+- The resistor row: Rb and Rs segments interdigitated in the order that the sizing file gives (resistor_order), with a dummy segment at each end. Segment k of a resistor joins its node k-1 to node k, so series chains come out in the order of appearance. R1 and R2 join the same row later by adding their names to the order and their end nets to the generator's table of resistor ends.
+- The NMOS block: beta + 1 sites on the smallest odd-by-odd grid that holds them, M3 at the centre, M4 units in point-symmetric pairs nearest the centre first, and dummies on the free sites and in one ring around the grid (7 by 7 units for beta = 24, 5 by 5 for beta = 8). Mbn sits in a column of its own to the right, since it is not part of the matched group. Dummies have gate, drain and source on VSS.
+- The PMOS block in one n-well with an n+ ring tied to VDD. M1 and M2 are each split into two halves of W/2, placed crossed over two rows (M1 M2 over M2 M1), so the pair is common-centroid. The cascodes and Mbp sit above them, and a row of end dummies (all terminals on VDD) closes the block at the top and at the bottom. A single row of L = 20 um devices would have been far wider than the NMOS array, which is why the block has two columns.
+
+Shared nets run on metal3 spines at the right-hand side, and every net of the table above is labelled there, VDD and VSS as ports. Magic's full rules hold every diffusion within 15 um of a tap, so p+ tap strips on li run along each NMOS routing channel into the guard ring, and n+ strips cross the PMOS well.
+
+The first-cut cell measures 67.04 by 195.45 um in Magic's bounding box. signoff reports betaref.area_um2 = 13200 from the GDS box, which includes the implants past the ring (run: `make test`, signoff run of betaref).
+
+The guard-ring check (layout/check_ring.py, `make ringcheck`) reads the GDS of the same build and fails with a message containing "guard ring" when the p+ ring is missing or open, does not enclose every transistor gate and resistor body, or is not connected to the VSS label of the top cell. It is also the command of the planted fault guard_ring_deleted, which removes the ring from the layout script. Every device must lie in one hole of the ring's tap polygon, so a device's own tap ring must keep a gap to the guard ring: one that touches it merges with it, and the check then counts its devices as outside, even when it touches from inside.
+
+The same generator was run with tests/cases/sizing_beta8.tcl (beta = 8): Magic's full DRC found no error, and signoff's drc and lvs passed on it with a throw-away configuration and the schematic netlist cut to 8 M4 units. tests/layout_errors.test repeats that build and checks that bad sizing files stop the script with a message.
+
+Sign-off state
+--------------
+
+`make test` runs `signoff run signoff/betaref.toml` on what it has just built. drc, lvs, pex, lef, rebuilt, lock and faults pass. The spec check is open: supply_current is met at every corner and temperature (at most 1.37 uA against 5 uA), and every other binding row waits for a part or a bench that is not built yet, each with its row on signoff/pending. The three stretch rows core_i1, core_vgs3 and core_vrs of the project's configuration record the core figures at tt with no limit.

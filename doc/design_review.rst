@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The plan for Aroset and betaref was read by reviewers who each hunted one kind of failure, and later by a second reader who worked from the plan and the specification alone. Each finding is a row here: the case that fails, how serious it is, the fix (or why there is none), and the test or sign-off run that covers it. "Not built yet" means the part that the row guards does not exist in the build, and the row's item is on signoff/pending until it does.
+The Aroset architecture was read by reviewers who each hunted one kind of failure, and later by a second reader who worked from the architecture and the specification alone. Each finding is a row here: the case that fails, how serious it is, the fix (or why there is none), and the test or sign-off run that covers it. "Not built yet" means the part that the row guards does not exist in the build, and the row's item is on signoff/pending until it does.
 
 Findings of the first review
 ----------------------------
@@ -103,7 +103,7 @@ Findings of the first review
    * - M11
      - minor
      - lambda = 0.01 /V gives 1 %/V, not 0.9.
-     - Text fixed in the plan.
+     - Text fixed in the Aroset architecture.
      - None needed.
    * - M12
      - minor
@@ -160,3 +160,33 @@ Findings of the first review
      - With the stated resistor coefficient the PTAT current at 125 C is about 1.28 times the simulated one.
      - Current budget with the coefficient applied.
      - Not built yet (drift_tc bench printing idd).
+
+Cases of the second review
+--------------------------
+
+These cases came from a second reading of the Aroset architecture and the specification, with nothing simulated. Each was checked against the build where a part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - serious
+     - bridgefe needs bias current but brings in only VREF, a high-impedance node. A self-biased generator inside it has a zero-current state, and every planned bridgefe bench starts from a DC operating point, so a block that never starts could pass every row.
+     - bridgefe gets its own bias generator with a start-up circuit, and excite_step starts from a VDD ramp from zero with betaref driving VREF, printing a failing figure when EXC does not settle.
+     - Not built yet: the row unbuilt-bridgefe:startup on signoff/pending.
+   * - 2
+     - serious
+     - REF of a three-op-amp or two-op-amp difference stage feeds a matched resistor. A 10 kOhm source on REF unbalances a 400 kOhm resistor by 2.5 % and CMRR falls to about 60 dB; tied to VREF it loads the few-MOhm node. An ideal bench source on REF hides both.
+     - REF is a high-impedance input buffered inside bridgefe and counted in its 60 uA, and the diff benches drive REF through a stated source resistance.
+     - Not built yet: the row unbuilt-bridgefe:ref_input on signoff/pending.
+   * - 3
+     - serious as stated
+     - The claim: with M4's body at VSS the drop across Rs is VT ln(beta), 82 mV at 27 C, not n VT ln(beta); zero drift would then need R1/Rs of 14 to 17.5 and R1 beyond its 50 segments.
+     - Wrong for this kit as simulated. The core at tt and 27 C drops 122.3 mV across Rs, 1.49 times VT ln(beta), within 0.1 % of n VT ln(beta) with n from the steepest point of a unit's gm/ID, and it stays at 1.51 with Rs of 20 segments. The solve takes the drop and its slope from a simulated M3/M4 pair in any case. doc/betaref.rst, section "The drop across Rs", has the numbers.
+     - tests/core_hand.test (the comparison with n VT ln(beta) / Rs) and tests/rs_drop.test (the three cases).

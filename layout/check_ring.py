@@ -88,31 +88,33 @@ def top_labels(layout, top, metal, text):
     return labels.with_text(text, False)
 
 
-def hull(polygon):
-    return db.Region(polygon).hulls()
+def openings(polygon):
+    return [db.Polygon(list(polygon.each_point_hole(index))) for index in range(polygon.holes())]
 
 
 def find_ring(ptap, devices):
-    """Return the largest closed p+ tap polygon that encloses every device, or raise with what is wrong."""
+    """Return the p+ tap polygon with the largest hole that holds every device, or raise with what is wrong."""
     if ptap.is_empty():
         raise CheckError("guard ring missing: no p+ tap (65/44 under 94/20)")
 
-    # A device ring that touches the guard ring merges with it, so the hull of the merged tap counts.
-    closed = [polygon for polygon in ptap.each() if polygon.holes() > 0]
-    enclosing = [polygon for polygon in closed if devices.not_inside(hull(polygon)).is_empty()]
+    # Every device must lie in one hole of one tap polygon. A device ring that touches the guard ring merges
+    # with it into a second hole, so its devices count as outside, even when it touches from inside.
+    holes = [(polygon, hole) for polygon in ptap.each() for hole in openings(polygon)]
+    enclosing = [(polygon, hole) for polygon, hole in holes if devices.not_inside(db.Region(hole)).is_empty()]
     if enclosing:
-        return db.Region(max(enclosing, key=lambda polygon: hull(polygon).area()))
+        polygon, hole = max(enclosing, key=lambda pair: pair[1].area())
+        return db.Region(polygon)
 
     around = devices.bbox()
     for polygon in ptap.each():
         if polygon.holes() == 0 and around.inside(polygon.bbox()):
             raise CheckError(f"guard ring open: the p+ tap around the devices has a gap (tap bbox {polygon.bbox().to_dtype(0.001)} um)")
 
-    if not closed:
+    if not holes:
         raise CheckError("guard ring missing: no closed p+ tap ring in the layout")
 
-    outer = max(closed, key=lambda polygon: hull(polygon).area())
-    outside = devices.not_inside(hull(outer))
+    polygon, hole = max(holes, key=lambda pair: pair[1].area())
+    outside = devices.not_inside(db.Region(hole))
     first = next(outside.each()).bbox().center().to_dtype(0.001)
     raise CheckError(f"guard ring does not enclose every device: {outside.count()} of {devices.count()} outside, one at ({first.x:.3f}, {first.y:.3f}) um")
 

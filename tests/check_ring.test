@@ -44,7 +44,7 @@ test ring-cases-written {ring_cases.py writes its cases} -body {
     file delete -force $cases
     exec $::python [file join $root tests cases ring_cases.py] $cases
     llength [glob -directory $cases *.gds]
-} -result 31
+} -result 34
 
 # good layouts
 test ring-good {closed ring around every device, VSS on metal1} -body {
@@ -123,6 +123,18 @@ test ring-split-large-first {two closed rings, each around part of the devices} 
 test ring-split-small-first {the same, drawn in the other order} -body {
     lindex [check_ring split_rings_small_first.gds] 1
 } -match glob -result "*guard ring does not enclose every device: 1 of 4 outside, one at (42.000, 4.000) um*"
+
+test ring-device-ring-abutting-outside {a resistor in its own ring that abuts the guard ring from outside} -body {
+    lindex [check_ring device_ring_abutting_outside.gds] 1
+} -match glob -result "*guard ring does not enclose every device: 1 of 4 outside, one at (23.345, 7.000) um*"
+
+test ring-device-ring-overlapping-outside {a gate in its own ring that shares the guard ring's side from outside} -body {
+    lindex [check_ring device_ring_overlapping_outside.gds] 1
+} -match glob -result "*guard ring does not enclose every device: 1 of 4 outside, one at (23.000, 6.000) um*"
+
+test ring-device-ring-touching-inside {a device ring that touches the guard ring from inside merges the same way and fails too} -body {
+    lindex [check_ring device_ring_touching_inside.gds] 1
+} -match glob -result "*guard ring does not enclose every device: 1 of 4 outside, one at (16.345, 7.000) um*"
 
 test ring-vss-apart {VSS metal1 one grid step away from the ring's metal1} -body {
     verdict vss_apart.gds

@@ -187,6 +187,22 @@ def write_cases(folder):
         case.label(MET1_LABEL, "VSS", 10, 0.5)
         case.write(folder, f"split_rings_{order}.gds")
 
+    # a device in its own closed ring that touches the guard ring from outside: abutting, or sharing the side
+    case = standard()
+    case.ring(20, 1, 27, 13)
+    case.resistor(23, 3)
+    case.write(folder, "device_ring_abutting_outside.gds")
+    case = standard()
+    case.ring(19, 1, 27, 13)
+    case.gate(21, 5)
+    case.write(folder, "device_ring_overlapping_outside.gds")
+
+    # the same joined from inside, which merges into the same kind of shape
+    case = standard()
+    case.ring(14.5, 1.5, 19, 12.5)
+    case.resistor(16, 3)
+    case.write(folder, "device_ring_touching_inside.gds")
+
     # ring faults on VSS
     case = standard(vss=False)
     case.box(MET1, 0, -1, 4, -GRID)
