@@ -10,7 +10,7 @@ MAGICRC := $(KIT)/libs.tech/magic/sky130A.magicrc
 SIZING := designs/betaref/sizing.tcl
 SIGNOFF ?= signoff
 
-.PHONY: all views schematic netlist layout ringcheck test tcltests signoff pending clean
+.PHONY: all views schematic netlist layout ringcheck headroom test tcltests signoff pending clean
 
 all: views ringcheck
 
@@ -31,6 +31,10 @@ layout:
 
 ringcheck:
 	$(PYTHON) layout/check_ring.py build/layout/betaref.gds
+
+# stack spans at the supply and temperature extremes, a record for the design notes
+headroom: netlist
+	bash benches/headroom.sh
 
 tcltests:
 	mkdir -p build/tests

@@ -86,6 +86,59 @@ The same bench on the extracted layout netlist (the same command without --schem
 
 The current in Rs cannot be probed inside the extracted cell, so the bench copies v(vrs) onto a replica of Rs (five segments of the same model and length) and reads the replica's current. tests/op_bench.test fails when the sizing file's Rs and the replica differ.
 
+Stack spans
+~~~~~~~~~~~
+
+The cascodes only help while every device of a stack stays in saturation. benches/headroom.sh (`make headroom`) runs the schematic netlist at the supply and temperature extremes and prints the drain-source span of each device in volts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - M2
+     - M2c
+     - M1
+     - M1c
+     - M4
+   * - ss, -40 C, 2.7 V
+     - 0.399
+     - 0.957
+     - 0.400
+     - 1.420
+     - 1.248
+   * - ss, 125 C, 2.7 V
+     - 0.667
+     - 0.555
+     - 0.668
+     - 1.364
+     - 1.321
+   * - ff, -40 C, 3.6 V
+     - 0.404
+     - 0.870
+     - 0.406
+     - 2.357
+     - 2.230
+   * - ff, 125 C, 3.6 V
+     - 0.670
+     - 0.465
+     - 0.674
+     - 2.301
+     - 2.306
+   * - ff, 125 C, 2.7 V
+     - 0.664
+     - 0.471
+     - 0.666
+     - 1.409
+     - 1.407
+   * - tt, 27 C, 3.3 V
+     - 0.512
+     - 0.746
+     - 0.514
+     - 2.015
+     - 1.919
+
+The script also prints BSIM's vdsat for M2 and M2c. The smallest margin of span over vdsat is 0.229 V, for M2 at ss, -40 C, 2.7 V (span 0.399 V, vdsat 0.170 V), and M2c keeps at least 0.304 V (ff, 125 C, 3.6 V), so every stack keeps more than the 100 mV of headroom that the architecture asks for. M2 and M1 sit at the same span within 4 mV at every corner, which is what the cascodes are for. The script is a record, not a gate: nothing in CI runs it, and Aroset's sizing will take over the headroom check.
+
 Hand check of I1
 ----------------
 

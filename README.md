@@ -15,7 +15,7 @@ Both commands set up and run everything on a fresh machine of the project's kind
 
 CI runs `bash .ci/run`, which installs the Debian packages it uses and calls `make test`.
 
-Other targets: `make views` writes the schematic, netlist and layout from the committed sizing only (every planted fault is built this way), `make ringcheck` runs the guard-ring check on the GDS of the last build.
+Other targets: `make views` writes the schematic, netlist and layout from the committed sizing only (every planted fault is built this way), `make ringcheck` runs the guard-ring check on the GDS of the last build, and `make headroom` prints the drain-source spans of the core stacks at the supply and temperature extremes.
 
 ## Sign-off
 
