@@ -179,12 +179,12 @@ These cases came from a second reading of the Aroset architecture and the specif
      - serious
      - bridgefe needs bias current but brings in only VREF, a high-impedance node. A self-biased generator inside it has a zero-current state, and every planned bridgefe bench starts from a DC operating point, so a block that never starts could pass every row.
      - bridgefe gets its own bias generator with a start-up circuit, and excite_step starts from a VDD ramp from zero with betaref driving VREF, printing a failing figure when EXC does not settle.
-     - Not built yet: the row unbuilt-bridgefe:startup on signoff/pending.
+     - Not built yet: the rule is in doc/bridgefe.rst and the row unbuilt-bridgefe:startup is on signoff/pending.
    * - 2
      - serious
      - REF of a three-op-amp or two-op-amp difference stage feeds a matched resistor. A 10 kOhm source on REF unbalances a 400 kOhm resistor by 2.5 % and CMRR falls to about 60 dB; tied to VREF it loads the few-MOhm node. An ideal bench source on REF hides both.
      - REF is a high-impedance input buffered inside bridgefe and counted in its 60 uA, and the diff benches drive REF through a stated source resistance.
-     - Not built yet: the row unbuilt-bridgefe:ref_input on signoff/pending.
+     - Not built yet: the rule is in doc/bridgefe.rst and the row unbuilt-bridgefe:ref_input is on signoff/pending.
    * - 3
      - serious as stated
      - The claim: with M4's body at VSS the drop across Rs is VT ln(beta), 82 mV at 27 C, not n VT ln(beta); zero drift would then need R1/Rs of 14 to 17.5 and R1 beyond its 50 segments.
