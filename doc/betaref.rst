@@ -168,7 +168,7 @@ The test fails when the two differ by more than a factor of 1.6 either way, whic
 The drop across Rs
 ~~~~~~~~~~~~~~~~~~
 
-A second reading of the Aroset architecture claimed that with M4's body at VSS the drop across Rs is VT ln(beta), 82 mV at 27 C, not n VT ln(beta). In the EKV model that holds in weak inversion, because the source of M4 moves against a fixed body and the slope factor n is itself the body-effect factor. The simulation of this core does not show it: the op bench gives a drop of 122.3 mV, 1.49 times VT ln(beta), and it stays there when M3 is pushed deeper into weak inversion. tests/rs_drop.test runs three copies of the core in one ngspice deck (tests/cases/rs_drop.sp, with the copies written from the sizing file) and checks each against a bound: the committed copy must lie between 1.3 and 1.7 times VT ln(beta), where the claim gives 1.0. It gave:
+A second reading of the Aroset architecture claimed that with M4's body at VSS the drop across Rs is VT ln(beta), 82 mV at 27 C, not n VT ln(beta). In the EKV model that holds in weak inversion, because the source of M4 moves against a fixed body and the slope factor n is itself the body-effect factor. The simulation of this core does not show it: the op bench gives a drop of 122.3 mV, 1.49 times VT ln(beta), and it stays there when M3 is pushed deeper into weak inversion. tests/rs_drop.test runs three copies of the core in one ngspice deck (tests/cases/rs_drop.sp). The copies are netlisted by aroset from the committed sizing, from the same netlist with every M4 body moved to vrs, and from a sizing copy with 20 Rs segments and checks each against a bound: the committed copy must lie between 1.3 and 1.7 times VT ln(beta), where the claim gives 1.0. It gave:
 
 .. list-table::
    :header-rows: 1

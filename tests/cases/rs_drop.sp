@@ -2,7 +2,7 @@
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 
-* cores.spice holds the three subcircuits and the unit counts, written by tests/rs_drop.test from the sizing file
+* cores.spice holds the three subcircuits and the unit counts, written by tests/rs_drop.test from aroset's netlists
 .include cores.spice
 .csparam beta={m4_units/m3_units}
 
