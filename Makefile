@@ -9,10 +9,22 @@ KIT := $(PDK_ROOT)/sky130A
 MAGICRC := $(KIT)/libs.tech/magic/sky130A.magicrc
 SIZING := designs/betaref/sizing.tcl
 SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
 
-.PHONY: all views schematic netlist layout ringcheck headroom test tcltests signoff pending clean
+.PHONY: all tables mismatch solve views schematic netlist layout ringcheck headroom test tcltests signoff pending clean
 
-all: views ringcheck
+all: tables mismatch solve views ringcheck
+
+# kit tables and fits; each step refuses tables whose manifest does not match the kit and the plan
+tables:
+	tclsh bin/aroset tables --jobs $(JOBS)
+
+mismatch:
+	tclsh bin/aroset mismatch --jobs $(JOBS)
+
+solve: tables
+	tclsh bin/aroset solve --paper
+	tclsh bin/aroset solve betaref --jobs $(JOBS)
 
 # the faults' build: every view from the committed sizing, never resized
 views: schematic netlist layout
@@ -48,7 +60,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: views tcltests signoff pending
+test: views tables mismatch tcltests signoff pending
 	@tail -n 1 build/tests/summary.txt
 
 clean:

@@ -1,15 +1,27 @@
 # The aroset command line
 
 namespace eval aroset::cli {
-    variable usage {usage: aroset COMMAND BLOCK [OPTIONS]
+    variable usage {usage: aroset COMMAND [BLOCK] [OPTIONS]
 
 commands:
+  tables [--plan FILE] [--out DIR] [--jobs N]
+      ngspice sweeps of the plan's devices from the kit's combined library: gm/ID, Vgs(T) and
+      resistor tables under DIR (default build/tables) with a manifest
+  mismatch [--plan FILE] [--out DIR] [--jobs N]
+      Pelgrom coefficients fitted from fixed-seed pairs in the kit's tt_mm section (DIR/mismatch.tsv)
+  solve --paper
+      the zero-drift ratio R1/Rs of the beta-multiplier reference paper from its own inputs
+  solve BLOCK [--tables DIR] [--sizing FILE] [--design FILE] [--jobs N] [--out DIR]
+      R1/Rs for the kit from the tables and a simulated M3/M4 pair, with the drift at every corner
+  size BLOCK
+      refuses to run unless the paper recompute holds; writes no sizing yet
   schematic BLOCK --sizing FILE --out DIR [--design FILE]
       write DIR/BLOCK.sch and DIR/BLOCK.sym for xschem from the sizing file
   netlist BLOCK --schematic FILE --out DIR|FILE.spice [--design FILE]
       write DIR/BLOCK.spice (or FILE.spice), the subcircuit that xschem netlists from the schematic
 
-The design file defaults to designs/BLOCK/design.tcl and names the kit.}
+The design file defaults to designs/BLOCK/design.tcl and names the kit. The plan defaults to
+designs/sweep_plan.tcl, and the job count to the number of cores.}
 }
 
 proc aroset::cli::main {arguments} {
@@ -48,6 +60,32 @@ proc aroset::cli::dispatch {command arguments} {
                 [list --design designs/$block/design.tcl]]
             puts "wrote [aroset::netlist::run $block [dict get $options --schematic] \
                 [dict get $options --design] [dict get $options --out]]"
+        }
+        tables {
+            set options [parse $arguments {--plan --out --jobs} \
+                [list --plan designs/sweep_plan.tcl --out build/tables --jobs [aroset::jobs::cores]]]
+            aroset::tables::main $options
+        }
+        mismatch {
+            set options [parse $arguments {--plan --out --jobs} \
+                [list --plan designs/sweep_plan.tcl --out build/tables --jobs [aroset::jobs::cores]]]
+            aroset::mismatch::main $options
+        }
+        solve {
+            if {$arguments eq "--paper"} {
+                aroset::solve::paper_main
+                return
+            }
+            set block [block_argument $arguments]
+            set options [parse [lrange $arguments 1 end] {--tables --sizing --design --jobs --out} \
+                [list --tables build/tables --sizing designs/$block/sizing.tcl \
+                    --design designs/$block/design.tcl --jobs [aroset::jobs::cores] --out build/solve]]
+            aroset::solve::main $block $options
+        }
+        size {
+            set block [block_argument $arguments]
+            parse [lrange $arguments 1 end] {} {}
+            aroset::solve::size_main $block
         }
         default {
             aroset::fail "unknown command \"$command\"\n$usage"

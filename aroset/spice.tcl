@@ -106,23 +106,8 @@ proc aroset::spice::figure {figures name} {
     return [dict get $figures $name]
 }
 
-# Run DECK in batch in FOLDER, single-threaded with a fixed seed, and return what ngspice printed.
+# Run DECK in batch in FOLDER, single-threaded, and return what ngspice printed.
 # ngspice exits 0 after many errors, so an "Error" line fails the run too.
 proc aroset::spice::run {folder deck} {
-    set spiceinit [open [file join $folder .spiceinit] w]
-    puts $spiceinit "set num_threads=1\nset rndseed=1"
-    close $spiceinit
-    set log [file join $folder run.log]
-    set code [catch {exec sh -c {cd "$1" && exec ngspice -b "$2" >run.log 2>&1} sh $folder $deck} message]
-    set output ""
-    if {[file isfile $log]} {
-        set output [aroset::read_text $log]
-    }
-    if {$code} {
-        aroset::fail "ngspice failed on $folder/$deck ($message); see $log"
-    }
-    if {[regexp -line -nocase {^\s*(error|fatal)\M.*$} $output line]} {
-        aroset::fail "ngspice: [string trim $line] ($folder/$deck, see $log)"
-    }
-    return $output
+    return [lindex [aroset::jobs::ngspice [list $folder $deck] 1] 1]
 }
