@@ -133,3 +133,15 @@ proc aroset::dictfile::length {file key field} {
     }
     return $value
 }
+
+# The sizing and design files of BLOCK, each of which must name that block: {sizing FILE design FILE}
+proc aroset::dictfile::block_files {block sizing_path design_path} {
+    set files [dict create sizing [load $sizing_path sizing] design [load $design_path design]]
+    dict for {kind file} $files {
+        set named [need $file block]
+        if {$named ne $block} {
+            aroset::fail "[where $file block]: block is \"$named\", not \"$block\""
+        }
+    }
+    return $files
+}

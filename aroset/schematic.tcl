@@ -19,14 +19,9 @@ proc aroset::schematic::run {block sizing_path design_path out} {
     if {![dict exists $generators $block]} {
         aroset::fail "unknown block \"$block\" (known: [join [blocks] {, }])"
     }
-    set sizing [aroset::dictfile::load $sizing_path sizing]
-    set design [aroset::dictfile::load $design_path design]
-    foreach file [list $sizing $design] {
-        set named [aroset::dictfile::need $file block]
-        if {$named ne $block} {
-            aroset::fail "[aroset::dictfile::where $file block]: block is \"$named\", not \"$block\""
-        }
-    }
+    set files [aroset::dictfile::block_files $block $sizing_path $design_path]
+    set sizing [dict get $files sizing]
+    set design [dict get $files design]
     set kit [aroset::dictfile::need $design kit]
     aroset::kit::xschem_dir $kit [aroset::dictfile::where $design kit]
 

@@ -149,14 +149,9 @@ proc aroset::solve::limits_corners {path} {
 
 # Solve inputs
 proc aroset::solve::inputs {block options} {
-    set design [aroset::dictfile::load [dict get $options --design] design]
-    set sizing [aroset::dictfile::load [dict get $options --sizing] sizing]
-    foreach file [list $design $sizing] {
-        set named [aroset::dictfile::need $file block]
-        if {$named ne $block} {
-            aroset::fail "[aroset::dictfile::where $file block]: block is \"$named\", not \"$block\""
-        }
-    }
+    set files [aroset::dictfile::block_files $block [dict get $options --sizing] [dict get $options --design]]
+    set sizing [dict get $files sizing]
+    set design [dict get $files design]
     set kit [aroset::dictfile::need $design kit]
     aroset::kit::root $kit [aroset::dictfile::where $design kit]
 

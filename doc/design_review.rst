@@ -34,12 +34,12 @@ Findings of the first review
      - serious
      - ngspice ignores the stated temperature coefficient of res_xhigh_po, so a design tuned on flat resistors drifts 120 to 136 ppm/C in silicon while CI passes.
      - The row drift_resistor_tc on a bench that applies the stated coefficient; tables carry it; the solve centres R1/Rs between both cases.
-     - Not built yet (tables, solve, drift_tc bench).
+     - Tables and solve built: the resistor table carries the simulated resistance and, beside it, the stated tc1 and tc2 evaluated at each corner's sheet resistance (tests/tables.test, tables-resistor-cases, against a hand calculation), and `aroset solve betaref` solves R1/Rs in both cases and at one ratio for both (tests/solve_kit.test; doc/aroset.rst). The drift_tc bench is not built yet.
    * - S5
      - serious
      - Halving L of an nfet_03v3_nvt pair leaves every model bin, ngspice stops, and a crash counts as no catch.
      - The offset fault quarters the pair's width at the same L; bins are read from the model file and sizes outside them are refused.
-     - Not built yet (tables step and the op-amp).
+     - Bins built: `aroset::kit::bin_of` reads lmin, lmax, wmin and wmax of every model card, and tests/tables.test (tables-bin-*) tries a size just inside and just outside each edge of each device, nfet_03v3_nvt at L = 0.908 and 0.91 um among them. The op-amp and its fault are not built yet.
    * - S6
      - serious
      - The start-up fault can be masked: ngspice ignores an .ic on a missing net, and under a layout fault only nets labelled in the top cell keep their names.
@@ -89,17 +89,17 @@ Findings of the first review
      - minor
      - MC_MM_SWITCH=1 set before the tt section gives no spread.
      - Own decks use the tt_mm section.
-     - Not built yet (mismatch fit).
+     - `aroset mismatch` loads the tt_mm section; tests/mismatch.test checks the fitted spread of every device against the kit's coefficient.
    * - M9
      - minor
      - A pair's sigma is sqrt(2) times a device's.
      - Fits are compared like with like.
-     - Not built yet (mismatch fit test).
+     - tests/mismatch.test: each fit lies within four standard errors of the kit's device coefficient, and sqrt(2), 1/sqrt(2), 2 and 1/2 times that coefficient fail.
    * - M10
      - minor
      - The paper's 0.087 mV/C is k/q, and Vgs3 - Vgs4 carries body effect.
      - n is applied explicitly and the voltage across Rs is taken from a simulated M3/M4 pair.
-     - The core's op bench prints the voltage across Rs and I1; the hand check against n VT ln(beta) / Rs is a test (doc/betaref.rst). The solve is not built yet.
+     - tests/solve_paper.test (the recompute with n = 1) and tests/solve_kit.test: the solve takes V(Rs) from a pair with M4's body at VSS, prints n = V(Rs) / (VT ln(beta)), and is compared with the real core and an ideal CTAT converter at tt. The table's slope factor does not match the pair's n (1.15 against 1.49); that test is a listed miss (doc/aroset.rst).
    * - M11
      - minor
      - lambda = 0.01 /V gives 1 %/V, not 0.9.
@@ -129,7 +129,7 @@ Findings of the first review
      - minor
      - A non-converged sweep point could be interpolated over.
      - The tables step fails.
-     - Not built yet (tables test).
+     - tests/tables.test: missing, short, garbled and non-numeric data and a diode point whose current does not balance each stop the step, and a failed build leaves no manifest.
    * - M17
      - minor
      - "R2 about 1 MOhm" gives no written VREF target.
@@ -160,6 +160,66 @@ Findings of the first review
      - With the stated resistor coefficient the PTAT current at 125 C is about 1.28 times the simulated one.
      - Current budget with the coefficient applied.
      - Not built yet (drift_tc bench printing idd).
+
+Findings of the review after the core
+-------------------------------------
+
+One reviewer read the specification, the architecture and the work that finishes betaref (the loop, the drift study and the accuracy rows), and ran small decks on the combined library. The rows below are that review's, with what the build covers of each so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - Row
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - S8
+     - serious
+     - At the limits file's process and resistor corners the best single ratio leaves 98 to 101 ppm/C in one of the two drift rows, with an ideal mirror and an ideal copy of Vgs3.
+     - A temperature trim of the ratio, chosen at 27 C from the supply current by one fixed rule.
+     - The kit solve repeats the finding: 101.6 ppm/C at R1/Rs = 9.716 for both cases (doc/aroset.rst, `aroset solve betaref`). The trim is not built yet.
+   * - S9
+     - serious
+     - Mirrors sized late for the VREF budget put several pF on the op-amp output and break the loop margin and the start-up after they were met.
+     - The mirrors, compensation, tail and start-up are sized together in the loop work, with the gate capacitance from the kit.
+     - Not built yet.
+   * - S10
+     - serious
+     - A plain loop deck cannot break the op-amp output net inside the extracted cell, so a closed-loop estimate would stand as phase margin.
+     - loop is a command bench that moves the gates on the output net to a new net and joins them through a Tian probe.
+     - Not built yet.
+   * - M23
+     - minor
+     - The core's own line dependence (0.11 to 0.17 %/V on VREF) is left out of a line estimate of the PMOS copies alone.
+     - The line estimate includes it.
+     - Not built yet.
+   * - M24
+     - minor
+     - The stated tc1 depends on the resistor corner, so one value of -2.47e-3 misjudges res high and low.
+     - The coefficient's expression is evaluated at each corner's sheet resistance.
+     - The tables evaluate it at each corner (-2.62e-3 at high, -2.32e-3 at low, read from the model file; doc/aroset.rst), and the solve uses them. The drift_tc bench is not built yet.
+   * - M25
+     - minor
+     - The drift search moves I1, the tail and M3's density.
+     - supply_current, startup_time and loop_phase_margin stay constraints of the search.
+     - Not built yet.
+   * - M26
+     - minor
+     - A forced-state check on supply current misfires for a start-up that injects current.
+     - The deck checks node voltages just after the start.
+     - Not built yet.
+   * - M27
+     - minor
+     - No work item built the noise bench.
+     - The noise bench comes with the accuracy work.
+     - Not built yet.
+   * - M28
+     - minor
+     - libs.tech/ngspice and libs.tech/combined bin the same devices differently, so a probe on the wrong library gives wrong bins.
+     - Every deck, table and probe uses the combined library.
+     - The tables manifest names the library and hashes its model files, and the bins are read from the combined library's model file (tests/tables.test, tables-small-build).
 
 Cases of the second review
 --------------------------

@@ -1,0 +1,199 @@
+Aroset: tables, mismatch fits and the zero-drift solve
+=====================================================
+
+Aroset sizes from the kit's own data. Three steps measure that data with ngspice on the combined library (libs.tech/combined, the one signoff simulates with), and a fourth turns it into the ratio R1/Rs of betaref:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Writes
+   * - `aroset tables`
+     - build/tables/DEVICE/sweep_PROCESS.tsv (ID/W, gm/ID, gds/ID and Vth), build/tables/DEVICE/vgs_PROCESS.tsv (Vgs(T) of diodes), build/tables/res_xhigh_po/resistance.tsv and build/tables/manifest.tsv
+   * - `aroset mismatch`
+     - build/tables/mismatch.tsv and build/tables/mismatch_manifest.tsv
+   * - `aroset solve --paper`
+     - nothing; prints the paper's R1/Rs
+   * - `aroset solve betaref`
+     - build/solve/betaref.tsv (drift at every corner), betaref_pairs.tsv and betaref_slope.tsv
+
+Both sweep steps read designs/sweep_plan.tcl. Each run works in its own folder with `set num_threads=1`, and the runs are spread over the cores by `--jobs` (the Makefile passes `JOBS`, by default the number of cores). Every figure below was made by the command named with it, on this project's 8-core machine.
+
+Tables
+------
+
+Grid
+~~~~
+
+The plan names three devices, nfet_g5v0d10v5, pfet_g5v0d10v5 and nfet_03v3_nvt, at one width each (10 um). The lengths are not typed in. Aroset reads every `.model` card of the device from continuous/models_fet.spice, takes lmin, lmax, wmin and wmax, and puts the lower edge and the geometric middle of each length bin on the grid, adding the plan's own lengths (5, 10 and 20 um for the thick-oxide devices, 0.9 um for nfet_03v3_nvt). Every grid point is checked against the bins before a run starts. That gives 17 lengths from 0.5 to 20 um for the thick-oxide devices and 0.5, 0.548, 0.6, 0.738 and 0.9 um for nfet_03v3_nvt, whose bins end at 0.908 um.
+
+The same bins refuse a size anywhere in Aroset (`aroset::kit::bin_of`). An inner edge belongs to the bin above it, and the outer edges count as inside. We read that rule off ngspice itself: L = 20.2 um (lmax of the top bin) and W = 101 um of nfet_03v3_nvt simulate, while 20.21 um and 0.91 um stop with "could not find a valid modelname". ngspice takes a hair more (20.2001 um still simulates), and Aroset is the stricter of the two.
+
+Sweeps
+~~~~~~
+
+One deck holds every length and VDS of one device at one process corner (68 instances), and sweeps VGS in 20 mV steps at -40, 27 and 125 C. VDS is 0.1, 0.5, 1.65 and 3.3 V, and the body sits at the source. ID, gm, gds and Vth are the model's own (@m[id], @m[gm], @m[gds], @m[vth]). PMOS values are stored as magnitudes.
+
+A second deck holds diode-connected devices at every length and at 16 current densities from 0.1 nA/um to 10 uA/um, and writes Vgs from -40 to 125 C in 5 C steps at each process corner. A third deck, one per resistor corner (nom, high, low), holds a 35 um segment of each of the kit's five res_xhigh_po widths at 0.1 V.
+
+Two things of ngspice shaped these decks:
+
+- A `dc temp` sweep of the diodes gave Vgs 0.4 to 0.5 mV away from a fresh operating point at the same temperature (0.8618 V against 0.8613 V at -35 C, tt, 220 nA, 10/5 um). The decks therefore step the temperature in a control loop (`option temp`, then `op`), which matched the fresh points.
+- ngspice 45 takes no seed from `set rndseed` in .spiceinit. Only `.option seed=N` in the deck gave equal samples twice, so every deck that draws a random number carries it.
+
+Convergence
+~~~~~~~~~~~
+
+ngspice can print a point that has not converged without any message. A B-source with strong positive feedback, swept past its fold, printed 5.5011 V where the only solution was -5 V, with the default options. The tables step therefore does not trust the absence of an error. A run fails when ngspice prints an error line, when a vector that the deck asks for does not exist (ngspice only warns of that), when the data file holds fewer points than the plan, and when a value is no finite number below 1e20 in size. In the diode tables each point must also balance: the drain terminal current (channel, impact ionisation and drain junction) must equal the forced current within 0.1 % and 10 pA. Below L = 2 um the kit's impact ionisation takes up to 2 % of the current at 2 V (pfet_g5v0d10v5, ff, -40 C, 100 uA), which is why the channel current alone is not enough for that check. A point that fails any of these stops the step, and no table is written over it.
+
+Files and manifest
+~~~~~~~~~~~~~~~~~~
+
+Every table is TSV whose header names each column with its unit as a suffix (l_um, vgs_v, idw_a_per_um, gm_id_per_v, r_sim_ohm, tc1_per_c). The manifest records the kit folder, the library, one SHA-256 over the library and every file of libs.tech/combined/continuous, the plan's path and hash, the length grid of each device and the run count. Each reader of the tables compares the manifest with the kit and the plan as they are now and refuses a stale table with the key that changed. The manifest is deleted before a build starts and written after every table, so a build that fails leaves nothing that looks complete.
+
+What the tables show
+~~~~~~~~~~~~~~~~~~~~
+
+The resistor tables bear out finding S4 of the design review. A 0.69 x 35 um segment at res nom simulates at 110.402, 110.407 and 110.376 kOhm at -40, 25 and 125 C, flat within 0.03 %. The model file states tc1 = -1.47e-3 - 5e-7 Rsheet (-2.47e-3, -2.62e-3 and -2.32e-3 /C at 2000, 2300 and 1700 Ohm/sq) and tc2 = 2.7e-6 /C2 about 25 C, and the table puts the resistance with that coefficient applied beside the simulated one: 129.39 kOhm at -40 C and 86.12 kOhm at 125 C. Aroset reads the coefficient's expression from the model file and evaluates it at the corner's sheet resistance. The coefficient of the segment body is applied to the whole segment, whose two heads carry 0.2 % of its resistance at this length.
+
+For nfet_g5v0d10v5 at 10/5 um, VDS = 1.65 V (`aroset tables`, then the lookups of aroset/tables.tcl):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - -40 C
+     - 27 C
+     - 125 C
+   * - largest gm/ID, at VGS = 0 (/V)
+     - 43.5
+     - 33.7
+     - 24.7
+   * - n from it
+     - 1.144
+     - 1.147
+     - 1.182
+   * - gm/ID at 22 nA/um (/V)
+     - 23.1
+     - 18.1
+     - 13.8
+
+The table is at tt. The other four process corners give the same gm/ID at 22 nA/um within 0.3 %, and the same largest gm/ID within 0.3 % at -40 and 27 C and within 3 % at 125 C. In the kit's model the subthreshold slope is steepest deep in weak inversion, at currents of femtoamperes, and gm/ID falls to about half of that near M3's density. There it corresponds to a local n of 2.1. dVgs/dT of the diode at a fixed 22 nA/um is -1.47 mV/C from -40 to 125 C at every corner.
+
+Second computations
+~~~~~~~~~~~~~~~~~~~
+
+tests/tables.test builds a small plan (one device at tt, three temperatures) and checks two kinds of figure against an independent computation:
+
+- gm/ID deep in weak inversion (VGS = 0.2 V, 27 C) against 1/(n VT) with n from the slope of ln(ID) between the sweep's neighbouring points: 31.405 /V from the table, 31.377 /V from the slope (n = 1.232). The bound is 1 %.
+- One table point (VGS = 0.7 V, VDS = 1.65 V, 27 C) against a separate ngspice operating point of the same device: ID and gm/ID must agree within 0.1 %.
+
+The same file tests the plan and bin checks at each edge of each device, a garbled plan line, an unknown device, the made-up kit nokit, missing, short, garbled and non-numeric ngspice data, a diode point that does not balance, a stale manifest (plan and model hash), a missing manifest, a missing and a garbled table, and a build that fails.
+
+Mismatch fits
+-------------
+
+`aroset mismatch` simulates 250 independent pairs at each of three sizes for every device in the kit's tt_mm section (finding M8), one deck per device and size with its own fixed seed. A deck of 500 instances took 8 s and 330 MB, and one of 3000 took 190 s and 1.9 GB, because ngspice copies the model cards into every instance. The transistors' thresholds are read at VGS = 1 V, VDS = 0.1 V, and each resistor segment's current at 0.1 V.
+
+The fit is sigma(dVth of a pair) = sqrt(2) A_VT / sqrt(WL) for the transistors, and the relative sigma of one res_xhigh_po segment, taken as sigma(dR/R of a pair) / sqrt(2), against 1/sqrt(WL). It is compared, like with like (finding M9), with the coefficient that the kit states for one device: sw_mm_vth0 of models_global.spice for the thick-oxide devices, 1.37 x 6.0e-3 x (0.026 x 10/W + 0.974) V um for nfet_03v3_nvt (worked out from its delvto expression at each width, so 8.131 mV um over the three widths used), and sw_mm_sky130_fd_pr__res_xhigh_po for the resistor. `tclsh bin/aroset mismatch` printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Sizes W x L (um)
+     - Fitted
+     - Kit
+     - Ratio
+   * - nfet_g5v0d10v5
+     - 10 x 5, 4 x 2, 2 x 1
+     - 8.063 mV um
+     - 8.200 mV um
+     - 0.983
+   * - pfet_g5v0d10v5
+     - 4 x 20, 4 x 4, 2 x 1
+     - 12.350 mV um
+     - 12.000 mV um
+     - 1.029
+   * - nfet_03v3_nvt
+     - 10 x 0.5, 20 x 0.7, 40 x 0.9
+     - 8.185 mV um
+     - 8.131 mV um
+     - 1.007
+   * - res_xhigh_po
+     - 0.69 x 35, 0.35 x 10, 2.85 x 20
+     - 4.737 % um
+     - 4.640 % um
+     - 1.021
+
+The tolerance follows from the sample count. The relative standard error of a sample sigma from N samples is about 1/sqrt(2(N - 1)), and 750 pairs for each device give 2.6 %. The fit must lie within four standard errors of the kit's value (1 +- 0.103), which a correct model misses for about one seed in 16,000, while a pair's sigma taken for a device's (a factor of 1.41) misses by 11 standard errors or more. The plan check refuses a pair count whose tolerance would let a factor of 1.41 pass. tests/mismatch.test checks each fit against the kit's value, and checks that sqrt(2), 1/sqrt(2), 2 and 1/2 times the kit's value all fail. The resistor heads are 0.2 to 0.6 % of the segment resistance at these sizes, so they dilute the body's relative sigma by that much, and their own mismatch adds under 0.01 %. We left both in the comparison, inside its tolerance.
+
+Zero-drift solve
+----------------
+
+The paper's condition
+~~~~~~~~~~~~~~~~~~~~~
+
+The beta-multiplier reference paper, section 3, sets alpha1 (R1/Rs) ln(beta) dVT/dT + alpha2 dVgs3/dT = 0. With its inputs (alpha1 = 1/3, alpha2 = 1, beta = 24, dVT/dT = 0.087 mV/C and dVgs3/dT = -0.3 mV/C) `tclsh bin/aroset solve --paper` prints R1/Rs = 3.255. The paper's dVT/dT is k/q, so n = 1 there. tests/solve_paper.test recomputes it to three decimals, and `aroset size` refuses to run when the recompute fails. The planted fault dvgs_sign_flipped flips the sign of dVgs3/dT in the solver, and signoff's faults check runs that test on the patched copy and needs it to fail saying "3.255".
+
+The kit solve
+~~~~~~~~~~~~~
+
+For the kit the ratio is solved over temperature and corners, not from the slopes at one temperature. `aroset solve betaref` works in three parts:
+
+1. The drop across Rs from a simulated M3/M4 pair with M4's body at VSS (finding M10). One deck a process corner holds a pair for each resistor corner and case: M3 and M4 of the sizing file's unit (10/5 um, 1 and 24 units), an ideal mirror, and an ideal Rs of five segments whose value is set at each temperature from the resistor table, flat or with the stated coefficient. These are analysis decks, never the block. The pair gives V(Rs) and I1 from -40 to 125 C.
+2. Vgs3(T) from the Vgs tables at M3's PTAT current density, I1(T) / 10 um.
+3. All resistors are one type, so R2/Rs is constant in temperature and VREF is proportional to V(Rs) + x Vgs3 with x = (alpha2/alpha1)(Rs/R1). The box drift, (max - min) / (mean x 165 C), is taken at each distinct process and resistor corner of the specification (tt/nom, ss/high, ff/low, ss/low, ff/high, sf/nom, fs/nom) in both resistor cases, and R1/Rs is chosen by a scan and a golden-section search to make the worst one least.
+
+`tclsh bin/aroset solve betaref` printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ratio chosen for
+     - R1/Rs
+     - Worst box drift (ppm/C)
+     - Worst corners
+   * - flat resistors
+     - 10.303
+     - 40.3
+     - ss/low, ff/high
+   * - stated coefficient
+     - 9.011
+     - 30.4
+     - ss/low, ff/high
+   * - both cases at one ratio
+     - 9.716
+     - 101.6
+     - ss/low stated, ff/high flat
+
+At tt the flat case drifts 19.9 ppm/C at its own ratio and 144.8 ppm/C at the stated case's ratio, and the stated case 11.4 and 131.9 ppm/C the other way round. The single ratio for both leaves 101.6 ppm/C, just over the limit of both drift rows, with nothing but an ideal mirror and an ideal CTAT copy around the core. This is the 98 to 101 ppm/C of finding S8, and the reason for the temperature trim that the drift work adds.
+
+The pair's drop at 27 C is 122.1 to 122.4 mV at every corner, which is n = V(Rs) / (VT ln(beta)) = 1.485 to 1.489. The table's slope factor (from the largest gm/ID) is 1.146 to 1.151, so the two differ by 30 %, and at M3's density the local n is 2.1. In this kit's model no single slope factor of the tables predicts the drop, which bears out taking it from the simulated pair. The test that compares the two within 10 % fails and is listed in tests/misses. From the slopes at 27 C alone, with the pair's n and dVgs3/dT along the PTAT bias (-1.29 mV/C at tt, flat), the paper's condition gives R1/Rs = 9.47, against 10.30 from the whole temperature range.
+
+The Vgs3 that the tables give at the pair's current differs from the pair's own M3 by at most 0.60 mV, from the interpolation between the densities of the 1-2-5 grid. It moves the ratio by 0.3 % or less.
+
+The cross-check of the solve
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+tests/solve_kit.test runs the real core (the schematic netlist of the committed sizing, with its own mirrors and cascodes) in a test deck at tt, flat resistors, with the CTAT branch made of an ideal voltage-to-current converter (Vgs3/R1), an ideal copy of alpha1 I1 taken from a replica of Rs, and an ideal R2. None of these elements is in the block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - R1/Rs
+     - Core deck (ppm/C)
+     - Solve (ppm/C)
+   * - 9.273 (solved - 10 %)
+     - 107.4, falling
+     - 114.9, falling
+   * - 10.303 (solved)
+     - 16.6
+     - 19.9
+   * - 11.334 (solved + 10 %)
+     - 109.6, rising
+     - 101.7, rising
+
+The test needs the solve within a factor of 1.25 of the core deck and with the same sign of slope 10 % either side, and within a factor of 1.5 at the solved ratio, where the figure is the small curvature left over. A flipped sign of dVgs3/dT predicts about 2100 ppm/C, a doubled dVgs3/dT about 1000 to 1260 and a halved V(Rs) about 600 to 750, and each fails. The gaps that remain come from the table interpolation and from leakage in the real core above 100 C (Vgs3 0.8 mV and V(Rs) 0.3 mV higher at 125 C).
+
+The solve's operating points use reltol = 1e-6, because at the default tolerance V(Rs) and Vgs3 moved by about 0.1 mV from one temperature to the next, which is several ppm/C of box drift.
