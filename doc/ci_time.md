@@ -4,24 +4,38 @@ CI must end within 60 minutes, also on a machine with 2 cores. Each landing that
 
 ## Last timed run
 
-A fresh clone of main (commit "Ring check: devices in one hole of the ring; Rs drop cases as a test; docs"), with a copy of the shared folder beside it and HOME set to an empty folder, ran `env HOME=<empty> CI=true taskset -c 0,1 bash .ci/run` on this project's 8-core machine, pinned to 2 cores.
+A fresh clone of main (commit "Aroset tables, mismatch fits and the zero-drift solve, with the paper recompute and its sign fault"), with a copy of the shared folder beside it and HOME set to an empty folder, ran `env -i PATH=... PDK_ROOT=/opt/pdk HOME=<empty> CI=true taskset -c 0,1 bash .ci/run` on this project's 8-core machine, pinned to 2 cores.
 
 | Figure | Value |
 |---|---|
-| wall time | 36.7 s |
-| user time | 40.8 s |
-| last test line | 129 passed, 0 failed |
-| verdicts | SIGNOFF OPEN for betaref and for bridgefe |
+| wall time | 7 min 15 s |
+| user time | 10 min 1 s |
+| of which `make tables` | 272 s for its 33 runs, 2 at once |
+| last test line | 257 passed, 0 failed (one listed miss) |
+| verdicts | SIGNOFF OPEN for betaref and for bridgefe; faults 2 of 2 caught |
+
+## The tables step alone
+
+`make tables` builds every table of designs/sweep_plan.tcl from nothing: 33 ngspice runs (a gm/ID sweep and a Vgs(T) deck for each of 3 devices at 5 process corners, and one resistor deck for each of 3 resistor corners). It was timed twice on an otherwise idle machine:
+
+| Command | Runs at once | ngspice runs (s) | wall time (s) | user time (s) |
+|---|---|---|---|---|
+| `time make tables` | 8 | 82.6 | 91.3 | 337 |
+| `time taskset -c 0,1 make tables` | 2 | 220.3 | 229.1 | 348 |
+
+The last 9 s of each are Tcl reading the data files and writing 36 MB of tables. The runs are one to two orders longer than the 4 to 5 s that reading the combined library takes, because each deck holds 68 to 272 instances over hundreds of points. This is a benchmark, not a timed test: nothing in CI depends on a time.
 
 ## Runs in one CI run
 
 | Step | Runs |
 |---|---|
+| `make tables` | 33 ngspice runs, as above |
+| `make mismatch` | 12 ngspice runs, one for each device and size, 250 pairs each |
 | signoff spec, betaref op bench | 55 ngspice runs: 24 for supply_current (8 corners at -40, 27 and 125 C), 30 mismatch samples for vref_sigma, 1 at tt for the stretch rows |
 | signoff spec, bridgefe | none (no bench yet) |
 | signoff drc, lvs, pex, lef | one Magic extraction, Magic's DRC and KLayout's DRC deck, one netgen match |
-| signoff faults | one copy built with `make views` (guard_ring_deleted), then the ring check |
-| Tcl tests | 4 ngspice runs (tests/core_hand.test 2, tests/rs_drop.test 1, tests/netlist.test 1 that must fail), 9 Magic layout runs (tests/layout_errors.test), the ring check on 34 small GDS cases |
+| signoff faults | guard_ring_deleted: one copy built with `make views`, then the ring check; dvgs_sign_flipped: tests/solve_paper.test on a patched copy, no ngspice run |
+| Tcl tests | 35 ngspice runs (tests/mismatch.test 15, tests/solve_kit.test 6, tests/tables.test 4, tests/core_hand.test 2, tests/rs_drop.test 1, tests/netlist.test 1 that must fail, and 6 small decks of tests/jobs.test that load no kit), 9 Magic layout runs (tests/layout_errors.test), the ring check on 34 small GDS cases |
 | build | one xschem netlist, one Magic layout run |
 
-signoff printed 4 to 5 s for its spec check with the 55 op runs, and the whole run used 40.8 s of CPU, so the architecture's estimate of about 4 s a run for reading the combined library did not show here. We did not look into how signoff runs them. The budget of the architecture (about 370 runs for both blocks with their faults) is kept as the planning figure until a run with more benches is timed.
+The architecture's budget of about 370 runs for both blocks with their faults stays the planning figure. This landing adds 80 runs, and the CI run above took about 7 minutes of its 60 on 2 cores.
