@@ -695,7 +695,7 @@ proc aroset::tables::temperatures {handle} {
     return [lsort -real -unique $found]
 }
 
-# Vgs of a diode-connected DEVICE at a drain current density (A/um), linear in ln(density).
+# Vgs of a diode-connected DEVICE at a drain current density (A/um), quadratic in ln(density).
 # Length and temperature must be points of the grid; a density outside the table fails.
 proc aroset::tables::vgs {handle device process length density temperature} {
     set where "tables [dict get $handle dir]: $device at $process"
@@ -716,10 +716,40 @@ proc aroset::tables::vgs {handle device process length density temperature} {
         aroset::fail "$where: the density $density A/um at L = $length um lies outside the table ($lowest to $highest A/um)"
     }
     for {set at 1} {$at < [llength $points] - 1 && [lindex $points $at 0] < $density} {incr at} {}
-    lassign [lindex $points [expr {$at - 1}]] low_density low_vgs
-    lassign [lindex $points $at] high_density high_vgs
-    set fraction [expr {log($density / $low_density) / log($high_density / $low_density)}]
-    return [expr {$low_vgs + $fraction * ($high_vgs - $low_vgs)}]
+    if {[llength $points] < 3} {
+        lassign [lindex $points [expr {$at - 1}]] low_density low_vgs
+        lassign [lindex $points $at] high_density high_vgs
+        set fraction [expr {log($density / $low_density) / log($high_density / $low_density)}]
+        return [expr {$low_vgs + $fraction * ($high_vgs - $low_vgs)}]
+    }
+
+    # Vgs bends upward in ln(density) as the device leaves weak inversion, so a chord between two
+    # points of the 1-2-5 grid sits up to 0.6 mV high; a parabola through the two points and the
+    # nearer outer neighbour follows the bend
+    set first [expr {$at - 1}]
+    if {$first + 2 >= [llength $points]} {
+        set first [expr {[llength $points] - 3}]
+    } elseif {$first > 0} {
+        set below [expr {log($density / [lindex $points [expr {$first - 1}] 0])}]
+        set above [expr {log([lindex $points [expr {$at + 1}] 0] / $density)}]
+        if {$below < $above} {
+            incr first -1
+        }
+    }
+    set x [expr {log($density)}]
+    set vgs 0.0
+    foreach i {0 1 2} {
+        lassign [lindex $points [expr {$first + $i}]] density_i vgs_i
+        set weight 1.0
+        foreach j {0 1 2} {
+            if {$i != $j} {
+                set density_j [lindex $points [expr {$first + $j}] 0]
+                set weight [expr {$weight * ($x - log($density_j)) / (log($density_i) - log($density_j))}]
+            }
+        }
+        set vgs [expr {$vgs + $weight * $vgs_i}]
+    }
+    return $vgs
 }
 
 # Sweep rows of DEVICE at PROCESS by temperature, length and VDS: {KEY {row ...}}

@@ -155,23 +155,23 @@ For the kit the ratio is solved over temperature and corners, not from the slope
      - Worst box drift (ppm/C)
      - Worst corners
    * - flat resistors
-     - 10.303
-     - 40.3
+     - 10.318
+     - 40.2
      - ss/low, ff/high
    * - stated coefficient
-     - 9.011
-     - 30.4
+     - 9.052
+     - 31.2
      - ss/low, ff/high
    * - both cases at one ratio
-     - 9.716
-     - 101.6
+     - 9.733
+     - 100.9
      - ss/low stated, ff/high flat
 
-At tt the flat case drifts 19.9 ppm/C at its own ratio and 144.8 ppm/C at the stated case's ratio, and the stated case 11.4 and 131.9 ppm/C the other way round. The single ratio for both leaves 101.6 ppm/C, just over the limit of both drift rows, with nothing but an ideal mirror and an ideal CTAT copy around the core. This is the 98 to 101 ppm/C of finding S8, and the reason for the temperature trim that the drift work adds.
+At tt the flat case drifts 19.8 ppm/C at its own ratio and 141.2 ppm/C at the stated case's ratio, and the stated case 10.2 and 128.8 ppm/C the other way round. The single ratio for both leaves 100.9 ppm/C, just over the limit of both drift rows, with nothing but an ideal mirror and an ideal CTAT copy around the core. This is the 98 to 101 ppm/C of finding S8, and the reason for the temperature trim that the drift work adds.
 
-The pair's drop at 27 C is 122.1 to 122.4 mV at every corner, which is n = V(Rs) / (VT ln(beta)) = 1.485 to 1.489. The table's slope factor (from the largest gm/ID) is 1.146 to 1.151, so the two differ by 30 %, and at M3's density the local n is 2.1. In this kit's model no single slope factor of the tables predicts the drop, which bears out taking it from the simulated pair. The test that compares the two within 10 % fails and is listed in tests/misses. From the slopes at 27 C alone, with the pair's n and dVgs3/dT along the PTAT bias (-1.29 mV/C at tt, flat), the paper's condition gives R1/Rs = 9.47, against 10.30 from the whole temperature range.
+The pair's drop at 27 C is 122.1 to 122.4 mV at every corner, which is n = V(Rs) / (VT ln(beta)) = 1.485 to 1.489. The table's slope factor (from the largest gm/ID) is 1.146 to 1.151, so the two differ by 30 %, and at M3's density the local n is 2.1. In this kit's model no single slope factor of the tables predicts the drop, which bears out taking it from the simulated pair. The test that compares the two within 10 % fails and is listed in tests/misses. From the slopes at 27 C alone, with the pair's n and dVgs3/dT along the PTAT bias (-1.29 mV/C at tt, flat), the paper's condition gives R1/Rs = 9.50, against 10.32 from the whole temperature range.
 
-The Vgs3 that the tables give at the pair's current differs from the pair's own M3 by at most 0.60 mV, from the interpolation between the densities of the 1-2-5 grid. It moves the ratio by 0.3 % or less.
+The Vgs3 that the tables give at the pair's current differs from the pair's own M3 by at most 0.42 mV (ss, res low, 125 C). That is the interpolation between the densities of the 1-2-5 grid, where Vgs bends upward in ln(density) as M3 leaves weak inversion. A chord between two points gave up to 0.60 mV, and the lookup therefore fits a parabola through three. We also built the tables once with six densities a decade (1, 1.5, 2, 3, 5, 7): the difference fell to 0.07 mV, and the three ratios moved by 0.2 % or less (10.332, 9.035 and 9.733) and the worst drifts by 0.7 ppm/C or less. That grid made the runs of `make tables` three and a half times longer (292 s against 83 s on 8 cores), because ngspice's lookup of a device's operating-point values slows with the number of instances in the deck, so the plan keeps the 1-2-5 grid. tests/tables.test compares Vgs between two densities with a separate operating point: 0.21 mV apart at 30 nA/um.
 
 The cross-check of the solve
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -184,15 +184,15 @@ tests/solve_kit.test runs the real core (the schematic netlist of the committed 
    * - R1/Rs
      - Core deck (ppm/C)
      - Solve (ppm/C)
-   * - 9.273 (solved - 10 %)
-     - 107.4, falling
-     - 114.9, falling
-   * - 10.303 (solved)
-     - 16.6
-     - 19.9
-   * - 11.334 (solved + 10 %)
-     - 109.6, rising
-     - 101.7, rising
+   * - 9.286 (solved - 10 %)
+     - 105.9, falling
+     - 114.4, falling
+   * - 10.318 (solved)
+     - 17.6
+     - 19.8
+   * - 11.350 (solved + 10 %)
+     - 111.2, rising
+     - 102.3, rising
 
 The test needs the solve within a factor of 1.25 of the core deck and with the same sign of slope 10 % either side, and within a factor of 1.5 at the solved ratio, where the figure is the small curvature left over. A flipped sign of dVgs3/dT predicts about 2100 ppm/C, a doubled dVgs3/dT about 1000 to 1260 and a halved V(Rs) about 600 to 750, and each fails. The gaps that remain come from the table interpolation and from leakage in the real core above 100 C (Vgs3 0.8 mV and V(Rs) 0.3 mV higher at 125 C).
 

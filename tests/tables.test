@@ -40,7 +40,7 @@ test tables-plan-unknown-device {a device that aroset does not know stops the st
 } -returnCodes error -match glob -result {*plan_unknown_device.tcl:8: unknown device "nfet_g9v9"*}
 
 test tables-plan-garbled {an unbalanced line of the plan is named with its line} -body {
-    aroset::tables::load_plan [variant garbled [list "1e-8 1e-7" "1e-8 \{1e-7"]]
+    aroset::tables::load_plan [variant garbled [list "5e-8 1e-7" "5e-8 \{1e-7"]]
 } -returnCodes error -match glob -result {*plan_garbled.tcl:10: unbalanced braces*}
 
 test tables-plan-missing {a missing plan stops the step} -body {
@@ -231,10 +231,10 @@ test tables-garbled-table {a garbled table line is named with its line} -body {
     file copy $small $copy
     set path [file join $copy nfet_g5v0d10v5 vgs_tt.tsv]
     set lines [split [aroset::read_text $path] \n]
-    lset lines 3 [string map {0.7 0,7} [lindex $lines 3]]
+    lset lines 3 [regsub {\t[^\t]*$} [lindex $lines 3] "\t0,7"]
     write $path [join $lines \n]
     aroset::tables::vgs [aroset::tables::open $copy] nfet_g5v0d10v5 tt 5 1e-8 25
-} -returnCodes error -match glob -result {*vgs_tt.tsv:4: vgs_v is "0,7*", not a number}
+} -returnCodes error -match glob -result {*vgs_tt.tsv:4: vgs_v is "0,7", not a number}
 
 test tables-failed-build {a build that fails leaves no manifest behind} -body {
     set out [file join $scratch failed]
@@ -247,11 +247,34 @@ test tables-failed-build {a build that fails leaves no manifest behind} -body {
 
 test tables-vgs-grid {Vgs at a table density is the table's value, and between two it lies between} -body {
     set handle [aroset::tables::open $small]
-    set low [aroset::tables::vgs $handle nfet_g5v0d10v5 tt 5 1e-9 25]
-    set high [aroset::tables::vgs $handle nfet_g5v0d10v5 tt 5 1e-8 25]
-    set middle [aroset::tables::vgs $handle nfet_g5v0d10v5 tt 5 [expr {sqrt(1e-17)}] 25]
-    list [expr {$low < $middle && $middle < $high}] [format %.6f [expr {$middle - ($low + $high) / 2}]]
-} -result {1 0.000000}
+    set low [aroset::tables::vgs $handle nfet_g5v0d10v5 tt 5 2e-8 25]
+    set high [aroset::tables::vgs $handle nfet_g5v0d10v5 tt 5 5e-8 25]
+    set middle [aroset::tables::vgs $handle nfet_g5v0d10v5 tt 5 3e-8 25]
+    set row [lsearch -inline -regexp [split [aroset::read_text [file join $small nfet_g5v0d10v5 vgs_tt.tsv]] \n] \
+        {^tt\t25\t5\t10\t2e-8\t}]
+    list [expr {$low < $middle && $middle < $high}] [expr {$low == [lindex [split $row \t] end]}]
+} -result {1 1}
+
+# between the densities of the grid, against a separate operating point at that current
+test tables-vgs-between-op {Vgs between two table densities matches a separate ngspice op within 0.3 mV} -body {
+    set handle [aroset::tables::open $small]
+    set folder [file join $scratch vgs_op]
+    set lines [list "* one diode between the table's densities, tt" [aroset::kit::header sky130A tt nom nom test] \
+        ".option reltol=1e-6 vntol=1e-9 abstol=1e-16" \
+        "XA d d 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=5 nf=1" "I1 0 d 300n" ".control"]
+    foreach temperature {20 30} {
+        lappend lines "option temp = $temperature" "op" "let vgs_$temperature = v(d)" "print vgs_$temperature"
+    }
+    write [file join $folder op.sp] "[join [concat $lines {.endc .end}] \n]\n"
+    set figures [aroset::spice::figures [aroset::spice::run $folder op.sp]]
+    set errors {}
+    foreach temperature {20 30} {
+        set table [aroset::tables::vgs $handle nfet_g5v0d10v5 tt 5 3e-8 $temperature]
+        lappend errors [format %.4f [expr {($table - [aroset::spice::figure $figures vgs_$temperature]) * 1e3}]]
+    }
+    puts [outputChannel] "tables: Vgs at 30 nA/um, table minus op: [join $errors { and }] mV at 20 and 30 C"
+    expr {max(abs([lindex $errors 0]), abs([lindex $errors 1])) < 0.3}
+} -result 1
 
 test tables-vgs-outside {a density outside the table fails} -body {
     aroset::tables::vgs [aroset::tables::open $small] nfet_g5v0d10v5 tt 5 2e-7 25
