@@ -250,13 +250,14 @@ proc aroset::tables::sweep_deck {kit sweep device process} {
             incr index
             lappend lines "Xs$index d$index g 0 0 sky130_fd_pr__$device W=$width L=$length nf=1"
             lappend lines "Vd$index d$index 0 [expr {$sign * $vds}]"
-            set name [instance $device s$index]
-            foreach quantity {id gm gds vth} {
-                lappend vectors "@$name\[$quantity\]"
-            }
+            lappend vectors {*}[sweep_vectors $device $index]
         }
     }
     lassign [dict get $spec vgs] start stop step
+
+    # At the default reltol of 1e-3 a sweep point is taken with its currents up to 0.1 % apart,
+    # which is the bound of the balance check that sweep_rows makes
+    lappend lines ".option reltol=1e-5"
     lappend lines "Vg g 0 0" ".control" "save [join $vectors]" "set wr_singlescale" "set wr_vecnames"
     set number 0
     foreach temperature [dict get $sweep sweep_temperatures] {
@@ -312,6 +313,12 @@ proc aroset::tables::resistor_deck {kit sweep corner} {
     lappend lines "foreach t [join [dict get $sweep vgs_temperatures]]" "  option temp = \$t" "  op" \
         "  wrdata resistance.txt [join $vectors]" "end" ".endc" ".end"
     return "[join $lines \n]\n"
+}
+
+# Model values of one swept device, then its impact-ionisation current and the current of its drain source
+proc aroset::tables::sweep_vectors {device index} {
+    set name [instance $device s$index]
+    return [list "@$name\[id\]" "@$name\[gm\]" "@$name\[gds\]" "@$name\[vth\]" "@$name\[isub\]" "i(vd$index)"]
 }
 
 # Node voltage, channel current, impact-ionisation current and drain junction current of a diode
@@ -397,22 +404,25 @@ proc aroset::tables::sweep_rows {folder sweep device process} {
         foreach length [dict get $spec lengths] {
             foreach vds [dict get $spec vds] {
                 incr index
-                foreach quantity {id gm gds vth} {
-                    lappend names "@[instance $device s$index]\[$quantity\]"
-                }
+                lappend names {*}[sweep_vectors $device $index]
             }
         }
         set data [read_wrdata [file join $folder sweep_$number.txt] $names [llength $points]]
         set index 0
         foreach length [dict get $spec lengths] {
             foreach vds [dict get $spec vds] {
-                set column [expr {4 * $index}]
+                set column [expr {6 * $index}]
                 incr index
                 foreach vgs $points values $data {
-                    lassign [lrange $values $column [expr {$column + 3}]] id gm gds vth
+                    lassign [lrange $values $column [expr {$column + 5}]] id gm gds vth isub source
                     set id [expr {abs($id)}]
                     if {$id <= 0} {
                         aroset::fail "$folder: $device L = $length um, VDS = $vds V, VGS = $vgs V at $temperature C carries no drain current"
+                    }
+                    set terminal [expr {$id + abs($isub)}]
+                    if {abs($terminal - abs($source)) > 1e-3 * abs($source) + 1e-11} {
+                        aroset::fail [format "%s: %s L = %g um, VDS = %g V, VGS = %g V at %g C did not converge (device %g A against %g A in its drain source)" \
+                            $folder $device $length $vds $vgs $temperature $terminal $source]
                     }
                     lappend rows [list $process $temperature $length $width $vds $vgs \
                         [format %.6e $id] [format %.6e [expr {$id / $width}]] \

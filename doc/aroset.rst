@@ -44,7 +44,7 @@ Two things of ngspice shaped these decks:
 Convergence
 ~~~~~~~~~~~
 
-ngspice can print a point that has not converged without any message. A B-source with strong positive feedback, swept past its fold, printed 5.5011 V where the only solution was -5 V, with the default options. The tables step therefore does not trust the absence of an error. A run fails when ngspice prints an error line, when a vector that the deck asks for does not exist (ngspice only warns of that), when the data file holds fewer points than the plan, and when a value is no finite number below 1e20 in size. In the diode tables each point must also balance: the drain terminal current (channel, impact ionisation and drain junction) must equal the forced current within 0.1 % and 10 pA. Below L = 2 um the kit's impact ionisation takes up to 2 % of the current at 2 V (pfet_g5v0d10v5, ff, -40 C, 100 uA), which is why the channel current alone is not enough for that check. A point that fails any of these stops the step, and no table is written over it.
+ngspice can print a point that has not converged without any message. A B-source with strong positive feedback, swept past its fold, printed 5.5011 V where the only solution was -5 V, with the default options. The tables step therefore does not trust the absence of an error. A run fails when ngspice prints an error line, when a vector that the deck asks for does not exist (ngspice only warns of that), when the data file holds fewer points than the plan, and when a value is no finite number below 1e20 in size. Each point must also balance. In the diode tables the device's drain terminal current (channel, impact ionisation and drain junction) must equal the forced current, and in the sweeps the channel and impact-ionisation current must equal the current of the drain's voltage source, both within 0.1 % and 10 pA. Below L = 2 um the kit's impact ionisation takes up to 2 % of the current at 2 V (pfet_g5v0d10v5, ff, -40 C, 100 uA), which is why the channel current alone does not balance. At ngspice's default reltol of 1e-3 a swept point of pfet_g5v0d10v5 (sf, 125 C, L = 2 um) was taken with its currents 0.1 % apart, so the sweeps run at reltol = 1e-5. A point that fails any of these checks stops the step, and no table is written over it.
 
 Files and manifest
 ~~~~~~~~~~~~~~~~~~
@@ -88,7 +88,7 @@ tests/tables.test builds a small plan (one device at tt, three temperatures) and
 - gm/ID deep in weak inversion (VGS = 0.2 V, 27 C) against 1/(n VT) with n from the slope of ln(ID) between the sweep's neighbouring points: 31.405 /V from the table, 31.377 /V from the slope (n = 1.232). The bound is 1 %.
 - One table point (VGS = 0.7 V, VDS = 1.65 V, 27 C) against a separate ngspice operating point of the same device: ID and gm/ID must agree within 0.1 %.
 
-The same file tests the plan and bin checks at each edge of each device, a garbled plan line, an unknown device, the made-up kit nokit, missing, short, garbled and non-numeric ngspice data, a diode point that does not balance, a stale manifest (plan and model hash), a missing manifest, a missing and a garbled table, and a build that fails.
+The same file tests the plan and bin checks at each edge of each device, a garbled plan line, an unknown device, the made-up kit nokit, missing, short, garbled and non-numeric ngspice data, a diode point and a sweep point that do not balance, a stale manifest (plan and model hash), a missing manifest, a missing and a garbled table, and a build that fails.
 
 Mismatch fits
 -------------

@@ -160,6 +160,15 @@ test tables-not-converged {a Vgs(T) point whose drain current misses the forced 
     aroset::tables::vgs_rows $folder $sweep $device tt
 } -returnCodes error -match glob -result {*L = 5 um at 1e-08 A/um and 25 C did not converge (drain current 9e-08 A against 1e-07 A forced)}
 
+test tables-sweep-not-converged {a sweep point whose drain source carries another current than the device fails} -body {
+    set folder [file join $scratch sweep_notconverged]
+    set sweep [dict create devices {nfet_g5v0d10v5 {width 10 lengths 5 vds 1.65 vgs_points {0.7 0.72}}} \
+        sweep_temperatures 27]
+    set line " v-sweep [join [aroset::tables::sweep_vectors nfet_g5v0d10v5 1]]\n"
+    write [file join $folder sweep_1.txt] "$line 0.7 1e-7 2e-6 1e-9 0.8 0 1e-7\n 0.72 1.2e-7 2.4e-6 1e-9 0.8 0 1.1e-7\n"
+    aroset::tables::sweep_rows $folder $sweep nfet_g5v0d10v5 tt
+} -returnCodes error -match glob -result {*L = 5 um, VDS = 1.65 V, VGS = 0.72 V at 27 C did not converge (device 1.2e-07 A against 1.1e-07 A in its drain source)}
+
 test tables-balanced {the same point with the current balanced by impact ionisation is taken} -body {
     set folder [file join $scratch balanced]
     set sweep [dict create devices {nfet_g5v0d10v5 {width 10 lengths 5}} densities 1e-8 vgs_temperatures {25}]
