@@ -171,7 +171,7 @@ At tt the flat case drifts 19.8 ppm/C at its own ratio and 141.2 ppm/C at the st
 
 The pair's drop at 27 C is 122.1 to 122.4 mV at every corner, which is n = V(Rs) / (VT ln(beta)) = 1.485 to 1.489. The table's slope factor (from the largest gm/ID) is 1.146 to 1.151, so the two differ by 30 %, and at M3's density the local n is 2.1. In this kit's model no single slope factor of the tables predicts the drop, which bears out taking it from the simulated pair. The test that compares the two within 10 % fails and is listed in tests/misses. From the slopes at 27 C alone, with the pair's n and dVgs3/dT along the PTAT bias (-1.29 mV/C at tt, flat), the paper's condition gives R1/Rs = 9.50, against 10.32 from the whole temperature range.
 
-The Vgs3 that the tables give at the pair's current differs from the pair's own M3 by at most 0.42 mV (ss, res low, 125 C). That is the interpolation between the densities of the 1-2-5 grid, where Vgs bends upward in ln(density) as M3 leaves weak inversion. A chord between two points gave up to 0.60 mV, and the lookup therefore fits a parabola through three. We also built the tables once with six densities a decade (1, 1.5, 2, 3, 5, 7): the difference fell to 0.07 mV, and the three ratios moved by 0.2 % or less (10.332, 9.035 and 9.733) and the worst drifts by 0.7 ppm/C or less. That grid made the runs of `make tables` three and a half times longer (292 s against 83 s on 8 cores), because ngspice's lookup of a device's operating-point values slows with the number of instances in the deck, so the plan keeps the 1-2-5 grid. tests/tables.test compares Vgs between two densities with a separate operating point: 0.21 mV apart at 30 nA/um.
+The Vgs3 that the tables give at the pair's current differs from the pair's own M3 by at most 0.42 mV (ss, res low, 125 C). That is the interpolation between the densities of the 1-2-5 grid, where Vgs bends upward in ln(density) as M3 leaves weak inversion. A chord between two points gave up to 0.60 mV, and the lookup therefore fits a parabola through three. We also built the tables once with six densities a decade (1, 1.5, 2, 3, 5, 7): the difference fell to 0.07 mV, and the three ratios moved by 0.2 % or less (10.332, 9.035 and 9.733) and the worst drifts by 0.7 ppm/C or less. That grid made the runs of `make tables` three and a half times longer (292 s against 83 s on 8 cores), because writing the device values of 527 diodes (2108 vectors) took ngspice about 3 s at each of the 34 temperatures, against 8 s for all the operating points together, so the plan keeps the 1-2-5 grid. tests/tables.test compares Vgs between two densities with a separate operating point: 0.21 mV apart at 30 nA/um.
 
 The cross-check of the solve
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

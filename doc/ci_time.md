@@ -4,26 +4,26 @@ CI must end within 60 minutes, also on a machine with 2 cores. Each landing that
 
 ## Last timed run
 
-A fresh clone of main (commit "Aroset tables, mismatch fits and the zero-drift solve, with the paper recompute and its sign fault"), with a copy of the shared folder beside it and HOME set to an empty folder, ran `env -i PATH=... PDK_ROOT=/opt/pdk HOME=<empty> CI=true taskset -c 0,1 bash .ci/run` on this project's 8-core machine, pinned to 2 cores.
+A fresh clone of main (commit "Tables: every sweep point must balance against its drain source; sweeps at reltol 1e-5"), with a read-only copy of the shared folder beside it and HOME set to an empty folder, ran `env -i PATH=... PDK_ROOT=/opt/pdk HOME=<empty> CI=true taskset -c 0,1 bash .ci/run` on this project's 8-core machine, pinned to 2 cores.
 
 | Figure | Value |
 |---|---|
-| wall time | 7 min 15 s |
-| user time | 10 min 1 s |
-| of which `make tables` | 272 s for its 33 runs, 2 at once |
-| last test line | 257 passed, 0 failed (one listed miss) |
+| wall time | 7 min 13 s |
+| user time | 11 min 3 s |
+| of which `make tables` and `make mismatch` | 232.0 s for 33 runs and 37.7 s for 12 runs, 2 at once |
+| last test line | 259 passed, 0 failed (one listed miss) |
 | verdicts | SIGNOFF OPEN for betaref and for bridgefe; faults 2 of 2 caught |
 
 ## The tables step alone
 
-`make tables` builds every table of designs/sweep_plan.tcl from nothing: 33 ngspice runs (a gm/ID sweep and a Vgs(T) deck for each of 3 devices at 5 process corners, and one resistor deck for each of 3 resistor corners). It was timed twice on an otherwise idle machine:
+`make tables` builds every table of designs/sweep_plan.tcl from nothing: 33 ngspice runs (a gm/ID sweep and a Vgs(T) deck for each of 3 devices at 5 process corners, and one resistor deck for each of 3 resistor corners). It was timed twice on an otherwise idle machine, at commit "Tables: every sweep point must balance against its drain source; sweeps at reltol 1e-5":
 
 | Command | Runs at once | ngspice runs (s) | wall time (s) | user time (s) |
 |---|---|---|---|---|
-| `time make tables` | 8 | 82.6 | 91.3 | 337 |
-| `time taskset -c 0,1 make tables` | 2 | 220.3 | 229.1 | 348 |
+| `time make tables` | 8 | 88.2 | 99.0 | 365 |
+| `time taskset -c 0,1 make tables` | 2 | 224.7 | 236.0 | 361 |
 
-The last 9 s of each are Tcl reading the data files and writing 36 MB of tables. The runs are one to two orders longer than the 4 to 5 s that reading the combined library takes, because each deck holds 68 to 272 instances over hundreds of points. This is a benchmark, not a timed test: nothing in CI depends on a time.
+The last 10 s of each are Tcl reading the data files and writing 36 MB of tables. The runs are one to two orders longer than the 4 to 5 s that reading the combined library takes, because each deck holds 68 to 272 instances over hundreds of points. This is a benchmark, not a timed test: nothing in CI depends on a time.
 
 ## Runs in one CI run
 
