@@ -38,13 +38,13 @@ A second deck holds diode-connected devices at every length and at 16 current de
 
 Two things of ngspice shaped these decks:
 
-- A `dc temp` sweep of the diodes gave Vgs 0.4 to 0.5 mV away from a fresh operating point at the same temperature (0.8618 V against 0.8613 V at -35 C, tt, 220 nA, 10/5 um). The decks therefore step the temperature in a control loop (`option temp`, then `op`), which matched the fresh points.
-- ngspice 45 takes no seed from `set rndseed` in .spiceinit. Only `.option seed=N` in the deck gave equal samples twice, so every deck that draws a random number carries it.
+- A `dc temp` sweep of a diode leaves Vgs some tenths of a millivolt away from an operating point at the same temperature: 0.53 mV at -35 C and 0.39 mV at 125 C (tt, 220 nA, 10/5 um, tests/ngspice_traps.test). The decks therefore step the temperature in a control loop (`option temp`, then `op`), which matched fresh operating points.
+- ngspice 45 takes no seed from `set rndseed` in .spiceinit: in a probe deck, not kept, two runs with it drew different thresholds. `.option seed=N` in the deck fixes the draw (tests/mismatch.test, mismatch-seed), so every deck that draws a random number carries it, and the run helper no longer writes rndseed.
 
 Convergence
 ~~~~~~~~~~~
 
-ngspice can print a point that has not converged without any message. A B-source with strong positive feedback, swept past its fold, printed 5.5011 V where the only solution was -5 V, with the default options. The tables step therefore does not trust the absence of an error. A run fails when ngspice prints an error line, when a vector that the deck asks for does not exist (ngspice only warns of that), when the data file holds fewer points than the plan, and when a value is no finite number below 1e20 in size. Each point must also balance. In the diode tables the device's drain terminal current (channel, impact ionisation and drain junction) must equal the forced current, and in the sweeps the channel and impact-ionisation current must equal the current of the drain's voltage source, both within 0.1 % and 10 pA. Below L = 2 um the kit's impact ionisation takes up to 2 % of the current at 2 V (pfet_g5v0d10v5, ff, -40 C, 100 uA), which is why the channel current alone does not balance. At ngspice's default reltol of 1e-3 a swept point of pfet_g5v0d10v5 (sf, 125 C, L = 2 um) was taken with its currents 0.1 % apart, so the sweeps run at reltol = 1e-5. A point that fails any of these checks stops the step, and no table is written over it.
+ngspice can print a point that has not converged without any message. A B-source with strong positive feedback, swept past its fold, printed 5.5011 V at 5.5 V in, which misses its own equation by 1.5 V, with the default options and no error (tests/ngspice_traps.test). The tables step therefore does not trust the absence of an error. A run fails when ngspice prints an error line, when a vector that the deck asks for does not exist (ngspice only warns of that), when the data file holds fewer points than the plan, and when a value is no finite number below 1e20 in size. Each point must also balance. In the diode tables the device's drain terminal current (channel, impact ionisation and drain junction) must equal the forced current, and in the sweeps the channel and impact-ionisation current must equal the current of the drain's voltage source, both within 0.1 % and 10 pA. Below L = 2 um the kit's impact ionisation takes a share of the drain current, which is why the channel current alone does not balance: the first build stopped on pfet_g5v0d10v5 at ff, -40 C and L = 2 um, 0.45 % short, and a probe deck, not kept, gave isub = 1.93 uA of 100 uA (2 %) in that diode at 2 V. At ngspice's default reltol of 1e-3 a swept point of pfet_g5v0d10v5 (sf, 125 C, L = 2 um) was taken with its currents 0.1 % apart, so the sweeps run at reltol = 1e-5. A point that fails any of these checks stops the step, and no table is written over it.
 
 Files and manifest
 ~~~~~~~~~~~~~~~~~~
@@ -93,7 +93,7 @@ The same file tests the plan and bin checks at each edge of each device, a garbl
 Mismatch fits
 -------------
 
-`aroset mismatch` simulates 250 independent pairs at each of three sizes for every device in the kit's tt_mm section (finding M8), one deck per device and size with its own fixed seed. A deck of 500 instances took 8 s and 330 MB, and one of 3000 took 190 s and 1.9 GB, because ngspice copies the model cards into every instance. The transistors' thresholds are read at VGS = 1 V, VDS = 0.1 V, and each resistor segment's current at 0.1 V.
+`aroset mismatch` simulates 250 independent pairs at each of three sizes for every device in the kit's tt_mm section (finding M8), one deck per device and size with its own fixed seed. In probe decks, not kept, 500 instances took 8 s and 330 MB, and 3000 took 190 s and 1.9 GB, because ngspice copies the model cards into every instance. The transistors' thresholds are read at VGS = 1 V, VDS = 0.1 V, and each resistor segment's current at 0.1 V.
 
 The fit is sigma(dVth of a pair) = sqrt(2) A_VT / sqrt(WL) for the transistors, and the relative sigma of one res_xhigh_po segment, taken as sigma(dR/R of a pair) / sqrt(2), against 1/sqrt(WL). It is compared, like with like (finding M9), with the coefficient that the kit states for one device: sw_mm_vth0 of models_global.spice for the thick-oxide devices, 1.37 x 6.0e-3 x (0.026 x 10/W + 0.974) V um for nfet_03v3_nvt (worked out from its delvto expression at each width, so 8.131 mV um over the three widths used), and sw_mm_sky130_fd_pr__res_xhigh_po for the resistor. `tclsh bin/aroset mismatch` printed:
 
