@@ -4,14 +4,14 @@ CI must end within 60 minutes, also on a machine with 2 cores. Each landing that
 
 ## Last timed run
 
-A fresh clone of main (commit "Tables: every sweep point must balance against its drain source; sweeps at reltol 1e-5"), with a read-only copy of the shared folder beside it and HOME set to an empty folder, ran `env -i PATH=... PDK_ROOT=/opt/pdk HOME=<empty> CI=true taskset -c 0,1 bash .ci/run` on this project's 8-core machine, pinned to 2 cores.
+A fresh clone of main (commit "CI time: test run count"), with a read-only copy of the shared folder beside it and HOME set to an empty folder, ran `env -i PATH=... PDK_ROOT=/opt/pdk HOME=<empty> CI=true taskset -c 0,1 bash .ci/run` on this project's 8-core machine, pinned to 2 cores.
 
 | Figure | Value |
 |---|---|
-| wall time | 7 min 13 s |
-| user time | 11 min 3 s |
-| of which `make tables` and `make mismatch` | 232.0 s for 33 runs and 37.7 s for 12 runs, 2 at once |
-| last test line | 259 passed, 0 failed (one listed miss) |
+| wall time | 7 min 7 s |
+| user time | 9 min 26 s |
+| of which `make tables` and `make mismatch` | 262.4 s for 33 runs and 33.0 s for 12 runs, 2 at once |
+| last test line | 261 passed, 0 failed (one listed miss) |
 | verdicts | SIGNOFF OPEN for betaref and for bridgefe; faults 2 of 2 caught |
 
 ## The tables step alone
