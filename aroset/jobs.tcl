@@ -26,7 +26,7 @@ proc aroset::jobs::ngspice {runs count} {
     variable pending
     variable finished
     set queue $runs
-    set running 0
+    set started 0
     set finished {}
     set order {}
     foreach {folder deck} $runs {
@@ -35,16 +35,15 @@ proc aroset::jobs::ngspice {runs count} {
         puts $spiceinit "set num_threads=1"
         close $spiceinit
     }
-    while {[llength $queue] || $running} {
-        while {[llength $queue] && $running < $count} {
+    while {[dict size $finished] < [llength $order]} {
+        while {[llength $queue] && $started - [dict size $finished] < $count} {
             set queue [lassign $queue folder deck]
             set channel [open |[list sh -c {cd "$1" && exec ngspice -b "$2" >run.log 2>&1} sh $folder $deck] r]
             fconfigure $channel -blocking 0
             fileevent $channel readable [list aroset::jobs::ended $channel $folder $deck]
-            incr running
+            incr started
         }
         vwait aroset::jobs::finished
-        set running [expr {[llength $order] - [llength $queue] / 2 - [dict size $finished]}]
     }
 
     set outputs {}

@@ -3,12 +3,9 @@
 namespace eval aroset::kit {}
 
 proc aroset::kit::xschem_dir {kit where} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        aroset::fail "PDK_ROOT is not set, so kit $kit cannot be found"
-    }
-    set folder [file join $::env(PDK_ROOT) $kit libs.tech xschem]
-    if {$kit eq "" || ![file isdirectory $folder]} {
-        aroset::fail "$where: unknown kit \"$kit\" (no folder $folder)"
+    set folder [file join [root $kit $where] libs.tech xschem]
+    if {![file isdirectory $folder]} {
+        aroset::fail "$where: kit $kit has no xschem library ($folder)"
     }
     return $folder
 }

@@ -492,16 +492,12 @@ proc aroset::mismatch::build {plan out count} {
         aroset::fail "[join $misses \n]\n(plan $where, decks in $runs_folder)"
     }
 
-    set table [list [join $columns \t]]
-    foreach row $rows {
-        lappend table [join $row \t]
-    }
     set manifest $provenance
     dict set manifest seed [dict get $spec seed]
     dict set manifest pairs $pairs
     dict set manifest errors $errors
     dict set manifest runs [expr {[llength $runs] / 2}]
-    aroset::write_files [dict create [file join $out mismatch.tsv] "[join $table \n]\n" \
+    aroset::write_files [dict create [file join $out mismatch.tsv] [aroset::tables::tsv $columns $rows] \
         $manifest_path [aroset::tables::manifest_text $manifest]]
     lappend lines "wrote [file join $out mismatch.tsv] and $manifest_path" \
         [format "%d ngspice runs, %d at once, %.1f s" [expr {[llength $runs] / 2}] $count $seconds]

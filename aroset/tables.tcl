@@ -290,9 +290,7 @@ proc aroset::tables::vgs_deck {kit sweep device process} {
             }
         }
     }
-    lappend lines ".control" "save [join $vectors]" "set wr_singlescale" "set wr_vecnames" "set appendwrite"
-    lappend lines "foreach t [join [dict get $sweep vgs_temperatures]]" "  option temp = \$t" "  op" \
-        "  wrdata vgs.txt [join $vectors]" "end" ".endc" ".end"
+    lappend lines {*}[op_loop $vectors [dict get $sweep vgs_temperatures] vgs.txt]
     return "[join $lines \n]\n"
 }
 
@@ -309,10 +307,15 @@ proc aroset::tables::resistor_deck {kit sweep corner} {
         lappend lines "Vr$index r$index 0 [dict get $resistor volts]"
         lappend vectors "i(vr$index)"
     }
-    lappend lines ".control" "save [join $vectors]" "set wr_singlescale" "set wr_vecnames" "set appendwrite"
-    lappend lines "foreach t [join [dict get $sweep vgs_temperatures]]" "  option temp = \$t" "  op" \
-        "  wrdata resistance.txt [join $vectors]" "end" ".endc" ".end"
+    lappend lines {*}[op_loop $vectors [dict get $sweep vgs_temperatures] resistance.txt]
     return "[join $lines \n]\n"
+}
+
+# Control lines that run one op a temperature and append VECTORS to FILE each time
+proc aroset::tables::op_loop {vectors temperatures file} {
+    return [list ".control" "save [join $vectors]" "set wr_singlescale" "set wr_vecnames" "set appendwrite" \
+        "foreach t [join $temperatures]" "  option temp = \$t" "  op" "  wrdata $file [join $vectors]" "end" \
+        ".endc" ".end"]
 }
 
 # Model values of one swept device, then its impact-ionisation current and the current of its drain source
@@ -577,6 +580,7 @@ proc aroset::tables::build {plan out count} {
     dict for {device spec} [dict get $sweep devices] {
         dict set manifest lengths_$device [dict get $spec lengths]
     }
+    dict set manifest vgs_temperatures [dict get $sweep vgs_temperatures]
     dict set manifest runs [expr {[llength $runs] / 2}]
     dict set manifest jobs $count
     aroset::write_files $files
@@ -695,14 +699,12 @@ proc aroset::tables::vgs_index {handle device process} {
     return $index
 }
 
+# Temperatures of the Vgs(T) and resistor tables
 proc aroset::tables::temperatures {handle} {
-    set device [lindex [dict keys [dict filter [dict get $handle manifest] key lengths_*]] 0]
-    set device [string range $device 8 end]
-    set found {}
-    foreach name [dict keys [vgs_index $handle $device tt]] {
-        lappend found [lindex [split $name ,] 0]
+    if {![dict exists $handle manifest vgs_temperatures]} {
+        aroset::fail "[dict get $handle dir]: the manifest names no Vgs(T) temperatures (run aroset tables)"
     }
-    return [lsort -real -unique $found]
+    return [dict get $handle manifest vgs_temperatures]
 }
 
 # Vgs of a diode-connected DEVICE at a drain current density (A/um), quadratic in ln(density).

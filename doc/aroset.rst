@@ -126,7 +126,7 @@ The fit is sigma(dVth of a pair) = sqrt(2) A_VT / sqrt(WL) for the transistors, 
      - 4.640 % um
      - 1.021
 
-The tolerance follows from the sample count. The relative standard error of a sample sigma from N samples is about 1/sqrt(2(N - 1)), and 750 pairs for each device give 2.6 %. The fit must lie within four standard errors of the kit's value (1 +- 0.103), which a correct model misses for about one seed in 16,000, while a pair's sigma taken for a device's (a factor of 1.41) misses by 11 standard errors or more. The plan check refuses a pair count whose tolerance would let a factor of 1.41 pass. tests/mismatch.test checks each fit against the kit's value, and checks that sqrt(2), 1/sqrt(2), 2 and 1/2 times the kit's value all fail. The resistor heads are 0.2 to 0.6 % of the segment resistance at these sizes, so they dilute the body's relative sigma by that much, and their own mismatch adds under 0.01 %. We left both in the comparison, inside its tolerance.
+The tolerance follows from the sample count. The relative standard error of a sample sigma from N samples is about 1/sqrt(2(N - 1)), and 750 pairs for each device give 2.6 %. The fit must lie within four standard errors of the kit's value (1 +- 0.103), which a correct model misses for about one seed in 16,000, while a pair's sigma taken for a device's (a factor of 1.41) misses by 11 standard errors or more. The plan check refuses a pair count whose tolerance would let a factor of 1.41 pass. tests/mismatch.test checks each fit that `make mismatch` wrote against the kit's value, and checks that sqrt(2), 1/sqrt(2), 2 and 1/2 times the kit's value all fail. The resistor heads are 0.2 to 0.6 % of the segment resistance at these sizes, so they dilute the body's relative sigma by that much, and their own mismatch adds under 0.01 %. We left both in the comparison, inside its tolerance.
 
 Zero-drift solve
 ----------------

@@ -229,21 +229,19 @@ test mismatch-seed {the deck's seed fixes the draw, and another seed draws anew}
     list [expr {$first eq $again}] [expr {$first ne $other}] [llength $first]
 } -result {1 1 3}
 
+# the fits that make mismatch wrote before the tests, refused when missing or stale
 test mismatch-real {the real step on the committed plan agrees with the kit's coefficients} -body {
-    set out [file join $scratch real tables]
-    set plan [aroset::tables::load_plan designs/sweep_plan.tcl]
-    set lines [aroset::mismatch::build $plan $out 3]
-    set fits [aroset::mismatch::coefficients $out designs/sweep_plan.tcl]
+    set fits [aroset::mismatch::coefficients build/tables designs/sweep_plan.tcl]
     set checked [dict map {device fit} $fits {
         aroset::mismatch::compare $device [dict get $fit a_fit] [dict get $fit a_stated] [dict get $fit tolerance]
         expr {[dict get $fit tolerance] < 0.11}
     }]
-    list $checked [file isdirectory [file join $scratch real mismatch.runs nfet_03v3_nvt_w10_l0p5]] \
-        [llength [glob -directory [file join $scratch real mismatch.runs] *]]
+    list $checked [file isdirectory [file join build mismatch.runs nfet_03v3_nvt_w10_l0p5]] \
+        [llength [glob -directory [file join build mismatch.runs] *]]
 } -result {{nfet_g5v0d10v5 1 pfet_g5v0d10v5 1 nfet_03v3_nvt 1 res_xhigh_po 1} 1 12}
 
 test mismatch-real-pair-factor {the real fits against sqrt(2) times the kit's value fail} -body {
-    set fits [aroset::mismatch::coefficients [file join $scratch real tables] designs/sweep_plan.tcl]
+    set fits [aroset::mismatch::coefficients build/tables designs/sweep_plan.tcl]
     dict map {device fit} $fits {
         set failures {}
         foreach factor [list [expr {sqrt(2)}] [expr {1 / sqrt(2)}] 2 0.5] {

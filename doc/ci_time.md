@@ -35,7 +35,7 @@ The last 10 s of each are Tcl reading the data files and writing 36 MB of tables
 | signoff spec, bridgefe | none (no bench yet) |
 | signoff drc, lvs, pex, lef | one Magic extraction, Magic's DRC and KLayout's DRC deck, one netgen match |
 | signoff faults | guard_ring_deleted: one copy built with `make views`, then the ring check; dvgs_sign_flipped: tests/solve_paper.test on a patched copy, no ngspice run |
-| Tcl tests | 40 ngspice runs (tests/mismatch.test 15, tests/solve_kit.test 6, tests/tables.test 5, tests/core_hand.test 2, tests/ngspice_traps.test 2, tests/rs_drop.test 1, tests/netlist.test 1 that must fail, and 8 small runs of tests/jobs.test that load no kit), 9 Magic layout runs (tests/layout_errors.test), the ring check on 34 small GDS cases |
+| Tcl tests | 28 ngspice runs (tests/mismatch.test 3, whose check of the real fits reads what `make mismatch` wrote, tests/solve_kit.test 6, tests/tables.test 5, tests/core_hand.test 2, tests/ngspice_traps.test 2, tests/rs_drop.test 1, tests/netlist.test 1 that must fail, and 8 small runs of tests/jobs.test that load no kit), 9 Magic layout runs (tests/layout_errors.test), the ring check on 34 small GDS cases |
 | build | one xschem netlist, one Magic layout run |
 
 The architecture's budget of about 370 runs for both blocks with their faults stays the planning figure. This landing adds 80 runs, and the CI run above took about 7 minutes of its 60 on 2 cores.
