@@ -11,7 +11,7 @@ SIZING := designs/betaref/sizing.tcl
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 
-.PHONY: all tables mismatch solve views schematic netlist layout ringcheck headroom test tcltests signoff pending clean
+.PHONY: all tables mismatch solve size views schematic netlist layout ringcheck headroom test tcltests signoff pending clean
 
 all: tables mismatch solve views ringcheck
 
@@ -25,6 +25,10 @@ mismatch:
 solve: tables
 	tclsh bin/aroset solve --paper
 	tclsh bin/aroset solve betaref --jobs $(JOBS)
+
+# rewrites the committed sizing files from the tables, the fits and the solve
+size: solve mismatch
+	tclsh bin/aroset size betaref --jobs $(JOBS)
 
 # the faults' build: every view from the committed sizing, never resized
 views: schematic netlist layout
@@ -60,7 +64,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: views tables mismatch tcltests signoff pending
+test: views solve mismatch tcltests signoff pending
 	@tail -n 1 build/tests/summary.txt
 
 clean:

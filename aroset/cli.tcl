@@ -84,8 +84,11 @@ proc aroset::cli::dispatch {command arguments} {
         }
         size {
             set block [block_argument $arguments]
-            parse [lrange $arguments 1 end] {} {}
-            aroset::solve::size_main $block
+            set options [parse [lrange $arguments 1 end] {--tables --plan --solve --sizing --design --limits --jobs --out --runs} \
+                [list --tables build/tables --plan designs/sweep_plan.tcl --solve build/solve \
+                    --sizing designs/$block/sizing.tcl --design designs/$block/design.tcl \
+                    --limits signoff/$block.limits.toml --jobs [aroset::jobs::cores] --out designs/$block --runs build/size.runs]]
+            aroset::size::main $block $options
         }
         default {
             aroset::fail "unknown command \"$command\"\n$usage"

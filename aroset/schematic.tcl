@@ -3,9 +3,11 @@
 namespace eval aroset::schematic {
     variable generators {betaref aroset::schematic::betaref}
     variable xschem_header "xschem version=3.4.7 file_version=1.2"
-    variable row_length 12
-    variable column_pitch 160
-    variable row_pitch 220
+    variable group_columns 5
+    variable column_pitch 300
+    variable row_pitch 260
+    variable group_gap 200
+    variable stub 40
 }
 
 proc aroset::schematic::blocks {} {
@@ -35,34 +37,136 @@ proc aroset::schematic::run {block sizing_path design_path out} {
     return [list $schematic $symbol]
 }
 
-# Devices of the betaref core. Nets follow the reference netlist of the core.
+# Devices of betaref in four groups: core, CTAT loop, output stage and start-up.
+# A unit array is one vector instance (NAME[COUNT:1]); a chain or stack labels its inner nets as a bus.
 proc aroset::schematic::betaref {sizing kit} {
     set nunit [mos $sizing $kit nunit nmos]
+    set punit [mos $sizing $kit punit pmos]
+    set cascode [mos $sizing $kit pcascode pmos]
     set segment [resistor $sizing $kit segment]
+    set tunit [mos $sizing $kit tunit nmos]
 
-    # PTAT pair and cascode sink
-    set devices {}
-    lappend devices {*}[units M3 [aroset::dictfile::count $sizing M3 units] $nunit {D vgn G vgn S VSS B VSS} 1]
-    lappend devices {*}[units M4 [aroset::dictfile::count $sizing M4 units] $nunit {D vgp G vgn S vrs B VSS} 2]
-    lappend devices {*}[units MBN [aroset::dictfile::count $sizing Mbn units] $nunit {D vcp G vgn S VSS B VSS} 3]
-
-    # PMOS mirror with its cascodes
-    set row 4
-    foreach {name key nets} {
-        M1  M1  {D vm1 G vgp S VDD B VDD}
-        M1C M1c {D vgn G vcp S vm1 B VDD}
-        M2  M2  {D vm2 G vgp S VDD B VDD}
-        M2C M2c {D vgp G vcp S vm2 B VDD}
-        MBP Mbp {D vcp G vcp S vrb B VDD}
-    } {
-        lappend devices {*}[units $name 1 [mos $sizing $kit $key pmos] $nets $row]
+    # core: PTAT pair, cascode bias and the PMOS mirror
+    set core {}
+    lappend core [vector M3 [count $sizing M3 units] $nunit {D vgn G vgn S VSS B VSS}]
+    lappend core [vector M4 [count $sizing M4 units] $nunit {D vgp G vgn S vrs B VSS}]
+    lappend core [chain RS [count $sizing Rs segments] $segment vrs VSS rs]
+    lappend core [vector MBN [count $sizing Mbn units] $nunit {D vcp G vgn S VSS B VSS}]
+    lappend core [chain RB [count $sizing Rb segments] $segment VDD vrb rb]
+    lappend core [vector MBP 1 [mos $sizing $kit Mbp pmos] {D vcp G vcp S vrb B VDD}]
+    foreach {name key gate drain out} {M1 M1 vgp vm1 vgn  M2 M2 vgp vm2 vgp} {
+        lappend core {*}[copy $sizing $name $key $punit $cascode $segment $gate $drain $out]
     }
 
-    # resistor chains
-    lappend devices {*}[chain RS [aroset::dictfile::count $sizing Rs segments] $segment vrs VSS rs VSS 5]
-    lappend devices {*}[chain RB [aroset::dictfile::count $sizing Rb segments] $segment VDD vrb rb VSS 6]
+    # CTAT loop: op-amp, M5 and R1, compensation
+    set loop {}
+    set pair [mos $sizing $kit pair nmos]
+    set side [count $sizing pair units]
+    lappend loop [vector MA $side $pair {D vda G vr1 S vtail B VSS}]
+    lappend loop [vector MB $side $pair {D vout G vgn S vtail B VSS}]
+    set load [mos $sizing $kit load pmos]
+    set stack [count $sizing load stack]
+    lappend loop [stack MLA $stack $load VDD vda vda la]
+    lappend loop [stack MLB $stack $load VDD vout vda lb]
+    lappend loop [vector MTD [count $sizing Mtd units] $tunit {D vtb G vtb S VSS B VSS}]
+    lappend loop [vector MT [count $sizing Mt units] $tunit {D vtail G vtb S vtl B VSS}]
+    lappend loop [vector MTL [count $sizing Mtl units] $nunit {D vtl G vgn S VSS B VSS}]
+    lappend loop {*}[copy $sizing MCB Mcb $punit {} $segment vout vtb {}]
+    lappend loop {*}[copy $sizing M5 M5 $punit $cascode $segment vout vm5 vr1]
+    lappend loop [chain R1 [count $sizing R1 segments] $segment vr1 VSS r1]
+    lappend loop [vector MCAP [count $sizing cap units] [mos $sizing $kit cap nmos] {D VSS G vout S VSS B VSS}]
 
-    return [dict create ports {VDD VSS} devices $devices]
+    # output stage: the two copies into R2
+    set output {}
+    lappend output {*}[copy $sizing MP Mp $punit $cascode $segment vgp vmp VREF]
+    lappend output {*}[copy $sizing MC Mc $punit $cascode $segment vout vmc VREF]
+    lappend output [chain R2 [count $sizing R2 segments] $segment VREF VSS r2]
+
+    # start-up: two sense nodes with weak pull-ups, the core kick and the op-amp pre-bias
+    set startup [startup_devices $sizing $kit $nunit $segment]
+
+    return [dict create ports {VDD VSS VREF} groups [list \
+        core $core "CTAT loop" $loop "output stage" $output start-up $startup]]
+}
+
+proc aroset::schematic::startup_devices {sizing kit nunit segment} {
+    set devices {}
+    set pullup [mos $sizing $kit pullup pmos]
+    set stack [count $sizing pullup stack]
+    lappend devices [stack MPA $stack $pullup VDD vsc vgn pa]
+    lappend devices [stack MPB $stack $pullup VDD vsu vgn pb]
+    lappend devices [vector MSC 1 [mos $sizing $kit Msc nmos] {D vsc G vgn S VSS B VSS}]
+    set kick [mos $sizing $kit Mk nmos]
+    lappend devices [vector MK2 1 $kick {D vcp G vsc S VSS B VSS}]
+    lappend devices [vector MK3 1 $kick {D vgp G vsc S VSS B VSS}]
+    lappend devices [vector MSN 1 [mos $sizing $kit Msn nmos] {D vsu G vtb S VSS B VSS}]
+    lappend devices [vector MIP 1 [mos $sizing $kit Mip pmos] {D vsub G vsu S VDD B VDD}]
+    lappend devices [vector MIN 1 [mos $sizing $kit Min nmos] {D vsub G vsu S VSS B VSS}]
+    lappend devices [chain RREP [count $sizing Mrep degeneration] $segment VDD s_rep rrep]
+    lappend devices [vector MREP 1 [mos $sizing $kit Mrep pmos] {D vrep G vrep S s_rep B VDD}]
+    lappend devices [vector MRSW 1 [mos $sizing $kit Mrsw nmos] {D vrep G vsu S vrx B VSS}]
+    lappend devices [vector MRN [count $sizing Mrn units] $nunit {D vrx G vgn S VSS B VSS}]
+    lappend devices [vector MPASS 1 [mos $sizing $kit Mpass pmos] {D vout G vsub S vrep B VDD}]
+    return $devices
+}
+
+proc aroset::schematic::count {sizing key field} {
+    return [aroset::dictfile::count $sizing $key $field]
+}
+
+# A PMOS copy: units of the PMOS unit with their source resistor from VDD and an optional cascode.
+# Returns the resistor chain, the devices and the cascode.
+proc aroset::schematic::copy {sizing name key punit cascode segment gate drain out} {
+    set source s_[string tolower $name]
+    set units [count $sizing $key units]
+    set degeneration [count $sizing $key degeneration]
+    set devices {}
+    if {$degeneration > 0} {
+        lappend devices [chain R$name $degeneration $segment VDD $source r[string tolower $name]]
+    } else {
+        set source VDD
+    }
+    lappend devices [vector $name $units $punit [list D $drain G $gate S $source B VDD]]
+    if {$cascode ne ""} {
+        lappend devices [vector ${name}C $units $cascode [list D $out G vcp S $drain B VDD]]
+    }
+    return $devices
+}
+
+# COUNT parallel units as one instance, NAME or NAME[COUNT:1]
+proc aroset::schematic::vector {name count device nets} {
+    if {$count < 1} {
+        aroset::fail "$name needs at least one unit"
+    }
+    set label [expr {$count == 1 ? $name : "$name\[$count:1\]"}]
+    return [dict merge $device [dict create name $label nets $nets]]
+}
+
+# COUNT segments in series from TOP to BOTTOM as one instance, inner nets PREFIX[1] ..., body on VSS.
+# Pin M of the kit's resistor symbol is netlisted first, so it takes the upper end.
+proc aroset::schematic::chain {name count segment top bottom prefix} {
+    lassign [series_nets $count $top $bottom $prefix] upper lower
+    set label [expr {$count == 1 ? $name : "$name\[1:$count\]"}]
+    return [dict merge $segment [dict create name $label nets [list M $upper P $lower B VSS]]]
+}
+
+# COUNT PMOS in series from TOP (source of the first) to BOTTOM (drain of the last), gates on GATE
+proc aroset::schematic::stack {name count device top bottom gate prefix} {
+    lassign [series_nets $count $top $bottom $prefix] upper lower
+    set label [expr {$count == 1 ? $name : "$name\[1:$count\]"}]
+    return [dict merge $device [dict create name $label nets [list D $lower G $gate S $upper B VDD]]]
+}
+
+# Upper and lower end labels of a series of COUNT elements
+proc aroset::schematic::series_nets {count top bottom prefix} {
+    if {$count < 1} {
+        aroset::fail "$prefix needs at least one element"
+    }
+    if {$count == 1} {
+        return [list $top $bottom]
+    }
+    set inner "$prefix\[1:[expr {$count - 1}]\]"
+    return [list "$top,$inner" "$inner,$bottom"]
 }
 
 # A MOS entry of the sizing file, checked against the kit: {symbol NAME pins PINS params PARAMS}
@@ -105,30 +209,6 @@ proc aroset::schematic::resistor {sizing kit key} {
     return [dict create symbol $name pins [dict get $info pins] params $params]
 }
 
-# COUNT instances of one device, named NAME or NAME_1 ... NAME_COUNT
-proc aroset::schematic::units {name count device nets row} {
-    set instances {}
-    for {set index 1} {$index <= $count} {incr index} {
-        set label [expr {$count == 1 ? $name : "${name}_$index"}]
-        lappend instances [dict merge $device [dict create name $label nets $nets row $row]]
-    }
-    return $instances
-}
-
-# Segments in series from TOP to BOTTOM, inner nets PREFIX_1 ..., body on BODY.
-# Pin M of the kit's resistor symbol is netlisted first, so it takes the r0 end.
-proc aroset::schematic::chain {name count segment top bottom prefix body row} {
-    set instances {}
-    set upper $top
-    for {set index 1} {$index <= $count} {incr index} {
-        set lower [expr {$index == $count ? $bottom : "${prefix}_$index"}]
-        lappend instances [dict merge $segment [dict create name ${name}_$index \
-            nets [list M $upper P $lower B $body] row $row]]
-        set upper $lower
-    }
-    return $instances
-}
-
 proc aroset::schematic::number {value} {
     return [format %g $value]
 }
@@ -147,44 +227,80 @@ proc aroset::schematic::header {note} {
 }
 
 proc aroset::schematic::schematic_text {circuit note} {
-    variable row_length
+    variable group_columns
     variable column_pitch
     variable row_pitch
+    variable group_gap
+    variable stub
 
     set lines [list "G {}" "K {}" "V {}" "S {}" "E {}"]
-    lappend lines "T \{$note\} 0 -200 0 0 0.3 0.3 \{\}"
+    lappend lines "T \{$note\} 0 -320 0 0 0.3 0.3 \{\}"
 
     # ports
     set x 0
     set index 0
     foreach port [dict get $circuit ports] {
-        lappend lines "C {iopin.sym} $x -120 0 0 {name=p[incr index] lab=$port}"
-        incr x 120
+        lappend lines "C {iopin.sym} $x -240 0 0 {name=p[incr index] lab=$port}"
+        incr x 140
     }
 
-    # devices, one group a row, with a label on every pin
+    # groups two a row, each a titled grid of instances; every pin leaves on a short wire
     set label 0
-    set row_start 0
-    set previous ""
-    set column 0
-    foreach device [dict get $circuit devices] {
-        if {[dict get $device row] ne $previous || $column == $row_length} {
-            if {$previous ne ""} {
-                incr row_start $row_pitch
+    set wire 0
+    set group_index 0
+    set origin_y 0
+    set band 0
+    foreach {title devices} [dict get $circuit groups] {
+        set column_offset [expr {($group_index % 2) * ($group_columns * $column_pitch + $group_gap)}]
+        if {$group_index % 2 == 0 && $group_index > 0} {
+            incr origin_y [expr {$band + $group_gap}]
+            set band 0
+        }
+        set rows [expr {([llength $devices] + $group_columns - 1) / $group_columns}]
+        set band [expr {max($band, $rows * $row_pitch)}]
+        lappend lines "T \{$title\} [expr {$column_offset}] [expr {$origin_y - 130}] 0 0 0.5 0.5 \{\}"
+        set position 0
+        foreach device $devices {
+            set x [expr {$column_offset + ($position % $group_columns) * $column_pitch + 80}]
+            set y [expr {$origin_y + ($position / $group_columns) * $row_pitch}]
+            incr position
+            set params [linsert [dict get $device params] 0 name [dict get $device name]]
+            lappend lines "C \{[dict get $device symbol]\} $x $y 0 0 \{[attributes $params]\}"
+            dict for {pin net} [dict get $device nets] {
+                lassign [dict get $device pins $pin] dx dy
+                set px [expr {$x + $dx}]
+                set py [expr {$y + $dy}]
+                # gates to the left, drains and sources up or down, bodies down beside the source
+                if {$dy < -1} {
+                    set ex $px
+                    set ey [expr {$py - $stub}]
+                    set flip 1
+                    set points [list $px $py $ex $ey]
+                } elseif {$dy > 1} {
+                    set ex $px
+                    set ey [expr {$py + $stub}]
+                    set flip 1
+                    set points [list $px $py $ex $ey]
+                } elseif {$dx < 0} {
+                    set ex [expr {$px - $stub}]
+                    set ey $py
+                    set flip 0
+                    set points [list $px $py $ex $ey]
+                } else {
+                    set ex [expr {$px + 6}]
+                    set ey [expr {$py + 30 + $stub}]
+                    set flip 0
+                    set points [list $px $py $ex $py $ex $py $ex $ey]
+                }
+                foreach {x1 y1 x2 y2} $points {
+                    if {$x1 != $x2 || $y1 != $y2} {
+                        lappend lines "N [number $x1] [number $y1] [number $x2] [number $y2] {lab=[lindex [split $net ,] 0]}"
+                    }
+                }
+                lappend lines "C {lab_pin.sym} [number $ex] [number $ey] 0 $flip {name=l[incr label] lab=$net}"
             }
-            set previous [dict get $device row]
-            set column 0
         }
-        set x [expr {$column * $column_pitch + 40}]
-        set y $row_start
-        incr column
-        set params [linsert [dict get $device params] 0 name [dict get $device name]]
-        lappend lines "C \{[dict get $device symbol]\} $x $y 0 0 \{[attributes $params]\}"
-        dict for {pin net} [dict get $device nets] {
-            lassign [dict get $device pins $pin] dx dy
-            set flip [expr {$dx < 0 ? 0 : 1}]
-            lappend lines "C {lab_pin.sym} [number [expr {$x + $dx}]] [number [expr {$y + $dy}]] 0 $flip {name=l[incr label] lab=$net}"
-        }
+        incr group_index
     }
     return "[header $note][join $lines \n]\n"
 }

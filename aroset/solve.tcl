@@ -55,13 +55,6 @@ proc aroset::solve::paper_main {} {
 }
 
 # Sizing stub, refused while the recompute fails
-proc aroset::solve::size_main {block} {
-    if {[catch {paper_check} message]} {
-        aroset::fail "refused: $message"
-    }
-    puts "the paper recompute holds (R1/Rs = [paper_check]); no sizing is written yet, so designs/$block/sizing.tcl stands"
-}
-
 # Kit solve
 
 namespace eval aroset::solve {

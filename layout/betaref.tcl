@@ -1,17 +1,16 @@
-# Magic layout of the betaref core from the sizing file (env SIZING, OUT and LEF)
+# Magic layout of betaref from the sizing file (env SIZING, OUT and LEF)
 
 set layout_dir [file dirname [file normalize [info script]]]
 source [file join $layout_dir devices.tcl]
 source [file join $layout_dir routing.tcl]
 
-# Ends of every resistor that resistor_order may name, first end first
-set resistor_ends {
-    Rs {vrs VSS}
-    Rb {VDD vrb}
-}
+# Ports in pin order, with their use
+set ports {VDD power VSS ground VREF signal}
 
 # Nets that benches probe or force, labelled in the top cell
-set probed_nets {vgn vgp vcp vrs vrb vm1 vm2}
+set probed_nets {vgn vgp vcp vrs vrb vm1 vm2 vr1 vout vtb vtail vda}
+
+set instances [dict create]
 
 # Sizing access
 
@@ -70,15 +69,101 @@ proc smallest_odd {value} {
     return [expr {$count % 2 ? $count : $count + 1}]
 }
 
-# NMOS: the M3/M4 array with its dummy ring, and Mbn beside it
+# Device cells of a sizing entry, with the entry's name on a size that the kit refuses
+proc entry_mos {sizing name kind {w {}}} {
+    lassign [need_device $sizing $name $kind] model width length
+    if {$w ne ""} {
+        set width $w
+    }
+    if {[catch {layout::mos $model $width $length} result]} {
+        if {[string match "unknown model *" $result]} {
+            error $result
+        }
+        error "$name: $result"
+    }
+    return $result
+}
+
+# Number and width of parallel fingers no wider than widest. Each finger
+# stays on the 5 nm grid, so the fingers add up to exactly w.
+proc fingers {w widest} {
+    set steps [expr {int(round($w * 200))}]
+    set count [expr {max(1, int(ceil($w / $widest - 1e-9)))}]
+    while {$steps % $count} {
+        incr count
+    }
+    return [list $count [expr {$steps / $count / 200.0}]]
+}
+
+# Folded device of an entry with its own w: {cell fingers}
+proc folded_mos {sizing name kind widest} {
+    lassign [need_device $sizing $name $kind] model w l
+    lassign [fingers $w $widest] count finger
+    return [list [entry_mos $sizing $name $kind $finger] $count]
+}
+
+proc instance {role} {
+    global instances
+    dict incr instances $role
+    return ${role}_[dict get $instances $role]
+}
+
+proc entry {device role nets} {
+    return [list $device $nets [instance $role]]
+}
+
+# Items side by side from x with gap between cell edges: {items right_edge}
+proc pack {entries x gap} {
+    set items {}
+    set right $x
+    foreach entry $entries {
+        lassign $entry device nets name
+        lassign [dict get $device bbox] x1 y1 x2 y2
+        lappend items [layout::item $device [expr {$x - $x1}] $nets $name]
+        set right [expr {$x + $x2 - $x1}]
+        set x [expr {$right + $gap}]
+    }
+    return [list $items $right]
+}
+
+# Entries split into rows of at most capacity, as evenly as they go
+proc chunks {entries capacity} {
+    set count [llength $entries]
+    set rows [expr {max(1, ($count + $capacity - 1) / $capacity)}]
+    set size [expr {($count + $rows - 1) / $rows}]
+    set result {}
+    for {set k 0} {$k < $count} {incr k $size} {
+        lappend result [lrange $entries $k [expr {$k + $size - 1}]]
+    }
+    return $result
+}
+
+proc capacity {device width gap {reserved 0}} {
+    set pitch [expr {[dict get $device width] + $gap}]
+    return [expr {max(1, int(($width + $gap - $reserved) / $pitch))}]
+}
+
+# Series stack from first to last, each device's drain the next one's source
+proc stack_entries {device role gate first last count} {
+    set node [string tolower $role]
+    set entries {}
+    for {set k 1} {$k <= $count} {incr k} {
+        set source [expr {$k == 1 ? $first : "${node}_[expr {$k - 1}]"}]
+        set drain [expr {$k == $count ? $last : "${node}_$k"}]
+        lappend entries [entry $device $role$k [list gate $gate source $source drain $drain]]
+    }
+    return $entries
+}
+
+# NMOS: the M3/M4 array with its dummy ring, Mbn, Mtl and the tail beside it
 
 proc nmos_block {sizing} {
-    lassign [need_device $sizing nunit nfet] model w l
-    set unit [layout::mos $model $w $l]
+    set unit [entry_mos $sizing nunit nfet]
     set beta [need_count $sizing beta]
     set m3 [need_count $sizing M3 units]
     set m4 [need_count $sizing M4 units]
     set mbn [need_count $sizing Mbn units]
+    set mtl [need_count $sizing Mtl units]
     set ring [need_count $sizing dummy_ring]
     if {$beta < 1 || $m3 < 1} {
         error "sizing: beta and M3 units must be at least 1"
@@ -125,11 +210,14 @@ proc nmos_block {sizing} {
         M3 {gate vgn drain vgn source VSS}
         M4 {gate vgn drain vgp source vrs}
         MBN {gate vgn drain vcp source VSS}
+        MTD {gate vtb drain vtb source VSS}
+        MT {gate vtb drain vtail source vtl}
+        MTL {gate vgn drain vtl source VSS}
         DN {gate VSS drain VSS source VSS}
     }
-    set pitch [expr {[dict get $unit width] + [layout::um 0.5]}]
+    set gap [layout::um 0.5]
+    set pitch [expr {[dict get $unit width] + $gap}]
     set left [expr {-[lindex [dict get $unit bbox] 0]}]
-    set count [dict create]
     set all_rows [expr {$rows + 2 * $ring}]
     set all_columns [expr {$columns + 2 * $ring}]
     set block_rows {}
@@ -141,142 +229,388 @@ proc nmos_block {sizing} {
             if {[dict exists $roles $site]} {
                 set role [dict get $roles $site]
             }
-            dict incr count $role
             lappend row [layout::item $unit [expr {$c * $pitch + $left}] \
-                [dict get $nets $role] ${role}_[dict get $count $role]]
+                [dict get $nets $role] [instance $role]]
         }
         lappend block_rows $row
     }
 
-    # Mbn in columns right of the array, on its inner rows
+    # Mbn and then Mtl in columns right of the array, on its inner rows, so
+    # that Mtl ends up next to the tail
     set inner [expr {max($rows, 1)}]
-    set start [expr {$all_columns * $pitch + [layout::um 1.5]}]
-    for {set k 0} {$k < $mbn} {incr k} {
+    set x [expr {$all_columns * $pitch - $gap + [layout::um 1.5]}]
+    set roles [concat [lrepeat $mbn MBN] [lrepeat $mtl MTL]]
+    set k 0
+    foreach role $roles {
         set r [expr {$ring + $k % $inner}]
-        set x [expr {$start + ($k / $inner) * $pitch + $left}]
+        set ox [expr {$x + ($k / $inner) * $pitch + $left}]
         lset block_rows $r [concat [lindex $block_rows $r] \
-            [list [layout::item $unit $x [dict get $nets MBN] MBN_[expr {$k + 1}]]]]
+            [list [layout::item $unit $ox [dict get $nets $role] [instance $role]]]]
+        incr k
+    }
+    set x [expr {$x + (([llength $roles] + $inner - 1) / $inner) * $pitch}]
+
+    # Tail in its own columns, Mt in the middle of the Mtd units, dummies on the ring rows
+    set tail [entry_mos $sizing tunit nfet]
+    set mtd [need_count $sizing Mtd units]
+    set mt [need_count $sizing Mt units]
+    set half [expr {$mtd / 2}]
+    set roles [concat [lrepeat $half MTD] [lrepeat $mt MT] [lrepeat [expr {$mtd - $half}] MTD]]
+    set tail_columns [expr {([llength $roles] + $inner - 1) / $inner}]
+    set tail_pitch [expr {[dict get $tail width] + $gap}]
+    set tail_left [expr {-[lindex [dict get $tail bbox] 0]}]
+    for {set c 0} {$c < $tail_columns} {incr c} {
+        set ox [expr {$x + $c * $tail_pitch + $tail_left}]
+        for {set r 0} {$r < $all_rows} {incr r} {
+            set k [expr {$c * $inner + $r - $ring}]
+            set role DN
+            if {$r >= $ring && $r < $ring + $inner && $k < [llength $roles]} {
+                set role [lindex $roles $k]
+            }
+            lset block_rows $r [concat [lindex $block_rows $r] \
+                [list [layout::item $tail $ox [dict get $nets $role] [instance $role]]]]
+        }
     }
     return [layout::block nmos $block_rows]
 }
 
-# PMOS: mirror, cascodes and Mbp in two columns, end dummy rows at both ends
+# Op-amp: the input pair in two rows of fingers, A and B in ABBA order and
+# the second row the first one's complement, and the compensation capacitor
+# beside them as far as width allows, the rest in rows of its own above
 
-proc pmos_block {sizing} {
-    set ends [need_count $sizing pmos_end_dummies]
-
-    # M1 and M2 in halves, crossed over two rows
-    foreach name {M1 M2 M1c M2c Mbp} {
-        lassign [need_device $sizing $name pfet] model w l
-        if {$name in {M1 M2}} {
-            set w [expr {$w / 2.0}]
-        }
-        if {[catch {layout::mos $model $w $l} result]} {
-            error "$name: $result"
-        }
-        set device($name) $result
-    }
+proc amp_block {sizing width} {
+    set widest [need $sizing nunit w]
+    set ends [need_count $sizing dummy_ring]
+    lassign [folded_mos $sizing pair nfet $widest] finger count
+    set per_side [expr {[need_count $sizing pair units] * $count}]
+    lassign [folded_mos $sizing cap nfet $widest] plate plates
+    set plates [expr {[need_count $sizing cap units] * $plates}]
 
     set nets {
-        M1 {gate vgp source VDD drain vm1}
-        M2 {gate vgp source VDD drain vm2}
-        M1c {gate vcp source vm1 drain vgn}
-        M2c {gate vcp source vm2 drain vgp}
-        Mbp {gate vcp source vrb drain vcp}
-        DP {gate VDD source VDD drain VDD}
+        MA {gate vr1 drain vda source vtail}
+        MB {gate vgn drain vout source vtail}
+        MCAP {gate vout drain VSS source VSS}
+        DA {gate VSS drain VSS source VSS}
     }
-    set plan {}
-    for {set k 0} {$k < $ends} {incr k} {
-        lappend plan [list DP:M1 DP:M1]
-    }
-    lappend plan {M1 M2} {M2 M1} {M1c M2c} {Mbp DP:Mbp}
-    for {set k 0} {$k < $ends} {incr k} {
-        lappend plan [list DP:Mbp DP:Mbp]
+    set plate_gap [layout::um 0.5]
+    set pair_rows {}
+    set right 0
+    foreach flip {0 1} {
+        set entries {}
+        for {set k 0} {$k < $ends} {incr k} {
+            lappend entries [entry $finger DA [dict get $nets DA]]
+        }
+        for {set k 0} {$k < $per_side} {incr k} {
+            set side [expr {($k % 4 == 0 || $k % 4 == 3) ^ $flip ? "MA" : "MB"}]
+            lappend entries [entry $finger $side [dict get $nets $side]]
+        }
+        for {set k 0} {$k < $ends} {incr k} {
+            lappend entries [entry $finger DA [dict get $nets DA]]
+        }
+        lassign [pack $entries 0 [layout::um 1.1]] row right
+        lappend pair_rows $row
     }
 
-    set widest 0
-    foreach name [array names device] {
-        set widest [expr {max($widest, [dict get $device($name) width])}]
+    # Plates beside the pair, the same number in both rows
+    set start [expr {$right + [layout::um 1.5]}]
+    set beside [expr {min($plates / 2, [capacity $plate [expr {$width - $start}] $plate_gap])}]
+    if {$start + [dict get $plate width] > $width} {
+        set beside 0
     }
-    set pitch [expr {$widest + [layout::um 0.6]}]
-    set count [dict create]
     set block_rows {}
-    foreach entries $plan {
-        set row {}
-        set column 0
-        foreach entry $entries {
-            lassign [split $entry :] role shape
-            if {$shape eq ""} {
-                set shape $role
-            }
-            set cell $device($shape)
-            lassign [dict get $cell bbox] x1 y1 x2 y2
-            set x [expr {$column * $pitch + ($pitch - $x1 - $x2) / 2}]
-            dict incr count $role
-            lappend row [layout::item $cell $x [dict get $nets $role] \
-                [string toupper $role]_[dict get $count $role]]
-            incr column
+    foreach row $pair_rows {
+        set entries {}
+        for {set k 0} {$k < $beside} {incr k} {
+            lappend entries [entry $plate MCAP [dict get $nets MCAP]]
         }
-        lappend block_rows $row
+        lassign [pack $entries $start $plate_gap] caps
+        lappend block_rows [concat $row $caps]
+    }
+    set entries {}
+    for {set k [expr {2 * $beside}]} {$k < $plates} {incr k} {
+        lappend entries [entry $plate MCAP [dict get $nets MCAP]]
+    }
+    if {[llength $entries]} {
+        foreach chunk [chunks $entries [capacity $plate $width $plate_gap]] {
+            lappend block_rows [lindex [pack $chunk 0 $plate_gap] 0]
+        }
+    }
+    return [layout::block amp $block_rows]
+}
+
+# PMOS: mirrors side by side with end dummies, cascodes and Mbp, loads
+
+proc pmos_block {sizing width} {
+    set ends [need_count $sizing pmos_end_dummies]
+    set unit [entry_mos $sizing punit pfet]
+    set cascode [entry_mos $sizing pcascode pfet]
+    set gap [layout::um 0.6]
+    set dummy {gate VDD source VDD drain VDD}
+
+    # Mirror, its source resistor's node and the cascode's drain
+    set mirrors {
+        M1 vgp vgn  M2 vgp vgp  Mp vgp VREF  M5 vout vr1  Mc vout VREF  Mcb vout {}
+    }
+    set units [dict create]
+    set most 0
+    foreach {name gate out} $mirrors {
+        dict set units $name [need_count $sizing $name units]
+        set most [expr {max($most, [dict get $units $name])}]
+    }
+    set entries {}
+    set cascodes {}
+    for {set k 0} {$k < $most} {incr k} {
+        foreach {name gate out} $mirrors {
+            if {$k >= [dict get $units $name]} {
+                continue
+            }
+            set node [string tolower $name]
+            set source [expr {[need_count $sizing $name degeneration] ? "s_$node" : "VDD"}]
+            if {$out eq ""} {
+                lappend entries [entry $unit [string toupper $name] \
+                    [list gate $gate source $source drain vtb]]
+            } else {
+                lappend entries [entry $unit [string toupper $name] \
+                    [list gate $gate source $source drain v$node]]
+                lappend cascodes [entry $cascode [string toupper $name]C \
+                    [list gate vcp source v$node drain $out]]
+            }
+        }
+    }
+
+    set block_rows {}
+    set reserved [expr {2 * $ends * ([dict get $unit width] + $gap)}]
+    foreach chunk [chunks $entries [capacity $unit $width $gap $reserved]] {
+        set row {}
+        for {set k 0} {$k < $ends} {incr k} {
+            lappend row [entry $unit DP $dummy]
+        }
+        lappend row {*}$chunk
+        for {set k 0} {$k < $ends} {incr k} {
+            lappend row [entry $unit DP $dummy]
+        }
+        lappend block_rows [lindex [pack $row 0 $gap] 0]
+    }
+
+    set row {}
+    for {set k 0} {$k < $ends} {incr k} {
+        lappend row [entry $cascode DP $dummy]
+    }
+    lappend row {*}$cascodes
+    for {set k 0} {$k < $ends} {incr k} {
+        lappend row [entry $cascode DP $dummy]
+    }
+    lappend row [entry [entry_mos $sizing Mbp pfet] MBP {gate vcp source vrb drain vcp}]
+    foreach chunk [chunks $row [capacity $cascode $width $gap]] {
+        lappend block_rows [lindex [pack $chunk 0 $gap] 0]
+    }
+
+    # Load: two series stacks, side A diode-connected
+    set load [entry_mos $sizing load pfet]
+    set stack [need_count $sizing load stack]
+    foreach role {MLA MLB} last {vda vout} {
+        set chain [stack_entries $load $role vda VDD $last $stack]
+        foreach chunk [chunks $chain [capacity $load $width $gap]] {
+            lappend block_rows [lindex [pack $chunk 0 $gap] 0]
+        }
     }
     return [layout::block pmos $block_rows]
 }
 
-# Resistors: one row of segments in resistor_order, a dummy at each end.
-# Segment k of a resistor joins node k-1 to node k, top and bottom taking
-# turns so that every strap stays on one side of the row.
-
-proc resistor_block {sizing} {
-    global resistor_ends
-    lassign [need_device $sizing segment res] model w l
-    set segment [layout::resistor_segment $model $w $l]
-    set pitch [layout::segment_pitch $model $w $l]
-    set order [need $sizing resistor_order]
-    set dummies [need_count $sizing resistor_end_dummies]
-
-    set used [dict create]
-    foreach name $order {
-        if {![dict exists $resistor_ends $name]} {
-            error "resistor_order names $name, which has no ends in the layout"
+# Entries added at the right ends of a block's rows, each in the first row
+# that it fits within width; rows past the block's last one are added
+proc fill_rows {block entries width} {
+    set gap [layout::um 0.5]
+    set rows [dict get $block rows]
+    set ends [lmap row $rows {
+        set right 0
+        foreach item $row {
+            set right [expr {max($right, [dict get $item x] + [lindex [dict get $item device bbox] 2])}]
         }
-        dict incr used $name
-    }
-    dict for {name count} $used {
-        set segments [need_count $sizing $name segments]
-        if {$segments != $count} {
-            error "resistor_order has $count segments of $name, the sizing $segments"
+        expr {$right + [layout::um 1.5]}
+    }]
+    set names {}
+    foreach entry $entries {
+        set size [dict get [lindex $entry 0] width]
+        set index 0
+        while {$index < [llength $rows] && [lindex $ends $index] + $size > $width} {
+            incr index
         }
-    }
-
-    set places [concat [lrepeat $dummies RD] $order [lrepeat $dummies RD]]
-    set left [expr {-[lindex [dict get $segment bbox] 0]}]
-    set seen [dict create]
-    set row {}
-    set index 0
-    foreach name $places {
-        dict incr seen $name
-        set k [dict get $seen $name]
-        if {$name eq "RD"} {
-            set nets {top VSS bottom VSS}
-        } else {
-            lassign [dict get $resistor_ends $name] first last
-            set node [string tolower $name]
-            set from [expr {$k == 1 ? $first : "${node}_[expr {$k - 1}]"}]
-            set to [expr {$k == [dict get $used $name] ? $last : "${node}_$k"}]
-            if {$k % 2} {
-                set nets [list top $from bottom $to]
-            } else {
-                set nets [list bottom $from top $to]
-            }
+        if {$index == [llength $rows]} {
+            lappend rows {}
+            lappend ends 0
         }
-        lappend row [layout::item $segment [expr {$index * $pitch + $left}] $nets \
-            [string toupper $name]_$k]
-        incr index
+        lassign [pack [list $entry] [lindex $ends $index] $gap] items right
+        lset rows $index [concat [lindex $rows $index] $items]
+        lset ends $index [expr {$right + $gap}]
+        lappend names [lindex $entry 2]
     }
-    return [layout::block resistors [list $row]]
+    dict set block rows $rows
+    return [layout::settle_rows $block $names]
 }
 
-# Guard ring: closed p+ substrate ring around the whole core, tied to VSS.
+# Resistor chains: {name segments first_end last_end}
+
+proc resistor_chains {sizing} {
+    set chains {}
+    foreach {name first last} {Rs vrs VSS R1 vr1 VSS R2 VREF VSS Rb VDD vrb} {
+        lappend chains [list $name [need_count $sizing $name segments] $first $last]
+    }
+    foreach name {M1 M2 Mp M5 Mc Mcb} {
+        set segments [need_count $sizing $name degeneration]
+        if {$segments > 0} {
+            lappend chains [list R$name $segments VDD s_[string tolower $name]]
+        }
+    }
+    return $chains
+}
+
+# Two chains merged so that each one's segments spread evenly over the run
+proc interleave {first second} {
+    set merged {}
+    set i 0
+    set j 0
+    set m [llength $first]
+    set n [llength $second]
+    while {$i < $m || $j < $n} {
+        if {$j >= $n || ($i < $m && ($i + 0.5) * $n <= ($j + 0.5) * $m)} {
+            lappend merged [lindex $first $i]
+            incr i
+        } else {
+            lappend merged [lindex $second $j]
+            incr j
+        }
+    }
+    return $merged
+}
+
+# Resistors: every segment in rows no wider than width, a dummy at each end
+# of every row, R1 and R2 interleaved. Segment k of a chain joins node k-1 to
+# node k, top and bottom taking turns so that neighbouring segments of one
+# chain share a strap on one side of the row.
+
+proc resistor_block {sizing chains width} {
+    lassign [need_device $sizing segment res] model w l
+    set segment [layout::resistor_segment $model $w $l]
+    # Rows face each other across a channel, so the pitch leaves room for a
+    # stub of the next row half a pitch along
+    set reach [expr {[layout::rule stub] + [layout::rule stub_space]}]
+    set pitch [expr {max([layout::segment_pitch $model $w $l], 2 * $reach + [layout::um 0.02])}]
+    set dummies [need_count $sizing resistor_end_dummies]
+
+    set runs [dict create]
+    set ends [dict create]
+    foreach chain $chains {
+        lassign $chain name segments first last
+        if {$segments < 1} {
+            error "sizing: $name needs at least one segment"
+        }
+        dict set ends $name [list $first $last $segments]
+        set run {}
+        for {set k 1} {$k <= $segments} {incr k} {
+            lappend run [list $name $k]
+        }
+        dict set runs $name $run
+    }
+    set places {}
+    dict for {name run} $runs {
+        if {$name eq "R2" && [dict exists $runs R1]} {
+            continue
+        }
+        if {$name eq "R1" && [dict exists $runs R2]} {
+            set run [interleave $run [dict get $runs R2]]
+        }
+        lappend places {*}$run
+    }
+
+    set usable [expr {max($pitch, $width - 2 * $dummies * $pitch)}]
+    set left [expr {-[lindex [dict get $segment bbox] 0]}]
+    # Rows may run a tenth over width rather than add a row
+    set count [llength $places]
+    set rows [expr {max(1, int(ceil($count * $pitch / double($usable) - 0.1)))}]
+    set block_rows {}
+    foreach chunk [chunks $places [expr {($count + $rows - 1) / $rows}]] {
+        set row {}
+        set index 0
+        foreach place [concat [lrepeat $dummies {RD 0}] $chunk [lrepeat $dummies {RD 0}]] {
+            lassign $place name k
+            if {$name eq "RD"} {
+                set nets {top VSS bottom VSS}
+            } else {
+                lassign [dict get $ends $name] first last count
+                set node [string tolower $name]
+                set from [expr {$k == 1 ? $first : "${node}_[expr {$k - 1}]"}]
+                set to [expr {$k == $count ? $last : "${node}_$k"}]
+                if {$k % 2} {
+                    set nets [list top $from bottom $to]
+                } else {
+                    set nets [list bottom $from top $to]
+                }
+            }
+            lappend row [layout::item $segment [expr {$index * $pitch + $left}] $nets \
+                [instance [string toupper $name]]]
+            incr index
+        }
+        lappend block_rows $row
+    }
+    return [layout::block resistors $block_rows]
+}
+
+# Start-up: pull-up stacks, the kick devices, the inverter, the replica and
+# the pass device, with the replica's source resistor. Returns the chains,
+# the NMOS entries, the PMOS entries for free row ends, the pull-up block and
+# the nets to label.
+
+proc startup {sizing width} {
+    set chains [list [list RREP [need_count $sizing Mrep degeneration] VDD s_rep]]
+    set widest [need $sizing nunit w]
+
+    # NMOS
+    set unit [entry_mos $sizing nunit nfet]
+    set entries {}
+    for {set k [need_count $sizing Mrn units]} {$k > 0} {incr k -1} {
+        lappend entries [entry $unit MRN {gate vgn drain vrx source VSS}]
+    }
+    foreach {name role nets} {
+        Msc MSC {gate vgn drain vsc source VSS}
+        Msn MSN {gate vtb drain vsu source VSS}
+        Mk MK2 {gate vsc drain vcp source VSS}
+        Mk MK3 {gate vsc drain vgp source VSS}
+        Min MIN {gate vsu drain vsub source VSS}
+        Mrsw MRSW {gate vsu drain vrep source vrx}
+    } {
+        lassign [folded_mos $sizing $name nfet $widest] cell count
+        for {set k 0} {$k < $count} {incr k} {
+            lappend entries [entry $cell $role $nets]
+        }
+    }
+
+    # PMOS: the two pull-up stacks in their own block, the replica, inverter
+    # and pass device apart
+    set gap [layout::um 0.6]
+    set pullup [entry_mos $sizing pullup pfet]
+    set stack [need_count $sizing pullup stack]
+    set block_rows {}
+    foreach role {MPA MPB} last {vsc vsu} {
+        set chain [stack_entries $pullup $role vgn VDD $last $stack]
+        foreach chunk [chunks $chain [capacity $pullup $width $gap]] {
+            lappend block_rows [lindex [pack $chunk 0 $gap] 0]
+        }
+    }
+    set source [expr {[need_count $sizing Mrep degeneration] ? "s_rep" : "VDD"}]
+    set replica [list \
+        [entry [entry_mos $sizing Mrep pfet] MREP [list gate vrep drain vrep source $source]] \
+        [entry [entry_mos $sizing Mip pfet] MIP {gate vsu drain vsub source VDD}] \
+        [entry [entry_mos $sizing Mpass pfet] MPASS {gate vsub drain vout source vrep}]]
+    set pmos [layout::block startup_pmos $block_rows]
+
+    if {$source eq "VDD"} {
+        set chains {}
+    }
+    return [list $chains $entries $replica $pmos {vsu vsc vsub vrep}]
+}
+
+# Guard ring: closed p+ substrate ring around the whole cell, tied to VSS.
 # Its own via stack joins the VSS spine to the ring's bottom side.
 
 proc draw_substrate_ring {ring width vss_x vss_bottom} {
@@ -299,8 +633,9 @@ proc draw_substrate_ring {ring width vss_x vss_bottom} {
         [expr {$via1_x + $half_via1}] [expr {$y + $half_via1}]
 }
 
-# Nets in more than one channel get a spine; VDD and VSS always do
-proc spine_nets {all_stubs} {
+# Nets in more than one channel get a spine, and so do the ports and the
+# labelled nets
+proc spine_nets {all_stubs forced} {
     set presence [dict create]
     foreach stubs $all_stubs {
         foreach channel_stubs $stubs {
@@ -310,6 +645,11 @@ proc spine_nets {all_stubs} {
         }
     }
     set spines {VDD VSS}
+    foreach net $forced {
+        if {$net ni $spines} {
+            lappend spines $net
+        }
+    }
     dict for {net count} $presence {
         if {$count > 1 && $net ni $spines} {
             lappend spines $net
@@ -318,7 +658,40 @@ proc spine_nets {all_stubs} {
     return $spines
 }
 
-# n-well over the PMOS block, its n+ ring, well taps in the channels, and a
+# Spine columns from x0: VDD and VSS each have their own, other spines share
+# a column wherever their spans keep 1 um apart
+proc spine_columns {spines spans x0} {
+    set pitch [layout::rule spine_pitch]
+    set space [layout::um 1.0]
+    set places [dict create VDD $x0 VSS [expr {$x0 + $pitch}]]
+    set order {}
+    foreach net $spines {
+        if {$net ni {VDD VSS}} {
+            lappend order [list $net {*}[dict get $spans $net]]
+        }
+    }
+    set tops {}
+    foreach entry [lsort -integer -index 1 [lsort -index 0 $order]] {
+        lassign $entry net bottom top
+        set column -1
+        for {set k 0} {$k < [llength $tops]} {incr k} {
+            if {[lindex $tops $k] + $space <= $bottom} {
+                set column $k
+                break
+            }
+        }
+        if {$column < 0} {
+            set column [llength $tops]
+            lappend tops $top
+        } else {
+            lset tops $column $top
+        }
+        dict set places $net [expr {$x0 + (2 + $column) * $pitch}]
+    }
+    return $places
+}
+
+# n-well over a PMOS block, its n+ ring, well taps in the channels, and a
 # metal2 strap from the ring's bottom side to the VDD spine
 proc draw_well {pmos ring well ring_width vdd_x} {
     lassign $ring x1 y1 x2 y2
@@ -336,7 +709,6 @@ proc draw_well {pmos ring well ring_width vdd_x} {
         [expr {$vdd_x + [layout::rule spine] / 2}] [expr {$y + $half_track}]
     layout::paint_rect m2contact [expr {$x - $half_via}] [expr {$y - $half_via}] \
         [expr {$x + $half_via}] [expr {$y + $half_via}]
-    return $y
 }
 
 proc grow {rect by} {
@@ -344,63 +716,146 @@ proc grow {rect by} {
     return [list [expr {$x1 - $by}] [expr {$y1 - $by}] [expr {$x2 + $by}] [expr {$y2 + $by}]]
 }
 
-proc build {sizing_path out lef_path} {
-    global probed_nets
-    set sizing [read_sizing $sizing_path]
-    set top [need $sizing block]
+# Placement for one width, with the blocks stacked bottom to top, the spines
+# to their right and the substrate ring around them all
+proc plan {sizing width} {
+    global probed_nets ports instances
+    set instances [dict create]
+    set nmos [nmos_block $sizing]
+    set amp [amp_block $sizing $width]
+    set width [expr {max($width, [layout::block_width $amp])}]
+    set chains [resistor_chains $sizing]
+    set pmos_blocks [list [pmos_block $sizing $width]]
+    set labelled $probed_nets
 
-    layout::init_units
-    layout::init_rules
-    set blocks [list [resistor_block $sizing] [nmos_block $sizing] [pmos_block $sizing]]
+    # Start-up circuit; single devices take the free ends of the core rows,
+    # and the pull-up rows go on top of the PMOS block in its n-well
+    lassign [startup $sizing $width] startup_chains startup_nmos startup_pmos pullups startup_nets
+    lappend chains {*}$startup_chains
+    set nmos [fill_rows $nmos $startup_nmos $width]
+    set pmos [fill_rows [lindex $pmos_blocks 0] $startup_pmos $width]
+    dict set pmos rows [concat [dict get $pmos rows] [dict get $pullups rows]]
+    lset pmos_blocks 0 $pmos
+    lappend labelled {*}$startup_nets
+
+    # Bottom to top: resistors, NMOS, the op-amp, then the PMOS block in its n-well
+    set blocks [concat [list [resistor_block $sizing $chains $width] $nmos $amp] $pmos_blocks]
+    set first_well 3
 
     # Channels and spines
     set all_stubs {}
+    set settled {}
     foreach block $blocks {
+        set block [layout::settle_rows $block]
         set stubs [layout::channel_stubs $block]
         set channel 0
         foreach channel_stubs $stubs {
             layout::check_stubs $block $channel $channel_stubs
             incr channel
         }
+        lappend settled $block
         lappend all_stubs $stubs
     }
-    set spines [spine_nets $all_stubs]
+    set spines [spine_nets $all_stubs [concat [dict keys $ports] $labelled]]
 
-    # Blocks bottom to top: resistors, NMOS, then PMOS inside its n+ ring
     set ring_width [layout::um 0.86]
     set ring_clearance [layout::um 0.6]
     set well_margin [layout::um 0.5]
     set well_reach [expr {$ring_clearance + $ring_width + $well_margin}]
-    set gaps [list 0 [layout::um 2.0] [expr {[layout::um 3.0] + $well_reach}]]
     set y 0
     set placed {}
-    foreach block $blocks stubs $all_stubs gap $gaps {
+    set index 0
+    foreach block $settled stubs $all_stubs {
+        set gap [expr {$index == 0 ? 0 : [layout::um 2.0]}]
+        if {$index >= $first_well} {
+            set gap [expr {[layout::um 3.0] + ($index > $first_well ? 2 : 1) * $well_reach}]
+        }
         set plans [lmap channel_stubs $stubs {layout::assign_tracks $channel_stubs $spines}]
         set block [layout::stack_block $block $plans [expr {$y + $gap}]]
         set y [dict get $block y1]
         lappend placed $block
+        incr index
     }
-    set nmos [lindex $placed 1]
-    set pmos [lindex $placed 2]
-    set pmos_box [list 0 [dict get $pmos y0] [layout::block_width $pmos] [dict get $pmos y1]]
-    set well_ring [grow $pmos_box [expr {$ring_clearance + $ring_width}]]
-    set well [grow $pmos_box $well_reach]
 
-    set right [lindex $well 2]
+    # Wells, and the spans that the spines must cover
+    set wells {}
+    set right 0
+    set spans [dict create]
     foreach block $placed {
         set right [expr {max($right, [layout::block_width $block])}]
+        foreach places [dict get $block track_y] {
+            dict for {net track} $places {
+                if {$net ni $spines} {
+                    continue
+                }
+                if {[dict exists $spans $net]} {
+                    lassign [dict get $spans $net] low high
+                    dict set spans $net [list [expr {min($low, $track)}] [expr {max($high, $track)}]]
+                } else {
+                    dict set spans $net [list $track $track]
+                }
+            }
+        }
     }
-    set spine_x [dict create]
-    set x [expr {$right + [layout::um 1.5]}]
+    foreach block [lrange $placed $first_well end] {
+        set box [list 0 [dict get $block y0] [layout::block_width $block] [dict get $block y1]]
+        set ring [grow $box [expr {$ring_clearance + $ring_width}]]
+        set well [grow $box $well_reach]
+        lappend wells [list $block $ring $well]
+        set right [expr {max($right, [lindex $well 2])}]
+    }
     foreach net $spines {
-        dict set spine_x $net $x
-        set x [expr {$x + [layout::rule spine_pitch]}]
+        if {![dict exists $spans $net]} {
+            error "net $net has a spine but no track reaches it"
+        }
     }
+    set spine_x [spine_columns $spines $spans [expr {$right + [layout::um 1.5]}]]
+    set spine_right [tcl::mathfunc::max {*}[dict values $spine_x]]
 
-    # The substrate ring keeps 2 um from the n-well and from the spines
-    set core [list [lindex $well 0] 0 \
-        [expr {$x - [layout::rule spine_pitch] + [layout::rule spine] / 2}] [lindex $well 3]]
+    # The substrate ring keeps 2 um from the n-wells and from the spines
+    set core [list [lindex $wells 0 2 0] 0 \
+        [expr {$spine_right + [layout::rule spine] / 2}] [lindex $wells end 2 3]]
     set substrate_ring [grow $core [expr {[layout::um 2.0] + $ring_width}]]
+
+    return [dict create placed $placed all_stubs $all_stubs spines $spines labelled $labelled \
+        first_well $first_well wells $wells spine_x $spine_x substrate_ring $substrate_ring \
+        ring_width $ring_width]
+}
+
+# Widths from the NMOS block's own up to half as much again are tried in
+# 2 um steps, and the plan with the smallest substrate ring wins. A width
+# whose rows cannot be routed is passed over. When no width can be routed,
+# the last error is raised.
+proc best_plan {sizing} {
+    set least [layout::block_width [nmos_block $sizing]]
+    set best {}
+    for {set width $least} {$width <= 1.5 * $least} {incr width [layout::um 2.0]} {
+        if {[catch {plan $sizing $width} candidate options]} {
+            set failure [list $options $candidate]
+            continue
+        }
+        lassign [dict get $candidate substrate_ring] x1 y1 x2 y2
+        set area [expr {double($x2 - $x1) * ($y2 - $y1)}]
+        if {$best eq "" || $area < $best_area} {
+            set best $candidate
+            set best_area $area
+        }
+    }
+    if {$best eq ""} {
+        return -options {*}$failure
+    }
+    return $best
+}
+
+proc build {sizing_path out lef_path} {
+    global ports
+    set sizing [read_sizing $sizing_path]
+    set top [need $sizing block]
+
+    layout::init_units
+    layout::init_rules
+    set plan [best_plan $sizing]
+    dict with plan {}
 
     # Devices and routing
     cellname create $top
@@ -416,17 +871,20 @@ proc build {sizing_path out lef_path} {
 
     # Substrate taps in the NMOS channels run into the left side of the substrate ring
     set sx1 [lindex $substrate_ring 0]
-    set sx2 [expr {[layout::block_width $nmos] + [layout::um 0.5]}]
-    layout::tap_strips $nmos $sx1 $sx2 [expr {$sx1 + $ring_width + [layout::um 0.4]}] \
-        [expr {$sx2 - [layout::um 0.4]}] mvpsubdiff mvpsubdiffcont
+    foreach block [lrange $placed 1 [expr {$first_well - 1}]] {
+        set sx2 [expr {[layout::block_width $block] + [layout::um 0.5]}]
+        layout::tap_strips $block $sx1 $sx2 [expr {$sx1 + $ring_width + [layout::um 0.4]}] \
+            [expr {$sx2 - [layout::um 0.4]}] mvpsubdiff mvpsubdiffcont
+    }
 
-    dict lappend taps VDD [draw_well $pmos $well_ring $well $ring_width [dict get $spine_x VDD]]
+    foreach entry $wells {
+        lassign $entry block ring well
+        draw_well $block $ring $well $ring_width [dict get $spine_x VDD]
+        dict lappend taps VDD [expr {[lindex $ring 1] + $ring_width / 2}]
+    }
 
     set spine_rects [dict create]
     foreach net $spines {
-        if {![dict exists $taps $net]} {
-            error "net $net has a spine but no track reaches it"
-        }
         dict set spine_rects $net [layout::draw_spine [dict get $spine_x $net] [dict get $taps $net]]
     }
 
@@ -435,12 +893,11 @@ proc build {sizing_path out lef_path} {
         [lindex [dict get $spine_rects VSS] 1]
 
     # Labels: ports and probed nets, each on its spine
-    layout::add_label VDD [dict get $spine_rects VDD] metal3 1
-    layout::add_label VSS [dict get $spine_rects VSS] metal3 2
-    foreach net $probed_nets {
-        if {![dict exists $spine_rects $net]} {
-            error "probed net $net has no spine to carry its label"
-        }
+    set pin 0
+    dict for {net use} $ports {
+        layout::add_label $net [dict get $spine_rects $net] metal3 [incr pin] $use
+    }
+    foreach net $labelled {
         layout::add_label $net [dict get $spine_rects $net] metal3
     }
 
@@ -458,9 +915,9 @@ proc build {sizing_path out lef_path} {
         file mkdir [file dirname $lef_path]
         lef write $lef_path -pinonly
     }
-    puts [format "%s: %.3f x %.3f um, written to %s" $top \
-        [expr {($bx2 - $bx1) / double($layout::scale)}] \
-        [expr {($by2 - $by1) / double($layout::scale)}] $out]
+    set w [expr {($bx2 - $bx1) / double($layout::scale)}]
+    set h [expr {($by2 - $by1) / double($layout::scale)}]
+    puts [format "%s: %.3f x %.3f um (%.0f um2), written to %s" $top $w $h [expr {$w * $h}] $out]
 }
 
 proc env_or {name default} {

@@ -12,7 +12,7 @@ proc layout::init_rules {} {
         track 0.32  track_pitch 0.64  track_gap 0.40
         clearance 0.40  channel_min 2.00
         strip 0.50
-        spine 0.44  spine_pitch 1.00
+        spine 0.44  spine_pitch 0.80
     } {
         dict set rule $name [um $value]
     }
@@ -64,6 +64,80 @@ proc layout::channel_stubs {block} {
         incr index
     }
     return $channels
+}
+
+# Rows moved right, each just enough that its stubs keep clear of the stubs
+# of the rows next to it in the channels that they share. With a list of
+# movable instances only those move, and the rest stay where they are.
+proc layout::settle_rows {block {movable {}}} {
+    set rows [dict get $block rows]
+    set reach [expr {[rule stub] + [rule stub_space]}]
+    for {set r 0} {$r < [llength $rows]} {incr r} {
+        set moving {}
+        foreach item [lindex $rows $r] {
+            if {![llength $movable] || [dict get $item name] in $movable} {
+                lappend moving $item
+            }
+        }
+        set blocked {}
+        if {$r > 0} {
+            foreach up [row_stubs [lindex $rows [expr {$r - 1}]] up] {
+                lassign $up ux unet
+                foreach down [row_stubs $moving down] {
+                    lassign $down x net
+                    if {$net ne $unet} {
+                        lappend blocked [list [expr {$ux - $x - $reach}] [expr {$ux - $x + $reach}]]
+                    }
+                }
+            }
+        }
+        if {[llength $movable] && $r + 1 < [llength $rows]} {
+            set above [lmap item [lindex $rows [expr {$r + 1}]] {
+                if {[dict get $item name] in $movable} continue
+                set item
+            }]
+            foreach up [row_stubs $moving up] {
+                lassign $up x net
+                foreach down [row_stubs $above down] {
+                    lassign $down dx dnet
+                    if {$net ne $dnet} {
+                        lappend blocked [list [expr {$dx - $x - $reach}] [expr {$dx - $x + $reach}]]
+                    }
+                }
+            }
+        }
+        set shift 0
+        foreach span [lsort -integer -index 0 $blocked] {
+            lassign $span low high
+            if {$low < $shift && $high > $shift} {
+                set shift $high
+            }
+        }
+        if {$shift > 0} {
+            lset rows $r [lmap item [lindex $rows $r] {
+                if {![llength $movable] || [dict get $item name] in $movable} {
+                    dict set item x [expr {[dict get $item x] + $shift}]
+                }
+                set item
+            }]
+        }
+    }
+    dict set block rows $rows
+    return $block
+}
+
+# Stubs of one row on one side: {x net} pairs
+proc layout::row_stubs {row side} {
+    set stubs {}
+    foreach item $row {
+        dict for {terminal net} [dict get $item nets] {
+            lassign [dict get $item device terminals $terminal] tx ty toward
+            if {$toward eq $side} {
+                lappend stubs [list [expr {[dict get $item x] + $tx}] $net]
+            }
+        }
+    }
+    return $stubs
 }
 
 proc layout::check_stubs {block channel stubs} {
@@ -251,6 +325,13 @@ proc layout::draw_spine {x ys} {
     set ys [lsort -integer $ys]
     set bottom [expr {[lindex $ys 0] - $half_spine}]
     set top [expr {[lindex $ys end] + $half_spine}]
+
+    # One tap alone would leave metal3 under its minimum area
+    set short [expr {[um 0.6] - ($top - $bottom)}]
+    if {$short > 0} {
+        set bottom [expr {$bottom - $short / 2}]
+        set top [expr {$top + $short - $short / 2}]
+    }
     paint_rect metal3 [expr {$x - $half_spine}] $bottom [expr {$x + $half_spine}] $top
     foreach y $ys {
         paint_rect m3contact [expr {$x - $half_via}] [expr {$y - $half_via}] \
@@ -315,12 +396,12 @@ proc layout::tap_strips {block x1 x2 cx1 cx2 diffusion contact} {
     }
 }
 
-proc layout::add_label {net rect layer {port 0}} {
+proc layout::add_label {net rect layer {port 0} {use signal}} {
     box {*}$rect
     label $net center $layer
     if {$port > 0} {
         port make $port
-        port use [expr {$net eq "VSS" ? "ground" : "power"}]
+        port use $use
         port class inout
     }
 }

@@ -19,6 +19,22 @@ proc case {name edit} {
     return $path
 }
 
+# The same with regular expressions, for counts that aroset size rewrites
+proc case_regexp {name pattern replacement} {
+    global sizing work
+    set handle [open $sizing]
+    set text [read $handle]
+    close $handle
+    if {![regsub -line $pattern $text $replacement text]} {
+        error "$name: no match for $pattern in $sizing"
+    }
+    set path [file join $work $name.tcl]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
 # Exit code and the script's own message line
 proc run_layout {sizing_path} {
     global root rcfile work
@@ -63,20 +79,24 @@ test layout-wrong-kind {a pfet where the NMOS unit must be} -body {
     run_layout [case kind {"model nfet_g5v0d10v5" "model pfet_g5v0d10v5"}]
 } -result {1 {betaref layout: sizing: nunit model pfet_g5v0d10v5 does not match nfet_*}}
 
-test layout-width-below-kit {M1 halves just under the kit's 0.42 um} -body {
-    run_layout [case narrow {"M1  {model pfet_g5v0d10v5 w 4 l 20}" "M1  {model pfet_g5v0d10v5 w 0.83 l 20}"}]
-} -result {1 {betaref layout: M1: pfet_g5v0d10v5 w = 0.415 is not a size that the generator draws}}
+test layout-width-below-kit {the PMOS unit just under the kit's 0.42 um} -body {
+    run_layout [case narrow {"punit {model pfet_g5v0d10v5 w 4 l 20}" "punit {model pfet_g5v0d10v5 w 0.415 l 20}"}]
+} -result {1 {betaref layout: punit: pfet_g5v0d10v5 w = 0.415 is not a size that the generator draws}}
 
-test layout-segment-count {resistor_order and the Rs count disagree} -body {
-    run_layout [case segments {"Rs {segments 5}" "Rs {segments 4}"}]
-} -result {1 {betaref layout: resistor_order has 5 segments of Rs, the sizing 4}}
+test layout-no-segments {Rs with no segment} -body {
+    run_layout [case_regexp segments {Rs \{segments [0-9]+\}} "Rs {segments 0}"]
+} -result {1 {betaref layout: sizing: Rs needs at least one segment}}
+
+test layout-bad-stack {a load stack that is no count} -body {
+    run_layout [case_regexp stack {(load \{[^\}]*stack) [0-9]+} {\1 four}]
+} -result {1 {betaref layout: sizing: load stack = four is not a count}}
 
 test layout-m4-over-beta {more M4 units than the array has sites} -body {
-    run_layout [case over {"M4  {units 24}" "M4  {units 25}"}]
+    run_layout [case over {"M4 {units 24}" "M4 {units 25}"}]
 } -result {1 {betaref layout: sizing: M4 units (25) exceed beta (24)}}
 
-test layout-beta8 {the beta-8 case builds and writes a GDS} -body {
-    lassign [run_layout [file join $root tests cases sizing_beta8.tcl]] status message
+test layout-beta8 {the sizing with beta and M4 cut to 8 builds and writes a GDS} -body {
+    lassign [run_layout [case beta8 {"beta 24" "beta 8" "M4 {units 24}" "M4 {units 8}"}]] status message
     list $status [string match "betaref: *" $message] \
         [file exists [file join $work out betaref.gds]]
 } -result {0 1 1}

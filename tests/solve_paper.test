@@ -69,8 +69,9 @@ test solve-paper-zero-alpha {alpha1 = 0 fails instead of dividing by zero} -body
 
 # the sizing step
 test solve-paper-size-runs {aroset size betaref runs when the recompute holds} -body {
-    set output [exec [info nameofexecutable] bin/aroset size betaref]
-    regexp {paper recompute holds \(R1/Rs = 3\.255\)} $output
+    set output [exec [info nameofexecutable] bin/aroset size betaref --out build/tests/solve_paper/size \
+        --runs build/tests/solve_paper/runs --jobs 2]
+    regexp {wrote build/tests/solve_paper/size/sizing.tcl} $output
 } -result 1
 
 test solve-paper-size-refused-3.255 {aroset size betaref refuses to run when dVgs3/dT has the wrong sign} -body {

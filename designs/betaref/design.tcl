@@ -6,7 +6,7 @@ set design {
     temperature {min -40 max 125 design 27}
 
     beta 24
-    alpha1 {1 3}
+    alpha1 {1 1}
     alpha2 {1 1}
     vref_target 0.6
 
@@ -18,6 +18,16 @@ set design {
     rs_segments_min 5
     r1_segments_max 50
 
+    vref_sigma_max 0.01
+    offset_sigma_max 1.5e-3
+    margin 1.3
+    pair_share_min 0.85
+    phase_margin_aim 65
+    headroom_v 0.1
+    startup_us_max 100
+
     cascode_headroom_mv 100
     headroom_corner {process ss temp -40 vdd 2.7}
+
+    choices {nunit {model nfet_g5v0d10v5 w 10 l 10} punit {model pfet_g5v0d10v5 w 4 l 20} pcascode {model pfet_g5v0d10v5 w 4 l 4} segment {model res_xhigh_po_0p69 w 0.69 l 35} pair_candidates {{model nfet_g5v0d10v5 w 12 l 5} {model nfet_g5v0d10v5 w 16 l 5} {model nfet_g5v0d10v5 w 20 l 5} {model nfet_03v3_nvt w 66.5 l 0.9}} load {model pfet_g5v0d10v5 w 1 l 20 stack 10} tunit {model nfet_g5v0d10v5 w 4 l 10} cap {model nfet_g5v0d10v5 w 20 l 20} Mbn 2 Mbp {model pfet_g5v0d10v5 w 1 l 20} Rb 14 Mtd 4 Mt 1 Mtl 1 pullup {model pfet_g5v0d10v5 w 0.42 l 20 stack 40} Msc {model nfet_g5v0d10v5 w 10 l 2} Msn {model nfet_g5v0d10v5 w 20 l 2} Mk {model nfet_g5v0d10v5 w 0.42 l 20} Mip {model pfet_g5v0d10v5 w 0.42 l 20} Min {model nfet_g5v0d10v5 w 2 l 1} Mrep {model pfet_g5v0d10v5 w 8 l 20 degeneration 5} Mrn 4 Mrsw {model nfet_g5v0d10v5 w 2 l 1} Mpass {model pfet_g5v0d10v5 w 2 l 1}}
 }

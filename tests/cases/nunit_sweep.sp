@@ -12,9 +12,8 @@ dc Vgs 0 1.2 0.002
 let id = abs(i(vds))
 let gm_id = deriv(ln(id))
 meas dc gm_id_max max gm_id
-meas dc vgs_at_max find v(g) when gm_id=gm_id_max
 let vt = boltz * (27 + 273.15) / echarge
 let n_slope = 1 / (vt * gm_id_max)
-print vt gm_id_max vgs_at_max n_slope
+print vt gm_id_max n_slope
 .endc
 .end

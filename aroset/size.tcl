@@ -1,0 +1,856 @@
+# aroset size: the sizing file and report of betaref from the tables, the mismatch fits, the solve
+# and operating points of the devices at the limits corners
+
+namespace eval aroset::size {
+    variable degeneration_choices {5 10 15 20 25}
+    variable pair_unit_choices {1 2 3 4}
+    variable cap_unit_limit 16
+    variable gm_step 0.01
+    variable boltzmann_over_q 8.617333e-5
+}
+
+# Limits-file corners as {name process res temp vdd}; only those keys are read
+proc aroset::size::limit_corners {path} {
+    if {![file isfile $path]} {
+        aroset::fail "$path: no such limits file"
+    }
+    set corners {}
+    set current ""
+    set lines [split [aroset::read_text $path] \n]
+    lappend lines {[end]}
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim [regsub {\s#.*$|^#.*$} $line ""]]
+        if {[string match {\[*} $line]} {
+            if {$current ne ""} {
+                foreach key {name process temp vdd} {
+                    if {![dict exists $current $key]} {
+                        aroset::fail "$path:[dict get $current line]: a corner without $key"
+                    }
+                }
+                lappend corners [list [dict get $current name] [dict get $current process] \
+                    [dict get $current res] [dict get $current temp] [dict get $current vdd]]
+            }
+            set current [expr {$line eq {[[corner]]} ? [dict create line $number res nom] : ""}]
+            continue
+        }
+        if {$current eq ""} {
+            continue
+        }
+        if {[regexp {^(name|process|res)\s*=\s*"([^"]*)"$} $line -> key value]} {
+            dict set current $key $value
+        } elseif {[regexp {^(temp|vdd)\s*=\s*(\S+)$} $line -> key value]} {
+            if {![aroset::is_number $value]} {
+                aroset::fail "$path:$number: $key is not a number: $value"
+            }
+            dict set current $key $value
+        }
+    }
+    if {![llength $corners]} {
+        aroset::fail "$path: no \[\[corner\]\]"
+    }
+    return $corners
+}
+
+# Whole segment counts {Rs R1} nearest to RATIO, with Rs at least RS_MIN and R1 at most R1_MAX
+proc aroset::size::segments_for {ratio rs_min r1_max} {
+    set best ""
+    for {set rs $rs_min} {$rs * $ratio <= $r1_max + 0.5} {incr rs} {
+        set r1 [expr {int(round($rs * $ratio))}]
+        if {$r1 > $r1_max || $r1 < 1} {
+            continue
+        }
+        set error [expr {abs(double($r1) / $rs / $ratio - 1)}]
+        if {$best eq "" || $error < [lindex $best 2] - 1e-12} {
+            set best [list $rs $r1 $error]
+        }
+    }
+    if {$best eq ""} {
+        aroset::fail "no whole segments for R1/Rs = $ratio with Rs of $rs_min or more and R1 of $r1_max or fewer"
+    }
+    return [lrange $best 0 1]
+}
+
+proc aroset::size::check_counts {rs r1 rs_min r1_max} {
+    if {$rs < $rs_min} {
+        aroset::fail "Rs of $rs segments is refused: it needs at least $rs_min"
+    }
+    if {$r1 > $r1_max} {
+        aroset::fail "R1 of $r1 segments is refused: it may have at most $r1_max, so that one shorted segment is 2 % or more"
+    }
+}
+
+# The entry of a {KEY VALUE ...} dict with the greatest value: {KEY VALUE}; ties keep the first
+proc aroset::size::greatest {values} {
+    set best ""
+    dict for {key value} $values {
+        if {$best eq "" || $value > [lindex $best 1]} {
+            set best [list $key $value]
+        }
+    }
+    if {$best eq ""} {
+        aroset::fail "nothing to compare"
+    }
+    return $best
+}
+
+proc aroset::size::least {values} {
+    set best ""
+    dict for {key value} $values {
+        if {$best eq "" || $value < [lindex $best 1]} {
+            set best [list $key $value]
+        }
+    }
+    if {$best eq ""} {
+        aroset::fail "nothing to compare"
+    }
+    return $best
+}
+
+# Offset of the op-amp in V: the pair and the mirror load referred to the input.
+# {sigma V pair V load V share FRACTION}
+proc aroset::size::offset {a_pair pair_area a_load load_area gm_ratio} {
+    foreach {name value} [list pair $a_pair "pair area" $pair_area load $a_load "load area" $load_area "gm ratio" $gm_ratio] {
+        if {![aroset::is_number $value] || $value <= 0} {
+            aroset::fail "offset: $name must be a number above 0, not \"$value\""
+        }
+    }
+    set pair [expr {sqrt(2) * $a_pair / sqrt($pair_area)}]
+    set load [expr {$gm_ratio * sqrt(2) * $a_load / sqrt($load_area)}]
+    set sigma [expr {hypot($pair, $load)}]
+    return [dict create sigma $sigma pair $pair load $load share [expr {$pair * $pair / ($sigma * $sigma)}]]
+}
+
+# Relative current error of two degenerated PMOS copies (each of AREA, source resistor of SEGMENTS),
+# from the copy's transconductance over current GM_ID, which includes its degeneration
+proc aroset::size::copy_error {gm_id current a_vt area segments segment_ohms a_r segment_area} {
+    set device [expr {$gm_id * sqrt(2) * $a_vt / sqrt($area)}]
+    if {$segments == 0} {
+        return $device
+    }
+    set share [expr {1 - $gm_id * $current * $segments * $segment_ohms}]
+    set resistor [expr {sqrt(2) * $a_r / sqrt($segment_area * $segments) * $share}]
+    return [expr {hypot($device, $resistor)}]
+}
+
+# Relative sigma of VREF from {NAME {weight W sigma S} ...}: {total T shares {NAME FRACTION ...}}
+proc aroset::size::budget {terms} {
+    set total 0.0
+    set parts {}
+    dict for {name term} $terms {
+        foreach key {weight sigma} {
+            if {![dict exists $term $key] || ![aroset::is_number [dict get $term $key]]} {
+                aroset::fail "budget: $name has no number for $key"
+            }
+        }
+        set part [expr {[dict get $term weight] * [dict get $term sigma]}]
+        dict set parts $name [expr {$part * $part}]
+        set total [expr {$total + $part * $part}]
+    }
+    if {$total <= 0} {
+        aroset::fail "budget: no contribution"
+    }
+    set shares {}
+    dict for {name part} $parts {
+        dict set shares $name [expr {$part / $total}]
+    }
+    return [dict create total [expr {sqrt($total)}] shares $shares]
+}
+
+# Range checks of one corner; returns the failed bounds as text, empty when all hold
+proc aroset::size::range_failures {corner figures} {
+    set failures {}
+    dict with figures {
+        if {$tail < $tail_min} {
+            lappend failures [format "%s: the pair's tail has %.0f mV, under %.0f mV (4 VT)" $corner [expr {$tail * 1e3}] [expr {$tail_min * 1e3}]]
+        }
+        if {$out - $tail < $pair_vdsat + $headroom} {
+            lappend failures [format "%s: the op-amp output at %.3f V is within %.0f mV of the pair's source" $corner $out [expr {($out - $tail) * 1e3}]]
+        }
+        if {$vdd - $out < $load_vdsat + $headroom} {
+            lappend failures [format "%s: the op-amp output at %.3f V leaves the load %.0f mV" $corner $out [expr {($vdd - $out) * 1e3}]]
+        }
+    }
+    return $failures
+}
+
+# Headroom of a cascode stack: {main V cascode V}, each the span less vdsat
+proc aroset::size::stack_headroom {vdd drop vsg_cascode vcp vdsat_main vdsat_cascode bottom} {
+    set middle [expr {$vcp + $vsg_cascode}]
+    return [dict create main [expr {$vdd - $drop - $middle - $vdsat_main}] \
+        cascode [expr {$middle - $bottom - $vdsat_cascode}]]
+}
+
+# Phase margin in degrees of the CTAT loop: a dominant pole at the op-amp output, the input pole of R1
+# and the pair's gate, and the mirror's pole with its zero at twice the frequency
+proc aroset::size::phase_margin {gm_pair a2 c_out r1 c_in gm_load c_load} {
+    set p1 [expr {1.0 / ($r1 * $c_in)}]
+    set pm [expr {$gm_load / $c_load}]
+    set gain [expr {$gm_pair * $a2 / $c_out}]
+    set magnitude {{gain p1 pm w} {
+        expr {$gain / $w * hypot(1, $w / (2 * $pm)) / hypot(1, $w / $pm) / hypot(1, $w / $p1)}
+    }}
+    set low [expr {$gain * 1e-3}]
+    set high [expr {$gain * 10}]
+    for {set step 0} {$step < 200} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[apply $magnitude $gain $p1 $pm $middle] > 1} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set ugf [expr {sqrt($low * $high)}]
+    set degrees [expr {180 / acos(-1)}]
+    set margin [expr {90 - $degrees * (atan($ugf / $p1) + atan($ugf / $pm) - atan($ugf / (2 * $pm)))}]
+    return [dict create margin $margin ugf_hz [expr {$ugf / (2 * acos(-1))}]]
+}
+
+# Operating points of the devices
+
+# One run a corner: every device alone, biased at its current from ideal sources (an analysis deck, not the block)
+proc aroset::size::device_deck {kit corner bias choices} {
+    variable degeneration_choices
+    variable pair_unit_choices
+    variable gm_step
+    lassign $corner name process res temp vdd
+    set lines [list "* aroset size: device operating points at $name (an analysis deck, not the block)" \
+        [aroset::kit::header $kit $process $res $res "aroset size"] \
+        ".option reltol=1e-6 abstol=1e-16 vntol=1e-9" ".temp $temp" "Vdd vdd 0 $vdd"]
+    set printed {}
+    set segment [dict get $choices segment]
+    set rmodel sky130_fd_pr__[dict get $segment model]
+    set rlength [dict get $segment l]
+    set punit [dict get $choices punit]
+    set psize "W=[dict get $punit w] L=[dict get $punit l] nf=1"
+    set pmodel sky130_fd_pr__[dict get $punit model]
+
+    # degenerated PMOS copies as diodes at I1 and I2, and at 1 % more for the transconductance
+    foreach {cell current} [list one [dict get $bias i1] two [dict get $bias i2]] {
+        foreach segments $degeneration_choices {
+            foreach {tag factor} [list a 1 b [expr {1 + $gm_step}]] {
+                set node ${cell}_${segments}_$tag
+                set top vdd
+                for {set k 1} {$k <= $segments} {incr k} {
+                    set next [expr {$k == $segments ? "s_$node" : "r_${node}_$k"}]
+                    lappend lines "XR_${node}_$k $top $next 0 $rmodel L=$rlength"
+                    set top $next
+                }
+                lappend lines "XP_$node g_$node g_$node s_$node vdd $pmodel $psize" \
+                    "I_$node g_$node 0 [expr {$current * $factor}]"
+                lappend printed "v_$node = v(g_$node)" "s_$node = v(s_$node)"
+            }
+            set node ${cell}_${segments}_a
+            lappend printed "cgg_${cell}_$segments = @m.xp_$node.m$pmodel\[cgg\]" "vdsat_${cell}_$segments = @m.xp_$node.m$pmodel\[vdsat\]"
+        }
+    }
+
+    # cascode devices, cascode bias and the pair candidates
+    set cascode [dict get $choices pcascode]
+    set cmodel sky130_fd_pr__[dict get $cascode model]
+    foreach {cell current} [list one [dict get $bias i1] two [dict get $bias i2]] {
+        lappend lines "XC_$cell c_$cell c_$cell vdd vdd $cmodel W=[dict get $cascode w] L=[dict get $cascode l] nf=1" \
+            "I_c_$cell c_$cell 0 $current"
+        lappend printed "vc_$cell = v(c_$cell)" "vdsat_c_$cell = @m.xc_$cell.m$cmodel\[vdsat\]"
+    }
+    set mbp [dict get $choices Mbp]
+    set top vdd
+    set rb [dict get $choices Rb]
+    for {set k 1} {$k <= $rb} {incr k} {
+        set next [expr {$k == $rb ? "vrb" : "rb_$k"}]
+        lappend lines "XRB_$k $top $next 0 $rmodel L=$rlength"
+        set top $next
+    }
+    lappend lines "XMBP vcp vcp vrb vdd sky130_fd_pr__[dict get $mbp model] W=[dict get $mbp w] L=[dict get $mbp l] nf=1" \
+        "I_bias vcp 0 [dict get $bias ibias]"
+    lappend printed "vcp = v(vcp)"
+    # each pair unit as a follower from M3's gate, so its source sits where the tail will
+    lappend lines "Vgate3 gate3 0 [dict get $bias vgs3]" "Vpd pd 0 [expr {[dict get $bias vdd] - 1.2}]"
+    set index 0
+    foreach candidate [dict get $choices pair_candidates] {
+        incr index
+        set model sky130_fd_pr__[dict get $candidate model]
+        foreach units $pair_unit_choices {
+            set node pair_${index}_$units
+            lappend lines "XN_$node pd gate3 $node 0 $model W=[dict get $candidate w] L=[dict get $candidate l] nf=1" \
+                "I_$node $node 0 [expr {[dict get $bias side] / $units}]"
+            lappend printed "tail_$node = v($node)" "gm_$node = @m.xn_$node.m$model\[gm\]" \
+                "cgg_$node = @m.xn_$node.m$model\[cgg\]" "vdsat_$node = @m.xn_$node.m$model\[vdsat\]"
+        }
+    }
+
+    # the mirror load stack as a diode at one side's current, twice for its transconductance
+    set load [dict get $choices load]
+    set lmodel sky130_fd_pr__[dict get $load model]
+    foreach {tag factor} [list a 1 b [expr {1 + $gm_step}]] {
+        set top vdd
+        set stack [dict get $load stack]
+        for {set k 1} {$k <= $stack} {incr k} {
+            set next [expr {$k == $stack ? "load_$tag" : "load_${tag}_$k"}]
+            lappend lines "XL_${tag}_$k $next load_$tag $top vdd $lmodel W=[dict get $load w] L=[dict get $load l] nf=1"
+            set top $next
+        }
+        lappend lines "I_load_$tag load_$tag 0 [expr {[dict get $bias side] * $factor}]"
+        lappend printed "v_load_$tag = v(load_$tag)"
+    }
+    lappend printed "cgg_load = @m.xl_a_1.m$lmodel\[cgg\]" "vdsat_load = @m.xl_a_$stack.m$lmodel\[vdsat\]"
+
+    # compensation capacitor unit at the op-amp output level, pull-up stack, kick device
+    set cap [dict get $choices cap]
+    set cmodel sky130_fd_pr__[dict get $cap model]
+    lappend lines "Vcap gcap 0 [dict get $bias vout]" \
+        "XCAP 0 gcap 0 0 $cmodel W=[dict get $cap w] L=[dict get $cap l] nf=1"
+    lappend printed "cgg_cap = @m.xcap.m$cmodel\[cgg\]"
+    set pullup [dict get $choices pullup]
+    set top vdd
+    set stack [dict get $pullup stack]
+    lappend lines "Vgn gn 0 [dict get $bias vgs3]" "Vsense sense 0 0"
+    for {set k 1} {$k <= $stack} {incr k} {
+        set next [expr {$k == $stack ? "sense" : "pu_$k"}]
+        lappend lines "XPU_$k $next gn $top vdd sky130_fd_pr__[dict get $pullup model] W=[dict get $pullup w] L=[dict get $pullup l] nf=1"
+        set top $next
+    }
+    lappend printed "i_pullup = -i(vsense)"
+    set kick [dict get $choices Mk]
+    lappend lines "Vkick kick 0 1" \
+        "XKICK kick vdd 0 0 sky130_fd_pr__[dict get $kick model] W=[dict get $kick w] L=[dict get $kick l] nf=1"
+    lappend printed "i_kick = -i(vkick)"
+
+    lappend lines ".control" "op"
+    foreach line $printed {
+        lassign [split $line =] figure expression
+        lappend lines "let [string trim $figure] = [string trim $expression]" "print [string trim $figure]"
+    }
+    lappend lines ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# name = value lines of a run; every expected figure must be there once
+proc aroset::size::figures {output where} {
+    set values {}
+    foreach {all name value} [regexp -all -inline -line {^([a-z0-9_]+)\s+=\s+(\S+)\s*$} $output] {
+        if {![aroset::is_number $value]} {
+            aroset::fail "$where: $name is not a number: $value"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+proc aroset::size::figure {values name where} {
+    if {![dict exists $values $name]} {
+        aroset::fail "$where: the device run printed no $name"
+    }
+    return [dict get $values $name]
+}
+
+# Sizing
+
+# Choices of the design file that the sizing copies or starts from, each checked against a bin
+proc aroset::size::choices {design kit} {
+    set choices [aroset::dictfile::need $design choices]
+    set where [aroset::dictfile::where $design choices]
+    if {[catch {dict size $choices}]} {
+        aroset::fail "$where: choices is not a dict"
+    }
+    foreach key {nunit punit pcascode segment load tunit cap Mbp pullup Msc Msn Mk Mip Min Mrep Mrsw Mpass} {
+        if {![dict exists $choices $key]} {
+            aroset::fail "$where: choices has no $key"
+        }
+        check_device $kit $key [dict get $choices $key] $where
+    }
+    foreach key {pair_candidates Rb Mbn Mtd Mt Mtl Mrn} {
+        if {![dict exists $choices $key]} {
+            aroset::fail "$where: choices has no $key"
+        }
+    }
+    foreach candidate [dict get $choices pair_candidates] {
+        check_device $kit pair $candidate $where
+    }
+    return $choices
+}
+
+proc aroset::size::check_device {kit key entry where} {
+    foreach field {model w l} {
+        if {[catch {dict exists $entry $field} found] || !$found} {
+            aroset::fail "$where: $key has no $field"
+        }
+    }
+    set model [dict get $entry model]
+    if {[string match res_* $model]} {
+        return
+    }
+    aroset::kit::bin_of $kit $model [dict get $entry w] [dict get $entry l] "$where ($key)"
+    return
+}
+
+# Rows of the solve's pair table at the flat case: {PROCESS/RES/TEMP {vrs V i1 A vgs3 V}}
+proc aroset::size::solve_pairs {path} {
+    if {![file isfile $path]} {
+        aroset::fail "$path: no such file (run aroset solve)"
+    }
+    set rows [aroset::tables::read_table $path \
+        {process res case temp_c rs_ohm vrs_v i1_a density_a_per_um vgs3_table_v vgs3_pair_v} {process res case}]
+    set pairs {}
+    foreach row $rows {
+        lassign $row process res case temp rs vrs i1
+        if {$case eq "flat"} {
+            dict set pairs $process/$res/[format %g $temp] [dict create vrs $vrs i1 $i1 rs $rs]
+        }
+    }
+    return $pairs
+}
+
+# Vgs from the tables, linear between the grid temperatures around TEMP
+proc aroset::size::vgs_at {tables device process length density temp} {
+    set grid [lsort -real [aroset::tables::temperatures $tables]]
+    set below ""
+    set above ""
+    foreach t $grid {
+        if {$t <= $temp} {
+            set below $t
+        }
+        if {$t >= $temp && $above eq ""} {
+            set above $t
+        }
+    }
+    if {$below eq "" || $above eq ""} {
+        aroset::fail "tables: $temp C is outside the Vgs(T) grid"
+    }
+    set v1 [aroset::tables::vgs $tables $device $process $length $density $below]
+    if {$above == $below} {
+        return $v1
+    }
+    set v2 [aroset::tables::vgs $tables $device $process $length $density $above]
+    return [expr {$v1 + ($temp - $below) / double($above - $below) * ($v2 - $v1)}]
+}
+
+# The pair at a temperature, linear between the two grid temperatures around it
+proc aroset::size::pair_at {pairs process res temp where} {
+    set below ""
+    set above ""
+    dict for {key values} $pairs {
+        lassign [split $key /] p r t
+        if {$p ne $process || $r ne $res} {
+            continue
+        }
+        if {$t <= $temp && ($below eq "" || $t > [lindex $below 0])} {
+            set below [list $t $values]
+        }
+        if {$t >= $temp && ($above eq "" || $t < [lindex $above 0])} {
+            set above [list $t $values]
+        }
+    }
+    if {$below eq "" || $above eq ""} {
+        aroset::fail "$where: no pair around $temp C at $process, res $res"
+    }
+    lassign $below t1 v1
+    lassign $above t2 v2
+    set fraction [expr {$t2 == $t1 ? 0.0 : double($temp - $t1) / ($t2 - $t1)}]
+    set result {}
+    foreach key {vrs i1 rs} {
+        dict set result $key [expr {[dict get $v1 $key] + $fraction * ([dict get $v2 $key] - [dict get $v1 $key])}]
+    }
+    return $result
+}
+
+proc aroset::size::solve_ratio {path} {
+    if {![file isfile $path]} {
+        aroset::fail "$path: no such file (run aroset solve)"
+    }
+    foreach row [aroset::tables::read_table $path {fit r1_over_rs process res case drift_ppm_per_c} {fit process res case}] {
+        if {[lindex $row 0] eq "both"} {
+            return [list [lindex $row 1] [lindex $row 5]]
+        }
+    }
+    aroset::fail "$path: no row of the fit \"both\""
+}
+
+proc aroset::size::main {block options} {
+    if {[catch {aroset::solve::paper_check} message]} {
+        aroset::fail "refused: $message"
+    }
+    set result [size $block $options]
+    set out [dict get $options --out]
+    set sizing_path [file join $out sizing.tcl]
+    set report_path [file join $out sizing.md]
+    aroset::write_files [dict create $sizing_path [sizing_text $result $options] $report_path [report_text $result $options]]
+    puts "wrote $sizing_path"
+    puts "wrote $report_path"
+}
+
+proc aroset::size::size {block options} {
+    variable degeneration_choices
+    variable pair_unit_choices
+    variable cap_unit_limit
+    variable gm_step
+    variable boltzmann_over_q
+    set design [aroset::dictfile::load [dict get $options --design] design]
+    set named [aroset::dictfile::need $design block]
+    if {$named ne $block} {
+        aroset::fail "[aroset::dictfile::where $design block]: block is \"$named\", not \"$block\""
+    }
+    set kit [aroset::dictfile::need $design kit]
+    aroset::kit::root $kit [aroset::dictfile::where $design kit]
+    set choices [choices $design $kit]
+    foreach key {beta vref_target rs_segments_min r1_segments_max vref_sigma_max offset_sigma_max margin
+            pair_share_min phase_margin_aim headroom_v startup_us_max} {
+        set value [aroset::dictfile::need $design $key]
+        if {![aroset::is_number $value]} {
+            aroset::fail "[aroset::dictfile::where $design $key]: $key must be a number, not \"$value\""
+        }
+        set $key $value
+    }
+    set alpha1 [aroset::solve::ratio_entry $design alpha1]
+    set alpha2 [aroset::solve::ratio_entry $design alpha2]
+    if {$alpha1 != 1 || $alpha2 != 1} {
+        aroset::fail "[aroset::dictfile::where $design alpha1]: this sizing builds Mp and Mc as single copies, so alpha1 and alpha2 must be {1 1}"
+    }
+
+    set tables [aroset::tables::open [dict get $options --tables]]
+    set fits [aroset::mismatch::coefficients [dict get $options --tables] [dict get $options --plan]]
+    foreach device [list [dict get $choices nunit model] [dict get $choices punit model] res_xhigh_po] {
+        if {![dict exists $fits $device a_fit]} {
+            aroset::fail "[dict get $options --tables]/mismatch.tsv: no mismatch coefficient of $device"
+        }
+    }
+    set solve_dir [dict get $options --solve]
+    lassign [solve_ratio [file join $solve_dir $block.tsv]] ratio ratio_drift
+    set pairs [solve_pairs [file join $solve_dir ${block}_pairs.tsv]]
+    set committed [aroset::dictfile::load [dict get $options --sizing] sizing]
+    set solved_rs [aroset::dictfile::count $committed Rs segments]
+
+    # core: whole segments from the solve, currents at every corner
+    lassign [segments_for $ratio $rs_segments_min $r1_segments_max] rs r1
+    check_counts $rs $r1 $rs_segments_min $r1_segments_max
+    set nunit [dict get $choices nunit]
+    set segment [dict get $choices segment]
+    set corners [limit_corners [dict get $options --limits]]
+    lappend corners {ss_cold_high_supply ss high -40 3.6}
+    set bias {}
+    set mbn [dict get $choices Mbn]
+    foreach corner $corners {
+        lassign $corner name process res temp vdd
+        set pair [pair_at $pairs $process $res $temp "$solve_dir/${block}_pairs.tsv"]
+        set segment_ohms [expr {[dict get $pair rs] / $solved_rs}]
+        # V(Rs) moves only logarithmically with the count, so I1 scales with it
+        set i1 [expr {[dict get $pair vrs] / ($rs * $segment_ohms)}]
+        set vgs3 [vgs_at $tables [dict get $nunit model] $process [dict get $nunit l] [expr {$i1 / [dict get $nunit w]}] $temp]
+        set i2 [expr {$vgs3 / ($r1 * $segment_ohms)}]
+        set side [expr {$i2 * [dict get $choices Mt] / [dict get $choices Mtd] / 2.0}]
+        dict set bias $name [dict create i1 $i1 i2 $i2 vgs3 $vgs3 vrs [dict get $pair vrs] segment_ohms $segment_ohms \
+            ibias [expr {$mbn * $i1}] side $side vout [expr {$vdd - 1.4}] vdd $vdd temp $temp]
+    }
+
+    # device operating points
+    set folder [file join [dict get $options --runs] devices]
+    file delete -force $folder
+    set runs {}
+    foreach corner $corners {
+        set name [lindex $corner 0]
+        set sub [file join $folder $name]
+        file mkdir $sub
+        aroset::write_files [dict create [file join $sub devices.sp] [device_deck $kit $corner [dict get $bias $name] $choices]]
+        lappend runs $sub devices.sp
+    }
+    set ops {}
+    foreach {sub output} [aroset::jobs::ngspice $runs [dict get $options --jobs]] {
+        dict set ops [file tail $sub] [figures $output $sub/run.log]
+    }
+
+    # op-amp pair: the first candidate whose tail keeps 4 VT at ss_cold and whose offset meets the aim
+    set aim [expr {$offset_sigma_max / $margin}]
+    set load [dict get $choices load]
+    set load_area [expr {[dict get $load w] * [dict get $load l] * [dict get $load stack]}]
+    set a_p [dict get $fits [dict get $choices punit model] a_fit]
+    set tt [dict get $ops tt]
+    set cold [dict get $ops ss_cold]
+    set side_tt [dict get $bias tt side]
+    set gm_load [expr {$gm_step * $side_tt / ([figure $tt v_load_a tt] - [figure $tt v_load_b tt])}]
+    set tail_min [expr {4 * $boltzmann_over_q * ([dict get $bias ss_cold temp] + 273.15)}]
+    set pair_choice ""
+    set pair_trials {}
+    set index 0
+    foreach candidate [dict get $choices pair_candidates] {
+        incr index
+        set model [dict get $candidate model]
+        if {![dict exists $fits $model a_fit]} {
+            aroset::fail "[dict get $options --tables]/mismatch.tsv: no mismatch coefficient of $model"
+        }
+        foreach units $pair_unit_choices {
+            set gm_pair [expr {$units * [figure $tt gm_pair_${index}_$units tt]}]
+            set area [expr {[dict get $candidate w] * [dict get $candidate l] * $units}]
+            set estimate [offset [dict get $fits $model a_fit] $area $a_p $load_area [expr {$gm_load / $gm_pair}]]
+            set tail [figure $cold tail_pair_${index}_$units ss_cold]
+            # the quartered pair must fail the row by 20 % or more, so that the shrunk-pair fault is caught
+            set shrunk [offset [dict get $fits $model a_fit] [expr {$area / 4.0}] $a_p $load_area [expr {$gm_load / $gm_pair}]]
+            set ok [expr {[dict get $estimate sigma] <= $aim && [dict get $estimate share] >= $pair_share_min && $tail >= $tail_min
+                && [dict get $shrunk sigma] >= 1.2 * $offset_sigma_max}]
+            lappend pair_trials [dict merge $estimate [dict create model $model units $units tail $tail ok $ok quarter [dict get $shrunk sigma] \
+                gm_pair $gm_pair w [dict get $candidate w] l [dict get $candidate l]]]
+            if {$ok && $pair_choice eq ""} {
+                set pair_choice [list $index $units [dict merge $candidate [dict create units $units]] $estimate]
+            }
+        }
+        if {$pair_choice ne ""} {
+            break
+        }
+    }
+    if {$pair_choice eq ""} {
+        aroset::fail "no pair candidate meets an offset of [format %.3g [expr {$aim * 1e3}]] mV with [expr {$pair_share_min * 100}] % in the pair and a tail of 4 VT at ss_cold"
+    }
+    lassign $pair_choice pair_index pair_units pair offset_estimate
+    set quarter [offset [dict get $fits [dict get $pair model] a_fit] \
+        [expr {[dict get $pair w] * [dict get $pair l] * $pair_units / 4.0}] $a_p $load_area \
+        [expr {$gm_load / ($pair_units * [figure $tt gm_pair_${pair_index}_$pair_units tt])}]]
+
+    # VREF budget and the degeneration of the copies, with the stack headroom at ss_cold
+    set punit [dict get $choices punit]
+    set p_area [expr {[dict get $punit w] * [dict get $punit l]}]
+    set a_n [dict get $fits [dict get $nunit model] a_fit]
+    set a_r [dict get $fits res_xhigh_po a_fit]
+    set segment_area [expr {[dict get $segment w] * [dict get $segment l]}]
+    set i1 [dict get $bias tt i1]
+    set i2 [dict get $bias tt i2]
+    set vgs3 [dict get $bias tt vgs3]
+    set vrs [dict get $bias tt vrs]
+    set ohms [dict get $bias tt segment_ohms]
+    set f1 [expr {$i1 / ($i1 + $i2)}]
+    set f2 [expr {1 - $f1}]
+    set r2 [expr {int(round($vref_target / ($ohms * ($i1 + $i2))))}]
+    set vt [expr {$boltzmann_over_q * 300.15}]
+    set n_core [expr {$vrs / ($vt * log($beta))}]
+    set best ""
+    set budget_trials {}
+    foreach d1 $degeneration_choices {
+        foreach d5 $degeneration_choices {
+            set copy1 [copy_error [cell_gm $tt one $d1 $i1] $i1 [dict get $fits [dict get $punit model] a_fit] $p_area $d1 $ohms $a_r $segment_area]
+            set copy5 [copy_error [cell_gm $tt two $d5 $i2] $i2 [dict get $fits [dict get $punit model] a_fit] $p_area $d5 $ohms $a_r $segment_area]
+            set terms [dict create \
+                M3 [dict create weight [expr {$f1 / $vrs + $f2 / $vgs3}] sigma [expr {$a_n / sqrt([dict get $nunit w] * [dict get $nunit l])}]] \
+                M4 [dict create weight [expr {$f1 / $vrs}] sigma [expr {$a_n / sqrt([dict get $nunit w] * [dict get $nunit l] * $beta)}]] \
+                M1/M2 [dict create weight [expr {$f1 * $n_core * $vt / $vrs}] sigma $copy1] \
+                Mp/M2 [dict create weight $f1 sigma $copy1] \
+                Mc/M5 [dict create weight $f2 sigma $copy5] \
+                R2 [dict create weight 1 sigma [expr {$a_r / sqrt($segment_area * $r2)}]] \
+                Rs [dict create weight $f1 sigma [expr {$a_r / sqrt($segment_area * $rs)}]] \
+                R1 [dict create weight $f2 sigma [expr {$a_r / sqrt($segment_area * $r1)}]] \
+                offset [dict create weight [expr {$f2 / $vgs3}] sigma [dict get $offset_estimate sigma]]]
+            set estimate [budget $terms]
+            set headroom [headrooms $cold [dict get $bias ss_cold] $d1 $d5 $vref_target]
+            set low [lindex [least $headroom] 1]
+            set ok [expr {[dict get $estimate total] <= $vref_sigma_max / $margin && $low >= $headroom_v}]
+            set cost [expr {3 * $d1 + 3 * $d5}]
+            lappend budget_trials [dict create d1 $d1 d5 $d5 total [dict get $estimate total] headroom $low ok $ok]
+            if {$ok && ($best eq "" || $cost < [dict get $best cost])} {
+                set best [dict create d1 $d1 d5 $d5 cost $cost budget $estimate terms $terms headroom $headroom]
+            }
+        }
+    }
+    if {$best eq ""} {
+        aroset::fail "no degeneration of the copies meets the VREF budget of [expr {$vref_sigma_max / $margin * 100}] % with $headroom_v V of headroom at ss_cold"
+    }
+    set d1 [dict get $best d1]
+    set d5 [dict get $best d5]
+
+    # compensation: the fewest capacitor units with the aimed margin at every corner
+    set cap_units ""
+    set margins {}
+    for {set units 1} {$units <= $cap_unit_limit} {incr units} {
+        set margins {}
+        foreach corner [lrange $corners 0 end-1] {
+            set name [lindex $corner 0]
+            dict set margins $name [loop_margin [dict get $ops $name] [dict get $bias $name] $units $pair_index $pair_units $d5 $r1 [dict get $load stack]]
+        }
+        set worst [least [dict map {name value} $margins {dict get $value margin}]]
+        if {[lindex $worst 1] >= $phase_margin_aim} {
+            set cap_units $units
+            break
+        }
+    }
+    if {$cap_units eq ""} {
+        aroset::fail "no compensation of up to $cap_unit_limit units reaches $phase_margin_aim degrees at every corner"
+    }
+
+    # range of the op-amp, supply current and start-up estimate
+    set ranges {}
+    set range_failed {}
+    foreach name {ss_cold ss_cold_high_supply ff_hot ff_hot_low_supply} {
+        set op [dict get $ops $name]
+        set vdd [dict get $bias $name vdd]
+        set figures [dict create tail [figure $op tail_pair_${pair_index}_$pair_units $name] \
+            tail_min [expr {4 * $boltzmann_over_q * ([dict get $bias $name temp] + 273.15)}] \
+            out [figure $op v_two_${d5}_a $name] vdd $vdd headroom $headroom_v \
+            pair_vdsat [figure $op vdsat_pair_${pair_index}_$pair_units $name] load_vdsat [figure $op vdsat_load $name]]
+        dict set ranges $name $figures
+        lappend range_failed {*}[range_failures $name $figures]
+    }
+    if {[llength $range_failed]} {
+        aroset::fail "op-amp range: [join $range_failed {; }]"
+    }
+    set idd [expr {3 * $i1 + $mbn * $i1 + 3 * $i2 + 2 * $side_tt + 2 * [figure $tt i_pullup tt]}]
+    set startup [startup_estimate $cold [dict get $bias ss_cold] $cap_units $pair_index $pair_units $d1 $d5 $r1 \
+        [dict get $load stack] [dict get $choices Mrn]]
+
+    return [dict create choices $choices rs $rs r1 $r1 r2 $r2 ratio $ratio ratio_drift $ratio_drift solved_rs $solved_rs \
+        beta $beta pair $pair offset $offset_estimate quarter $quarter pair_trials $pair_trials d1 $d1 d5 $d5 \
+        budget [dict get $best budget] terms [dict get $best terms] headroom [dict get $best headroom] budget_trials $budget_trials \
+        cap_units $cap_units margins $margins ranges $ranges idd $idd startup $startup bias $bias \
+        aims [dict create offset $aim vref [expr {$vref_sigma_max / $margin}] share $pair_share_min pm $phase_margin_aim \
+            startup $startup_us_max headroom $headroom_v]]
+}
+
+# Transconductance over current of a degenerated copy from its two runs
+proc aroset::size::cell_gm {op cell segments current} {
+    variable gm_step
+    set delta [expr {[figure $op v_${cell}_${segments}_a $cell] - [figure $op v_${cell}_${segments}_b $cell]}]
+    if {$delta <= 0} {
+        aroset::fail "the $cell copy with $segments segments gave no transconductance"
+    }
+    return [expr {$gm_step / $delta}]
+}
+
+# Spans less vdsat of every cascode stack at a corner
+proc aroset::size::headrooms {op bias d1 d5 vref} {
+    set vdd [dict get $bias vdd]
+    set vcp [figure $op vcp cold]
+    set result {}
+    foreach {name cell segments bottom} [list M1 one $d1 [dict get $bias vgs3] M2 one $d1 [figure $op v_one_${d1}_a cold] \
+            Mp one $d1 $vref M5 two $d5 [dict get $bias vgs3] Mc two $d5 $vref] {
+        set drop [expr {$vdd - [figure $op s_${cell}_${segments}_a cold]}]
+        set spans [stack_headroom $vdd $drop [expr {$vdd - [figure $op vc_$cell cold]}] $vcp \
+            [figure $op vdsat_${cell}_$segments cold] [figure $op vdsat_c_$cell cold] $bottom]
+        dict set result "$name" [dict get $spans main]
+        dict set result "${name}c" [dict get $spans cascode]
+    }
+    return $result
+}
+
+proc aroset::size::loop_margin {op bias cap_units pair_index pair_units d5 r1 stack} {
+    variable gm_step
+    set i2 [dict get $bias i2]
+    set gm5 [expr {[cell_gm $op two $d5 $i2] * $i2}]
+    set r1_ohms [expr {$r1 * [dict get $bias segment_ohms]}]
+    set gm_pair [expr {$pair_units * [figure $op gm_pair_${pair_index}_$pair_units loop]}]
+    set c_out [expr {$cap_units * [figure $op cgg_cap loop] + 3 * [figure $op cgg_two_$d5 loop]}]
+    set c_in [expr {$pair_units * [figure $op cgg_pair_${pair_index}_$pair_units loop]}]
+    set gm_load [expr {$gm_step * [dict get $bias side] / ([figure $op v_load_a loop] - [figure $op v_load_b loop])}]
+    set c_load [expr {2 * $stack * [figure $op cgg_load loop]}]
+    return [phase_margin $gm_pair [expr {$gm5 * $r1_ohms}] $c_out $r1_ohms $c_in $gm_load $c_load]
+}
+
+# Start-up time in us: the kick on the PMOS gate line, the pre-bias of the op-amp output, then linear settling
+proc aroset::size::startup_estimate {op bias cap_units pair_index pair_units d1 d5 r1 stack mrn} {
+    set vdd [dict get $bias vdd]
+    set kick [expr {3 * [figure $op cgg_one_$d1 startup] * 1.0 / [figure $op i_kick startup]}]
+    set c_out [expr {$cap_units * [figure $op cgg_cap startup] + 3 * [figure $op cgg_two_$d5 startup]}]
+    set prebias [expr {$c_out * ($vdd - [figure $op v_two_${d5}_a startup]) / ($mrn * [dict get $bias i1])}]
+    set loop [loop_margin $op $bias $cap_units $pair_index $pair_units $d5 $r1 $stack]
+    set settle [expr {log(100) / (2 * acos(-1) * [dict get $loop ugf_hz])}]
+    return [dict create kick_us [expr {$kick * 1e6}] prebias_us [expr {$prebias * 1e6}] settle_us [expr {$settle * 1e6}] \
+        total_us [expr {($kick + $prebias + $settle) * 1e6}]]
+}
+
+# Output files
+
+proc aroset::size::sizing_text {result options} {
+    set c [dict get $result choices]
+    set pair [dict get $result pair]
+    set entries [list \
+        block betaref beta [dict get $result beta] "" "" \
+        nunit [dict get $c nunit] punit [dict get $c punit] pcascode [dict get $c pcascode] segment [dict get $c segment] "" "" \
+        M3 {units 1} M4 [list units [dict get $result beta]] Mbn [list units [dict get $c Mbn]] Mbp [dict get $c Mbp] "" "" \
+        M1 [list units 1 degeneration [dict get $result d1]] M2 [list units 1 degeneration [dict get $result d1]] \
+        Mp [list units 1 degeneration [dict get $result d1]] M5 [list units 1 degeneration [dict get $result d5]] \
+        Mc [list units 1 degeneration [dict get $result d5]] Mcb [list units 1 degeneration [dict get $result d5]] "" "" \
+        pair [list model [dict get $pair model] w [dict get $pair w] l [dict get $pair l] units [dict get $pair units]] \
+        load [dict get $c load] tunit [dict get $c tunit] Mtd [list units [dict get $c Mtd]] Mt [list units [dict get $c Mt]] Mtl [list units [dict get $c Mtl]] \
+        cap [dict merge [dict get $c cap] [dict create units [dict get $result cap_units]]] "" "" \
+        pullup [dict get $c pullup] Msc [dict get $c Msc] Msn [dict get $c Msn] Mk [dict get $c Mk] \
+        Mip [dict get $c Mip] Min [dict get $c Min] Mrep [dict get $c Mrep] Mrn [list units [dict get $c Mrn]] \
+        Mrsw [dict get $c Mrsw] Mpass [dict get $c Mpass] "" "" \
+        Rs [list segments [dict get $result rs]] R1 [list segments [dict get $result r1]] \
+        R2 [list segments [dict get $result r2]] Rb [list segments [dict get $c Rb]] "" "" \
+        dummy_ring 1 pmos_end_dummies 1 resistor_end_dummies 1]
+    set lines [list "# generated by aroset size from [dict get $options --design], [dict get $options --tables] (tables and mismatch fits) and [dict get $options --solve]; rerun with make size" \
+        "set sizing \{"]
+    foreach {key value} $entries {
+        if {$key eq ""} {
+            lappend lines ""
+        } else {
+            lappend lines "    $key [list $value]"
+        }
+    }
+    lappend lines "\}"
+    return "[join $lines \n]\n"
+}
+
+proc aroset::size::report_text {result options} {
+    set b [dict get $result bias]
+    set pair [dict get $result pair]
+    set offset [dict get $result offset]
+    set aims [dict get $result aims]
+    set lines [list "# betaref sizing" "" \
+        "Generated by aroset size from [dict get $options --design], the tables and mismatch fits in [dict get $options --tables] and the solve in [dict get $options --solve]. Figures are Aroset's estimates from device operating points, not bench results." ""]
+
+    lappend lines "## Core" "" \
+        [format "The solve gives R1/Rs = %.4f for both resistor cases at one ratio (worst predicted drift %.1f ppm/C, on the committed sizing's Rs of %d segments). The nearest whole counts with Rs of at least 5 and R1 of at most 50 are Rs = %d and R1 = %d segments (R1/Rs = %.4f). M4 is %d units of M3's unit [dict get $result choices nunit w]/[dict get $result choices nunit l] um." \
+            [dict get $result ratio] [dict get $result ratio_drift] [dict get $result solved_rs] [dict get $result rs] [dict get $result r1] \
+            [expr {double([dict get $result r1]) / [dict get $result rs]}] [dict get $result beta]] ""
+    lappend lines "| Corner | I1 (nA) | I2 (nA) | Vgs3 (V) | M3 density (nA/um) |" "|---|---|---|---|---|"
+    dict for {name values} $b {
+        lappend lines [format "| %s | %.1f | %.1f | %.3f | %.2f |" $name [expr {[dict get $values i1] * 1e9}] \
+            [expr {[dict get $values i2] * 1e9}] [dict get $values vgs3] [expr {[dict get $values i1] * 1e9 / [dict get $result choices nunit w]}]]
+    }
+    lappend lines "" [format "R2 = %d segments sets VREF near 0.6 V at tt, 27 C. alpha1 = alpha2 = 1: Mp and Mc are single copies of M2 and M5." [dict get $result r2]] ""
+
+    lappend lines "## Op-amp pair" "" \
+        [format "Aim: an offset sigma of %.3f mV (1.5 mV / 1.3) with at least %.0f %% of the variance in the pair, and a tail of 4 VT at ss_cold. Candidates in the design file's order:" \
+            [expr {[dict get $aims offset] * 1e3}] [expr {[dict get $aims share] * 100}]] "" \
+        "| Model | W/L (um) | Units a side | Tail at ss_cold (mV) | Offset (mV) | Pair share | Quartered (mV) | Meets |" "|---|---|---|---|---|---|---|---|"
+    foreach trial [dict get $result pair_trials] {
+        lappend lines [format "| %s | %g/%g | %d | %.0f | %.3f | %.2f | %.3f | %s |" [dict get $trial model] [dict get $trial w] [dict get $trial l] \
+            [dict get $trial units] [expr {[dict get $trial tail] * 1e3}] [expr {[dict get $trial sigma] * 1e3}] [dict get $trial share] \
+            [expr {[dict get $trial quarter] * 1e3}] \
+            [expr {[dict get $trial ok] ? "yes" : "no"}]]
+    }
+    lappend lines "" [format "Chosen: %s, %d units of %g/%g um a side, %.3f mV (pair %.3f mV, load %.3f mV). With the pair's width quartered the estimate is %.3f mV, %.0f %% over 1.5 mV." \
+        [dict get $pair model] [dict get $pair units] [dict get $pair w] [dict get $pair l] [expr {[dict get $offset sigma] * 1e3}] \
+        [expr {[dict get $offset pair] * 1e3}] [expr {[dict get $offset load] * 1e3}] [expr {[dict get $result quarter sigma] * 1e3}] \
+        [expr {([dict get $result quarter sigma] / 1.5e-3 - 1) * 100}]] ""
+
+    lappend lines "## VREF variance budget" "" \
+        [format "Aim: %.3f %% (1 %% / 1.3). The PMOS copies M1, M2 and Mp have %d source segments each, M5, Mc and Mcb %d, the fewest that meet the aim with %.0f mV of headroom in every stack at ss_cold. Estimate: %.3f %%." \
+            [expr {[dict get $aims vref] * 100}] [dict get $result d1] [dict get $result d5] [expr {[dict get $aims headroom] * 1e3}] \
+            [expr {[dict get $result budget total] * 100}]] "" \
+        "| Contributor | Sensitivity | Sigma | Share of the variance |" "|---|---|---|---|"
+    set shares [dict get $result budget shares]
+    foreach name [lsort -command [list apply {{shares a b} {expr {[dict get $shares $b] > [dict get $shares $a] ? 1 : -1}}} $shares] [dict keys $shares]] {
+        set term [dict get $result terms $name]
+        lappend lines [format "| %s | %.4g | %.4g | %.1f %% |" $name [dict get $term weight] [dict get $term sigma] [expr {[dict get $shares $name] * 100}]]
+    }
+    lappend lines "" "Sensitivities are per volt for thresholds and the offset and per unit of relative error otherwise." ""
+    lappend lines "Headroom (span less vdsat) at ss_cold, 2.7 V:" "" "| Device | Headroom (mV) |" "|---|---|"
+    dict for {name value} [dict get $result headroom] {
+        lappend lines [format "| %s | %.0f |" $name [expr {$value * 1e3}]]
+    }
+
+    lappend lines "" "## Compensation and start-up" "" \
+        [format "%d units of the capacitor ([dict get $result choices cap w]/[dict get $result choices cap l] um) are the fewest with the two-pole estimate at %.0f degrees or more at every corner (gate capacitance from the devices' operating points):" \
+            [dict get $result cap_units] [dict get $aims pm]] "" \
+        "| Corner | Phase margin (deg) | Unity-gain frequency (kHz) |" "|---|---|---|"
+    dict for {name value} [dict get $result margins] {
+        lappend lines [format "| %s | %.1f | %.1f |" $name [dict get $value margin] [expr {[dict get $value ugf_hz] / 1e3}]]
+    }
+    set s [dict get $result startup]
+    lappend lines "" [format "Start-up at ss_cold from the zero-current state: the kick of the PMOS gate line %.1f us, the pre-bias of the op-amp output %.1f us and linear settling to 1 %% %.1f us, %.1f us in all." \
+        [dict get $s kick_us] [dict get $s prebias_us] [dict get $s settle_us] [dict get $s total_us]] ""
+    lappend lines "Op-amp range (V):" "" "| Corner | Tail | Output | Pair vdsat | Load vdsat |" "|---|---|---|---|---|"
+    dict for {name value} [dict get $result ranges] {
+        lappend lines [format "| %s | %.3f | %.3f | %.3f | %.3f |" $name [dict get $value tail] [dict get $value out] \
+            [dict get $value pair_vdsat] [dict get $value load_vdsat]]
+    }
+    lappend lines "" [format "Supply current at tt, 3.3 V, 27 C: %.3f uA (the core, the copies, the tail and the two pull-ups)." [expr {[dict get $result idd] * 1e6}]]
+    return "[join $lines \n]\n"
+}

@@ -1,0 +1,322 @@
+#!/usr/bin/env tclsh
+# CTAT loop phase margin, from a Tian probe between the op-amp output vout and the gates it drives
+# usage: tclsh benches/loop.tcl ?NETLIST?  (tt, 27 C and 3.3 V where SIGNOFF_HEADER and SIGNOFF_VDD are unset)
+
+set cell betaref
+set driver vout
+set gates vout_gates
+
+proc fail {message} {
+    puts stderr "loop: $message"
+    exit 1
+}
+
+# netlist reading
+
+proc read_text {path} {
+    if {[catch {open $path} channel]} {
+        fail "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Lines with continuations joined and comments dropped
+proc logical_lines {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {[llength $lines]} {
+                lset lines end "[lindex $lines end] [string trimleft [string range $line 1 end]]"
+            }
+            continue
+        }
+        lappend lines $line
+    }
+    return $lines
+}
+
+# A device line split into {name nodes model rest}: the words before the first KEY=VALUE are the
+# name, the nodes and the model, and REST keeps the parameters as written (they may hold spaces).
+proc device {line} {
+    set positional $line
+    set rest ""
+    if {[regexp -indices {\s[A-Za-z_][A-Za-z0-9_]*\s*=} $line at]} {
+        set positional [string range $line 0 [lindex $at 0]]
+        set rest [string trim [string range $line [lindex $at 0] end]]
+    }
+    set words [regexp -all -inline {\S+} $positional]
+    return [list [lindex $words 0] [lrange $words 1 end-1] [lindex $words end] $rest]
+}
+
+proc lsequence {count} {
+    set result {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend result $index
+    }
+    return $result
+}
+
+proc is_mos {model} {
+    return [regexp -nocase {fet} $model]
+}
+
+# Every .subckt as NAME -> {ports {...} lines {...}}, names in lower case
+proc subcircuits {lines} {
+    set result [dict create]
+    set name ""
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set name [string tolower [lindex $words 1]]
+            set ports {}
+            foreach word [lrange $words 2 end] {
+                if {[string match *=* $word]} break
+                lappend ports $word
+            }
+            dict set result $name [dict create ports $ports lines {}]
+        } elseif {$first eq ".ends"} {
+            set name ""
+        } elseif {$name ne ""} {
+            dict with result $name {
+                lappend lines $line
+            }
+        }
+    }
+    return $result
+}
+
+# For each port of subcircuit NAME, whether everything inside that it reaches is a MOS gate.
+# Capacitors count as neutral, so that extracted wiring capacitance on a gate does not hide it.
+proc gate_only_ports {circuits name {depth 0}} {
+    if {$depth > 20} {
+        fail "subcircuit $name nests too deep"
+    }
+    set roles [dict create]
+    foreach line [dict get $circuits $name lines] {
+        set kind [string tolower [string index $line 0]]
+        if {$kind eq "c" || $kind eq "."} {
+            continue
+        }
+        lassign [device $line] instance nodes model
+        set nodes [lmap node $nodes {string tolower $node}]
+        if {$kind eq "x" && [dict exists $circuits [string tolower $model]]} {
+            set inner [gate_only_ports $circuits [string tolower $model] [expr {$depth + 1}]]
+            foreach node $nodes flag $inner {
+                dict lappend roles $node [expr {$flag ? "gate" : "other"}]
+            }
+        } elseif {($kind eq "x" || $kind eq "m") && [is_mos $model] && [llength $nodes] >= 4} {
+            foreach node $nodes index [lsequence [llength $nodes]] {
+                dict lappend roles $node [expr {$index == 1 ? "gate" : "other"}]
+            }
+        } else {
+            foreach node $nodes {
+                dict lappend roles $node other
+            }
+        }
+    }
+    set flags {}
+    foreach port [dict get $circuits $name ports] {
+        set port [string tolower $port]
+        lappend flags [expr {[dict exists $roles $port] && [lsort -unique [dict get $roles $port]] eq "gate"}]
+    }
+    return $flags
+}
+
+# The cell's lines with every gate terminal on DRIVER moved to GATES: {lines moved seen}
+proc break_loop {circuits cell driver gates} {
+    set moved {}
+    set seen [expr {[lsearch -exact -nocase [dict get $circuits $cell ports] $driver] >= 0}]
+    set lines {}
+    foreach line [dict get $circuits $cell lines] {
+        set kind [string tolower [string index $line 0]]
+        if {$kind ni {x m}} {
+            if {[lsearch -exact -nocase [regexp -all -inline {\S+} $line] $driver] >= 0} {
+                set seen 1
+            }
+            lappend lines $line
+            continue
+        }
+        lassign [device $line] instance nodes model rest
+        if {[lsearch -exact -nocase $nodes $driver] < 0} {
+            lappend lines $line
+            continue
+        }
+        set seen 1
+        if {[dict exists $circuits [string tolower $model]]} {
+            set flags [gate_only_ports $circuits [string tolower $model]]
+        } elseif {[is_mos $model] && [llength $nodes] >= 4} {
+            set flags [lmap index [lsequence [llength $nodes]] {expr {$index == 1}}]
+        } else {
+            set flags {}
+        }
+        set changed 0
+        set new {}
+        foreach node $nodes flag $flags {
+            if {$node eq ""} continue
+            if {$flag ne "" && $flag && [string equal -nocase $node $driver]} {
+                set node $gates
+                set changed 1
+            }
+            lappend new $node
+        }
+        if {$changed} {
+            lappend moved $instance
+            set line [string trim "$instance [join $new] $model $rest"]
+        }
+        lappend lines $line
+    }
+    return [list $lines $moved $seen]
+}
+
+# settings
+
+if {[llength $argv]} {
+    set netlist [file normalize [lindex $argv 0]]
+} elseif {[info exists env(SIGNOFF_NETLIST)]} {
+    set netlist [file normalize $env(SIGNOFF_NETLIST)]
+} else {
+    fail "no netlist: give a path or set SIGNOFF_NETLIST"
+}
+set vdd [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : 3.3}]
+if {![string is double -strict $vdd]} {
+    fail "SIGNOFF_VDD is \"$vdd\", not a number"
+}
+if {[info exists env(SIGNOFF_HEADER)] && $env(SIGNOFF_HEADER) ne ""} {
+    set header ".include [file normalize $env(SIGNOFF_HEADER)]"
+} elseif {[info exists env(PDK_ROOT)]} {
+    set header ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27"
+} else {
+    fail "neither SIGNOFF_HEADER nor PDK_ROOT is set"
+}
+if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
+    set folder $env(SIGNOFF_DIR)
+} else {
+    set folder [file join [pwd] build loop [file rootname [file tail $netlist]]]
+}
+file mkdir $folder
+
+# the probed copy
+
+set lines [logical_lines [read_text $netlist]]
+set circuits [subcircuits $lines]
+if {![dict exists $circuits $cell]} {
+    fail "$netlist holds no .subckt $cell"
+}
+lassign [break_loop $circuits $cell $driver $gates] body moved seen
+if {!$seen} {
+    fail "no net $driver in $cell of $netlist"
+}
+if {![llength $moved]} {
+    fail "no gate on $driver in $cell of $netlist"
+}
+puts "loop: gates moved from $driver to the probe: [join $moved {, }]"
+
+set copy {}
+foreach line $lines {
+    set words [regexp -all -inline {\S+} $line]
+    set first [string tolower [lindex $words 0]]
+    if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
+        lappend copy $line {*}$body
+        lappend copy "Vprobe $driver $gates dc 0 ac 1" "Iprobe 0 $gates dc 0 ac 0"
+        set skip 1
+        continue
+    }
+    if {[info exists skip]} {
+        if {$first eq ".ends"} {
+            unset skip
+            lappend copy $line
+        }
+        continue
+    }
+    lappend copy $line
+}
+set channel [open [file join $folder probed.spice] w]
+puts $channel "* $netlist with a Tian probe between $driver and $gates"
+puts $channel [join $copy \n]
+close $channel
+
+# the deck
+
+set ports [dict get $circuits $cell ports]
+set high [format %.6g [expr {$vdd - 1.2}]]
+set cascode [format %.6g [expr {$vdd - 1.6}]]
+# Literal values, not {vdd}: ngspice only warns about a nodeset on a net that extraction renamed.
+set deck [string map [list @HEADER@ $header @PORTS@ [join $ports] @VDD@ $vdd @HIGH@ $high @CASCODE@ $cascode] {* betaref CTAT loop gain, Tian probe on vout
+@HEADER@
+.include probed.spice
+Vdd VDD 0 @VDD@
+Vss VSS 0 0
+Xdut @PORTS@ betaref
+.nodeset v(xdut.vgn)=0.75 v(xdut.vgp)=@HIGH@ v(xdut.vcp)=@CASCODE@ v(xdut.vrs)=0.12
+.nodeset v(xdut.vout)=@HIGH@ v(xdut.vr1)=0.75 v(xdut.vtb)=0.7
+.nodeset v(xdut.vsu)=0 v(xdut.vsc)=0 v(xdut.vsub)=@VDD@
+
+.control
+op
+let running_vrs_mv = v(xdut.vrs) * 1e3
+print running_vrs_mv
+
+* voltage injection, then current injection
+ac dec 40 1 100meg
+alter @v.xdut.vprobe[acmag]=0
+alter @i.xdut.iprobe[acmag]=1
+ac dec 40 1 100meg
+
+let tv = -ac1.v(xdut.vout) / ac1.v(xdut.vout_gates)
+let ti = -ac2.i(v.xdut.vprobe) / (1 + ac2.i(v.xdut.vprobe))
+let loop_gain = (tv * ti - 1) / (tv + ti + 2)
+let gain_db = db(loop_gain)
+let phase_deg = 180 / pi * cph(loop_gain)
+let dc_gain_db = gain_db[0]
+meas ac unity_hz when gain_db=0 fall=1
+meas ac phase_at_unity find phase_deg at=unity_hz
+let phase_margin_deg = 180 + phase_at_unity
+let unity_gain_khz = unity_hz / 1e3
+print dc_gain_db phase_margin_deg unity_gain_khz
+.endc
+.end
+}]
+set channel [open [file join $folder loop.sp] w]
+puts -nonewline $channel $deck
+close $channel
+set spiceinit [file join $folder .spiceinit]
+if {![file exists $spiceinit] || ![regexp {num_threads} [read_text $spiceinit]]} {
+    set channel [open $spiceinit a]
+    puts $channel "set num_threads=1"
+    close $channel
+}
+
+# run and figures
+
+if {[catch {exec sh -c {cd "$1" && exec ngspice -b loop.sp >loop.log 2>&1} sh $folder} message]} {
+    fail "ngspice failed on [file join $folder loop.sp] ($message)"
+}
+set output [read_text [file join $folder loop.log]]
+if {[regexp -line -nocase {^\s*(error|fatal).*$} $output line]} {
+    fail "ngspice: [string trim $line] (see [file join $folder loop.log])"
+}
+set figures [dict create]
+foreach {all name value} [regexp -all -inline -line {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $output] {
+    dict set figures $name $value
+}
+foreach name {running_vrs_mv dc_gain_db phase_margin_deg unity_gain_khz} {
+    if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
+        fail "ngspice printed no number for $name (see [file join $folder loop.log])"
+    }
+}
+
+# A block left at zero current has no loop to measure, so its margin would mean nothing.
+if {abs([dict get $figures running_vrs_mv]) < 20} {
+    fail "the operating point is not the running state: V(Rs) is [dict get $figures running_vrs_mv] mV"
+}
+
+foreach name {phase_margin_deg unity_gain_khz dc_gain_db} {
+    puts "$name = [dict get $figures $name]"
+}

@@ -1,0 +1,74 @@
+* betaref start-up: from a supply ramp and from the forced zero-current state
+.param vdd=3.3
+
+* Xop holds the operating point for the final values, Xramp sees VDD rise from 0 V with
+* every node at 0 V, and Xzero starts at full supply from the zero-current state.
+Vop vop 0 {vdd}
+Xop vop 0 vref_op betaref
+Vramp vramp 0 pwl(0 0 1u {vdd})
+Xramp vramp 0 vref_ramp betaref
+Vzero vzero 0 {vdd}
+Xzero vzero 0 vref_zero betaref
+
+* running state
+.nodeset v(xop.vgn)=0.75 v(xop.vgp)={vdd-1.2} v(xop.vcp)={vdd-1.6} v(xop.vrs)=0.12
++ v(xop.vout)={vdd-1.2} v(xop.vr1)=0.75 v(xop.vtb)=0.7
++ v(xop.vsu)=0 v(xop.vsc)=0 v(xop.vsub)={vdd}
+
+* zero-current state
+* Without uic, the initial solution holds these nodes and solves the rest consistently. A misspelt
+* node with a literal value only draws a warning, hence the check on the state below; one with {vdd}
+* stops ngspice with a syntax error.
+.ic v(xzero.vgp)={vdd} v(xzero.vcp)={vdd} v(xzero.vout)={vdd} v(xzero.vda)={vdd}
+.ic v(xzero.vgn)=0 v(xzero.vr1)=0 v(xzero.vtb)=0
+.ic v(xzero.vsu)=0 v(xzero.vsc)=0 v(xzero.vsub)={vdd}
+
+.option noinit
+
+* Trapezoidal integration rings on the supply currents and moved idd_ratio by some 5 % with the
+* time step, so we use gear.
+.options method=gear
+
+.control
+tran 2u 200u
+let never_us = 200 * 10
+let vfinal = v(vref_op)[0]
+let ifinal = abs(i(vop)[0])
+
+* forced state
+meas tran vdd_start find v(vzero) at=0.3u
+meas tran vrs_start find v(xzero.vrs) at=0.3u
+meas tran vgp_start find v(xzero.vgp) at=0.3u
+meas tran vout_start find v(xzero.vout) at=0.3u
+let forced = abs(vrs_start) lt 5e-3 and vgp_start gt vdd_start - 0.1 and vout_start gt vdd_start - 0.1
+
+* settling of both starts
+* The last crossing of the 1 % band is looked up only when the run ends inside it, so the measure cannot fail.
+let ramp_error = abs(v(vref_ramp) / vfinal - 1)
+let zero_error = abs(v(vref_zero) / vfinal - 1)
+let last = length(time) - 1
+let settle_us = never_us
+if forced
+  if ramp_error[last] lt 0.01 and zero_error[last] lt 0.01
+    meas tran ramp_settle when ramp_error=0.01 cross=last
+    meas tran zero_settle when zero_error=0.01 cross=last
+    let settle_us = ramp_settle * 1e6
+    if zero_settle gt ramp_settle
+      let settle_us = zero_settle * 1e6
+    end
+  end
+else
+  echo startup: the zero-current state was not reached, so the start from it was not tested
+end
+
+* supply current at 100 us
+meas tran ramp_idd find i(vramp) at=100u
+meas tran zero_idd find i(vzero) at=100u
+let idd_ratio = abs(ramp_idd) / ifinal
+if abs(zero_idd) lt abs(ramp_idd)
+  let idd_ratio = abs(zero_idd) / ifinal
+end
+
+print settle_us idd_ratio
+.endc
+.end

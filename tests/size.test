@@ -1,0 +1,153 @@
+# aroset size: segment counts, picks of worst and largest, the range check, the offset and budget sums, bad inputs
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+package require aroset
+cd $root
+
+set scratch [file join $root build tests size]
+file delete -force $scratch
+file mkdir $scratch
+
+proc options {args} {
+    return [dict merge [dict create --tables build/tables --plan designs/sweep_plan.tcl --solve build/solve \
+        --sizing designs/betaref/sizing.tcl --design designs/betaref/design.tcl \
+        --limits signoff/betaref.limits.toml --jobs 2 --out [file join $::scratch out] \
+        --runs [file join $::scratch runs]] $args]
+}
+
+proc write {name text} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# segment counts
+test size-segments-nearest {the counts nearest to the solved ratio within the limits} -body {
+    aroset::size::segments_for 4.0545 5 50
+} -result {12 49}
+
+test size-segments-low-ratio {a small ratio still keeps Rs at 5 or more} -body {
+    lindex [aroset::size::segments_for 1.02 5 50] 0
+} -match regexp -result {^([5-9]|[1-4][0-9])$}
+
+test size-rs-four {Rs of 4 segments is refused} -body {
+    aroset::size::check_counts 4 20 5 50
+} -returnCodes error -match glob -result {Rs of 4 segments is refused*}
+
+test size-r1-fifty-one {R1 of 51 segments is refused} -body {
+    aroset::size::check_counts 12 51 5 50
+} -returnCodes error -match glob -result {R1 of 51 segments is refused*}
+
+test size-counts-at-limits {Rs of 5 and R1 of 50 are taken} -body {
+    aroset::size::check_counts 5 50 5 50
+} -result {}
+
+test size-no-counts {a ratio that no counts reach fails} -body {
+    aroset::size::segments_for 20 5 50
+} -returnCodes error -match glob -result {no whole segments*}
+
+# worst and largest, in both orders
+test size-least-both-orders {the least of two unequal values in both orders} -body {
+    list [aroset::size::least {ss_cold 52.1 tt 64.0}] [aroset::size::least {tt 64.0 ss_cold 52.1}]
+} -result {{ss_cold 52.1} {ss_cold 52.1}}
+
+test size-greatest-both-orders {the greatest of two unequal values in both orders} -body {
+    list [aroset::size::greatest {a 1 b 2}] [aroset::size::greatest {b 2 a 1}]
+} -result {{b 2} {b 2}}
+
+test size-budget-largest-both-orders {the largest contributor of a budget in both orders} -body {
+    set one [aroset::size::budget {M3 {weight 4 sigma 0.001} R2 {weight 1 sigma 0.002}}]
+    set two [aroset::size::budget {R2 {weight 1 sigma 0.002} M3 {weight 4 sigma 0.001}}]
+    list [lindex [aroset::size::greatest [dict get $one shares]] 0] [lindex [aroset::size::greatest [dict get $two shares]] 0] \
+        [format %.6f [dict get $one total]]
+} -result {M3 M3 0.004472}
+
+test size-budget-garbled {a term without a sigma fails} -body {
+    aroset::size::budget {M3 {weight 4}}
+} -returnCodes error -match glob -result {budget: M3 has no number for sigma}
+
+# range check, a case just past each bound
+set inside {tail 0.100 tail_min 0.080 out 1.000 vdd 2.7 headroom 0.1 pair_vdsat 0.05 load_vdsat 0.2}
+test size-range-inside {a corner inside every bound passes} -body {
+    aroset::size::range_failures ss_cold $inside
+} -result {}
+
+test size-range-tail {a tail just under 4 VT fails} -body {
+    aroset::size::range_failures ss_cold [dict replace $inside tail 0.0799]
+} -match glob -result {*tail has 80 mV, under 80 mV*}
+
+test size-range-low-output {an output just under the pair's source plus vdsat and headroom fails} -body {
+    aroset::size::range_failures ss_cold [dict replace $inside out 0.2499]
+} -match glob -result {*within 150 mV of the pair's source*}
+
+test size-range-high-output {an output just over VDD less the load's vdsat and headroom fails} -body {
+    aroset::size::range_failures ff_hot [dict replace $inside out 2.4001]
+} -match glob -result {*leaves the load 300 mV*}
+
+# offset and copy sums against hand numbers
+test size-offset-hand {the pair term is sqrt(2) A / sqrt(WL), the load term scaled by the gm ratio} -body {
+    set estimate [aroset::size::offset 8e-3 128 12e-3 72 0.5]
+    list [format %.4f [expr {[dict get $estimate pair] * 1e3}]] [format %.4f [expr {[dict get $estimate load] * 1e3}]]
+} -result {1.0000 1.0000}
+
+test size-offset-quarter {a pair of a quarter of the area doubles the pair term} -body {
+    set full [aroset::size::offset 8.185e-3 119.7 12.35e-3 67.2 0.16]
+    set quarter [aroset::size::offset 8.185e-3 29.925 12.35e-3 67.2 0.16]
+    format %.3f [expr {[dict get $quarter pair] / [dict get $full pair]}]
+} -result {2.000}
+
+test size-offset-garbled {an area of zero fails} -body {
+    aroset::size::offset 8e-3 0 12e-3 72 0.5
+} -returnCodes error -match glob -result {offset: pair area must be a number above 0*}
+
+test size-committed-quarter {the committed report's estimate for a quartered pair is at least 20 % over 1.5 mV} -body {
+    set text [aroset::read_text designs/betaref/sizing.md]
+    if {![regexp {quartered the estimate is ([0-9.]+) mV} $text -> value]} {
+        error "no quartered estimate in designs/betaref/sizing.md"
+    }
+    expr {$value >= 1.8}
+} -result 1
+
+test size-copy-undegenerated {without segments the copy error is gm/ID sqrt(2) A / sqrt(WL)} -body {
+    format %.5f [aroset::size::copy_error 10 1e-7 12e-3 80 0 110e3 0.0474 24.15]
+} -result [format %.5f [expr {10 * sqrt(2) * 12e-3 / sqrt(80)}]]
+
+# with the input pole at the one-pole crossing the loop crosses at 0.786 of it, so 90 - atan(0.786) = 51.8 degrees
+test size-margin-single-pole {with far poles the margin is 90 degrees, with the input pole at the one-pole crossing 52} -body {
+    set far [aroset::size::phase_margin 1e-6 1 1e-12 1 1e-18 1 1e-18]
+    set equal [aroset::size::phase_margin 1e-6 1 1e-12 1e6 1e-12 1 1e-18]
+    list [format %.1f [dict get $far margin]] [format %.0f [dict get $equal margin]]
+} -result {90.0 52}
+
+# bad inputs
+test size-missing-tables {a folder without tables stops the step} -body {
+    file mkdir [file join $scratch empty]
+    aroset::size::size betaref [options --tables [file join $scratch empty]]
+} -returnCodes error -match glob -result {*no manifest*}
+
+test size-garbled-design {a broken entry of the design file is reported with its file and line} -body {
+    set text [aroset::read_text designs/betaref/design.tcl]
+    regsub -line {^    margin 1.3$} $text "    margin 1.3 1.4" text
+    aroset::size::size betaref [options --design [write design_garbled.tcl $text]]
+} -returnCodes error -match glob -result {*design_garbled.tcl:*}
+
+test size-outside-bin {a size just outside its bin is refused with the device named} -body {
+    aroset::size::check_device sky130A pair {model nfet_03v3_nvt w 66.5 l 0.91} choices
+} -returnCodes error -match glob -result {*nfet_03v3_nvt W = 66.5 um, L = 0.91 um is in no model bin*}
+
+test size-inside-bin {the longest nfet_03v3_nvt of its bins is taken} -body {
+    aroset::size::check_device sky130A pair {model nfet_03v3_nvt w 66.5 l 0.9} choices
+} -result {}
+
+test size-alpha-refused {alpha1 other than one is refused with its line} -body {
+    set text [aroset::read_text designs/betaref/design.tcl]
+    regsub -line {^    alpha1 \{1 1\}$} $text "    alpha1 {1 3}" text
+    aroset::size::size betaref [options --design [write design_alpha.tcl $text]]
+} -returnCodes error -match glob -result {*design_alpha.tcl:*alpha1 and alpha2 must be {1 1}*}
+
+cleanupTests
