@@ -197,3 +197,10 @@ tests/solve_kit.test runs the real core (the schematic netlist of the committed 
 The test needs the solve within a factor of 1.25 of the core deck and with the same sign of slope 10 % either side, and within a factor of 1.5 at the solved ratio, where the figure is the small curvature left over. A flipped sign of dVgs3/dT predicts about 2100 ppm/C, a doubled dVgs3/dT about 1000 to 1260 and a halved V(Rs) about 600 to 750, and each fails. The gaps that remain come from the table interpolation and from leakage in the real core above 100 C (Vgs3 0.8 mV and V(Rs) 0.3 mV higher at 125 C).
 
 The solve's operating points use reltol = 1e-6, because at the default tolerance V(Rs) and Vgs3 moved by about 0.1 mV from one temperature to the next, which is several ppm/C of box drift.
+
+Sizing
+------
+
+`aroset size betaref` (`make size`) turns the tables, the fits and the solve into designs/betaref/sizing.tcl and the report designs/betaref/sizing.md. It picks the segment counts from the solved ratio (the most R1 segments within 1 % of it, Rs at least 5, R1 at most 50), sizes the op-amp pair for offset and the PMOS copies for one VREF variance budget, and the compensation from a two-pole model of the loop. Gate capacitance, gm and vdsat come from one ngspice deck a limits corner, in which every candidate device sits alone at its current. The choices that it starts from (device units, candidate pairs, the start-up devices) are in designs/betaref/design.tcl. The betaref design note gives the choices and the figures that decided them, and tests/size.test and tests/size_crosscheck.test test the step.
+
+The solve reads the M3 unit and Rs from the committed sizing, and the sizing then moves Rs, so M3's density and the ratio move with it. With the 1 % rule the counts settle: the solve on Rs = 13 gives R1/Rs = 3.871, and 50/13 is within 0.7 % of it. The drift study revisits the ratio with its search and trim.

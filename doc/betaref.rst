@@ -1,148 +1,55 @@
-betaref: the beta-multiplier core
-=================================
+betaref: the beta-multiplier voltage reference
+==============================================
 
-betaref is an all-MOS voltage reference for 3.3 V on the kit's thick-oxide devices. A beta multiplier sets a PTAT current, an op-amp loop turns Vgs of M3 into a CTAT current, and both are mirrored into R2. This note covers the part that is built so far, the beta-multiplier core with its cascoded mirror, and records what was simulated on it.
+betaref is an all-MOS voltage reference for 3.3 V on the kit's thick-oxide devices. A beta multiplier sets a PTAT current I1, an op-amp loop turns Vgs of M3 into a CTAT current I2, and copies of both are summed into R2, where VREF appears. Everything in this note is generated from designs/betaref/sizing.tcl, which `aroset size` writes.
 
 Circuit
 -------
 
-M3 is one unit of nfet_g5v0d10v5, diode connected. M4 is beta units of the same device with the same gate, and Rs sits between its source and VSS. The PMOS mirror M1/M2 (pfet_g5v0d10v5) forces equal currents into both branches, so the drop across Rs is Vgs3 - Vgs4 and the branch current is that drop over Rs. M2 is the diode side: its gate is tied to the drain of its cascode M2c, which is the usual low-voltage cascode mirror.
+**Core.** M3 is one unit of nfet_g5v0d10v5 (10/10 um), diode connected. M4 is 24 units with the same gate, and Rs sits between its source and VSS. The PMOS mirror M1/M2 forces equal currents into both branches, so the drop across Rs is Vgs3 - Vgs4 and I1 is that drop over Rs. Every PMOS copy in the block is a unit of pfet_g5v0d10v5 (4/20 um) with a source resistor of whole res_xhigh_po segments from VDD and a low-voltage cascode (4/4 um) on the common gate vcp. The degeneration is what makes the copies match: a resistor segment matches far better for its area than a PMOS gate. vcp comes from Mbn (two units of the M3 device, so about 2 I1), the diode Mbp and the resistor Rb.
 
-The cascodes M1c and M2c share the gate vcp. That bias comes from a third branch: Mbn (two units of the M3 device, so about 2 I1) pulls current through the diode Mbp and the resistor Rb from VDD. Mbp matches M2, so the drain-source span that M2 and M1 keep is close to the drop across Rb, a PTAT voltage set by the ratio Rb/Rs. Every segment is res_xhigh_po_0p69.
+**CTAT loop.** The op-amp compares vr1, the top of R1, with vgn and drives vout, the common gate of M5, Mc and Mcb. Its input pair is nfet_g5v0d10v5 (two units of 12/5 um a side, in weak inversion at a much lower density than M3), its load a PMOS mirror in which each side is a series stack of ten 1/20 um devices. The long stack puts the load in strong inversion, so its transconductance is small next to the pair's, and the pair carries over 85 % of the offset variance. M5 feeds R1 through its cascode, so in regulation I2 = Vgs3 / R1. The tail is a copy of the loop current: Mcb copies M5 into the diode Mtd, and Mt mirrors a quarter of it. Mtl, one unit of the M3 device in series below Mt, limits the tail to about I1. Without it, a supply ramp that starts with vout low gave the tail several times its running current, the stacked load could not carry it, vda collapsed onto the tail, and the loop settled in a second state with VREF near 1.5 V (seen at ss, 125 C, 2.7 V). The compensation capacitor is nine nfet_g5v0d10v5 MOS capacitors of 20/20 um from vout to VSS. A capacitor to VSS is in inversion at every corner (vout is 1.1 to 2.4 V), and its channel noise is shorted, since drain and source are both VSS.
 
-There is no start-up circuit yet, so the benches nodeset the core to its running state.
+**Output stage.** Mp copies M2 and Mc copies M5, one unit each (alpha1 = alpha2 = 1), and both drive R2 through their cascodes, so VREF = R2 (I1 + I2).
 
-.. list-table:: Nets
+**Start-up.** Two sense nodes are pulled up by series stacks of forty 0.42/20 um PMOS, whose gates sit on vgn, so they are fully on in the zero state and weaker once the core runs. vsc falls when Msc sees the core running (gate vgn), and vsu falls when Msn sees the loop running (gate vtb, the tail diode). While vsc is high, MK2 and MK3 pull vcp and vgp down, which opens the cascodes and turns the PMOS mirror on. While vsu is high, a replica of the M5 cell (Mrep, 8/20 um with five segments, fed by four units on vgn through the switch Mrsw) pre-biases vout through the pass device Mpass, and the inverter Mip/Min drives Mpass. Once both loops run, the pull-up currents flow to VSS through Msc and Msn, and the start-up carries 5 to 33 nA.
+
+.. list-table:: Nets labelled in the top cell
    :header-rows: 1
 
    * - Net
      - Meaning
-   * - VDD, VSS
-     - supply and ground (ports)
+   * - VDD, VSS, VREF
+     - ports
    * - vgn
-     - gate and drain of M3, Vgs3
-   * - vrs
-     - top of Rs, source of M4
-   * - vgp
-     - gate of M1 and M2, drain of M4
-   * - vcp
-     - cascode gate bias
-   * - vm1, vm2
-     - drains of M1 and M2
-   * - vrb
-     - bottom of Rb, source of Mbp
+     - gate and drain of M3, Vgs3, the op-amp's inverting input
+   * - vgp, vcp
+     - PMOS mirror gate, cascode gate
+   * - vrs, vrb, vm1, vm2
+     - top of Rs, bottom of Rb, drains of M1 and M2
+   * - vr1, vout, vda, vtail, vtb
+     - top of R1, op-amp output, load diode, pair source, tail diode
+   * - vsu, vsc, vsub, vrep
+     - start-up sense nodes, inverter output, replica node
 
-Every net in this table is labelled on metal in the top cell, so benches can probe or force it on the extracted netlist as well.
+Benches force and probe these nets, so each is labelled on metal in the top cell.
 
-Sizes
------
+Sizing
+------
 
-designs/betaref/sizing.tcl holds every size. It is a first cut, typed in from the architecture's numbers until Aroset sizes the block, and the schematic, netlist and layout are all generated from it.
+`aroset size betaref` (`make size`) writes designs/betaref/sizing.tcl and the report designs/betaref/sizing.md from the design choices in designs/betaref/design.tcl, the gm/ID and Vgs(T) tables, the mismatch fits and the solve. It runs one ngspice deck a corner with every candidate device biased alone at its current, and takes gm, gate capacitance and vdsat from those operating points. The report gives each figure. In short:
 
-.. list-table::
-   :header-rows: 1
-
-   * - Device
-     - Model
-     - W / L (um)
-     - Count
-   * - M3, M4, Mbn
-     - nfet_g5v0d10v5
-     - 10 / 5 a unit
-     - 1, 24, 2 units
-   * - M1, M2, Mbp
-     - pfet_g5v0d10v5
-     - 4 / 20
-     - 1 each
-   * - M1c, M2c
-     - pfet_g5v0d10v5
-     - 4 / 4
-     - 1 each
-   * - Rs, Rb
-     - res_xhigh_po_0p69
-     - 0.69 / 35 a segment
-     - 5 and 6 segments
-
-Operating point
----------------
-
-`signoff sim signoff/betaref.toml op --schematic -j 2 --samples 0` ran benches/op.sp at all eight corners at 3.3 V and -40, 27 and 125 C. Every run converged from the nodeset. The supply current ranged from 0.609 to 1.368 uA, against the 5 uA of the supply_current row, and the drop across Rs from 95.8 to 158.4 mV. At tt and 27 C the bench printed:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Value
-   * - idd_ua
-     - 0.890
-   * - i1_ua
-     - 0.2215
-   * - vgs3_v
-     - 0.771
-   * - vrs_mv
-     - 122.3
-
-The same bench on the extracted layout netlist (the same command without --schematic, tt only) printed the same four figures to the fourth digit.
-
-The current in Rs cannot be probed inside the extracted cell, so the bench copies v(vrs) onto a replica of Rs (five segments of the same model and length) and reads the replica's current. tests/op_bench.test fails when the sizing file's Rs and the replica differ.
-
-Stack spans
-~~~~~~~~~~~
-
-The cascodes only help while every device of a stack stays in saturation. benches/headroom.sh (`make headroom`) runs the schematic netlist at the supply and temperature extremes and prints the drain-source span of each device in volts:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - M2
-     - M2c
-     - M1
-     - M1c
-     - M4
-   * - ss, -40 C, 2.7 V
-     - 0.399
-     - 0.957
-     - 0.400
-     - 1.420
-     - 1.248
-   * - ss, 125 C, 2.7 V
-     - 0.667
-     - 0.555
-     - 0.668
-     - 1.364
-     - 1.321
-   * - ff, -40 C, 3.6 V
-     - 0.404
-     - 0.870
-     - 0.406
-     - 2.357
-     - 2.230
-   * - ff, 125 C, 3.6 V
-     - 0.670
-     - 0.465
-     - 0.674
-     - 2.301
-     - 2.306
-   * - ff, 125 C, 2.7 V
-     - 0.664
-     - 0.471
-     - 0.666
-     - 1.409
-     - 1.407
-   * - tt, 27 C, 3.3 V
-     - 0.512
-     - 0.746
-     - 0.514
-     - 2.015
-     - 1.919
-
-The script also prints BSIM's vdsat for M2 and M2c. The smallest margin of span over vdsat is 0.229 V, for M2 at ss, -40 C, 2.7 V (span 0.399 V, vdsat 0.170 V), and M2c keeps at least 0.304 V (ff, 125 C, 3.6 V), so every stack keeps more than the 100 mV of headroom that the architecture asks for. M2 and M1 sit at the same span within 4 mV at every corner, which is what the cascodes are for. The script is a record, not a gate: nothing in CI runs it, and Aroset's sizing will take over the headroom check.
+- The solve's R1/Rs for both resistor cases at one ratio is 3.773, so Rs = 13 and R1 = 49 segments. R2 = 24 segments puts VREF near 0.6 V at tt, 27 C.
+- The input pair is the first candidate of the design file that meets an offset of 1.5 mV / 1.3 with 85 % of the variance in the pair, keeps a tail of 4 VT at ss, -40 C, and gives a pair of a quarter of the width 20 % or more over 1.5 mV (so that the shrunk-pair fault is caught). An nfet_03v3_nvt pair was tried first: it met the offset with less load stacking, but it conducts at Vgs = 0, so with vr1 high it pulled vout down to its own source and latched the loop. With the pair of 2 x 12/5 um the estimate is 1.073 mV (pair 1.041 mV, load 0.261 mV), and a quartered pair gives 2.098 mV.
+- The VREF budget sums every device, the resistors included. The copies take the fewest segments that meet 1 % / 1.3 with 100 mV of headroom in every stack at ss, -40 C, 2.7 V: 5 segments for M1, M2 and Mp, 10 for M5, Mc and Mcb. The estimate is 0.769 %. Mp against M2 and Mc against M5 take two thirds of the variance, M3 another 17 %.
+- The capacitor takes the fewest units for which a two-pole model with the mirror's pole and zero reaches 65 degrees at every corner. On the schematic of an earlier sizing (with a native input pair and one capacitor unit) the loop bench read 5 to 17 degrees under the model, so the aim carries that margin over 45 degrees. With the final sizing and nine units the loop bench on the schematic read 67.3 to 71.5 degrees against the model's 65.4 to 71.8.
+- The op-amp range (tail, output against the pair's source and against the load) is checked at ss, -40 C and ff, 125 C, each at 2.7 and 3.6 V, and refused when a bound fails.
+- Every size is checked against the combined library's model bins, and a size outside them stops the step with the device named.
 
 Hand check of I1
 ----------------
 
-The textbook result for the beta multiplier in weak inversion is I1 = n VT ln(beta) / Rs. We compare it with the simulated I1 at tt, 3.3 V and 27 C. tests/core_hand.test runs two ngspice decks and makes this comparison every time the tests run:
+The textbook result for the beta multiplier in weak inversion is I1 = n VT ln(beta) / Rs. We compare it with the simulated I1 at tt, 3.3 V and 27 C. tests/core_hand.test runs two ngspice decks and makes this comparison on the committed sizing every time the tests run. The figures below were taken on the first-cut core (unit 10/5 um, Rs of 5 segments), before Aroset sized the block:
 
 1. tests/cases/nunit_sweep.sp sweeps one unit (W = 10, L = 5, source and body at 0, VDS = 1 V) from VGS = 0 to 1.2 V. The largest gm/ID of the sweep, 25.98 /V at about 11 pA, gives n = 1 / (VT gm/ID) = 1.488 with VT = 25.865 mV.
 2. tests/cases/core_op.sp runs the op bench on the schematic netlist. It gives I1 = 0.2215 uA and Rs = 552.0 kOhm (the replica's V/I, 110.4 kOhm a segment).
@@ -191,21 +98,135 @@ In the kit's BSIM model the subthreshold slope and the body effect are separate 
 Layout
 ------
 
-layout/betaref.tcl draws the cell in Magic from the sizing file with the kit's device generators. From bottom to top, all inside one p+ guard ring:
+layout/betaref.tcl draws the cell in Magic from the sizing file with the kit's device generators, in rows with routing channels between them (metal1 stubs, one metal2 track a net in each channel, metal3 spines for nets that span channels). From bottom to top, all inside one p+ guard ring:
 
-- The resistor row: Rb and Rs segments interdigitated in the order that the sizing file gives (resistor_order), with a dummy segment at each end. Segment k of a resistor joins its node k-1 to node k, so series chains come out in the order of appearance. R1 and R2 join the same row later by adding their names to the order and their end nets to the generator's table of resistor ends.
-- The NMOS block: beta + 1 sites on the smallest odd-by-odd grid that holds them, M3 at the centre, M4 units in point-symmetric pairs nearest the centre first, and dummies on the free sites and in one ring around the grid (7 by 7 units for beta = 24, 5 by 5 for beta = 8). Mbn sits in a column of its own to the right, since it is not part of the matched group. Dummies have gate, drain and source on VSS.
-- The PMOS block in one n-well with an n+ ring tied to VDD. M1 and M2 are each split into two halves of W/2, placed crossed over two rows (M1 M2 over M2 M1), so the pair is common-centroid. The cascodes and Mbp sit above them, and a row of end dummies (all terminals on VDD) closes the block at the top and at the bottom. A single row of L = 20 um devices would have been far wider than the NMOS array, which is why the block has two columns.
+- The resistor array: all 198 segments in two rows facing one channel, each row with a dummy segment at each end. R1 and R2 are interleaved evenly, and Rs, Rb and the degeneration resistors sit between them.
+- The NMOS block: the M3/M4 common-centroid array with its ring of dummy units (beta + 1 sites, M3 at the centre), Mbn, Mtl and the tail beside it with Mt between the Mtd units, and the start-up NMOS at the free ends of the same rows.
+- The op-amp block: the input pair as ABBA in one row and BAAB in the next, with end dummies, and the capacitor units beside and above it.
+- The PMOS block in one n-well with an n+ ring tied to VDD: M1, M2, Mp, M5, Mc and Mcb side by side with end dummies, the cascodes, Mbp and both load stacks, and the pull-up stacks on top.
 
-Shared nets run on metal3 spines at the right-hand side, and every net of the table above is labelled there, VDD and VSS as ports. Magic's full rules hold every diffusion within 15 um of a tap, so p+ tap strips on li run along each NMOS routing channel into the guard ring, and n+ strips cross the PMOS well.
+Wide devices are split into fingers no wider than the NMOS unit, and LVS joins them back. Dummies have every terminal on their rail. The start-up is drawn by one procedure and joined in by one block, which is what the start-up fault removes.
 
-The first-cut cell measures 67.04 by 195.45 um in Magic's bounding box. signoff reports betaref.area_um2 = 13200 from the GDS box, which includes the implants past the ring (run: `make test`, signoff run of betaref).
+The cell measures 139.9 by 401.5 um in Magic's bounding box, and signoff reports betaref.area_um2 = 56,383, against the stretch row's 30,000 um2. The resistor array and the M3/M4 array take about 12,000 um2 each and the 80 pull-up devices about 8,000 um2, and the row-and-channel router leaves a third of the NMOS and pull-up blocks to channels. The stretch row stays open.
 
-The guard-ring check (layout/check_ring.py, `make ringcheck`) reads the GDS of the same build and fails with a message containing "guard ring" when the p+ ring is missing or open, does not enclose every transistor gate and resistor body, or is not connected to the VSS label of the top cell. It is also the command of the planted fault guard_ring_deleted, which removes the ring from the layout script. Every device must lie in one hole of the ring's tap polygon, so a device's own tap ring must keep a gap to the guard ring: one that touches it merges with it, and the check then counts its devices as outside, even when it touches from inside.
+The guard-ring check (layout/check_ring.py, `make ringcheck`) reads the GDS of the same build and fails with a message containing "guard ring" when the p+ ring is missing or open, does not enclose every transistor gate and resistor body, or is not connected to the VSS label of the top cell. It is the command of the planted fault guard_ring_deleted.
 
-The same generator was run with tests/cases/sizing_beta8.tcl (beta = 8): Magic's full DRC found no error, and signoff's drc and lvs passed on it with a throw-away configuration and the schematic netlist cut to 8 M4 units. tests/layout_errors.test repeats that build and checks that bad sizing files stop the script with a message.
+Benches
+-------
 
-Sign-off state
---------------
+.. list-table::
+   :header-rows: 1
 
-`make test` runs `signoff run signoff/betaref.toml` on what it has just built. drc, lvs, pex, lef, rebuilt, lock and faults pass. The spec check is open: supply_current is met at every corner and temperature (at most 1.37 uA against 5 uA), and every other binding row waits for a part or a bench that is not built yet, each with its row on signoff/pending. The three stretch rows core_i1, core_vgs3 and core_vrs of the project's configuration record the core figures at tt with no limit.
+   * - Bench
+     - Deck
+     - Figures
+   * - op
+     - benches/op.sp
+     - vref_v, idd_ua; i1_ua, vgs3_v and vrs_mv as records (the current in Rs through a replica of its 13 segments)
+   * - startup
+     - benches/startup.sp
+     - settle_us, idd_ratio
+   * - loop
+     - benches/loop.tcl (a command bench)
+     - phase_margin_deg, unity_gain_khz, dc_gain_db
+
+The startup deck holds three copies of the block: one at a constant supply, nodeset to the running state, for the final values, one whose supply ramps from 0 V in 1 us with every node at 0 V, and one at full supply forced by .ic to the zero-current state. It checks the forced state on node voltages at 0.3 us (the drop across Rs under 5 mV, vgp and vout within 0.1 V of VDD) and prints 2000 us, ten times the transient, when the state was not reached or VREF has not settled by the end. The loop bench copies $SIGNOFF_NETLIST, moves every gate on vout to a new net, joins the two through a Tian probe and combines the two AC runs as T = (Ti Tv - 1) / (Ti + Tv + 2).
+
+Results after extraction
+------------------------
+
+From `signoff run signoff/betaref.toml` of this issue's last build (spec table of that run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Measured
+     - State
+   * - vref_sigma
+     - at most 1 %
+     - 0.723 % over 30 samples at tt
+     - met
+   * - supply_current
+     - at most 5 uA
+     - 0.761 to 1.132 uA (worst ss_hot_low_res, 125 C)
+     - met
+   * - loop_phase_margin
+     - at least 45 degrees
+     - 62.5 (ss_cold) to 67.1 degrees
+     - met
+   * - startup_time
+     - at most 100 us
+     - 2000 us printed at every corner and temperature
+     - missed
+   * - startup_current
+     - at least 0.9
+     - 0.467 (ss_cold, -40 C) to 0.964
+     - missed
+   * - area (stretch)
+     - at most 30,000 um2
+     - 56,383 um2
+     - missed
+   * - drift, drift_resistor_tc, line_sensitivity, offset_sigma, noise
+     -
+     - no bench yet
+     - open
+
+The loop margin at each corner, after extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_low_supply
+     - ss_hot_low_res
+     - ff_cold_high_res
+     - sf
+     - fs
+   * - 64.8
+     - 62.5
+     - 67.1
+     - 67.0
+     - 65.8
+     - 63.6
+     - 65.2
+     - 64.4
+
+The supply current at 3.3 V runs from 0.761 uA (ff_cold_high_res, -40 C) to 1.132 uA (ss_hot_low_res, 125 C), and at tt from 0.873 uA at -40 C to 0.954 uA at 125 C. VREF is recorded at every corner and temperature by the stretch row vref of signoff/betaref.toml (spec table of the run). At tt, 27 C it is 0.595 V on the schematic. The rows without a bench come with the drift study and the accuracy work.
+
+Start-up
+--------
+
+The start-up row is missed. From the zero-current state the core starts within about 7 us, but the op-amp output has to travel from VDD to its running level through some 11 pF (the capacitor and the gates of M5, Mc and Mcb) on a loop that crosses at 6 to 9 kHz, and after the start-up lets go the op-amp slews at about 3 mV/us on its 35 nA tail. On the schematic the zero-state start takes 130 to 200 us. These were tried, each simulated at the eight corners on the schematic:
+
+1. A bounded pull-down of vout (a switch in series with a copy of I1), released when the tail diode sees current, with a native input pair and four capacitor units: 57 to 98 us from the zero state, 85 to 123 us from the ramp.
+2. The replica pre-bias described above in place of the pull-down, which drives vout toward its running level from either side: 35 to 150 us.
+3. A tail boosted by a copy of I1 while vsu is high: 45 to 66 us from the zero state, 70 to 106 us from the ramp.
+4. With the final op-amp (the pair of nfet_g5v0d10v5 and the ten-device load stacks, chosen to keep the offset share and to remove the second operating point), a later release and a replica of 2.5 times the current: 100 to 180 us from the zero state.
+
+A larger tail does not help, because the capacitor for the same margin grows with it. What is left is a faster loop, which the long load stack prevents, or a pre-bias that brings vout within some 30 mV of its final level before it lets go. The start-up fault is built (tests/faults/startup_removed.patch) but cannot count until the row is met.
+
+Faults
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch changes
+     - Caught by
+   * - guard_ring_deleted
+     - the guard ring left out of the layout script
+     - the ring check, saying "guard ring"
+   * - dvgs_sign_flipped
+     - the sign of dVgs3/dT in the solver
+     - the recompute test, saying "3.255"
+   * - r1_segment_shorted
+     - one R1 segment bridged by metal1 in the layout script
+     - lvs (XR1 L = 1715 um in the schematic, 1680 um in the layout)
+   * - startup_removed
+     - the start-up left out of schematic and layout
+     - open: startup_time is missed without it

@@ -19,17 +19,17 @@ Findings of the first review
      - serious
      - A one-stage op-amp with a PMOS input pair cannot drive the gate of M5 up to VDD - Vsg5 (2.0 to 2.8 V over the corners), so the CTAT loop saturates at tt and at ff_hot.
      - NMOS input pair with a PMOS mirror load; Aroset checks input and output range at ss_cold and ff_hot, at 2.7 V and 3.6 V.
-     - Not built yet (op-amp and its range check).
+     - Built: the op-amp has an NMOS pair (nfet_g5v0d10v5) with a PMOS mirror load, and `aroset size` checks the tail and the output against the pair's source and the load at ss, -40 C and ff, 125 C, each at 2.7 and 3.6 V, and refuses a failed bound (tests/size.test, size-range-*, a case just past each bound). The op and loop rows are measured after extraction at every corner.
    * - S2
      - serious
      - pfet_g5v0d10v5 mirrors near 50 nA move 1.7 to 3 %/V even at L = 20 um, so plain mirrors miss the 1 %/V line row.
      - Low-voltage cascodes on every PMOS copy. The core has them now: M1c and M2c, biased from Mbp and Rb so that M2 keeps its drain-source span near Rb times the bias current.
-     - Core cascodes built; the line bench and the estimate-against-simulation test are not built yet.
+     - Built: M1, M2, Mp, M5 and Mc each have a cascode on vcp, and `aroset size` checks 100 mV of span over vdsat in every stack at ss, -40 C, 2.7 V (designs/betaref/sizing.md). The line bench and the estimate against it come with the accuracy work.
    * - S3
      - serious
      - The VREF sigma budget left out the resistors, which alone take 0.72 to 0.77 % of VREF with few wide segments.
      - One variance budget over every device at 1 % / 1.3, 0.69 um segments, R2 of many segments.
-     - Not built yet (sizing budget, Monte Carlo comparison, vref_sigma).
+     - Built: `aroset size` sums one VREF budget over every device, resistors included, at 1 % / 1.3 (designs/betaref/sizing.md); tests/size_crosscheck.test compares it with a 30-sample Monte Carlo of the schematic; vref_sigma after extraction read 0.723 %.
    * - S4
      - serious
      - ngspice ignores the stated temperature coefficient of res_xhigh_po, so a design tuned on flat resistors drifts 120 to 136 ppm/C in silicon while CI passes.
@@ -39,12 +39,12 @@ Findings of the first review
      - serious
      - Halving L of an nfet_03v3_nvt pair leaves every model bin, ngspice stops, and a crash counts as no catch.
      - The offset fault quarters the pair's width at the same L; bins are read from the model file and sizes outside them are refused.
-     - Bins built: `aroset::kit::bin_of` reads lmin, lmax, wmin and wmax of every model card, and tests/tables.test (tables-bin-*) tries a size just inside and just outside each edge of each device, nfet_03v3_nvt at L = 0.908 and 0.91 um among them. The op-amp and its fault are not built yet.
+     - Built: the bins are read from the model file (tests/tables.test, tables-bin-*), `aroset size` refuses a size outside them with the device named (tests/size.test, size-outside-bin and size-inside-bin), and it only takes a pair whose quarter width stays inside a bin and reads 20 % over 1.5 mV. The offset fault comes with the offset bench.
    * - S6
      - serious
      - The start-up fault can be masked: ngspice ignores an .ic on a missing net, and under a layout fault only nets labelled in the top cell keep their names.
      - Every net that a bench forces or probes is labelled on metal in the top cell; the start-up deck checks the forced state.
-     - Labels built for the core nets (vgn, vgp, vcp, vrs, vrb, vm1, vm2). The start-up deck and its test are not built yet.
+     - Built: every net that the benches force or probe is labelled on metal in the top cell, and benches/startup.sp checks the forced state on node voltages at 0.3 us; tests/startup_bench.test renames an .ic net in a copy and the deck reports that the state was not reached. The start-up fault is built and stays pending until startup_time is met.
    * - S7
      - serious
      - CI does not close on 2 cores when every fault rebuilds tables and tuning and each Monte Carlo sample is its own deck.
@@ -74,12 +74,12 @@ Findings of the first review
      - minor
      - No DC bench sees an oscillating CTAT loop.
      - A loop bench and the row loop_phase_margin (at least 45 degrees at every corner).
-     - Not built yet.
+     - loop_phase_margin after extraction: 62.5 to 67.1 degrees over the eight corners.
    * - M6
      - minor
      - The gates of M5 and Mc with the compensation capacitor slew for 60 to 84 us of the 100 us at 60 to 100 nA of tail.
      - The op-amp tail is sized for start-up too.
-     - Not built yet (startup_time at ss_cold).
+     - The tail is sized with the start-up in `aroset size`; startup_time after extraction is missed (signoff/pending, with what was tried).
    * - M7
      - minor
      - A fully-on nfet_g5v0d10v5 gets negative thermal noise from the kit.
@@ -109,7 +109,7 @@ Findings of the first review
      - minor
      - A negative current against a lone max fails.
      - Benches print currents as magnitudes.
-     - The op bench prints idd_ua and i1_ua as magnitudes.
+     - benches/op.sp and benches/startup.sp print currents as magnitudes (abs).
    * - M13
      - minor
      - A CACE parameter with results for some conditions only looked complete.
@@ -134,7 +134,7 @@ Findings of the first review
      - minor
      - "R2 about 1 MOhm" gives no written VREF target.
      - VREF near 0.6 V (designs/betaref/design.tcl, vref_target).
-     - Not built yet (op row with VREF, datasheet).
+     - R2 is sized for VREF near 0.6 V at tt, 27 C (designs/betaref/sizing.md); the op bench reads 0.595 V on the schematic.
    * - M18
      - minor
      - bridgefe: first-stage gain near 0.6 V common mode is limited to about 5; 0.5 % excitation error needs about 0.45 mV offset sigma; 80 dB CMRR needs about 0.05 % resistor matching.
@@ -144,12 +144,12 @@ Findings of the first review
      - minor
      - nfet_03v3_nvt conducts 0.5 to 30 uA at Vgs = 0.
      - Never used as an off switch.
-     - Not built yet (start-up and op-amp).
+     - No nfet_03v3_nvt is an off switch: the input pair is nfet_g5v0d10v5, and the native pair that was tried latched the loop because it conducts at Vgs = 0 (betaref design note, section Sizing).
    * - M20
      - minor
      - A 2 um wide start-up device leaks about 79 pA at ff and 125 C, near the 0.1 % of I1 rule.
      - Start-up devices small and long, checked at ff_hot.
-     - Not built yet.
+     - The start-up switches are 0.42/20 um; at ff, 125 C the kick device MK3 leaks 0.04 pA on the hand netlist. supply_current after extraction is met; the drift rows come with the drift study.
    * - M21
      - minor
      - Area once sigma is closed is about 27,000 to 38,000 um2.
@@ -184,12 +184,12 @@ One reviewer read the specification, the architecture and the work that finishes
      - serious
      - Mirrors sized late for the VREF budget put several pF on the op-amp output and break the loop margin and the start-up after they were met.
      - The mirrors, compensation, tail and start-up are sized together in the loop work, with the gate capacitance from the kit.
-     - Not built yet.
+     - Built: the mirrors are sized in the same `aroset size` run as the capacitor, the tail and the start-up, with gate capacitance from device operating points; vref_sigma (0.723 %) and loop_phase_margin (62.5 degrees worst) are met after extraction, startup_time is missed (signoff/pending).
    * - S10
      - serious
      - A plain loop deck cannot break the op-amp output net inside the extracted cell, so a closed-loop estimate would stand as phase margin.
      - loop is a command bench that moves the gates on the output net to a new net and joins them through a Tian probe.
-     - Not built yet.
+     - Built: benches/loop.tcl is a command bench on $SIGNOFF_NETLIST with a Tian probe; tests/loop_bench.test compares it at tt with the overshoot of a small step on the schematic and checks that the margin falls with the capacitor removed.
    * - M23
      - minor
      - The core's own line dependence (0.11 to 0.17 %/V on VREF) is left out of a line estimate of the PMOS copies alone.
@@ -209,7 +209,7 @@ One reviewer read the specification, the architecture and the work that finishes
      - minor
      - A forced-state check on supply current misfires for a start-up that injects current.
      - The deck checks node voltages just after the start.
-     - Not built yet.
+     - benches/startup.sp checks the forced state on node voltages, not on the supply current; tests/startup_bench.test.
    * - M27
      - minor
      - No work item built the noise bench.
@@ -219,7 +219,7 @@ One reviewer read the specification, the architecture and the work that finishes
      - minor
      - libs.tech/ngspice and libs.tech/combined bin the same devices differently, so a probe on the wrong library gives wrong bins.
      - Every deck, table and probe uses the combined library.
-     - The tables manifest names the library and hashes its model files, and the bins are read from the combined library's model file (tests/tables.test, tables-small-build).
+     - Every deck of the project, the size step's device decks and the benches included, uses the combined library.
 
 Cases of the second review
 --------------------------

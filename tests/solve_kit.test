@@ -136,7 +136,8 @@ test solve-kit-missing-table {a missing resistor table stops the solve and is na
 } -returnCodes error -match glob -result {*partial_tables/res_xhigh_po/resistance.tsv: no such table*}
 
 # the solve on the real tables
-test solve-kit-ratios {R1/Rs is near 10 in both cases, and one ratio for both lies between them} -body {
+# The architecture's R1/Rs of about 10 is for alpha1 = 1/3 and alpha2 = 1; the ratio scales with alpha2 / alpha1
+test solve-kit-ratios {R1/Rs is near 10 (alpha1 = 1/3) in both cases, and one ratio for both lies between them} -body {
     set fits [dict get [solved] fits]
     set flat [dict get $fits flat ratio]
     set stated [dict get $fits stated ratio]
@@ -144,6 +145,11 @@ test solve-kit-ratios {R1/Rs is near 10 in both cases, and one ratio for both li
     puts [outputChannel] [format "solve_kit: R1/Rs %.4f flat, %.4f stated, %.4f both; worst %.2f, %.2f, %.2f ppm/C" \
         $flat $stated $both [dict get $fits flat worst_drift] [dict get $fits stated worst_drift] \
         [dict get $fits both worst_drift]]
+    set design [aroset::dictfile::load $::design_path design]
+    set scale [expr {3 * [aroset::solve::ratio_entry $design alpha1] / [aroset::solve::ratio_entry $design alpha2]}]
+    set flat [expr {$flat * $scale}]
+    set stated [expr {$stated * $scale}]
+    set both [expr {$both * $scale}]
     list [expr {$flat > 7 && $flat < 14}] [expr {$stated > 7 && $stated < 14}] \
         [expr {$both > min($flat, $stated) && $both < max($flat, $stated)}]
 } -result {1 1 1}

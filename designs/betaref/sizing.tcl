@@ -13,9 +13,9 @@ set sizing {
     Mbn {units 2}
     Mbp {model pfet_g5v0d10v5 w 1 l 20}
 
-    M1 {units 1 degeneration 5}
-    M2 {units 1 degeneration 5}
-    Mp {units 1 degeneration 5}
+    M1 {units 1 degeneration 10}
+    M2 {units 1 degeneration 10}
+    Mp {units 1 degeneration 10}
     M5 {units 1 degeneration 10}
     Mc {units 1 degeneration 10}
     Mcb {units 1 degeneration 10}
@@ -26,7 +26,7 @@ set sizing {
     Mtd {units 4}
     Mt {units 1}
     Mtl {units 1}
-    cap {model nfet_g5v0d10v5 w 20 l 20 units 9}
+    cap {model nfet_g5v0d10v5 w 20 l 20 units 10}
 
     pullup {model pfet_g5v0d10v5 w 0.42 l 20 stack 40}
     Msc {model nfet_g5v0d10v5 w 10 l 2}
@@ -40,8 +40,8 @@ set sizing {
     Mpass {model pfet_g5v0d10v5 w 2 l 1}
 
     Rs {segments 13}
-    R1 {segments 49}
-    R2 {segments 24}
+    R1 {segments 50}
+    R2 {segments 25}
     Rb {segments 14}
 
     dummy_ring 1

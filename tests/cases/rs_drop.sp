@@ -1,4 +1,4 @@
-* betaref core three ways at tt, 3.3 V, 27 C: drop across Rs with M4's body at VSS, at its source, and with Rs of 20 segments
+* betaref three ways at tt, 3.3 V, 27 C: drop across Rs with M4's body at VSS, at its source, and with Rs of 20 segments
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 
@@ -7,14 +7,21 @@
 .csparam beta={m4_units/m3_units}
 
 Vdd VDD 0 3.3
-Xcommitted VDD 0 core_committed
-Xbody VDD 0 core_body
-Xrs20 VDD 0 core_rs20
+Xcommitted VDD 0 vref_committed core_committed
+Xbody VDD 0 vref_body core_body
+Xrs20 VDD 0 vref_rs20 core_rs20
 
-* no start-up circuit yet, so each copy starts near its own running state
-.nodeset v(xcommitted.vgn)=0.77 v(xcommitted.vgp)=2.0 v(xcommitted.vcp)=1.5 v(xcommitted.vrs)=0.12
-.nodeset v(xbody.vgn)=0.79 v(xbody.vgp)=2.0 v(xbody.vcp)=1.3 v(xbody.vrs)=0.18
-.nodeset v(xrs20.vgn)=0.70 v(xrs20.vgp)=2.2 v(xrs20.vcp)=2.0 v(xrs20.vrs)=0.12
+* running state
+* Each copy starts on its conducting side, as in the op bench, so the figures do not depend on the start-up circuit.
+.nodeset v(xcommitted.vgn)=0.75 v(xcommitted.vgp)=2.1 v(xcommitted.vcp)=1.7 v(xcommitted.vrs)=0.12
++ v(xcommitted.vout)=2.1 v(xcommitted.vr1)=0.75 v(xcommitted.vtb)=0.7
++ v(xcommitted.vsu)=0 v(xcommitted.vsc)=0 v(xcommitted.vsub)=3.3
+.nodeset v(xbody.vgn)=0.75 v(xbody.vgp)=2.1 v(xbody.vcp)=1.7 v(xbody.vrs)=0.18
++ v(xbody.vout)=2.1 v(xbody.vr1)=0.75 v(xbody.vtb)=0.7
++ v(xbody.vsu)=0 v(xbody.vsc)=0 v(xbody.vsub)=3.3
+.nodeset v(xrs20.vgn)=0.75 v(xrs20.vgp)=2.1 v(xrs20.vcp)=1.7 v(xrs20.vrs)=0.12
++ v(xrs20.vout)=2.1 v(xrs20.vr1)=0.75 v(xrs20.vtb)=0.7
++ v(xrs20.vsu)=0 v(xrs20.vsc)=0 v(xrs20.vsub)=3.3
 
 .control
 op

@@ -1,0 +1,33 @@
+# Netlisted instances of betaref a sizing file implies, by instance name without the X and the [k]
+
+proc betaref_counts {sizing} {
+    set table {
+        M3 {M3 units}  M4 {M4 units}  RS {Rs segments}  MBN {Mbn units}  RB {Rb segments}  MBP 1
+        RM1 {M1 degeneration}  M1 {M1 units}  M1C {M1 units}
+        RM2 {M2 degeneration}  M2 {M2 units}  M2C {M2 units}
+        MA {pair units}  MB {pair units}  MLA {load stack}  MLB {load stack}
+        MTD {Mtd units}  MT {Mt units}  MTL {Mtl units}
+        RMCB {Mcb degeneration}  MCB {Mcb units}
+        RM5 {M5 degeneration}  M5 {M5 units}  M5C {M5 units}
+        R1 {R1 segments}  MCAP {cap units}
+        RMP {Mp degeneration}  MP {Mp units}  MPC {Mp units}
+        RMC {Mc degeneration}  MC {Mc units}  MCC {Mc units}
+        R2 {R2 segments}
+        MPA {pullup stack}  MPB {pullup stack}
+        MSC 1  MK2 1  MK3 1  MSN 1  MIP 1  MIN 1
+        RREP {Mrep degeneration}  MREP 1  MRSW 1  MRN {Mrn units}  MPASS 1
+    }
+    set counts {}
+    foreach {name source} $table {
+        if {[llength $source] == 1} {
+            dict set counts $name $source
+        } else {
+            dict set counts $name [aroset::dictfile::count $sizing {*}$source]
+        }
+    }
+    return $counts
+}
+
+proc betaref_device_count {sizing} {
+    return [tcl::mathop::+ {*}[dict values [betaref_counts $sizing]]]
+}
