@@ -8,7 +8,7 @@ Circuit
 
 **Core.** M3 is one unit of nfet_g5v0d10v5 (10/10 um), diode connected. M4 is 24 units with the same gate, and Rs sits between its source and VSS. The PMOS mirror M1/M2 forces equal currents into both branches, so the drop across Rs is Vgs3 - Vgs4 and I1 is that drop over Rs. Every PMOS copy in the block is a unit of pfet_g5v0d10v5 (4/20 um) with a source resistor of whole res_xhigh_po segments from VDD and a low-voltage cascode (4/4 um) on the common gate vcp. The degeneration is what makes the copies match: a resistor segment matches far better for its area than a PMOS gate. vcp comes from Mbn (two units of the M3 device, so about 2 I1), the diode Mbp and the resistor Rb.
 
-**CTAT loop.** The op-amp compares vr1, the top of R1, with vgn and drives vout, the common gate of M5, Mc and Mcb. Its input pair is nfet_g5v0d10v5 (two units of 12/5 um a side, in weak inversion at a much lower density than M3), its load a PMOS mirror in which each side is a series stack of ten 1/20 um devices. The long stack puts the load in strong inversion, so its transconductance is small next to the pair's, and the pair carries over 85 % of the offset variance. M5 feeds R1 through its cascode, so in regulation I2 = Vgs3 / R1. The tail is a copy of the loop current: Mcb copies M5 into the diode Mtd, and Mt mirrors a quarter of it. Mtl, one unit of the M3 device in series below Mt, limits the tail to about I1. Without it, a supply ramp that starts with vout low gave the tail several times its running current, the stacked load could not carry it, vda collapsed onto the tail, and the loop settled in a second state with VREF near 1.5 V (seen at ss, 125 C, 2.7 V). The compensation capacitor is nine nfet_g5v0d10v5 MOS capacitors of 20/20 um from vout to VSS. A capacitor to VSS is in inversion at every corner (vout is 1.1 to 2.4 V), and its channel noise is shorted, since drain and source are both VSS.
+**CTAT loop.** The op-amp compares vr1, the top of R1, with vgn and drives vout, the common gate of M5, Mc and Mcb. Its input pair is nfet_g5v0d10v5 (two units of 12/5 um a side, in weak inversion at a much lower density than M3), its load a PMOS mirror in which each side is a series stack of ten 1/20 um devices. The long stack puts the load in strong inversion, so its transconductance is small next to the pair's, and the pair carries over 85 % of the offset variance. M5 feeds R1 through its cascode, so in regulation I2 = Vgs3 / R1. The tail is a copy of the loop current: Mcb copies M5 into the diode Mtd, and Mt mirrors a quarter of it. Mtl, one unit of the M3 device in series below Mt, limits the tail to about I1. Without it, a supply ramp that starts with vout low gave the tail several times its running current, the stacked load could not carry it, vda collapsed onto the tail, and the loop settled in a second state with VREF near 1.5 V (seen at ss, 125 C, 2.7 V). The compensation capacitor is ten nfet_g5v0d10v5 MOS capacitors of 20/20 um from vout to VSS. A capacitor to VSS is in inversion at every corner (vout is 1.1 to 2.4 V), and its channel noise is shorted, since drain and source are both VSS.
 
 **Output stage.** Mp copies M2 and Mc copies M5, one unit each (alpha1 = alpha2 = 1), and both drive R2 through their cascodes, so VREF = R2 (I1 + I2).
 
@@ -39,10 +39,10 @@ Sizing
 
 `aroset size betaref` (`make size`) writes designs/betaref/sizing.tcl and the report designs/betaref/sizing.md from the design choices in designs/betaref/design.tcl, the gm/ID and Vgs(T) tables, the mismatch fits and the solve. It runs one ngspice deck a corner with every candidate device biased alone at its current, and takes gm, gate capacitance and vdsat from those operating points. The report gives each figure. In short:
 
-- The solve's R1/Rs for both resistor cases at one ratio is 3.773, so Rs = 13 and R1 = 49 segments. R2 = 24 segments puts VREF near 0.6 V at tt, 27 C.
-- The input pair is the first candidate of the design file that meets an offset of 1.5 mV / 1.3 with 85 % of the variance in the pair, keeps a tail of 4 VT at ss, -40 C, and gives a pair of a quarter of the width 20 % or more over 1.5 mV (so that the shrunk-pair fault is caught). An nfet_03v3_nvt pair was tried first: it met the offset with less load stacking, but it conducts at Vgs = 0, so with vr1 high it pulled vout down to its own source and latched the loop. With the pair of 2 x 12/5 um the estimate is 1.073 mV (pair 1.041 mV, load 0.261 mV), and a quartered pair gives 2.098 mV.
-- The VREF budget sums every device, the resistors included. The copies take the fewest segments that meet 1 % / 1.3 with 100 mV of headroom in every stack at ss, -40 C, 2.7 V: 5 segments for M1, M2 and Mp, 10 for M5, Mc and Mcb. The estimate is 0.769 %. Mp against M2 and Mc against M5 take two thirds of the variance, M3 another 17 %.
-- The capacitor takes the fewest units for which a two-pole model with the mirror's pole and zero reaches 65 degrees at every corner. On the schematic of an earlier sizing (with a native input pair and one capacitor unit) the loop bench read 5 to 17 degrees under the model, so the aim carries that margin over 45 degrees. With the final sizing and nine units the loop bench on the schematic read 67.3 to 71.5 degrees against the model's 65.4 to 71.8.
+- The solve's R1/Rs for both resistor cases at one ratio is 3.871 (on Rs of 13 segments), so Rs = 13 and R1 = 50 segments, the most R1 segments within 1 % of the ratio. R2 = 25 segments puts VREF near 0.6 V at tt, 27 C.
+- The input pair is the first candidate of the design file that meets an offset of 1.5 mV / 1.3 with 85 % of the variance in the pair, keeps a tail of 4 VT at ss, -40 C, and gives a pair of a quarter of the width 20 % or more over 1.5 mV (so that the shrunk-pair fault is caught). An nfet_03v3_nvt pair was tried first: it met the offset with less load stacking, but it conducts at Vgs = 0, so with vr1 high it pulled vout down to its own source and latched the loop. With the pair of 2 x 12/5 um the estimate is 1.100 mV (pair 1.041 mV, load 0.357 mV), and a quartered pair gives 2.112 mV.
+- The VREF budget sums every device, the resistors included. The copies take the fewest segments that meet 1 % / 1.3 with 100 mV of headroom in every stack at ss, -40 C, 2.7 V: 10 segments for every copy. The estimate is 0.700 %. Mc against M5 and Mp against M2 take 36 and 27 % of the variance.
+- The capacitor takes the fewest units for which a two-pole model with the mirror's pole and zero reaches 65 degrees at every corner. On the schematic of an earlier sizing (with a native input pair and one capacitor unit) the loop bench read 5 to 17 degrees under the model, so the aim carries that margin over 45 degrees. With a sizing of nine units, one step before the final one, the loop bench on the schematic read 67.3 to 71.5 degrees against the model's 65.4 to 71.8.
 - The op-amp range (tail, output against the pair's source and against the load) is checked at ss, -40 C and ff, 125 C, each at 2.7 and 3.6 V, and refused when a bound fails.
 - Every size is checked against the combined library's model bins, and a size outside them stops the step with the device named.
 
@@ -100,14 +100,14 @@ Layout
 
 layout/betaref.tcl draws the cell in Magic from the sizing file with the kit's device generators, in rows with routing channels between them (metal1 stubs, one metal2 track a net in each channel, metal3 spines for nets that span channels). From bottom to top, all inside one p+ guard ring:
 
-- The resistor array: all 198 segments in two rows facing one channel, each row with a dummy segment at each end. R1 and R2 are interleaved evenly, and Rs, Rb and the degeneration resistors sit between them.
+- The resistor array: all 167 segments in two rows facing one channel, each row with a dummy segment at each end. R1 and R2 are interleaved evenly, and Rs, Rb and the degeneration resistors sit between them.
 - The NMOS block: the M3/M4 common-centroid array with its ring of dummy units (beta + 1 sites, M3 at the centre), Mbn, Mtl and the tail beside it with Mt between the Mtd units, and the start-up NMOS at the free ends of the same rows.
 - The op-amp block: the input pair as ABBA in one row and BAAB in the next, with end dummies, and the capacitor units beside and above it.
 - The PMOS block in one n-well with an n+ ring tied to VDD: M1, M2, Mp, M5, Mc and Mcb side by side with end dummies, the cascodes, Mbp and both load stacks, and the pull-up stacks on top.
 
 Wide devices are split into fingers no wider than the NMOS unit, and LVS joins them back. Dummies have every terminal on their rail. The start-up is drawn by one procedure and joined in by one block, which is what the start-up fault removes.
 
-The cell measures 139.9 by 401.5 um in Magic's bounding box, and signoff reports betaref.area_um2 = 56,383, against the stretch row's 30,000 um2. The resistor array and the M3/M4 array take about 12,000 um2 each and the 80 pull-up devices about 8,000 um2, and the row-and-channel router leaves a third of the NMOS and pull-up blocks to channels. The stretch row stays open.
+The cell measures 136.1 by 420.8 um in Magic's bounding box, and signoff reports betaref.area_um2 = 57,478, against the stretch row's 30,000 um2. The resistor array and the M3/M4 array take about 12,000 um2 each and the 80 pull-up devices about 8,000 um2, and the row-and-channel router leaves a third of the NMOS and pull-up blocks to channels. The stretch row stays open.
 
 The guard-ring check (layout/check_ring.py, `make ringcheck`) reads the GDS of the same build and fails with a message containing "guard ring" when the p+ ring is missing or open, does not enclose every transistor gate and resistor body, or is not connected to the VSS label of the top cell. It is the command of the planted fault guard_ring_deleted.
 
@@ -135,7 +135,7 @@ The startup deck holds three copies of the block: one at a constant supply, node
 Results after extraction
 ------------------------
 
-From `signoff run signoff/betaref.toml` of this issue's last build (spec table of that run):
+From `signoff run signoff/betaref.toml` on the last build of this work (its spec table; drc, lvs, pex, lef, rebuilt and lock passed, and 3 of the 4 faults were caught):
 
 .. list-table::
    :header-rows: 1
@@ -146,15 +146,15 @@ From `signoff run signoff/betaref.toml` of this issue's last build (spec table o
      - State
    * - vref_sigma
      - at most 1 %
-     - 0.723 % over 30 samples at tt
+     - 0.747 % over 30 samples at tt
      - met
    * - supply_current
      - at most 5 uA
-     - 0.761 to 1.132 uA (worst ss_hot_low_res, 125 C)
+     - 0.753 to 1.123 uA (worst ss_hot_low_res, 125 C)
      - met
    * - loop_phase_margin
      - at least 45 degrees
-     - 62.5 (ss_cold) to 67.1 degrees
+     - 63.9 (ss_cold) to 68.5 degrees
      - met
    * - startup_time
      - at most 100 us
@@ -162,45 +162,56 @@ From `signoff run signoff/betaref.toml` of this issue's last build (spec table o
      - missed
    * - startup_current
      - at least 0.9
-     - 0.467 (ss_cold, -40 C) to 0.964
+     - 0.503 (ss_cold, -40 C) to 0.943
      - missed
    * - area (stretch)
      - at most 30,000 um2
-     - 56,383 um2
+     - 57,478 um2
      - missed
    * - drift, drift_resistor_tc, line_sensitivity, offset_sigma, noise
      -
      - no bench yet
      - open
 
-The loop margin at each corner, after extraction:
+The loop margin and VREF at each corner, after extraction (VREF at the corner's own temperature and supply):
 
 .. list-table::
    :header-rows: 1
 
+   * - Corner
+     - Phase margin (deg)
+     - VREF (V)
    * - tt
-     - ss_cold
-     - ff_hot
-     - ff_hot_low_supply
-     - ss_hot_low_res
-     - ff_cold_high_res
-     - sf
-     - fs
-   * - 64.8
-     - 62.5
-     - 67.1
-     - 67.0
+     - 66.2
+     - 0.612
+   * - ss_cold
+     - 63.9
+     - 0.616
+   * - ff_hot
+     - 68.5
+     - 0.609
+   * - ff_hot_low_supply
+     - 68.4
+     - 0.608
+   * - ss_hot_low_res
+     - 67.2
+     - 0.628
+   * - ff_cold_high_res
+     - 65.0
+     - 0.597
+   * - sf
+     - 66.6
+     - 0.590
+   * - fs
      - 65.8
-     - 63.6
-     - 65.2
-     - 64.4
+     - 0.634
 
-The supply current at 3.3 V runs from 0.761 uA (ff_cold_high_res, -40 C) to 1.132 uA (ss_hot_low_res, 125 C), and at tt from 0.873 uA at -40 C to 0.954 uA at 125 C. VREF is recorded at every corner and temperature by the stretch row vref of signoff/betaref.toml (spec table of the run). At tt, 27 C it is 0.595 V on the schematic. The rows without a bench come with the drift study and the accuracy work.
+The supply current at 3.3 V runs from 0.753 uA (ff_cold_high_res, -40 C) to 1.123 uA (ss_hot_low_res, 125 C), and at tt from 0.864 uA at -40 C to 0.946 uA at 125 C. VREF is recorded by the stretch row vref of signoff/betaref.toml.
 
 Start-up
 --------
 
-The start-up row is missed. From the zero-current state the core starts within about 7 us, but the op-amp output has to travel from VDD to its running level through some 11 pF (the capacitor and the gates of M5, Mc and Mcb) on a loop that crosses at 6 to 9 kHz, and after the start-up lets go the op-amp slews at about 3 mV/us on its 35 nA tail. On the schematic the zero-state start takes 130 to 200 us. These were tried, each simulated at the eight corners on the schematic:
+The start-up row is missed. A transient of the final schematic at tt (a probe deck built like benches/startup.sp with 0.1 us steps, not kept) shows both starts. From the zero-current state the core runs after about 7 us, the replica pulls vout down from VDD at about 28 mV/us through some 12 pF (the capacitor and the gates of M5, Mc and Mcb), and the loop sense lets go at 54 us with vout at 2.1 V, some 0.2 V above its running level. From there the op-amp closes the gap at about 1.2 mV/us, so VREF is still 25 % low at 150 us. From the supply ramp, vout starts near 0.3 V, M5 is fully on and VREF overshoots to 1.3 V; the tail diode then reads the loop as running, so the start-up stays off and the op-amp pulls vout up at about 6 mV/us. The loop crosses at 6 to 9 kHz. These were tried, each simulated at the eight corners on netlists of the same circuit written by a probe script (not kept) and, for the last one, on the schematic:
 
 1. A bounded pull-down of vout (a switch in series with a copy of I1), released when the tail diode sees current, with a native input pair and four capacitor units: 57 to 98 us from the zero state, 85 to 123 us from the ramp.
 2. The replica pre-bias described above in place of the pull-down, which drives vout toward its running level from either side: 35 to 150 us.

@@ -29,7 +29,7 @@ Findings of the first review
      - serious
      - The VREF sigma budget left out the resistors, which alone take 0.72 to 0.77 % of VREF with few wide segments.
      - One variance budget over every device at 1 % / 1.3, 0.69 um segments, R2 of many segments.
-     - Built: `aroset size` sums one VREF budget over every device, resistors included, at 1 % / 1.3 (designs/betaref/sizing.md); tests/size_crosscheck.test compares it with a 30-sample Monte Carlo of the schematic; vref_sigma after extraction read 0.723 %.
+     - Built: `aroset size` sums one VREF budget over every device, resistors included, at 1 % / 1.3 (designs/betaref/sizing.md); tests/size_crosscheck.test compares it with a 30-sample Monte Carlo of the schematic; vref_sigma after extraction read 0.747 %.
    * - S4
      - serious
      - ngspice ignores the stated temperature coefficient of res_xhigh_po, so a design tuned on flat resistors drifts 120 to 136 ppm/C in silicon while CI passes.
@@ -74,7 +74,7 @@ Findings of the first review
      - minor
      - No DC bench sees an oscillating CTAT loop.
      - A loop bench and the row loop_phase_margin (at least 45 degrees at every corner).
-     - loop_phase_margin after extraction: 62.5 to 67.1 degrees over the eight corners.
+     - loop_phase_margin after extraction: 63.9 to 68.5 degrees over the eight corners.
    * - M6
      - minor
      - The gates of M5 and Mc with the compensation capacitor slew for 60 to 84 us of the 100 us at 60 to 100 nA of tail.
@@ -149,7 +149,7 @@ Findings of the first review
      - minor
      - A 2 um wide start-up device leaks about 79 pA at ff and 125 C, near the 0.1 % of I1 rule.
      - Start-up devices small and long, checked at ff_hot.
-     - The start-up switches are 0.42/20 um; at ff, 125 C the kick device MK3 leaks 0.04 pA on the hand netlist. supply_current after extraction is met; the drift rows come with the drift study.
+     - The start-up switches are 0.42/20 um; at ff, 125 C the kick device MK3 leaked 0.04 pA in a probe netlist of the same circuit (not kept). supply_current after extraction is met; the drift rows come with the drift study.
    * - M21
      - minor
      - Area once sigma is closed is about 27,000 to 38,000 um2.
@@ -184,7 +184,7 @@ One reviewer read the specification, the architecture and the work that finishes
      - serious
      - Mirrors sized late for the VREF budget put several pF on the op-amp output and break the loop margin and the start-up after they were met.
      - The mirrors, compensation, tail and start-up are sized together in the loop work, with the gate capacitance from the kit.
-     - Built: the mirrors are sized in the same `aroset size` run as the capacitor, the tail and the start-up, with gate capacitance from device operating points; vref_sigma (0.723 %) and loop_phase_margin (62.5 degrees worst) are met after extraction, startup_time is missed (signoff/pending).
+     - Built: the mirrors are sized in the same `aroset size` run as the capacitor, the tail and the start-up, with gate capacitance from device operating points; vref_sigma (0.747 %) and loop_phase_margin (63.9 degrees worst) are met after extraction, startup_time is missed (signoff/pending).
    * - S10
      - serious
      - A plain loop deck cannot break the op-amp output net inside the extracted cell, so a closed-loop estimate would stand as phase margin.

@@ -3,14 +3,14 @@
 .option seed=1 reltol=1e-6 vntol=1e-9 abstol=1e-16
 .param vdd=3.3
 
-* betaref.spice is the core from aroset netlist. crosscheck.spice, written by tests/solve_kit.test,
+* betaref.spice is the block from aroset netlist. crosscheck.spice, written by tests/solve_kit.test,
 * holds alpha1, alpha2, R2, R1 at three ratios (r1_low, r1_mid, r1_high) and the Rs replica segments.
 .include betaref.spice
 .include crosscheck.spice
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
-Xdut VDD VSS betaref
+Xdut VDD VSS vref_block betaref
 
 * Rs replica, as in benches/op.sp, for a current that follows I1
 Erep rep VSS xdut.vrs VSS 1
@@ -27,8 +27,10 @@ Gctat_high 0 vref_high xdut.vgn VSS {alpha2 / r1_high}
 Fptat_high 0 vref_high Vrep {alpha1}
 R2_high vref_high 0 {r2}
 
-* no start-up circuit yet
-.nodeset v(xdut.vgn)=0.7 v(xdut.vgp)={vdd-1.1} v(xdut.vcp)={vdd-1.5} v(xdut.vrs)=0.08
+* running state, as in benches/op.sp
+.nodeset v(xdut.vgn)=0.75 v(xdut.vgp)={vdd-1.2} v(xdut.vcp)={vdd-1.6} v(xdut.vrs)=0.12
++ v(xdut.vout)={vdd-1.2} v(xdut.vr1)=0.75 v(xdut.vtb)=0.7
++ v(xdut.vsu)=0 v(xdut.vsc)=0 v(xdut.vsub)={vdd}
 
 .control
 set numdgt=10
