@@ -4,15 +4,16 @@ CI must end within 60 minutes, also on a machine with 2 cores. Each landing that
 
 ## Last timed run
 
-A fresh clone of main (commit "CI time: test run count"), with a read-only copy of the shared folder beside it and HOME set to an empty folder, ran `env -i PATH=... PDK_ROOT=/opt/pdk HOME=<empty> CI=true taskset -c 0,1 bash .ci/run` on this project's 8-core machine, pinned to 2 cores.
+A fresh clone of main (commit "Cross-check deck on the whole block, listed miss of its low side; docs with the figures of the last sign-off run"), with a read-only copy of the shared folder beside it and HOME set to an empty folder, ran `env -i PATH=... PDK_ROOT=/opt/pdk HOME=<empty> CI=true taskset -c 0,1 bash .ci/run` on this project's 8-core machine, pinned to 2 cores.
 
 | Figure | Value |
 |---|---|
-| wall time | 7 min 7 s |
-| user time | 9 min 26 s |
-| of which `make tables` and `make mismatch` | 262.4 s for 33 runs and 33.0 s for 12 runs, 2 at once |
-| last test line | 261 passed, 0 failed (one listed miss) |
-| verdicts | SIGNOFF OPEN for betaref and for bridgefe; faults 2 of 2 caught |
+| wall time | 22 min 54 s |
+| user time | 36 min 21 s |
+| of which signoff spec of betaref | 427 s (62 op runs, 24 startup runs, 8 loop runs, 2 at once) |
+| of which signoff faults of betaref | 73 s |
+| last test line | 298 passed, 0 failed (three listed misses) |
+| verdicts | SIGNOFF OPEN for betaref and for bridgefe; faults 3 of 4 caught, the fourth pending |
 
 ## The tables step alone
 
@@ -30,12 +31,13 @@ The last 10 s of each are Tcl reading the data files and writing 36 MB of tables
 | Step | Runs |
 |---|---|
 | `make tables` | 33 ngspice runs, as above |
+| `make solve` | 5 ngspice runs, one pair deck for each process corner |
 | `make mismatch` | 12 ngspice runs, one for each device and size, 250 pairs each |
-| signoff spec, betaref op bench | 55 ngspice runs: 24 for supply_current (8 corners at -40, 27 and 125 C), 30 mismatch samples for vref_sigma, 1 at tt for the stretch rows |
+| signoff spec, betaref | 62 op runs (24 for supply_current at 8 corners and 3 temperatures, 30 mismatch samples for vref_sigma, 8 for the corner records), 24 startup runs (8 corners at -40, 27 and 125 C, three copies of the block each), 8 loop runs (a command bench, two AC analyses each) |
 | signoff spec, bridgefe | none (no bench yet) |
 | signoff drc, lvs, pex, lef | one Magic extraction, Magic's DRC and KLayout's DRC deck, one netgen match |
-| signoff faults | guard_ring_deleted: one copy built with `make views`, then the ring check; dvgs_sign_flipped: tests/solve_paper.test on a patched copy, no ngspice run |
-| Tcl tests | 28 ngspice runs (tests/mismatch.test 3, whose check of the real fits reads what `make mismatch` wrote, tests/solve_kit.test 6, tests/tables.test 5, tests/core_hand.test 2, tests/ngspice_traps.test 2, tests/rs_drop.test 1, tests/netlist.test 1 that must fail, and 8 small runs of tests/jobs.test that load no kit), 9 Magic layout runs (tests/layout_errors.test), the ring check on 34 small GDS cases |
+| signoff faults | guard_ring_deleted and r1_segment_shorted: one copy each built with `make views`, then the ring check or lvs; dvgs_sign_flipped: tests/solve_paper.test on a patched copy; startup_removed: not run, its row is missed |
+| Tcl tests | about 90 ngspice runs: tests/size_crosscheck.test 32 (30 Monte Carlo samples of the op bench, one op bench, one startup bench), tests/solve_paper.test 9 (the device decks of `aroset size`), tests/loop_bench.test 5, tests/startup_bench.test 2, and the earlier 28 (tables, mismatch, solve, core hand check, traps, rs_drop, netlist, jobs); 10 Magic layout runs; the ring check on 34 small GDS cases |
 | build | one xschem netlist, one Magic layout run |
 
-The architecture's budget of about 370 runs for both blocks with their faults stays the planning figure. This landing adds 80 runs, and the CI run above took about 7 minutes of its 60 on 2 cores.
+The architecture's budget of about 370 runs for both blocks with their faults stays the planning figure. This landing adds about 150 runs, most of them the startup and Monte Carlo runs, and the CI run above took 23 of its 60 minutes on 2 cores.
