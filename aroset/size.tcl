@@ -10,43 +10,16 @@ namespace eval aroset::size {
     variable boltzmann_over_q 8.617333e-5
 }
 
-# Limits-file corners as {name process res temp vdd}; only those keys are read
+# Limits-file corners as {name process res temp vdd}
 proc aroset::size::limit_corners {path} {
-    if {![file isfile $path]} {
-        aroset::fail "$path: no such limits file"
-    }
     set corners {}
-    set current ""
-    set lines [split [aroset::read_text $path] \n]
-    lappend lines {[end]}
-    set number 0
-    foreach line $lines {
-        incr number
-        set line [string trim [regsub {\s#.*$|^#.*$} $line ""]]
-        if {[string match {\[*} $line]} {
-            if {$current ne ""} {
-                foreach key {name process temp vdd} {
-                    if {![dict exists $current $key]} {
-                        aroset::fail "$path:[dict get $current line]: a corner without $key"
-                    }
-                }
-                lappend corners [list [dict get $current name] [dict get $current process] \
-                    [dict get $current res] [dict get $current temp] [dict get $current vdd]]
+    foreach corner [aroset::solve::corner_entries $path] {
+        foreach key {name temp vdd} {
+            if {![dict exists $corner $key]} {
+                aroset::fail "$path:[dict get $corner line]: a corner without $key"
             }
-            set current [expr {$line eq {[[corner]]} ? [dict create line $number res nom] : ""}]
-            continue
         }
-        if {$current eq ""} {
-            continue
-        }
-        if {[regexp {^(name|process|res)\s*=\s*"([^"]*)"$} $line -> key value]} {
-            dict set current $key $value
-        } elseif {[regexp {^(temp|vdd)\s*=\s*(\S+)$} $line -> key value]} {
-            if {![aroset::is_number $value]} {
-                aroset::fail "$path:$number: $key is not a number: $value"
-            }
-            dict set current $key $value
-        }
+        lappend corners [lmap key {name process res temp vdd} {dict get $corner $key}]
     }
     if {![llength $corners]} {
         aroset::fail "$path: no \[\[corner\]\]"
@@ -88,20 +61,8 @@ proc aroset::size::check_counts {rs r1 rs_min r1_max} {
     }
 }
 
-# The entry of a {KEY VALUE ...} dict with the greatest value: {KEY VALUE}; ties keep the first
-proc aroset::size::greatest {values} {
-    set best ""
-    dict for {key value} $values {
-        if {$best eq "" || $value > [lindex $best 1]} {
-            set best [list $key $value]
-        }
-    }
-    if {$best eq ""} {
-        aroset::fail "nothing to compare"
-    }
-    return $best
-}
-
+# The entry of a {KEY VALUE ...} dict with the least value: {KEY VALUE}; ties keep the first.
+# The greatest is aroset::solve::worst.
 proc aroset::size::least {values} {
     set best ""
     dict for {key value} $values {
@@ -216,6 +177,19 @@ proc aroset::size::phase_margin {gm_pair a2 c_out r1 c_in gm_load c_load} {
 
 # Operating points of the devices
 
+# COUNT elements in series from TOP to BOTTOM, inner nodes NAME_1 ...; TEMPLATE is one element's line,
+# with @NAME, @UPPER and @LOWER for its instance name and its two ends
+proc aroset::size::series {name count top bottom template} {
+    set lines {}
+    set upper $top
+    for {set k 1} {$k <= $count} {incr k} {
+        set lower [expr {$k == $count ? $bottom : "${name}_$k"}]
+        lappend lines [string map [list @NAME X${name}_$k @UPPER $upper @LOWER $lower] $template]
+        set upper $lower
+    }
+    return $lines
+}
+
 # One run a corner: every device alone, biased at its current from ideal sources (an analysis deck, not the block)
 proc aroset::size::device_deck {kit corner bias choices} {
     variable degeneration_choices
@@ -238,13 +212,8 @@ proc aroset::size::device_deck {kit corner bias choices} {
         foreach segments $degeneration_choices {
             foreach {tag factor} [list a 1 b [expr {1 + $gm_step}]] {
                 set node ${cell}_${segments}_$tag
-                set top vdd
-                for {set k 1} {$k <= $segments} {incr k} {
-                    set next [expr {$k == $segments ? "s_$node" : "r_${node}_$k"}]
-                    lappend lines "XR_${node}_$k $top $next 0 $rmodel L=$rlength"
-                    set top $next
-                }
-                lappend lines "XP_$node g_$node g_$node s_$node vdd $pmodel $psize" \
+                lappend lines {*}[series r_$node $segments vdd s_$node "@NAME @UPPER @LOWER 0 $rmodel L=$rlength"] \
+                    "XP_$node g_$node g_$node s_$node vdd $pmodel $psize" \
                     "I_$node g_$node 0 [expr {$current * $factor}]"
                 lappend printed "v_$node = v(g_$node)" "s_$node = v(s_$node)"
             }
@@ -262,14 +231,8 @@ proc aroset::size::device_deck {kit corner bias choices} {
         lappend printed "vc_$cell = v(c_$cell)" "vdsat_c_$cell = @m.xc_$cell.m$cmodel\[vdsat\]"
     }
     set mbp [dict get $choices Mbp]
-    set top vdd
-    set rb [dict get $choices Rb]
-    for {set k 1} {$k <= $rb} {incr k} {
-        set next [expr {$k == $rb ? "vrb" : "rb_$k"}]
-        lappend lines "XRB_$k $top $next 0 $rmodel L=$rlength"
-        set top $next
-    }
-    lappend lines "XMBP vcp vcp vrb vdd sky130_fd_pr__[dict get $mbp model] W=[dict get $mbp w] L=[dict get $mbp l] nf=1" \
+    lappend lines {*}[series rb [dict get $choices Rb] vdd vrb "@NAME @UPPER @LOWER 0 $rmodel L=$rlength"] \
+        "XMBP vcp vcp vrb vdd sky130_fd_pr__[dict get $mbp model] W=[dict get $mbp w] L=[dict get $mbp l] nf=1" \
         "I_bias vcp 0 [dict get $bias ibias]"
     lappend printed "vcp = v(vcp)"
     # each pair unit as a follower from M3's gate, so its source sits where the tail will
@@ -290,15 +253,11 @@ proc aroset::size::device_deck {kit corner bias choices} {
     # the mirror load stack as a diode at one side's current, twice for its transconductance
     set load [dict get $choices load]
     set lmodel sky130_fd_pr__[dict get $load model]
+    set stack [dict get $load stack]
     foreach {tag factor} [list a 1 b [expr {1 + $gm_step}]] {
-        set top vdd
-        set stack [dict get $load stack]
-        for {set k 1} {$k <= $stack} {incr k} {
-            set next [expr {$k == $stack ? "load_$tag" : "load_${tag}_$k"}]
-            lappend lines "XL_${tag}_$k $next load_$tag $top vdd $lmodel W=[dict get $load w] L=[dict get $load l] nf=1"
-            set top $next
-        }
-        lappend lines "I_load_$tag load_$tag 0 [expr {[dict get $bias side] * $factor}]"
+        lappend lines {*}[series l_$tag $stack vdd load_$tag \
+            "@NAME @LOWER load_$tag @UPPER vdd $lmodel W=[dict get $load w] L=[dict get $load l] nf=1"] \
+            "I_load_$tag load_$tag 0 [expr {[dict get $bias side] * $factor}]"
         lappend printed "v_load_$tag = v(load_$tag)"
     }
     lappend printed "cgg_load = @m.xl_a_1.m$lmodel\[cgg\]" "vdsat_load = @m.xl_a_$stack.m$lmodel\[vdsat\]"
@@ -310,14 +269,9 @@ proc aroset::size::device_deck {kit corner bias choices} {
         "XCAP 0 gcap 0 0 $cmodel W=[dict get $cap w] L=[dict get $cap l] nf=1"
     lappend printed "cgg_cap = @m.xcap.m$cmodel\[cgg\]"
     set pullup [dict get $choices pullup]
-    set top vdd
-    set stack [dict get $pullup stack]
     lappend lines "Vgn gn 0 [dict get $bias vgs3]" "Vsense sense 0 0"
-    for {set k 1} {$k <= $stack} {incr k} {
-        set next [expr {$k == $stack ? "sense" : "pu_$k"}]
-        lappend lines "XPU_$k $next gn $top vdd sky130_fd_pr__[dict get $pullup model] W=[dict get $pullup w] L=[dict get $pullup l] nf=1"
-        set top $next
-    }
+    lappend lines {*}[series pu [dict get $pullup stack] vdd sense \
+        "@NAME @LOWER gn @UPPER vdd sky130_fd_pr__[dict get $pullup model] W=[dict get $pullup w] L=[dict get $pullup l] nf=1"]
     lappend printed "i_pullup = abs(i(vsense))"
     set kick [dict get $choices Mk]
     lappend lines "Vkick kick 0 1" \
@@ -392,7 +346,8 @@ proc aroset::size::check_device {kit key entry where} {
     return
 }
 
-# Rows of the solve's pair table at the flat case: {PROCESS/RES/TEMP {vrs V i1 A vgs3 V}}
+# The solve's pair table at the flat case: {PROCESS/RES {temperatures {T ...} vrs {V ...} i1 {A ...} rs {Ohm ...}}},
+# in rising temperature
 proc aroset::size::solve_pairs {path} {
     if {![file isfile $path]} {
         aroset::fail "$path: no such file (run aroset solve)"
@@ -400,10 +355,13 @@ proc aroset::size::solve_pairs {path} {
     set rows [aroset::tables::read_table $path \
         {process res case temp_c rs_ohm vrs_v i1_a density_a_per_um vgs3_table_v vgs3_pair_v} {process res case}]
     set pairs {}
-    foreach row $rows {
+    foreach row [lsort -real -index 3 $rows] {
         lassign $row process res case temp rs vrs i1
         if {$case eq "flat"} {
-            dict set pairs $process/$res/[format %g $temp] [dict create vrs $vrs i1 $i1 rs $rs]
+            foreach key {temperatures vrs i1 rs} value [list $temp $vrs $i1 $rs] {
+                set known [expr {[dict exists $pairs $process/$res $key] ? [dict get $pairs $process/$res $key] : {}}]
+                dict set pairs $process/$res $key [linsert $known end $value]
+            }
         }
     }
     return $pairs
@@ -412,52 +370,28 @@ proc aroset::size::solve_pairs {path} {
 # Vgs from the tables, linear between the grid temperatures around TEMP
 proc aroset::size::vgs_at {tables device process length density temp} {
     set grid [lsort -real [aroset::tables::temperatures $tables]]
-    set below ""
-    set above ""
-    foreach t $grid {
-        if {$t <= $temp} {
-            set below $t
-        }
-        if {$t >= $temp && $above eq ""} {
-            set above $t
-        }
-    }
-    if {$below eq "" || $above eq ""} {
+    set index [lsearch -real -sorted -increasing -bisect $grid $temp]
+    set points [lrange $grid $index [expr {$index + 1}]]
+    if {$index < 0 || ([llength $points] == 1 && $temp != [lindex $grid end])} {
         aroset::fail "tables: $temp C is outside the Vgs(T) grid"
     }
-    set v1 [aroset::tables::vgs $tables $device $process $length $density $below]
-    if {$above == $below} {
-        return $v1
-    }
-    set v2 [aroset::tables::vgs $tables $device $process $length $density $above]
-    return [expr {$v1 + ($temp - $below) / double($above - $below) * ($v2 - $v1)}]
+    set values [lmap t $points {aroset::tables::vgs $tables $device $process $length $density $t}]
+    return [aroset::solve::interpolate $points $values $temp]
 }
 
-# The pair at a temperature, linear between the two grid temperatures around it
+# The pair of a process and resistor corner at TEMP, linear between the grid temperatures around it
 proc aroset::size::pair_at {pairs process res temp where} {
-    set below ""
-    set above ""
-    dict for {key values} $pairs {
-        lassign [split $key /] p r t
-        if {$p ne $process || $r ne $res} {
-            continue
-        }
-        if {$t <= $temp && ($below eq "" || $t > [lindex $below 0])} {
-            set below [list $t $values]
-        }
-        if {$t >= $temp && ($above eq "" || $t < [lindex $above 0])} {
-            set above [list $t $values]
-        }
+    if {![dict exists $pairs $process/$res]} {
+        aroset::fail "$where: no pair at $process, res $res"
     }
-    if {$below eq "" || $above eq ""} {
+    set series [dict get $pairs $process/$res]
+    set temperatures [dict get $series temperatures]
+    if {$temp < [lindex $temperatures 0] || $temp > [lindex $temperatures end]} {
         aroset::fail "$where: no pair around $temp C at $process, res $res"
     }
-    lassign $below t1 v1
-    lassign $above t2 v2
-    set fraction [expr {$t2 == $t1 ? 0.0 : double($temp - $t1) / ($t2 - $t1)}]
     set result {}
     foreach key {vrs i1 rs} {
-        dict set result $key [expr {[dict get $v1 $key] + $fraction * ([dict get $v2 $key] - [dict get $v1 $key])}]
+        dict set result $key [aroset::solve::interpolate $temperatures [dict get $series $key] $temp]
     }
     return $result
 }

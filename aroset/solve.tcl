@@ -94,9 +94,10 @@ proc aroset::solve::ratio_entry {design key} {
     return [expr {double([lindex $value 0]) / [lindex $value 1]}]
 }
 
-# Distinct {process res} corners of a limits file, in file order.
-# Only process and res of each [[corner]] are read, so this is no TOML reader. A corner without res is at nom.
-proc aroset::solve::limits_corners {path} {
+# The [[corner]] entries of a limits file, in file order, as dicts with their line and the keys
+# name, process and res (quoted) and temp and vdd (numbers) where given; res is nom when not given.
+# Only these keys are read, so this is no TOML reader.
+proc aroset::solve::corner_entries {path} {
     if {![file isfile $path]} {
         aroset::fail "$path: no such limits file"
     }
@@ -113,29 +114,45 @@ proc aroset::solve::limits_corners {path} {
                 if {![dict exists $current process]} {
                     aroset::fail "$path:[dict get $current line]: a corner without process"
                 }
-                set pair [list [dict get $current process] [dict get $current res]]
-                if {$pair ni $corners} {
-                    lappend corners $pair
-                }
+                lappend corners $current
             }
             set current [expr {$line eq {[[corner]]} ? [dict create line $number res nom] : ""}]
             continue
         }
-        if {$current ne "" && [regexp {^(process|res)\s*=\s*"([^"]*)"$} $line -> key value]} {
+        if {$current eq ""} {
+            continue
+        }
+        if {[regexp {^(name|process|res)\s*=\s*"([^"]*)"$} $line -> key value]} {
             dict set current $key $value
+        } elseif {[regexp {^(temp|vdd)\s*=\s*(\S+)$} $line -> key value]} {
+            if {![aroset::is_number $value]} {
+                aroset::fail "$path:$number: $key is not a number: $value"
+            }
+            dict set current $key $value
+        }
+    }
+    foreach corner $corners {
+        if {[dict get $corner process] ni {tt ss ff sf fs}} {
+            aroset::fail "$path: unknown process corner \"[dict get $corner process]\" (tt, ss, ff, sf or fs)"
+        }
+        if {[dict get $corner res] ni {nom high low}} {
+            aroset::fail "$path: unknown res corner \"[dict get $corner res]\" (nom, high or low)"
+        }
+    }
+    return $corners
+}
+
+# Distinct {process res} corners of a limits file, in file order
+proc aroset::solve::limits_corners {path} {
+    set corners {}
+    foreach corner [corner_entries $path] {
+        set pair [list [dict get $corner process] [dict get $corner res]]
+        if {$pair ni $corners} {
+            lappend corners $pair
         }
     }
     if {![llength $corners]} {
         aroset::fail "$path: no \[\[corner\]\] with a process"
-    }
-    foreach pair $corners {
-        lassign $pair process res
-        if {$process ni {tt ss ff sf fs}} {
-            aroset::fail "$path: unknown process corner \"$process\" (tt, ss, ff, sf or fs)"
-        }
-        if {$res ni {nom high low}} {
-            aroset::fail "$path: unknown res corner \"$res\" (nom, high or low)"
-        }
     }
     return $corners
 }

@@ -662,7 +662,6 @@ proc spine_nets {all_stubs forced} {
 # a column wherever their spans keep 1 um apart
 proc spine_columns {spines spans x0} {
     set pitch [layout::rule spine_pitch]
-    set space [layout::um 1.0]
     set places [dict create VDD $x0 VSS [expr {$x0 + $pitch}]]
     set order {}
     foreach net $spines {
@@ -670,22 +669,7 @@ proc spine_columns {spines spans x0} {
             lappend order [list $net {*}[dict get $spans $net]]
         }
     }
-    set tops {}
-    foreach entry [lsort -integer -index 1 [lsort -index 0 $order]] {
-        lassign $entry net bottom top
-        set column -1
-        for {set k 0} {$k < [llength $tops]} {incr k} {
-            if {[lindex $tops $k] + $space <= $bottom} {
-                set column $k
-                break
-            }
-        }
-        if {$column < 0} {
-            set column [llength $tops]
-            lappend tops $top
-        } else {
-            lset tops $column $top
-        }
+    dict for {net column} [dict get [layout::first_fit $order [layout::um 1.0]] slots] {
         dict set places $net [expr {$x0 + (2 + $column) * $pitch}]
     }
     return $places
@@ -823,7 +807,7 @@ proc plan {sizing width} {
 }
 
 # Widths from the NMOS block's own up to half as much again are tried in
-# 2 um steps, and the plan with the smallest substrate ring wins. A width
+# 2 um steps, and the arrangement with the smallest substrate ring wins. A width
 # whose rows cannot be routed is passed over. When no width can be routed,
 # the last error is raised.
 proc best_plan {sizing} {

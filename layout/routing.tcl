@@ -177,29 +177,33 @@ proc layout::assign_tracks {stubs spines} {
         }
         lappend order [list $net $left $right]
     }
-    set order [lsort -real -index 1 [lsort -index 0 $order]]
+    set placed [first_fit $order [expr {[rule stub] + [rule track_gap]}]]
+    return [dict create tracks [dict get $placed slots] count [dict get $placed count]]
+}
 
-    set gap [expr {[rule stub] + [rule track_gap]}]
+# First fit of {NAME START END} spans into slots, by start and then name: a span takes the first
+# slot whose last end lies GAP or more below its start. Returns {slots {NAME SLOT ...} count N}.
+proc layout::first_fit {spans gap} {
     set ends {}
-    set tracks [dict create]
-    foreach entry $order {
-        lassign $entry net left right
+    set slots [dict create]
+    foreach entry [lsort -real -index 1 [lsort -index 0 $spans]] {
+        lassign $entry name start end
         set placed -1
-        for {set track 0} {$track < [llength $ends]} {incr track} {
-            if {[lindex $ends $track] + $gap <= $left} {
-                set placed $track
+        for {set slot 0} {$slot < [llength $ends]} {incr slot} {
+            if {[lindex $ends $slot] + $gap <= $start} {
+                set placed $slot
                 break
             }
         }
         if {$placed < 0} {
             set placed [llength $ends]
-            lappend ends $right
+            lappend ends $end
         } else {
-            lset ends $placed $right
+            lset ends $placed $end
         }
-        dict set tracks $net $placed
+        dict set slots $name $placed
     }
-    return [dict create tracks $tracks count [llength $ends]]
+    return [dict create slots $slots count [llength $ends]]
 }
 
 proc layout::channel_height {count} {

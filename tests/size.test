@@ -51,19 +51,32 @@ test size-no-counts {a ratio that no counts reach fails} -body {
     aroset::size::segments_for 20 5 50
 } -returnCodes error -match glob -result {no whole segments*}
 
+# limits corners
+test size-corners {the eight corners of the limits file with their temperature and supply} -body {
+    lrange [aroset::size::limit_corners signoff/betaref.limits.toml] 0 1
+} -result {{tt tt nom 27 3.3} {ss_cold ss high -40 2.7}}
+
+test size-corner-no-vdd {a corner without vdd fails with its line} -body {
+    aroset::size::limit_corners [write no_vdd.toml "kind = \"analog\"\n\n\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\ntemp = 27\n"]
+} -returnCodes error -match glob -result {*no_vdd.toml:3: a corner without vdd}
+
+test size-corner-garbled-temp {a temperature that is no number fails with its line} -body {
+    aroset::size::limit_corners [write bad_temp.toml "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\ntemp = hot\nvdd = 3.3\n"]
+} -returnCodes error -match glob -result {*bad_temp.toml:4: temp is not a number: hot}
+
 # worst and largest, in both orders
 test size-least-both-orders {the least of two unequal values in both orders} -body {
     list [aroset::size::least {ss_cold 52.1 tt 64.0}] [aroset::size::least {tt 64.0 ss_cold 52.1}]
 } -result {{ss_cold 52.1} {ss_cold 52.1}}
 
 test size-greatest-both-orders {the greatest of two unequal values in both orders} -body {
-    list [aroset::size::greatest {a 1 b 2}] [aroset::size::greatest {b 2 a 1}]
+    list [aroset::solve::worst {a 1 b 2}] [aroset::solve::worst {b 2 a 1}]
 } -result {{b 2} {b 2}}
 
 test size-budget-largest-both-orders {the largest contributor of a budget in both orders} -body {
     set one [aroset::size::budget {M3 {weight 4 sigma 0.001} R2 {weight 1 sigma 0.002}}]
     set two [aroset::size::budget {R2 {weight 1 sigma 0.002} M3 {weight 4 sigma 0.001}}]
-    list [lindex [aroset::size::greatest [dict get $one shares]] 0] [lindex [aroset::size::greatest [dict get $two shares]] 0] \
+    list [lindex [aroset::solve::worst [dict get $one shares]] 0] [lindex [aroset::solve::worst [dict get $two shares]] 0] \
         [format %.6f [dict get $one total]]
 } -result {M3 M3 0.004472}
 

@@ -1,4 +1,4 @@
-* betaref at the sizing of sizing_small.tcl, written by hand from the circuit in doc/betaref.rst
+* betaref at the sizing of sizing_small.tcl, hand-written from the circuit of the betaref design note (section Circuit), not generated
 * One line a device after xschem's expansion of vector names; MOS nodes D G S B, resistor nodes M P B.
 .subckt betaref VDD VSS VREF
 
