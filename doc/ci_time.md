@@ -6,6 +6,8 @@ CI must end within 60 minutes, also on a machine with 2 cores. Each landing that
 
 A fresh clone of main (commit "Cross-check deck on the whole block, listed miss of its low side; docs with the figures of the last sign-off run"), with a read-only copy of the shared folder beside it and HOME set to an empty folder, ran `env -i PATH=... PDK_ROOT=/opt/pdk HOME=<empty> CI=true taskset -c 0,1 bash .ci/run` on this project's 8-core machine, pinned to 2 cores.
 
+A later run of the same command on a fresh clone at commit "Mend: one limits-corner reader for solve and size, ..." (the last code change of this landing) took 19 min 42 s wall and 31 min 14 s user, ended "301 passed, 0 failed" with three listed misses, and gave the same verdicts. The table below is from the first run.
+
 | Figure | Value |
 |---|---|
 | wall time | 22 min 54 s |
