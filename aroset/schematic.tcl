@@ -74,7 +74,7 @@ proc aroset::schematic::betaref {sizing kit} {
     lappend loop {*}[copy $sizing MCB Mcb $punit {} $segment vout vtb {}]
     lappend loop {*}[copy $sizing M5 M5 $punit $cascode $segment vout vm5 vr1]
     lappend loop [chain R1 [count $sizing R1 segments] $segment vr1 VSS r1]
-    lappend loop [vector MCAP [count $sizing cap units] [mos $sizing $kit cap nmos] {D VSS G vout S VSS B VSS}]
+    lappend loop [vector MCAP [count $sizing cap units] [mos $sizing $kit cap pmos] {D VDD G vout S VDD B VDD}]
 
     # output stage: the two copies into R2
     set output {}
@@ -82,31 +82,38 @@ proc aroset::schematic::betaref {sizing kit} {
     lappend output {*}[copy $sizing MC Mc $punit $cascode $segment vout vmc VREF]
     lappend output [chain R2 [count $sizing R2 segments] $segment VREF VSS r2]
 
-    # start-up: two sense nodes with weak pull-ups, the core kick and the op-amp pre-bias
-    set startup [startup_devices $sizing $kit $nunit $segment]
+    # start-up: two sense nodes with weak pull-ups, the core kick and the op-amp pull-down
+    set startup [startup_devices $sizing $kit $nunit]
 
     return [dict create ports {VDD VSS VREF} groups [list \
         core $core "CTAT loop" $loop "output stage" $output start-up $startup]]
 }
 
-proc aroset::schematic::startup_devices {sizing kit nunit segment} {
+proc aroset::schematic::startup_devices {sizing kit nunit} {
     set devices {}
+    # two sense nodes, each pulled up by a stack on vgn through a blocking diode and held up
+    # after a fast supply ramp by a capacitor to VDD
     set pullup [mos $sizing $kit pullup pmos]
     set stack [count $sizing pullup stack]
-    lappend devices [stack MPA $stack $pullup VDD vsc vgn pa]
-    lappend devices [stack MPB $stack $pullup VDD vsu vgn pb]
+    set diode [mos $sizing $kit Md pmos]
+    set couple [mos $sizing $kit Cc pmos]
+    foreach {tag sense} {A vsc B vsu} {
+        set bottom [string tolower "p${tag}_b"]
+        lappend devices [stack MP$tag $stack $pullup VDD $bottom vgn [string tolower p$tag]]
+        lappend devices [vector MD$tag 1 $diode [list D $sense G $sense S $bottom B VDD]]
+        lappend devices [vector CC$tag 1 $couple [list D VDD G $sense S VDD B VDD]]
+    }
+    # core sense and kick: vsc falls once the core runs; while it is high, vcp and vgp are pulled down
     lappend devices [vector MSC 1 [mos $sizing $kit Msc nmos] {D vsc G vgn S VSS B VSS}]
-    set kick [mos $sizing $kit Mk nmos]
-    lappend devices [vector MK2 1 $kick {D vcp G vsc S VSS B VSS}]
-    lappend devices [vector MK3 1 $kick {D vgp G vsc S VSS B VSS}]
-    lappend devices [vector MSN 1 [mos $sizing $kit Msn nmos] {D vsu G vtb S VSS B VSS}]
-    lappend devices [vector MIP 1 [mos $sizing $kit Mip pmos] {D vsub G vsu S VDD B VDD}]
-    lappend devices [vector MIN 1 [mos $sizing $kit Min nmos] {D vsub G vsu S VSS B VSS}]
-    lappend devices [chain RREP [count $sizing Mrep degeneration] $segment VDD s_rep rrep]
-    lappend devices [vector MREP 1 [mos $sizing $kit Mrep pmos] {D vrep G vrep S s_rep B VDD}]
-    lappend devices [vector MRSW 1 [mos $sizing $kit Mrsw nmos] {D vrep G vsu S vrx B VSS}]
+    lappend devices [vector MK2 1 [mos $sizing $kit Mkc nmos] {D vcp G vsc S VSS B VSS}]
+    lappend devices [vector MK3 1 [mos $sizing $kit Mkg nmos] {D vgp G vsc S VSS B VSS}]
+    # loop sense and pull-down: vsu falls once the top of R1 nears vgn; while it is high, a copy of
+    # I1 pulls the op-amp output down and a smaller one pulls the load's diode node down
+    lappend devices [vector MSN 1 [mos $sizing $kit Msn nmos] {D vsu G vr1 S VSS B VSS}]
+    lappend devices [vector MPASS 1 [mos $sizing $kit Mpass nmos] {D vout G vsu S vrx B VSS}]
     lappend devices [vector MRN [count $sizing Mrn units] $nunit {D vrx G vgn S VSS B VSS}]
-    lappend devices [vector MPASS 1 [mos $sizing $kit Mpass pmos] {D vout G vsub S vrep B VDD}]
+    lappend devices [vector MVD 1 [mos $sizing $kit Mvd nmos] {D vda G vsu S vdx B VSS}]
+    lappend devices [vector MVDN 1 [mos $sizing $kit Mvdn nmos] {D vdx G vgn S VSS B VSS}]
     return $devices
 }
 

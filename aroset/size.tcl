@@ -262,18 +262,20 @@ proc aroset::size::device_deck {kit corner bias choices} {
     }
     lappend printed "cgg_load = @m.xl_a_1.m$lmodel\[cgg\]" "vdsat_load = @m.xl_a_$stack.m$lmodel\[vdsat\]"
 
-    # compensation capacitor unit at the op-amp output level, pull-up stack, kick device
+    # compensation capacitor unit from the op-amp output to VDD, its gate on the gate of each M5 copy;
+    # pull-up stack, kick device
     set cap [dict get $choices cap]
     set cmodel sky130_fd_pr__[dict get $cap model]
-    lappend lines "Vcap gcap 0 [dict get $bias vout]" \
-        "XCAP 0 gcap 0 0 $cmodel W=[dict get $cap w] L=[dict get $cap l] nf=1"
-    lappend printed "cgg_cap = @m.xcap.m$cmodel\[cgg\]"
+    foreach segments $degeneration_choices {
+        lappend lines "XCAP_$segments vdd g_two_${segments}_a vdd vdd $cmodel W=[dict get $cap w] L=[dict get $cap l] nf=1"
+        lappend printed "cgg_cap_$segments = @m.xcap_$segments.m$cmodel\[cgg\]"
+    }
     set pullup [dict get $choices pullup]
     lappend lines "Vgn gn 0 [dict get $bias vgs3]" "Vsense sense 0 0"
     lappend lines {*}[series pu [dict get $pullup stack] vdd sense \
         "@NAME @LOWER gn @UPPER vdd sky130_fd_pr__[dict get $pullup model] W=[dict get $pullup w] L=[dict get $pullup l] nf=1"]
     lappend printed "i_pullup = abs(i(vsense))"
-    set kick [dict get $choices Mk]
+    set kick [dict get $choices Mkg]
     lappend lines "Vkick kick 0 1" \
         "XKICK kick vdd 0 0 sky130_fd_pr__[dict get $kick model] W=[dict get $kick w] L=[dict get $kick l] nf=1"
     lappend printed "i_kick = -i(vkick)"
@@ -315,7 +317,7 @@ proc aroset::size::choices {design kit} {
     if {[catch {dict size $choices}]} {
         aroset::fail "$where: choices is not a dict"
     }
-    foreach key {nunit punit pcascode segment load tunit cap Mbp pullup Msc Msn Mk Mip Min Mrep Mrsw Mpass} {
+    foreach key {nunit punit pcascode segment load tunit cap Mbp pullup Md Cc Msc Mkc Mkg Msn Mpass Mvd Mvdn} {
         if {![dict exists $choices $key]} {
             aroset::fail "$where: choices has no $key"
         }
@@ -481,7 +483,7 @@ proc aroset::size::size {block options} {
         set i2 [expr {$vgs3 / ($r1 * $segment_ohms)}]
         set side [expr {$i2 * [dict get $choices Mt] / [dict get $choices Mtd] / 2.0}]
         dict set bias $name [dict create i1 $i1 i2 $i2 vgs3 $vgs3 vrs [dict get $pair vrs] segment_ohms $segment_ohms \
-            ibias [expr {$mbn * $i1}] side $side vout [expr {$vdd - 1.4}] vdd $vdd temp $temp]
+            ibias [expr {$mbn * $i1}] side $side vdd $vdd temp $temp]
     }
 
     # device operating points
@@ -678,23 +680,23 @@ proc aroset::size::loop_margin {op bias cap_units pair_index pair_units d5 r1 st
     set gm5 [expr {[cell_gm $op two $d5 $i2] * $i2}]
     set r1_ohms [expr {$r1 * [dict get $bias segment_ohms]}]
     set gm_pair [expr {$pair_units * [figure $op gm_pair_${pair_index}_$pair_units loop]}]
-    set c_out [expr {$cap_units * [figure $op cgg_cap loop] + 3 * [figure $op cgg_two_$d5 loop]}]
+    set c_out [expr {$cap_units * [figure $op cgg_cap_$d5 loop] + 3 * [figure $op cgg_two_$d5 loop]}]
     set c_in [expr {$pair_units * [figure $op cgg_pair_${pair_index}_$pair_units loop]}]
     set gm_load [expr {$gm_step * [dict get $bias side] / ([figure $op v_load_a loop] - [figure $op v_load_b loop])}]
     set c_load [expr {2 * $stack * [figure $op cgg_load loop]}]
     return [phase_margin $gm_pair [expr {$gm5 * $r1_ohms}] $c_out $r1_ohms $c_in $gm_load $c_load]
 }
 
-# Start-up time in us: the kick on the PMOS gate line, the pre-bias of the op-amp output, then linear settling
+# Start-up time in us: the kick on the PMOS gate line, the pull-down of the op-amp output, then linear settling
 proc aroset::size::startup_estimate {op bias cap_units pair_index pair_units d1 d5 r1 stack mrn} {
     set vdd [dict get $bias vdd]
     set kick [expr {3 * [figure $op cgg_one_$d1 startup] * 1.0 / [figure $op i_kick startup]}]
-    set c_out [expr {$cap_units * [figure $op cgg_cap startup] + 3 * [figure $op cgg_two_$d5 startup]}]
-    set prebias [expr {$c_out * ($vdd - [figure $op v_two_${d5}_a startup]) / ($mrn * [dict get $bias i1])}]
+    set c_out [expr {$cap_units * [figure $op cgg_cap_$d5 startup] + 3 * [figure $op cgg_two_$d5 startup]}]
+    set pulldown [expr {$c_out * ($vdd - [figure $op v_two_${d5}_a startup]) / ($mrn * [dict get $bias i1])}]
     set loop [loop_margin $op $bias $cap_units $pair_index $pair_units $d5 $r1 $stack]
     set settle [expr {log(100) / (2 * acos(-1) * [dict get $loop ugf_hz])}]
-    return [dict create kick_us [expr {$kick * 1e6}] prebias_us [expr {$prebias * 1e6}] settle_us [expr {$settle * 1e6}] \
-        total_us [expr {($kick + $prebias + $settle) * 1e6}]]
+    return [dict create kick_us [expr {$kick * 1e6}] pulldown_us [expr {$pulldown * 1e6}] settle_us [expr {$settle * 1e6}] \
+        total_us [expr {($kick + $pulldown + $settle) * 1e6}]]
 }
 
 # Output files
@@ -712,9 +714,9 @@ proc aroset::size::sizing_text {result options} {
         pair [list model [dict get $pair model] w [dict get $pair w] l [dict get $pair l] units [dict get $pair units]] \
         load [dict get $c load] tunit [dict get $c tunit] Mtd [list units [dict get $c Mtd]] Mt [list units [dict get $c Mt]] Mtl [list units [dict get $c Mtl]] \
         cap [dict merge [dict get $c cap] [dict create units [dict get $result cap_units]]] "" "" \
-        pullup [dict get $c pullup] Msc [dict get $c Msc] Msn [dict get $c Msn] Mk [dict get $c Mk] \
-        Mip [dict get $c Mip] Min [dict get $c Min] Mrep [dict get $c Mrep] Mrn [list units [dict get $c Mrn]] \
-        Mrsw [dict get $c Mrsw] Mpass [dict get $c Mpass] "" "" \
+        pullup [dict get $c pullup] Md [dict get $c Md] Cc [dict get $c Cc] Msc [dict get $c Msc] \
+        Mkc [dict get $c Mkc] Mkg [dict get $c Mkg] Msn [dict get $c Msn] Mpass [dict get $c Mpass] \
+        Mrn [list units [dict get $c Mrn]] Mvd [dict get $c Mvd] Mvdn [dict get $c Mvdn] "" "" \
         Rs [list segments [dict get $result rs]] R1 [list segments [dict get $result r1]] \
         R2 [list segments [dict get $result r2]] Rb [list segments [dict get $c Rb]] "" "" \
         dummy_ring 1 pmos_end_dummies 1 resistor_end_dummies 1]
@@ -789,8 +791,8 @@ proc aroset::size::report_text {result options} {
         lappend lines [format "| %s | %.1f | %.1f |" $name [dict get $value margin] [expr {[dict get $value ugf_hz] / 1e3}]]
     }
     set s [dict get $result startup]
-    lappend lines "" [format "Start-up at ss_cold from the zero-current state: the kick of the PMOS gate line %.1f us, the pre-bias of the op-amp output %.1f us and linear settling to 1 %% %.1f us, %.1f us in all." \
-        [dict get $s kick_us] [dict get $s prebias_us] [dict get $s settle_us] [dict get $s total_us]]
+    lappend lines "" [format "Start-up at ss_cold from the zero-current state: the kick of the PMOS gate line %.1f us, the pull-down of the op-amp output %.1f us and linear settling to 1 %% %.1f us, %.1f us in all." \
+        [dict get $s kick_us] [dict get $s pulldown_us] [dict get $s settle_us] [dict get $s total_us]]
     if {[dict get $s total_us] > [dict get $aims startup]} {
         lappend lines "" [format "The estimate is over the aim of %g us, so the start-up row stays open." [dict get $aims startup]]
     }

@@ -256,7 +256,7 @@ Vss VSS 0 0
 Xdut @PORTS@ betaref
 .nodeset v(xdut.vgn)=0.75 v(xdut.vgp)=@HIGH@ v(xdut.vcp)=@CASCODE@ v(xdut.vrs)=0.12
 .nodeset v(xdut.vout)=@HIGH@ v(xdut.vr1)=0.75 v(xdut.vtb)=0.7
-.nodeset v(xdut.vsu)=0 v(xdut.vsc)=0 v(xdut.vsub)=@VDD@
+.nodeset v(xdut.vsu)=0 v(xdut.vsc)=0
 
 .control
 op

@@ -29,7 +29,7 @@ XRR_13 rep_12 VSS VSS sky130_fd_pr__res_xhigh_po_0p69 L=35
 * so the figures do not depend on the start-up circuit.
 .nodeset v(xdut.vgn)=0.75 v(xdut.vgp)={vdd-1.2} v(xdut.vcp)={vdd-1.6} v(xdut.vrs)=0.12
 + v(xdut.vout)={vdd-1.2} v(xdut.vr1)=0.75 v(xdut.vtb)=0.7
-+ v(xdut.vsu)=0 v(xdut.vsc)=0 v(xdut.vsub)={vdd}
++ v(xdut.vsu)=0 v(xdut.vsc)=0
 
 .control
 op

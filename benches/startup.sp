@@ -13,7 +13,7 @@ Xzero vzero 0 vref_zero betaref
 * running state
 .nodeset v(xop.vgn)=0.75 v(xop.vgp)={vdd-1.2} v(xop.vcp)={vdd-1.6} v(xop.vrs)=0.12
 + v(xop.vout)={vdd-1.2} v(xop.vr1)=0.75 v(xop.vtb)=0.7
-+ v(xop.vsu)=0 v(xop.vsc)=0 v(xop.vsub)={vdd}
++ v(xop.vsu)=0 v(xop.vsc)=0
 
 * zero-current state
 * Without uic, the initial solution holds these nodes and solves the rest consistently. A misspelt
@@ -21,7 +21,7 @@ Xzero vzero 0 vref_zero betaref
 * stops ngspice with a syntax error.
 .ic v(xzero.vgp)={vdd} v(xzero.vcp)={vdd} v(xzero.vout)={vdd} v(xzero.vda)={vdd}
 .ic v(xzero.vgn)=0 v(xzero.vr1)=0 v(xzero.vtb)=0
-.ic v(xzero.vsu)=0 v(xzero.vsc)=0 v(xzero.vsub)={vdd}
+.ic v(xzero.vsu)=0 v(xzero.vsc)=0
 
 .option noinit
 

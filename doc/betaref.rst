@@ -8,11 +8,13 @@ Circuit
 
 **Core.** M3 is one unit of nfet_g5v0d10v5 (10/10 um), diode connected. M4 is 24 units with the same gate, and Rs sits between its source and VSS. The PMOS mirror M1/M2 forces equal currents into both branches, so the drop across Rs is Vgs3 - Vgs4 and I1 is that drop over Rs. Every PMOS copy in the block is a unit of pfet_g5v0d10v5 (4/20 um) with a source resistor of whole res_xhigh_po segments from VDD and a low-voltage cascode (4/4 um) on the common gate vcp. The degeneration is what makes the copies match: a resistor segment matches far better for its area than a PMOS gate. vcp comes from Mbn (two units of the M3 device, so about 2 I1), the diode Mbp and the resistor Rb.
 
-**CTAT loop.** The op-amp compares vr1, the top of R1, with vgn and drives vout, the common gate of M5, Mc and Mcb. Its input pair is nfet_g5v0d10v5 (two units of 12/5 um a side, in weak inversion at a much lower density than M3), its load a PMOS mirror in which each side is a series stack of ten 1/20 um devices. The long stack puts the load in strong inversion, so its transconductance is small next to the pair's, and the pair carries over 85 % of the offset variance. M5 feeds R1 through its cascode, so in regulation I2 = Vgs3 / R1. The tail is a copy of the loop current: Mcb copies M5 into the diode Mtd, and Mt mirrors a quarter of it. Mtl, one unit of the M3 device in series below Mt, limits the tail to about I1. Without it, a supply ramp that starts with vout low gave the tail several times its running current, the stacked load could not carry it, vda collapsed onto the tail, and the loop settled in a second state with VREF near 1.5 V (seen at ss, 125 C, 2.7 V). The compensation capacitor is ten nfet_g5v0d10v5 MOS capacitors of 20/20 um from vout to VSS. A capacitor to VSS is in inversion at every corner (vout is 1.1 to 2.4 V), and its channel noise is shorted, since drain and source are both VSS.
+**CTAT loop.** The op-amp compares vr1, the top of R1, with vgn and drives vout, the common gate of M5, Mc and Mcb. Its input pair is nfet_g5v0d10v5 (two units of 12/5 um a side, in weak inversion at a much lower density than M3), its load a PMOS mirror in which each side is a series stack of ten 1/20 um devices. The long stack puts the load in strong inversion, so its transconductance is small next to the pair's, and the pair carries over 85 % of the offset variance. M5 feeds R1 through its cascode, so in regulation I2 = Vgs3 / R1. The tail is a copy of the loop current: Mcb copies M5 into the diode Mtd, and Mt mirrors a quarter of it. Mtl, one unit of the M3 device in series below Mt, limits the tail to about I1. Without it, a supply ramp that starts with vout low gave the tail several times its running current, the stacked load could not carry it, vda collapsed onto the tail, and the loop settled in a second state with VREF near 1.5 V (seen at ss, 125 C, 2.7 V). The compensation capacitor is eight pfet_g5v0d10v5 MOS capacitors of 20/20 um from vout to VDD, in the PMOS n-well. Each sees the source-gate voltage of M5 plus the drop across its source resistor, so it is in inversion at every corner, and its channel noise is shorted, since drain and source are both VDD. Tied to VDD, the capacitor lets vout follow a supply ramp, so that a ramp leaves the loop in the same state as the zero-current start. The first design tied it to VSS. That held vout near 0.5 V through a ramp, so M5 was fully on and VREF overshot to 1.3 V (section Start-up).
 
 **Output stage.** Mp copies M2 and Mc copies M5, one unit each (alpha1 = alpha2 = 1), and both drive R2 through their cascodes, so VREF = R2 (I1 + I2).
 
-**Start-up.** Two sense nodes are pulled up by series stacks of forty 0.42/20 um PMOS, whose gates sit on vgn, so they are fully on in the zero state and weaker once the core runs. vsc falls when Msc sees the core running (gate vgn), and vsu falls when Msn sees the loop running (gate vtb, the tail diode). While vsc is high, MK2 and MK3 pull vcp and vgp down, which opens the cascodes and turns the PMOS mirror on. While vsu is high, a replica of the M5 cell (Mrep, 8/20 um with five segments, fed by four units on vgn through the switch Mrsw) pre-biases vout through the pass device Mpass, and the inverter Mip/Min drives Mpass. Once both loops run, the pull-up currents flow to VSS through Msc and Msn, and the start-up carries 5 to 33 nA.
+**Start-up.** Two sense nodes, vsc and vsu, are pulled up by series stacks of forty 0.42/20 um PMOS. The stack gates sit on vgn, so the stacks are fully on in the zero state and weaker once the core runs. Each stack reaches its sense node through a diode-connected PMOS (MDA, MDB, 2/1 um), and each sense node has a 4/4 um PMOS capacitor (CCA, CCB) to VDD. A fast supply ramp therefore lifts both sense nodes at once. The diode stops that charge from draining back into the stack, whose forty gates take tens of microseconds to charge at the few nA the stack carries.
+
+vsc falls when Msc (gate vgn) sees the core running. While vsc is high, MK2 (0.42/20 um) pulls vcp down and MK3 (0.42/2 um) pulls vgp down, which opens the cascodes and turns the PMOS mirror on. vsu falls when Msn sees the top of R1 near vgn. Msn is one unit of the M3 device with its gate on vr1, so it releases the loop only when I2 is within some 10 % of its running value. While vsu is high, the pass device Mpass connects vout to four units on vgn (Mrn), which pull vout down with a bounded current. In the same time, Mvd connects the load's diode node vda to one unit on vgn (Mvdn), which keeps the load stack charged near its running level, so that the op-amp can drive vout up at once when it takes over. Once both loops run, the pull-up currents flow to VSS through the diodes, Msc and Msn.
 
 .. list-table:: Nets labelled in the top cell
    :header-rows: 1
@@ -29,8 +31,8 @@ Circuit
      - top of Rs, bottom of Rb, drains of M1 and M2
    * - vr1, vout, vda, vtail, vtb
      - top of R1, op-amp output, load diode, pair source, tail diode
-   * - vsu, vsc, vsub, vrep
-     - start-up sense nodes, inverter output, replica node
+   * - vsu, vsc
+     - start-up sense nodes
 
 Benches force and probe these nets, so each is labelled on metal in the top cell.
 
@@ -42,7 +44,7 @@ Sizing
 - The solve's R1/Rs for both resistor cases at one ratio is 3.871 (on Rs of 13 segments), so Rs = 13 and R1 = 50 segments, the most R1 segments within 1 % of the ratio. R2 = 25 segments puts VREF near 0.6 V at tt, 27 C.
 - The input pair is the first candidate of the design file that meets an offset of 1.5 mV / 1.3 with 85 % of the variance in the pair, keeps a tail of 4 VT at ss, -40 C, and gives a pair of a quarter of the width 20 % or more over 1.5 mV (so that the shrunk-pair fault is caught). An nfet_03v3_nvt pair was tried first: it met the offset with less load stacking, but it conducts at Vgs = 0, so with vr1 high it pulled vout down to its own source and latched the loop. With the pair of 2 x 12/5 um the estimate is 1.100 mV (pair 1.041 mV, load 0.357 mV), and a quartered pair gives 2.112 mV.
 - The VREF budget sums every device, the resistors included. The copies take the fewest segments that meet 1 % / 1.3 with 100 mV of headroom in every stack at ss, -40 C, 2.7 V: 10 segments for every copy. The estimate is 0.700 %. Mc against M5 and Mp against M2 take 36 and 27 % of the variance.
-- The capacitor takes the fewest units for which a two-pole model with the mirror's pole and zero reaches 65 degrees at every corner. On the schematic of an earlier sizing (with a native input pair and one capacitor unit) the loop bench read 5 to 17 degrees under the model, so the aim carries that margin over 45 degrees. With a sizing of nine units, one step before the final one, the loop bench on the schematic read 67.3 to 71.5 degrees against the model's 65.4 to 71.8.
+- The capacitor takes the fewest units for which a two-pole model with the mirror's pole and zero reaches the design file's aim at every corner. The aim is 63 degrees, which gives eight units. With the capacitor tied to VDD, the loop bench on the schematic reads 5 to 7 degrees under the model. At 4, 6, 8, 10 and 14 units (probe runs of this landing on copies of the repository, not kept), the bench's worst margin was 42.4, 50.7, 56.8, 61.3 and 67.7 degrees. The worst start-up time was 159, 151, 139, 154 and 183 us (these probes had a weaker pull-down of vda than the final design). Eight units give the fastest start and keep some 12 degrees over the row's 45. An earlier design tied the capacitor to VSS, and there the model and the bench agreed within 3 degrees.
 - The op-amp range (tail, output against the pair's source and against the load) is checked at ss, -40 C and ff, 125 C, each at 2.7 and 3.6 V, and refused when a bound fails.
 - Every size is checked against the combined library's model bins, and a size outside them stops the step with the device named.
 
@@ -100,14 +102,14 @@ Layout
 
 layout/betaref.tcl draws the cell in Magic from the sizing file with the kit's device generators, in rows with routing channels between them (metal1 stubs, one metal2 track a net in each channel, metal3 spines for nets that span channels). From bottom to top, all inside one p+ guard ring:
 
-- The resistor array: all 167 segments in two rows facing one channel, each row with a dummy segment at each end. R1 and R2 are interleaved evenly, and Rs, Rb and the degeneration resistors sit between them.
+- The resistor array: all 162 segments in two rows facing one channel, each row with a dummy segment at each end. R1 and R2 are interleaved evenly, and Rs, Rb and the degeneration resistors sit between them.
 - The NMOS block: the M3/M4 common-centroid array with its ring of dummy units (beta + 1 sites, M3 at the centre), Mbn, Mtl and the tail beside it with Mt between the Mtd units, and the start-up NMOS at the free ends of the same rows.
-- The op-amp block: the input pair as ABBA in one row and BAAB in the next, with end dummies, and the capacitor units beside and above it.
-- The PMOS block in one n-well with an n+ ring tied to VDD: M1, M2, Mp, M5, Mc and Mcb side by side with end dummies, the cascodes, Mbp and both load stacks, and the pull-up stacks on top.
+- The op-amp block: the input pair as ABBA in one row and BAAB in the next, with end dummies. The capacitor units are rows of whole 20/20 um pfet devices in the PMOS n-well, above the load stacks.
+- The PMOS block in one n-well with an n+ ring tied to VDD: M1, M2, Mp, M5, Mc and Mcb side by side with end dummies, the cascodes, Mbp and both load stacks, the eight capacitor units, and the pull-up stacks on top, with the start-up diodes and coupling capacitors at free row ends.
 
 Wide devices are split into fingers no wider than the NMOS unit, and LVS joins them back. Dummies have every terminal on their rail. The start-up is drawn by one procedure and joined in by one block, which is what the start-up fault removes.
 
-The cell measures 136.1 by 420.8 um in Magic's bounding box, and signoff reports betaref.area_um2 = 57,478, against the stretch row's 30,000 um2. The resistor array and the M3/M4 array take about 12,000 um2 each and the 80 pull-up devices about 8,000 um2, and the row-and-channel router leaves a third of the NMOS and pull-up blocks to channels. The stretch row stays open.
+The cell measures 136.1 by 410.0 um in Magic's bounding box, and signoff reports betaref.area_um2 = 56,006, against the stretch row's 30,000 um2. The resistor array and the M3/M4 array take about 12,000 um2 each, and the 60 pull-up devices and the eight capacitor units take much of the PMOS block. The row-and-channel router leaves about a third of the NMOS and pull-up blocks to channels. The stretch row stays open.
 
 The guard-ring check (layout/check_ring.py, `make ringcheck`) reads the GDS of the same build and fails with a message containing "guard ring" when the p+ ring is missing or open, does not enclose every transistor gate and resistor body, or is not connected to the VSS label of the top cell. It is the command of the planted fault guard_ring_deleted.
 
@@ -135,7 +137,7 @@ The startup deck holds three copies of the block: one at a constant supply, node
 Results after extraction
 ------------------------
 
-From `signoff run signoff/betaref.toml` on the last build of this work (its spec table; drc, lvs, pex, lef, rebuilt and lock passed, and 3 of the 4 faults were caught):
+From `signoff run signoff/betaref.toml -j 6` on the final build of this landing (its spec table and values; drc, lvs, pex, lef, rebuilt and lock passed, and 3 of the 4 faults were caught):
 
 .. list-table::
    :header-rows: 1
@@ -146,34 +148,34 @@ From `signoff run signoff/betaref.toml` on the last build of this work (its spec
      - State
    * - vref_sigma
      - at most 1 %
-     - 0.747 % over 30 samples at tt
+     - 0.721 % over 30 samples at tt
      - met
    * - supply_current
      - at most 5 uA
-     - 0.753 to 1.123 uA (worst ss_hot_low_res, 125 C)
+     - 0.768 to 1.133 uA (worst ss_hot_low_res, 125 C)
      - met
    * - loop_phase_margin
      - at least 45 degrees
-     - 63.9 (ss_cold) to 68.5 degrees
+     - 49.6 (ff_cold_high_res) to 58.9 degrees
      - met
    * - startup_time
      - at most 100 us
-     - 2000 us printed at every corner and temperature
+     - 75.9 to 136.5 us (worst ss_cold, 125 C); 15 of 24 over 100 us
      - missed
    * - startup_current
      - at least 0.9
-     - 0.503 (ss_cold, -40 C) to 0.943
-     - missed
+     - 0.965 (ss_cold, 125 C) to 1.003
+     - met
    * - area (stretch)
      - at most 30,000 um2
-     - 57,478 um2
+     - 56,006 um2
      - missed
    * - drift, drift_resistor_tc, line_sensitivity, offset_sigma, noise
      -
      - no bench yet
      - open
 
-The loop margin and VREF at each corner, after extraction (VREF at the corner's own temperature and supply):
+The loop margin, VREF and the start-up time at each corner, after extraction (VREF at the corner's own temperature and supply; start-up at -40, 27 and 125 C):
 
 .. list-table::
    :header-rows: 1
@@ -181,55 +183,79 @@ The loop margin and VREF at each corner, after extraction (VREF at the corner's 
    * - Corner
      - Phase margin (deg)
      - VREF (V)
+     - Start-up (us)
    * - tt
-     - 66.2
+     - 55.8
      - 0.612
+     - 75.9, 95.7, 115.1
    * - ss_cold
-     - 63.9
+     - 53.5
      - 0.616
+     - 117.2, 123.7, 136.5
    * - ff_hot
-     - 68.5
+     - 58.7
      - 0.609
+     - 83.5, 82.2, 102.8
    * - ff_hot_low_supply
-     - 68.4
+     - 58.9
      - 0.608
+     - 90.6, 96.1, 109.0
    * - ss_hot_low_res
-     - 67.2
+     - 58.0
      - 0.628
+     - 102.8, 106.7, 117.3
    * - ff_cold_high_res
-     - 65.0
+     - 49.6
      - 0.597
+     - 112.7, 102.7, 126.2
    * - sf
-     - 66.6
+     - 56.2
      - 0.590
+     - 78.9, 100.2, 118.0
    * - fs
-     - 65.8
+     - 55.3
      - 0.634
+     - 77.2, 93.5, 113.4
 
-The supply current at 3.3 V runs from 0.753 uA (ff_cold_high_res, -40 C) to 1.123 uA (ss_hot_low_res, 125 C), and at tt from 0.864 uA at -40 C to 0.946 uA at 125 C. VREF is recorded by the stretch row vref of signoff/betaref.toml.
+The supply current at 3.3 V runs from 0.768 uA (ff_cold_high_res, -40 C) to 1.133 uA (ss_hot_low_res, 125 C), and at tt from 0.877 uA at -40 C to 0.958 uA at 125 C. VREF is recorded by the stretch row vref of signoff/betaref.toml. Once the reference runs, the start-up carries the two pull-up currents, at most 89 nA at ff, -40 C, 3.6 V and 20 nA at ss, 125 C, 2.7 V (an operating point of the schematic, not kept). The kick device MK3 leaks 15 pA into vgp at ff, 125 C, 3.6 V, 0.012 % of I1.
 
 Start-up
 --------
 
-The start-up row is missed. A transient of the final schematic at tt (a probe deck built like benches/startup.sp with 0.1 us steps, not kept) shows both starts. From the zero-current state the core runs after about 7 us, the replica pulls vout down from VDD at about 28 mV/us through some 12 pF (the capacitor and the gates of M5, Mc and Mcb), and the loop sense lets go at 54 us with vout at 2.1 V, some 0.2 V above its running level. From there the op-amp closes the gap at about 1.2 mV/us, so VREF is still 25 % low at 150 us. From the supply ramp, vout starts near 0.3 V, M5 is fully on and VREF overshoots to 1.3 V; the tail diode then reads the loop as running, so the start-up stays off and the op-amp pulls vout up at about 6 mV/us. The loop crosses at 6 to 9 kHz. A later probe (attempt 5 below) found that from the ramp the core sense never turns the kick on, so the core also starts slowly there. These were tried, each simulated at the eight corners on netlists of the same circuit written by a probe script (not kept) and, for the fourth and fifth, on the schematic:
+The start-up row is missed after extraction, by up to 37 %, but every start now settles inside the transient and startup_current is met. The first start-up of this block (attempts 1 to 5 below) settled nowhere within 200 us after extraction, and its startup_current was 0.503 at worst. The present one (attempt 6) is the circuit of section Circuit. Its three changes are a sense that a fast ramp sets, a capacitor to VDD, and a pull-down of vout that releases on vr1. The extracted figures above are from its final build. On the schematic (a `signoff sim ... startup --schematic` run of a copy at the final sizing but with four Mrn units and stacks of forty, not kept), it settled in 67 to 111 us.
+
+What holds it back, from waveforms of the extracted netlist (startup decks of the sign-off runs, rerun with 0.5 us steps and the nets written out; not kept):
+
+* At 2.7 V and 125 C, the sense node vsc rises slowly from the forced zero state, because the pull-up stack carries little current at that supply. The core starts only after some 30 us (ss_cold, 125 C, with three Mrn units and stacks of forty).
+* The pull-down releases when vr1 nears vgn. At that moment the cascode bias vcp is still recovering from the kick, so M5's current still grows after the release. vout ends up below its running level (0.36 V below at ff_cold_high_res, 125 C, in the first build of attempt 6), and I2 overshoots to twice its value.
+* The op-amp then drives vout back at about 4 mV/us. Its pair runs in weak inversion, so its slew rate is tied to its unity-gain frequency: about 2 pi f_u x 2 n VT, or some 5 mV/us at 12 kHz. A small undershoot on the starved side follows and creeps back over some 50 us.
+
+These were tried, each simulated at the eight corners. Attempts 1 to 3 ran on netlists of the same circuit written by a probe script (not kept); attempts 4 to 6 ran on the schematic, and attempt 6 also on the layout:
 
 1. A bounded pull-down of vout (a switch in series with a copy of I1), released when the tail diode sees current, with a native input pair and four capacitor units: 57 to 98 us from the zero state, 85 to 123 us from the ramp.
-2. The replica pre-bias described above in place of the pull-down, which drives vout toward its running level from either side: 35 to 150 us.
+2. A replica pre-bias: a copy of the M5 cell, fed from the core, driving vout through a pass device toward its running level from either side: 35 to 150 us.
 3. A tail boosted by a copy of I1 while vsu is high: 45 to 66 us from the zero state, 70 to 106 us from the ramp.
-4. With the final op-amp (the pair of nfet_g5v0d10v5 and the ten-device load stacks, chosen to keep the offset share and to remove the second operating point), a later release and a replica of 2.5 times the current: 100 to 180 us from the zero state.
-5. Four capacitor units in place of ten, on the final circuit, with the probes written out. These runs were `signoff sim signoff/betaref.toml loop --schematic` and `startup --schematic` on a copy of the repository whose sizing file had four units, and a rerun of one startup deck with 0.5 us steps at tt, 27 C (copies and waveforms not kept). The loop margin fell to 54.9 to 60.1 degrees, with unity gain at 10.8 to 14.3 kHz. The start settled in 165 to 200 us in 9 of the 24 cases and not at all within 200 us in the other 15. The waveforms show three causes:
+4. With the final op-amp (the pair of nfet_g5v0d10v5 and the ten-device load stacks, chosen to keep the offset share and to remove the second operating point), a later release and a replica of 2.5 times the current: 100 to 180 us from the zero state. After extraction this circuit printed 2000 us (not settled) in all 24 cases.
+5. Four capacitor units in place of ten on that circuit. The runs were `signoff sim signoff/betaref.toml loop --schematic` and `startup --schematic` on a copy of the repository whose sizing file had four units, plus a rerun of one startup deck with 0.5 us steps at tt, 27 C (copies and waveforms not kept). The loop margin fell to 54.9 to 60.1 degrees. The start settled in 165 to 200 us in 9 of the 24 cases and not at all within 200 us in the other 15. The waveforms showed three causes. From the ramp, vsc never rose above 0.13 V: the pull-up stack starts a ramp uncharged, with some 0.8 pF of gate to charge at a few tens of nA at most. The capacitor to VSS held vout near 0.5 V, so M5 was fully on and VREF reached 1.29 V. From the zero state, the loop sense released with vout 0.14 V above its running level, and the tail, which copies M5's current, was starved there.
+6. The present start-up, in steps. On the schematic, the probes ran on hand-rewritten netlists and then on copies of the repository (none kept):
 
-   * From the ramp, the core sense node vsc never rises above 0.13 V. Each pull-up stack starts the ramp uncharged, and it has some 0.8 pF of gate (forty 0.42/20 um devices) to charge at no more than a few tens of nA. So the kick never acts. The core then creeps up on its own: vgn is 0.40 V at 1 us and 0.75 V only at 64 us.
-   * From the ramp, the capacitor to VSS holds vout near 0.5 V, so M5 is fully on and VREF reaches 1.29 V. The op-amp then pulls vout up at about 11 mV/us, and VREF is still 10 % high at 194 us.
-   * From the zero state, the core runs at 9 us and the replica pulls vout from 3.3 V to 2.05 V by 29 us. The loop sense releases at 34 us, with vout 0.14 V above its running level of 1.90 V. The tail copies M5's current, so it is starved there: vtail falls from 0.45 V to 0.12 V, and vout creeps down at about 1.4 mV/us. VREF is inside 1 % only after about 140 us.
+   * The sense with a coupling capacitor and blocking diode, the capacitor tied to VDD, and a pull-down released on vr1. The first pass device was a PMOS. It cut off at ss_cold, -40 C with vout 0.25 V above its running level, and the loop stayed there, so it became an NMOS.
+   * The pull-down alone settled in 92 to 175 us. A pull-down of vda while vsu is high, through one 4/10 um unit on vgn, gave 82 to 159 us (both with MK2 and MK3 at 0.42/4 um).
+   * MK3 at 0.42/2 um and MK2 back at 0.42/20 um gave 67 to 113 us. With MK3 at 0.42/1 um, one case failed to settle.
+   * The vda pull-down at 10/10 um gave 67 to 111 us, 3 of 24 over 100 us. At 20/10 um one case failed to settle.
+   * A replica in place of the pull-down was also tried. With four units it could hold vout above its running level, where the vr1 sense never released it. With eight units it settled in 94 to 199 us.
+   * The capacitor at 4, 6, 8, 10 and 14 units (section Sizing).
+   * Msn of two or four units, which release earlier, were slower: 110 to 161 us with one case not settled, and 138 to 199 us with four not settled.
 
-   A second probe tried an active-low sense on netlists rewritten by a script (not kept). A PMOS copy of the core current pulls the sense node up against an always-on pull-down, and the kick injects current into vgn. Twenty 0.42/20 um NMOS in series, gated by vout, drew 47 nA at tt and up to 92 nA at 3.6 V in the running state, as much as the copy, so the sense did not settle on either side. Forty 0.42/20 um PMOS in series, gated at VSS, drew 15 to 46 nA. But at ss_cold, -40 C they pulled the sense node down only to 1.6 V in 200 us, so the kick never acted there and VREF stayed at 0 V. The kit's smallest devices give a few nA only with an effective L/W near 2000, and such a chain takes about as long to charge as the whole start may last. Every weak element in this start-up is such a chain, so each one is either too strong or too slow.
+   After extraction, on copies built with `make views` and run with `signoff sim signoff/betaref.toml startup`:
 
-A larger tail does not help, because the capacitor for the same margin grows with it. Even a perfect pre-bias would not meet the row: with the loop crossing at 6 to 9 kHz, linear settling to 1 % takes 4.6 time constants, 80 to 120 us. The loop itself must get faster, and what holds it back is the mirror load. The ten-device stacks that keep the offset in the pair put the mirror's pole low, and that pole sets the capacitor. The next attempt should change the op-amp: a load that matches without a long stack (degenerated by resistor segments, as the copies are), or a different compensation. Attempt 5 adds three needs:
+   * Four Mrn units with pull-up stacks of forty: 96.7 to 170.2 us.
+   * Three units: 78.7 to 145.5 us. Two units: 116 to 186 us, and one case not settled.
+   * Three units with stacks of thirty and of thirty-five: 75.9 to 136.5 us (the final choice) and 72.2 to 141.0 us.
 
-* a core sense that is in its active state right after a fast ramp without charging a long chain (for example, a coupling capacitor from vsc to VDD with a blocking diode between the pull-up stack and vsc; not tried);
-* the capacitor on vout tied to VDD rather than VSS, so that the ramp leaves the loop in the same state as the zero-current start;
-* a release of the pre-bias near the running level of vout, or a tail that does not starve above it. A tail fed partly from the core would change the architecture, which takes its tail from the loop current, so it needs a design review first.
+   A stack of thirty raises the start-up's running current to the 89 nA above.
+
+A next attempt needs the op-amp to recover faster in large signal than a weak-inversion pair allows, a release that allows for the cascode bias still recovering, and a sense node that rises faster at 2.7 V and 125 C. A tail fed partly from the core would change the architecture, which takes the tail from the loop current, so it needs a design review first.
 
 The start-up fault is built (tests/faults/startup_removed.patch) but cannot count until the row is met.
 

@@ -149,7 +149,7 @@ Findings of the first review
      - minor
      - A 2 um wide start-up device leaks about 79 pA at ff and 125 C, near the 0.1 % of I1 rule.
      - Start-up devices small and long, checked at ff_hot.
-     - The start-up switches are 0.42/20 um; at ff, 125 C the kick device MK3 leaked 0.04 pA in a probe netlist of the same circuit (not kept). supply_current after extraction is met; the drift rows come with the drift study.
+     - The kick devices are 0.42/20 um (MK2, on vcp) and 0.42/2 um (MK3, on vgp); at ff, 125 C, 3.6 V MK3 leaks 15 pA into vgp, 0.012 % of I1, in an operating point of the schematic (not kept). supply_current after extraction is met; the drift rows come with the drift study.
    * - M21
      - minor
      - Area once sigma is closed is about 27,000 to 38,000 um2.
@@ -184,7 +184,7 @@ One reviewer read the specification, the architecture and the work that finishes
      - serious
      - Mirrors sized late for the VREF budget put several pF on the op-amp output and break the loop margin and the start-up after they were met.
      - The mirrors, compensation, tail and start-up are sized together in the loop work, with the gate capacitance from the kit.
-     - Built: the mirrors are sized in the same `aroset size` run as the capacitor, the tail and the start-up, with gate capacitance from device operating points; vref_sigma (0.747 %) and loop_phase_margin (63.9 degrees worst) are met after extraction, startup_time is missed (signoff/pending).
+     - Built: the mirrors are sized in the same `aroset size` run as the capacitor, the tail and the start-up, with gate capacitance from device operating points; vref_sigma (0.721 %), loop_phase_margin (49.6 degrees worst) and startup_current (0.965 worst) are met after extraction, startup_time is missed (signoff/pending).
    * - S10
      - serious
      - A plain loop deck cannot break the op-amp output net inside the extracted cell, so a closed-loop estimate would stand as phase margin.

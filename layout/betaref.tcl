@@ -275,26 +275,20 @@ proc nmos_block {sizing} {
 }
 
 # Op-amp: the input pair in two rows of fingers, A and B in ABBA order and
-# the second row the first one's complement, and the compensation capacitor
-# beside them as far as width allows, the rest in rows of its own above
+# the second row the first one's complement
 
-proc amp_block {sizing width} {
+proc amp_block {sizing} {
     set widest [need $sizing nunit w]
     set ends [need_count $sizing dummy_ring]
     lassign [folded_mos $sizing pair nfet $widest] finger count
     set per_side [expr {[need_count $sizing pair units] * $count}]
-    lassign [folded_mos $sizing cap nfet $widest] plate plates
-    set plates [expr {[need_count $sizing cap units] * $plates}]
 
     set nets {
         MA {gate vr1 drain vda source vtail}
         MB {gate vgn drain vout source vtail}
-        MCAP {gate vout drain VSS source VSS}
         DA {gate VSS drain VSS source VSS}
     }
-    set plate_gap [layout::um 0.5]
-    set pair_rows {}
-    set right 0
+    set block_rows {}
     foreach flip {0 1} {
         set entries {}
         for {set k 0} {$k < $ends} {incr k} {
@@ -307,38 +301,13 @@ proc amp_block {sizing width} {
         for {set k 0} {$k < $ends} {incr k} {
             lappend entries [entry $finger DA [dict get $nets DA]]
         }
-        lassign [pack $entries 0 [layout::um 1.1]] row right
-        lappend pair_rows $row
-    }
-
-    # Plates beside the pair, the same number in both rows
-    set start [expr {$right + [layout::um 1.5]}]
-    set beside [expr {min($plates / 2, [capacity $plate [expr {$width - $start}] $plate_gap])}]
-    if {$start + [dict get $plate width] > $width} {
-        set beside 0
-    }
-    set block_rows {}
-    foreach row $pair_rows {
-        set entries {}
-        for {set k 0} {$k < $beside} {incr k} {
-            lappend entries [entry $plate MCAP [dict get $nets MCAP]]
-        }
-        lassign [pack $entries $start $plate_gap] caps
-        lappend block_rows [concat $row $caps]
-    }
-    set entries {}
-    for {set k [expr {2 * $beside}]} {$k < $plates} {incr k} {
-        lappend entries [entry $plate MCAP [dict get $nets MCAP]]
-    }
-    if {[llength $entries]} {
-        foreach chunk [chunks $entries [capacity $plate $width $plate_gap]] {
-            lappend block_rows [lindex [pack $chunk 0 $plate_gap] 0]
-        }
+        lappend block_rows [lindex [pack $entries 0 [layout::um 1.1]] 0]
     }
     return [layout::block amp $block_rows]
 }
 
-# PMOS: mirrors side by side with end dummies, cascodes and Mbp, loads
+# PMOS: mirrors side by side with end dummies, cascodes and Mbp, loads and
+# the compensation capacitor
 
 proc pmos_block {sizing width} {
     set ends [need_count $sizing pmos_end_dummies]
@@ -413,6 +382,17 @@ proc pmos_block {sizing width} {
         foreach chunk [chunks $chain [capacity $load $width $gap]] {
             lappend block_rows [lindex [pack $chunk 0 $gap] 0]
         }
+    }
+
+    # Compensation capacitor in rows of its own. Whole units take fewer rows,
+    # and so fewer channels, than units folded to the unit width.
+    set plate [entry_mos $sizing cap pfet]
+    set entries {}
+    for {set k [need_count $sizing cap units]} {$k > 0} {incr k -1} {
+        lappend entries [entry $plate MCAP {gate vout drain VDD source VDD}]
+    }
+    foreach chunk [chunks $entries [capacity $plate $width $gap]] {
+        lappend block_rows [lindex [pack $chunk 0 $gap] 0]
     }
     return [layout::block pmos $block_rows]
 }
@@ -556,13 +536,12 @@ proc resistor_block {sizing chains width} {
     return [layout::block resistors $block_rows]
 }
 
-# Start-up: pull-up stacks, the kick devices, the inverter, the replica and
-# the pass device, with the replica's source resistor. Returns the chains,
-# the NMOS entries, the PMOS entries for free row ends, the pull-up block and
-# the nets to label.
+# Start-up: pull-up stacks with their diodes and hold capacitors, the sense
+# and kick devices, and the op-amp pull-downs. Returns the resistor chains
+# (it has none), the NMOS entries, the PMOS entries for free row ends, the
+# pull-up block and the nets to label.
 
 proc startup {sizing width} {
-    set chains [list [list RREP [need_count $sizing Mrep degeneration] VDD s_rep]]
     set widest [need $sizing nunit w]
 
     # NMOS
@@ -573,11 +552,12 @@ proc startup {sizing width} {
     }
     foreach {name role nets} {
         Msc MSC {gate vgn drain vsc source VSS}
-        Msn MSN {gate vtb drain vsu source VSS}
-        Mk MK2 {gate vsc drain vcp source VSS}
-        Mk MK3 {gate vsc drain vgp source VSS}
-        Min MIN {gate vsu drain vsub source VSS}
-        Mrsw MRSW {gate vsu drain vrep source vrx}
+        Msn MSN {gate vr1 drain vsu source VSS}
+        Mkc MK2 {gate vsc drain vcp source VSS}
+        Mkg MK3 {gate vsc drain vgp source VSS}
+        Mpass MPASS {gate vsu drain vout source vrx}
+        Mvd MVD {gate vsu drain vda source vdx}
+        Mvdn MVDN {gate vgn drain vdx source VSS}
     } {
         lassign [folded_mos $sizing $name nfet $widest] cell count
         for {set k 0} {$k < $count} {incr k} {
@@ -585,29 +565,26 @@ proc startup {sizing width} {
         }
     }
 
-    # PMOS: the two pull-up stacks in their own block, the replica, inverter
-    # and pass device apart
+    # PMOS: the two pull-up stacks in their own block, diodes and capacitors apart
     set gap [layout::um 0.6]
     set pullup [entry_mos $sizing pullup pfet]
     set stack [need_count $sizing pullup stack]
+    set diode [entry_mos $sizing Md pfet]
+    set couple [entry_mos $sizing Cc pfet]
     set block_rows {}
-    foreach role {MPA MPB} last {vsc vsu} {
-        set chain [stack_entries $pullup $role vgn VDD $last $stack]
+    set singles {}
+    foreach side {A B} sense {vsc vsu} {
+        set bottom [string tolower p${side}_b]
+        set chain [stack_entries $pullup MP$side vgn VDD $bottom $stack]
         foreach chunk [chunks $chain [capacity $pullup $width $gap]] {
             lappend block_rows [lindex [pack $chunk 0 $gap] 0]
         }
+        lappend singles [entry $diode MD$side [list gate $sense drain $sense source $bottom]]
+        lappend singles [entry $couple CC$side [list gate $sense drain VDD source VDD]]
     }
-    set source [expr {[need_count $sizing Mrep degeneration] ? "s_rep" : "VDD"}]
-    set replica [list \
-        [entry [entry_mos $sizing Mrep pfet] MREP [list gate vrep drain vrep source $source]] \
-        [entry [entry_mos $sizing Mip pfet] MIP {gate vsu drain vsub source VDD}] \
-        [entry [entry_mos $sizing Mpass pfet] MPASS {gate vsub drain vout source vrep}]]
     set pmos [layout::block startup_pmos $block_rows]
 
-    if {$source eq "VDD"} {
-        set chains {}
-    }
-    return [list $chains $entries $replica $pmos {vsu vsc vsub vrep}]
+    return [list {} $entries $singles $pmos {vsu vsc}]
 }
 
 # Guard ring: closed p+ substrate ring around the whole cell, tied to VSS.
@@ -706,7 +683,7 @@ proc plan {sizing width} {
     global probed_nets ports instances
     set instances [dict create]
     set nmos [nmos_block $sizing]
-    set amp [amp_block $sizing $width]
+    set amp [amp_block $sizing]
     set width [expr {max($width, [layout::block_width $amp])}]
     set chains [resistor_chains $sizing]
     set pmos_blocks [list [pmos_block $sizing $width]]

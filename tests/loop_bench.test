@@ -71,7 +71,7 @@ proc stepped {text} {
     return $text
 }
 
-# The schematic without the compensation capacitor: every device with its gate on vout and the rest on VSS
+# The schematic without the compensation capacitor: every device with its gate on vout and the rest on VDD
 proc without_capacitor {text} {
     set kept {}
     set removed 0
@@ -80,7 +80,7 @@ proc without_capacitor {text} {
         if {$dropping && [string index $line 0] eq "+"} {
             continue
         }
-        set dropping [regexp -nocase {^X\S*\s+VSS\s+vout\s+VSS\s+VSS\s} $line]
+        set dropping [regexp -nocase {^X\S*\s+VDD\s+vout\s+VDD\s+VDD\s} $line]
         if {$dropping} {
             incr removed
             continue

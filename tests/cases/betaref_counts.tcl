@@ -14,8 +14,8 @@ proc betaref_counts {sizing} {
         RMC {Mc degeneration}  MC {Mc units}  MCC {Mc units}
         R2 {R2 segments}
         MPA {pullup stack}  MPB {pullup stack}
-        MSC 1  MK2 1  MK3 1  MSN 1  MIP 1  MIN 1
-        RREP {Mrep degeneration}  MREP 1  MRSW 1  MRN {Mrn units}  MPASS 1
+        MDA 1  MDB 1  CCA 1  CCB 1
+        MSC 1  MK2 1  MK3 1  MSN 1  MPASS 1  MRN {Mrn units}  MVD 1  MVDN 1
     }
     set counts {}
     foreach {name source} $table {

@@ -40,7 +40,7 @@ XM5 vm5 vout s_m5 VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=20 nf=1
 XM5C vr1 vcp vm5 VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 nf=1
 XR1[1] vr1 r1[1] VSS sky130_fd_pr__res_xhigh_po_0p69 L=35
 XR1[2] r1[1] VSS VSS sky130_fd_pr__res_xhigh_po_0p69 L=35
-XMCAP VSS vout VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=20 nf=1
+XMCAP VDD vout VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=20 nf=1
 
 * output stage
 XRMP VDD s_mp VSS sky130_fd_pr__res_xhigh_po_0p69 L=35
@@ -57,19 +57,19 @@ XR2[3] r2[2] VSS VSS sky130_fd_pr__res_xhigh_po_0p69 L=35
 
 * start-up
 XMPA[1] pa[1] vgn VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1
-XMPA[2] vsc vgn pa[1] VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1
+XMPA[2] pa_b vgn pa[1] VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1
+XMDA vsc vsc pa_b VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 nf=1
+XCCA VDD vsc VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 nf=1
 XMPB[1] pb[1] vgn VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1
-XMPB[2] vsu vgn pb[1] VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1
+XMPB[2] pb_b vgn pb[1] VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1
+XMDB vsu vsu pb_b VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 nf=1
+XCCB VDD vsu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 nf=1
 XMSC vsc vgn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 nf=1
 XMK2 vcp vsc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 nf=1
-XMK3 vgp vsc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 nf=1
-XMSN vsu vtb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=1
-XMIP vsub vsu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1
-XMIN vsub vsu VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 nf=1
-XRREP[1] VDD rrep[1] VSS sky130_fd_pr__res_xhigh_po_0p69 L=35
-XRREP[2] rrep[1] s_rep VSS sky130_fd_pr__res_xhigh_po_0p69 L=35
-XMREP vrep vrep s_rep VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=20 nf=1
-XMRSW vrep vsu vrx VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 nf=1
+XMK3 vgp vsc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 nf=1
+XMSN vsu vr1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1
+XMPASS vout vsu vrx VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 nf=1
 XMRN vrx vgn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1
-XMPASS vout vsub vrep VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 nf=1
+XMVD vda vsu vdx VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 nf=1
+XMVDN vdx vgn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1
 .ends

@@ -12,7 +12,7 @@ Xdut VDD VSS VREF betaref
 * running state
 .nodeset v(xdut.vgn)=0.75 v(xdut.vgp)={vdd-1.2} v(xdut.vcp)={vdd-1.6} v(xdut.vrs)=0.12
 + v(xdut.vout)={vdd-1.2} v(xdut.vr1)=0.75 v(xdut.vtb)=0.7
-+ v(xdut.vsu)=0 v(xdut.vsc)=0 v(xdut.vsub)={vdd}
++ v(xdut.vsu)=0 v(xdut.vsc)=0
 
 * The response is 2 mV on a node at 0.75 V, so the default reltol would leave the peak to the step control.
 .options method=gear reltol=1e-5

@@ -15,13 +15,13 @@ Xrs20 VDD 0 vref_rs20 core_rs20
 * Each copy starts on its conducting side, as in the op bench, so the figures do not depend on the start-up circuit.
 .nodeset v(xcommitted.vgn)=0.75 v(xcommitted.vgp)=2.1 v(xcommitted.vcp)=1.7 v(xcommitted.vrs)=0.12
 + v(xcommitted.vout)=2.1 v(xcommitted.vr1)=0.75 v(xcommitted.vtb)=0.7
-+ v(xcommitted.vsu)=0 v(xcommitted.vsc)=0 v(xcommitted.vsub)=3.3
++ v(xcommitted.vsu)=0 v(xcommitted.vsc)=0
 .nodeset v(xbody.vgn)=0.75 v(xbody.vgp)=2.1 v(xbody.vcp)=1.7 v(xbody.vrs)=0.18
 + v(xbody.vout)=2.1 v(xbody.vr1)=0.75 v(xbody.vtb)=0.7
-+ v(xbody.vsu)=0 v(xbody.vsc)=0 v(xbody.vsub)=3.3
++ v(xbody.vsu)=0 v(xbody.vsc)=0
 .nodeset v(xrs20.vgn)=0.75 v(xrs20.vgp)=2.1 v(xrs20.vcp)=1.7 v(xrs20.vrs)=0.12
 + v(xrs20.vout)=2.1 v(xrs20.vr1)=0.75 v(xrs20.vtb)=0.7
-+ v(xrs20.vsu)=0 v(xrs20.vsc)=0 v(xrs20.vsub)=3.3
++ v(xrs20.vsu)=0 v(xrs20.vsc)=0
 
 .control
 op

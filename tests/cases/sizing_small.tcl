@@ -27,18 +27,19 @@ set sizing {
     Mtd {units 2}
     Mt {units 1}
     Mtl {units 1}
-    cap {model nfet_g5v0d10v5 w 20 l 20 units 1}
+    cap {model pfet_g5v0d10v5 w 20 l 20 units 1}
 
     pullup {model pfet_g5v0d10v5 w 0.42 l 20 stack 2}
+    Md {model pfet_g5v0d10v5 w 2 l 1}
+    Cc {model pfet_g5v0d10v5 w 4 l 4}
     Msc {model nfet_g5v0d10v5 w 10 l 2}
-    Msn {model nfet_g5v0d10v5 w 20 l 2}
-    Mk {model nfet_g5v0d10v5 w 0.42 l 20}
-    Mip {model pfet_g5v0d10v5 w 0.42 l 20}
-    Min {model nfet_g5v0d10v5 w 2 l 1}
-    Mrep {model pfet_g5v0d10v5 w 8 l 20 degeneration 2}
+    Mkc {model nfet_g5v0d10v5 w 0.42 l 20}
+    Mkg {model nfet_g5v0d10v5 w 0.42 l 2}
+    Msn {model nfet_g5v0d10v5 w 10 l 10}
+    Mpass {model nfet_g5v0d10v5 w 2 l 1}
     Mrn {units 1}
-    Mrsw {model nfet_g5v0d10v5 w 2 l 1}
-    Mpass {model pfet_g5v0d10v5 w 2 l 1}
+    Mvd {model nfet_g5v0d10v5 w 2 l 1}
+    Mvdn {model nfet_g5v0d10v5 w 10 l 10}
 
     Rs {segments 3}
     R1 {segments 2}

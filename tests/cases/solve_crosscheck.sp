@@ -30,7 +30,7 @@ R2_high vref_high 0 {r2}
 * running state, as in benches/op.sp
 .nodeset v(xdut.vgn)=0.75 v(xdut.vgp)={vdd-1.2} v(xdut.vcp)={vdd-1.6} v(xdut.vrs)=0.12
 + v(xdut.vout)={vdd-1.2} v(xdut.vr1)=0.75 v(xdut.vtb)=0.7
-+ v(xdut.vsu)=0 v(xdut.vsc)=0 v(xdut.vsub)={vdd}
++ v(xdut.vsu)=0 v(xdut.vsc)=0
 
 .control
 set numdgt=10

@@ -68,20 +68,20 @@ Headroom (span less vdsat) at ss_cold, 2.7 V:
 
 ## Compensation and start-up
 
-10 units of the capacitor (20/20 um) are the fewest with the two-pole estimate at 65 degrees or more at every corner (gate capacitance from the devices' operating points):
+8 units of the capacitor (20/20 um) are the fewest with the two-pole estimate at 63 degrees or more at every corner (gate capacitance from the devices' operating points):
 
 | Corner | Phase margin (deg) | Unity-gain frequency (kHz) |
 |---|---|---|
-| tt | 69.2 | 8.5 |
-| ss_cold | 65.8 | 11.1 |
-| ff_hot | 72.5 | 6.2 |
-| ff_hot_low_supply | 72.3 | 6.2 |
-| ss_hot_low_res | 71.4 | 6.5 |
-| ff_cold_high_res | 66.6 | 10.7 |
-| sf | 69.7 | 7.9 |
-| fs | 68.7 | 9.0 |
+| tt | 66.2 | 11.2 |
+| ss_cold | 63.1 | 14.0 |
+| ff_hot | 69.0 | 8.5 |
+| ff_hot_low_supply | 69.0 | 8.5 |
+| ss_hot_low_res | 68.5 | 8.8 |
+| ff_cold_high_res | 63.5 | 13.8 |
+| sf | 66.6 | 10.6 |
+| fs | 65.8 | 11.8 |
 
-Start-up at ss_cold from the zero-current state: the kick of the PMOS gate line 0.1 us, the pre-bias of the op-amp output 77.4 us and linear settling to 1 % 65.8 us, 143.3 us in all.
+Start-up at ss_cold from the zero-current state: the kick of the PMOS gate line 0.0 us, the pull-down of the op-amp output 75.9 us and linear settling to 1 % 52.2 us, 128.2 us in all.
 
 The estimate is over the aim of 100 us, so the start-up row stays open.
 
@@ -94,4 +94,4 @@ Op-amp range (V):
 | ff_hot | 0.177 | 2.419 | 0.053 | 0.167 |
 | ff_hot_low_supply | 0.177 | 1.519 | 0.053 | 0.167 |
 
-Supply current at tt, 3.3 V, 27 C: 0.906 uA (the core, the copies, the tail and the two pull-ups).
+Supply current at tt, 3.3 V, 27 C: 0.919 uA (the core, the copies, the tail and the two pull-ups).
