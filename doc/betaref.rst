@@ -42,9 +42,9 @@ Sizing
 `aroset size betaref` (`make size`) writes designs/betaref/sizing.tcl and the report designs/betaref/sizing.md from the design choices in designs/betaref/design.tcl, the gm/ID and Vgs(T) tables, the mismatch fits and the solve. It runs one ngspice deck a corner with every candidate device biased alone at its current, and takes gm, gate capacitance and vdsat from those operating points. The report gives each figure. In short:
 
 - The solve's R1/Rs for both resistor cases at one ratio is 3.871 (on Rs of 13 segments), so Rs = 13 and R1 = 50 segments, the most R1 segments within 1 % of the ratio. R2 = 25 segments puts VREF near 0.6 V at tt, 27 C.
-- The input pair is the first candidate of the design file that meets an offset of 1.5 mV / 1.3 with 85 % of the variance in the pair, keeps a tail of 4 VT at ss, -40 C, and gives a pair of a quarter of the width 20 % or more over 1.5 mV (so that the shrunk-pair fault is caught). An nfet_03v3_nvt pair was tried first: it met the offset with less load stacking, but it conducts at Vgs = 0, so with vr1 high it pulled vout down to its own source and latched the loop. With the pair of 2 x 12/5 um the estimate is 1.100 mV (pair 1.041 mV, load 0.357 mV), and a quartered pair gives 2.112 mV.
+- The input pair is the first candidate of the design file that meets an offset of 1.5 mV / 1.3 with 85 % of the variance in the pair, keeps a tail of 4 VT at ss, -40 C, and gives a pair of a quarter of the width 20 % or more over 1.5 mV (so that the shrunk-pair fault is caught). An nfet_03v3_nvt pair was tried first: it met the offset with less load stacking, but it conducts at Vgs = 0, so with vr1 high it pulled vout down to its own source and latched the loop. With the pair of 2 x 12/5 um the estimate is 1.077 mV (pair 1.041 mV, load 0.276 mV), and a quartered pair gives 2.100 mV (designs/betaref/sizing.md).
 - The VREF budget sums every device, the resistors included. The copies take the fewest segments that meet 1 % / 1.3 with 100 mV of headroom in every stack at ss, -40 C, 2.7 V: 10 segments for every copy. The estimate is 0.700 %. Mc against M5 and Mp against M2 take 36 and 27 % of the variance.
-- The capacitor takes the fewest units for which a two-pole model with the mirror's pole and zero reaches the design file's aim at every corner. The aim is 63 degrees, which gives eight units. With the capacitor tied to VDD, the loop bench on the schematic reads 5 to 7 degrees under the model. At 4, 6, 8, 10 and 14 units (probe runs of this landing on copies of the repository, not kept), the bench's worst margin was 42.4, 50.7, 56.8, 61.3 and 67.7 degrees. The worst start-up time was 159, 151, 139, 154 and 183 us (these probes had a weaker pull-down of vda than the final design). Eight units give the fastest start and keep some 12 degrees over the row's 45. An earlier design tied the capacitor to VSS, and there the model and the bench agreed within 3 degrees.
+- The capacitor takes the fewest units for which a two-pole model with the mirror's pole and zero reaches the design file's aim at every corner. The aim is 63 degrees, which gives eight units. With the capacitor tied to VDD, the loop bench on the schematic reads 5 to 7 degrees under the model. At 4, 6, 8, 10 and 14 units (probe runs of this landing on copies of the repository, not kept), the bench's worst margin was 42.4, 50.7, 56.8, 61.3 and 67.7 degrees. The worst start-up time was 159, 151, 139, 154 and 183 us, with one case at 14 units not settled (these probes had a weaker pull-down of vda and other kick sizes than the final design). Eight units gave the fastest start and kept some 12 degrees over the row's 45 on the schematic; after extraction the worst margin is 49.6 degrees (section Results after extraction). An earlier design tied the capacitor to VSS, and there the model and the bench agreed within 3 degrees.
 - The op-amp range (tail, output against the pair's source and against the load) is checked at ss, -40 C and ff, 125 C, each at 2.7 and 3.6 V, and refused when a bound fails.
 - Every size is checked against the combined library's model bins, and a size outside them stops the step with the device named.
 
@@ -237,15 +237,15 @@ These were tried, each simulated at the eight corners. Attempts 1 to 3 ran on ne
 3. A tail boosted by a copy of I1 while vsu is high: 45 to 66 us from the zero state, 70 to 106 us from the ramp.
 4. With the final op-amp (the pair of nfet_g5v0d10v5 and the ten-device load stacks, chosen to keep the offset share and to remove the second operating point), a later release and a replica of 2.5 times the current: 100 to 180 us from the zero state. After extraction this circuit printed 2000 us (not settled) in all 24 cases.
 5. Four capacitor units in place of ten on that circuit. The runs were `signoff sim signoff/betaref.toml loop --schematic` and `startup --schematic` on a copy of the repository whose sizing file had four units, plus a rerun of one startup deck with 0.5 us steps at tt, 27 C (copies and waveforms not kept). The loop margin fell to 54.9 to 60.1 degrees. The start settled in 165 to 200 us in 9 of the 24 cases and not at all within 200 us in the other 15. The waveforms showed three causes. From the ramp, vsc never rose above 0.13 V: the pull-up stack starts a ramp uncharged, with some 0.8 pF of gate to charge at a few tens of nA at most. The capacitor to VSS held vout near 0.5 V, so M5 was fully on and VREF reached 1.29 V. From the zero state, the loop sense released with vout 0.14 V above its running level, and the tail, which copies M5's current, was starved there.
-6. The present start-up, in steps. On the schematic, the probes ran on hand-rewritten netlists and then on copies of the repository (none kept):
+6. The present start-up, in steps. On the schematic, the probes ran first on netlists rewritten by a probe script and then on copies of the repository (none kept):
 
    * The sense with a coupling capacitor and blocking diode, the capacitor tied to VDD, and a pull-down released on vr1. The first pass device was a PMOS. It cut off at ss_cold, -40 C with vout 0.25 V above its running level, and the loop stayed there, so it became an NMOS.
-   * The pull-down alone settled in 92 to 175 us. A pull-down of vda while vsu is high, through one 4/10 um unit on vgn, gave 82 to 159 us (both with MK2 and MK3 at 0.42/4 um).
+   * With four capacitor units, the pull-down alone settled in 92 to 175 us. A pull-down of vda while vsu is high, through one 4/10 um unit on vgn, gave 82 to 159 us (both with MK2 and MK3 at 0.42/4 um). The steps below are at eight units.
    * MK3 at 0.42/2 um and MK2 back at 0.42/20 um gave 67 to 113 us. With MK3 at 0.42/1 um, one case failed to settle.
    * The vda pull-down at 10/10 um gave 67 to 111 us, 3 of 24 over 100 us. At 20/10 um one case failed to settle.
    * A replica in place of the pull-down was also tried. With four units it could hold vout above its running level, where the vr1 sense never released it. With eight units it settled in 94 to 199 us.
    * The capacitor at 4, 6, 8, 10 and 14 units (section Sizing).
-   * Msn of two or four units, which release earlier, were slower: 110 to 161 us with one case not settled, and 138 to 199 us with four not settled.
+   * Msn of two or four units, which release earlier, were slower than one unit at four capacitor units: 110 to 161 us with one case not settled, and 138 to 199 us with four not settled.
 
    After extraction, on copies built with `make views` and run with `signoff sim signoff/betaref.toml startup`:
 
@@ -280,3 +280,5 @@ Faults
    * - startup_removed
      - the start-up left out of schematic and layout
      - open: startup_time is missed without it
+
+In the CI run of this landing, signoff ran startup_time on the startup_removed copy, and all 24 runs gave no value. ngspice reported "IC on non-existent node - xzero.vsu, ignored" (and the same for vsc), because the deck's .ic forces the start-up's sense nodes low and the fault removes those nets. The deck's own check of the forced state reads only vrs, vgp and vout, which exist in both circuits. Whether signoff counts a run without a value as the fault caught is open until startup_time is met without the fault; the deck may then have to force the sense nodes in another way.

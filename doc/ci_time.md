@@ -4,18 +4,18 @@ CI must end within 60 minutes, also on a machine with 2 cores. Each landing that
 
 ## Last timed run
 
-A fresh clone of main (commit "Cross-check deck on the whole block, listed miss of its low side; docs with the figures of the last sign-off run"), with a read-only copy of the shared folder beside it and HOME set to an empty folder, ran `env -i PATH=... PDK_ROOT=/opt/pdk HOME=<empty> CI=true taskset -c 0,1 bash .ci/run` on this project's 8-core machine, pinned to 2 cores.
-
-A later run of the same command on a fresh clone at commit "Mend: one limits-corner reader for solve and size, ..." (the last code change of this landing) took 19 min 42 s wall and 31 min 14 s user, ended "301 passed, 0 failed" with three listed misses, and gave the same verdicts. The table below is from the first run.
+A fresh clone of main at commit "betaref start-up, sixth attempt: ..." (the last code change of this landing) ran this command on this project's 8-core machine, pinned to 2 cores: `env -i PATH=... PDK_ROOT=/opt/pdk HOME=<empty> CI=true taskset -c 0,1 bash .ci/run`. A read-only copy of the shared folder sat beside the clone, and HOME was an empty folder.
 
 | Figure | Value |
 |---|---|
-| wall time | 22 min 54 s |
-| user time | 36 min 21 s |
-| of which signoff spec of betaref | 427 s (62 op runs, 24 startup runs, 8 loop runs, 2 at once) |
-| of which signoff faults of betaref | 73 s |
-| last test line | 298 passed, 0 failed (three listed misses) |
+| wall time | 20 min 39 s |
+| user time | 31 min 40 s |
+| of which signoff spec of betaref | 336 s (62 op runs, 24 startup runs, 8 loop runs, 2 at once) |
+| of which signoff faults of betaref | 205 s |
+| last test line | 301 passed, 0 failed (three listed misses) |
 | verdicts | SIGNOFF OPEN for betaref and for bridgefe; faults 3 of 4 caught, the fourth pending |
+
+Earlier runs of the same command in this landing took 22 min 54 s (at commit "Cross-check deck on the whole block, ..."), 19 min 42 s (at "Mend: one limits-corner reader ...") and 17 min 9 s (at "betaref note: a fifth start-up attempt ...").
 
 ## The tables step alone
 
