@@ -537,9 +537,8 @@ proc resistor_block {sizing chains width} {
 }
 
 # Start-up: pull-up stacks with their diodes and hold capacitors, the sense
-# and kick devices, and the op-amp pull-downs. Returns the resistor chains
-# (it has none), the NMOS entries, the PMOS entries for free row ends, the
-# pull-up block and the nets to label.
+# and kick devices, and the op-amp pull-downs. Returns the NMOS entries, the
+# PMOS entries for free row ends, the pull-up block and the nets to label.
 
 proc startup {sizing width} {
     set widest [need $sizing nunit w]
@@ -584,7 +583,7 @@ proc startup {sizing width} {
     }
     set pmos [layout::block startup_pmos $block_rows]
 
-    return [list {} $entries $singles $pmos {vsu vsc}]
+    return [list $entries $singles $pmos {vsu vsc}]
 }
 
 # Guard ring: closed p+ substrate ring around the whole cell, tied to VSS.
@@ -691,8 +690,7 @@ proc plan {sizing width} {
 
     # Start-up circuit; single devices take the free ends of the core rows,
     # and the pull-up rows go on top of the PMOS block in its n-well
-    lassign [startup $sizing $width] startup_chains startup_nmos startup_pmos pullups startup_nets
-    lappend chains {*}$startup_chains
+    lassign [startup $sizing $width] startup_nmos startup_pmos pullups startup_nets
     set nmos [fill_rows $nmos $startup_nmos $width]
     set pmos [fill_rows [lindex $pmos_blocks 0] $startup_pmos $width]
     dict set pmos rows [concat [dict get $pmos rows] [dict get $pullups rows]]
