@@ -11,7 +11,7 @@ SIZING := designs/betaref/sizing.tcl
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 
-.PHONY: all tables mismatch solve size views schematic netlist layout ringcheck headroom test tcltests signoff pending clean
+.PHONY: all tables mismatch solve size sizecheck views schematic netlist layout ringcheck headroom test tcltests signoff pending clean
 
 all: tables mismatch solve views ringcheck
 
@@ -26,9 +26,22 @@ solve: tables
 	tclsh bin/aroset solve --paper
 	tclsh bin/aroset solve betaref --jobs $(JOBS)
 
-# rewrites the committed sizing files from the tables, the fits and the solve
-size: solve mismatch
+# rewrites the committed search, tune and sizing files: the drift search on the tables, the tune on the
+# schematic, the tuned core into the sizing, the solve on it, then the whole sizing and the trim rule
+size: tables mismatch
+	tclsh bin/aroset solve --paper
+	tclsh bin/aroset search betaref --jobs $(JOBS)
+	tclsh bin/aroset tune betaref --jobs $(JOBS)
+	tclsh bin/aroset size betaref --stage core
+	tclsh bin/aroset solve betaref --jobs $(JOBS)
 	tclsh bin/aroset size betaref --jobs $(JOBS)
+
+# the sizing written again into build/ from the committed search and tune results, and compared
+sizecheck: solve mismatch
+	tclsh bin/aroset size betaref --jobs $(JOBS) --out build/sizecheck --runs build/sizecheck.runs
+	@for file in sizing.tcl sizing.md trim_rule.ctl; do \
+	    cmp -s designs/betaref/$$file build/sizecheck/$$file || { echo "sizecheck: designs/betaref/$$file differs from the one written again (build/sizecheck/$$file)"; diff designs/betaref/$$file build/sizecheck/$$file | head -20; exit 1; }; \
+	done; echo "sizecheck: sizing.tcl, sizing.md and trim_rule.ctl equal the committed files"
 
 # the faults' build: every view from the committed sizing, never resized
 views: schematic netlist layout
@@ -64,7 +77,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: views solve mismatch tcltests signoff pending
+test: views solve mismatch tcltests sizecheck signoff pending
 	@tail -n 1 build/tests/summary.txt
 
 clean:

@@ -13,8 +13,15 @@ commands:
       the zero-drift ratio R1/Rs of the beta-multiplier reference paper from its own inputs
   solve BLOCK [--tables DIR] [--sizing FILE] [--design FILE] [--jobs N] [--out DIR]
       R1/Rs for the kit from the tables and a simulated M3/M4 pair, with the drift at every corner
-  size BLOCK
-      refuses to run unless the paper recompute holds; writes no sizing yet
+  search BLOCK [--jobs N] [--out FILE]
+      the drift search on the tables: M3's unit, Rs, R1 and the copy ratios with the trim
+      (default designs/BLOCK/search.tsv)
+  tune BLOCK [--search FILE] [--jobs N] [--out FILE]
+      drift of the whole schematic at every corner and both resistor cases for the best searched
+      candidates, R1 once moved, R2 for VREF (default designs/BLOCK/tune.tsv)
+  size BLOCK [--search FILE] [--tune FILE] [--out DIR]
+      the sizing file, its report and the trim rule from the committed search and tune results;
+      refuses to run unless the paper recompute holds
   schematic BLOCK --sizing FILE --out DIR [--design FILE]
       write DIR/BLOCK.sch and DIR/BLOCK.sym for xschem from the sizing file
   netlist BLOCK --schematic FILE --out DIR|FILE.spice [--design FILE]
@@ -82,12 +89,33 @@ proc aroset::cli::dispatch {command arguments} {
                     --design designs/$block/design.tcl --jobs [aroset::jobs::cores] --out build/solve]]
             aroset::solve::main $block $options
         }
+        search {
+            set block [block_argument $arguments]
+            set options [parse [lrange $arguments 1 end] {--tables --sizing --design --limits --jobs --out --runs} \
+                [list --tables build/tables --sizing designs/$block/sizing.tcl --design designs/$block/design.tcl \
+                    --limits signoff/$block.limits.toml --jobs [aroset::jobs::cores] --out designs/$block/search.tsv --runs build/size.runs]]
+            set design [aroset::dictfile::load [dict get $options --design] design]
+            set rows [aroset::search::run $block $options $design [aroset::dictfile::need $design kit]]
+            aroset::write_files [dict create [dict get $options --out] [aroset::search::text $rows "aroset search $block"]]
+            puts "wrote [dict get $options --out]"
+        }
+        tune {
+            set block [block_argument $arguments]
+            set options [parse [lrange $arguments 1 end] {--sizing --design --limits --search --jobs --out --runs} \
+                [list --sizing designs/$block/sizing.tcl --design designs/$block/design.tcl --limits signoff/$block.limits.toml \
+                    --search designs/$block/search.tsv --jobs [aroset::jobs::cores] --out designs/$block/tune.tsv --runs build/tune]]
+            aroset::tune::main $block $options
+        }
         size {
             set block [block_argument $arguments]
-            set options [parse [lrange $arguments 1 end] {--tables --plan --solve --sizing --design --limits --jobs --out --runs} \
+            set options [parse [lrange $arguments 1 end] {--tables --plan --solve --sizing --design --limits --jobs --out --runs --search --tune --stage} \
                 [list --tables build/tables --plan designs/sweep_plan.tcl --solve build/solve \
                     --sizing designs/$block/sizing.tcl --design designs/$block/design.tcl \
-                    --limits signoff/$block.limits.toml --jobs [aroset::jobs::cores] --out designs/$block --runs build/size.runs]]
+                    --limits signoff/$block.limits.toml --jobs [aroset::jobs::cores] --out designs/$block --runs build/size.runs \
+                    --search designs/$block/search.tsv --tune designs/$block/tune.tsv --stage all]]
+            if {[dict get $options --stage] ni {all core}} {
+                aroset::fail "--stage is all or core, not \"[dict get $options --stage]\""
+            }
             aroset::size::main $block $options
         }
         default {

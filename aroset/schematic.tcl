@@ -73,7 +73,9 @@ proc aroset::schematic::betaref {sizing kit} {
     lappend loop [vector MTL [count $sizing Mtl units] $nunit {D vtl G vgn S VSS B VSS}]
     lappend loop {*}[copy $sizing MCB Mcb $punit {} $segment vout vtb {}]
     lappend loop {*}[copy $sizing M5 M5 $punit $cascode $segment vout vm5 vr1]
-    lappend loop [chain R1 [count $sizing R1 segments] $segment vr1 VSS r1]
+    set bits [count $sizing trim bits]
+    lappend loop [chain R1 [count $sizing R1 segments] $segment vr1 tr[expr {$bits - 1}] r1]
+    lappend loop {*}[trim_devices $sizing $kit $segment $bits]
     lappend loop [vector MCAP [count $sizing cap units] [mos $sizing $kit cap pmos] {D VDD G vout S VDD B VDD}]
 
     # output stage: the two copies into R2
@@ -85,8 +87,35 @@ proc aroset::schematic::betaref {sizing kit} {
     # start-up: two sense nodes with weak pull-ups, the core kick and the op-amp pull-down
     set startup [startup_devices $sizing $kit $nunit]
 
-    return [dict create ports {VDD VSS VREF} groups [list \
+    set ports {VDD VSS VREF}
+    for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend ports TRIM\[$bit\]
+    }
+    return [dict create ports $ports groups [list \
         core $core "CTAT loop" $loop "output stage" $output start-up $startup]]
+}
+
+# Temperature trim at the foot of R1: section K runs from net trK down to tr(K-1), or VSS for K = 0, and
+# the NMOS switch MSWK shorts it while TRIM[K] is high. The top section holds two segments in series, the
+# next one segment, and each lower one twice as many in parallel as the one above, so one code step is
+# 2^(2 - BITS) segments and R1 grows by that much for each step below the top code.
+proc aroset::schematic::trim_devices {sizing kit segment bits} {
+    if {$bits < 2} {
+        aroset::fail "[aroset::dictfile::where $sizing trim]: the trim needs at least two bits"
+    }
+    set switch [mos $sizing $kit Mtrim nmos]
+    set devices {}
+    for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
+        set top tr$bit
+        set bottom [expr {$bit == 0 ? "VSS" : "tr[expr {$bit - 1}]"}]
+        if {$bit == $bits - 1} {
+            lappend devices [chain RT$bit 2 $segment $top $bottom rt$bit]
+        } else {
+            lappend devices [vector RT$bit [expr {1 << ($bits - 2 - $bit)}] $segment [list M $top P $bottom B VSS]]
+        }
+        lappend devices [vector MSW$bit 1 $switch [list D $top G TRIM\[$bit\] S $bottom B VSS]]
+    }
+    return $devices
 }
 
 proc aroset::schematic::startup_devices {sizing kit nunit} {

@@ -317,7 +317,7 @@ proc aroset::size::choices {design kit} {
     if {[catch {dict size $choices}]} {
         aroset::fail "$where: choices is not a dict"
     }
-    foreach key {nunit punit pcascode segment load tunit cap Mbp pullup Md Cc Msc Mkc Mkg Msn Mpass Mvd Mvdn} {
+    foreach key {nunit punit pcascode segment load tunit cap Mbp pullup Md Cc Msc Mkc Mkg Msn Mpass Mvd Mvdn Mtrim} {
         if {![dict exists $choices $key]} {
             aroset::fail "$where: choices has no $key"
         }
@@ -358,15 +358,26 @@ proc aroset::size::solve_pairs {path} {
         {process res case temp_c rs_ohm vrs_v i1_a density_a_per_um vgs3_table_v vgs3_pair_v} {process res case}]
     set pairs {}
     foreach row [lsort -real -index 3 $rows] {
-        lassign $row process res case temp rs vrs i1
+        lassign $row process res case temp rs vrs i1 density
         if {$case eq "flat"} {
-            foreach key {temperatures vrs i1 rs} value [list $temp $vrs $i1 $rs] {
+            foreach key {temperatures vrs i1 rs density} value [list $temp $vrs $i1 $rs $density] {
                 set known [expr {[dict exists $pairs $process/$res $key] ? [dict get $pairs $process/$res $key] : {}}]
                 dict set pairs $process/$res $key [linsert $known end $value]
             }
         }
     }
     return $pairs
+}
+
+# The solve's pairs must have M3's unit of the sizing: their current over density is the unit's width
+proc aroset::size::check_solve {pairs nunit where} {
+    dict for {corner series} $pairs {
+        set width [expr {[lindex [dict get $series i1] 0] / [lindex [dict get $series density] 0]}]
+        if {abs($width - [dict get $nunit w]) > 1e-6 * [dict get $nunit w]} {
+            aroset::fail [format "%s: the solve ran with an M3 unit %g um wide, and the chosen unit is %g um; run aroset solve on the chosen sizing" \
+                $where $width [dict get $nunit w]]
+        }
+    }
 }
 
 # Vgs from the tables, linear between the grid temperatures around TEMP
@@ -414,13 +425,27 @@ proc aroset::size::main {block options} {
     if {[catch {aroset::solve::paper_check} message]} {
         aroset::fail "refused: $message"
     }
-    set result [size $block $options]
     set out [dict get $options --out]
     set sizing_path [file join $out sizing.tcl]
+    if {[dict get $options --stage] eq "core"} {
+        # the tuned core alone, on the committed sizing, so that the solve can run on it before the whole sizing
+        set design [aroset::dictfile::load [dict get $options --design] design]
+        set bits [dict get [aroset::dictfile::need $design drift_search] trim_bits]
+        set trim [aroset::tune::choose [aroset::tune::read [dict get $options --tune]] $bits]
+        set text [aroset::tune::candidate_sizing [aroset::read_text [dict get $options --sizing]] \
+            [dict merge [dict get $trim sizing] [dict create bits $bits]]]
+        aroset::write_files [dict create $sizing_path $text]
+        puts "wrote $sizing_path (the tuned core only)"
+        return
+    }
+    set result [size $block $options]
     set report_path [file join $out sizing.md]
-    aroset::write_files [dict create $sizing_path [sizing_text $result $options] $report_path [report_text $result $options]]
+    set rule_path [file join $out trim_rule.ctl]
+    aroset::write_files [dict create $sizing_path [sizing_text $result $options] $report_path [report_text $result $options] \
+        $rule_path [aroset::tune::rule_text [dict get $result trim rule] "aroset size $block from [dict get $options --tune]"]]
     puts "wrote $sizing_path"
     puts "wrote $report_path"
+    puts "wrote $rule_path"
 }
 
 proc aroset::size::size {block options} {
@@ -464,10 +489,20 @@ proc aroset::size::size {block options} {
     set committed [aroset::dictfile::load [dict get $options --sizing] sizing]
     set solved_rs [aroset::dictfile::count $committed Rs segments]
 
-    # core: whole segments from the solve, currents at every corner
-    lassign [segments_for $ratio $rs_segments_min $r1_segments_max] rs r1
+    # core: the tuned candidate of the drift search and its trim rule
+    set bits [dict get [aroset::dictfile::need $design drift_search] trim_bits]
+    set search [aroset::search::read [dict get $options --search]]
+    set tuned [aroset::tune::read [dict get $options --tune]]
+    set trim [aroset::tune::choose $tuned $bits]
+    set chosen [dict get $trim sizing]
+    set rs [dict get $chosen rs]
+    set r1 [dict get $chosen r1]
     check_counts $rs $r1 $rs_segments_min $r1_segments_max
+    dict set choices nunit w [dict get $chosen unit_w]
+    dict set choices nunit l [dict get $chosen unit_l]
+    dict set choices trim_bits $bits
     set nunit [dict get $choices nunit]
+    check_solve $pairs $nunit "$solve_dir/${block}_pairs.tsv"
     set segment [dict get $choices segment]
     set corners [limit_corners [dict get $options --limits]]
     lappend corners {ss_cold_high_supply ss high -40 3.6}
@@ -561,7 +596,7 @@ proc aroset::size::size {block options} {
     set ohms [dict get $bias tt segment_ohms]
     set f1 [expr {$i1 / ($i1 + $i2)}]
     set f2 [expr {1 - $f1}]
-    set r2 [expr {int(round($vref_target / ($ohms * ($i1 + $i2))))}]
+    set r2 [dict get $chosen r2]
     set vt [expr {$boltzmann_over_q * 300.15}]
     set n_core [expr {$vrs / ($vt * log($beta))}]
     set best ""
@@ -641,6 +676,7 @@ proc aroset::size::size {block options} {
         [dict get $load stack] [dict get $choices Mrn]]
 
     return [dict create choices $choices rs $rs r1 $r1 r2 $r2 ratio $ratio ratio_drift $ratio_drift solved_rs $solved_rs \
+        search $search trim $trim \
         beta $beta pair $pair offset $offset_estimate quarter $quarter pair_trials $pair_trials d1 $d1 d5 $d5 \
         budget [dict get $best budget] terms [dict get $best terms] headroom [dict get $best headroom] budget_trials $budget_trials \
         cap_units $cap_units margins $margins ranges $ranges idd $idd startup $startup bias $bias \
@@ -718,7 +754,8 @@ proc aroset::size::sizing_text {result options} {
         Mkc [dict get $c Mkc] Mkg [dict get $c Mkg] Msn [dict get $c Msn] Mpass [dict get $c Mpass] \
         Mrn [list units [dict get $c Mrn]] Mvd [dict get $c Mvd] Mvdn [dict get $c Mvdn] "" "" \
         Rs [list segments [dict get $result rs]] R1 [list segments [dict get $result r1]] \
-        R2 [list segments [dict get $result r2]] Rb [list segments [dict get $c Rb]] "" "" \
+        R2 [list segments [dict get $result r2]] Rb [list segments [dict get $c Rb]] \
+        trim [list bits [dict get $c trim_bits]] Mtrim [dict get $c Mtrim] "" "" \
         dummy_ring 1 pmos_end_dummies 1 resistor_end_dummies 1]
     set lines [list "# generated by aroset size from [dict get $options --design], [dict get $options --tables] (tables and mismatch fits) and [dict get $options --solve]; rerun with make size" \
         "set sizing \{"]
@@ -742,15 +779,48 @@ proc aroset::size::report_text {result options} {
         "Generated by aroset size from [dict get $options --design], the tables and mismatch fits in [dict get $options --tables] and the solve in [dict get $options --solve]. Figures are Aroset's estimates from device operating points, not bench results." ""]
 
     lappend lines "## Core" "" \
-        [format "The solve gives R1/Rs = %.4f for both resistor cases at one ratio (worst predicted drift %.1f ppm/C, on the committed sizing's Rs of %d segments). The most R1 segments within 1 %%%% of it, with Rs of at least 5 and R1 of at most 50, are Rs = %d and R1 = %d (R1/Rs = %.4f). M4 is %d units of M3's unit [dict get $result choices nunit w]/[dict get $result choices nunit l] um." \
-            [dict get $result ratio] [dict get $result ratio_drift] [dict get $result solved_rs] [dict get $result rs] [dict get $result r1] \
+        [format "The solve on the committed sizing (Rs of %d segments) gives R1/Rs = %.4f for both resistor cases at one ratio, with a worst predicted drift of %.1f ppm/C. The drift search and the tune below set Rs = %d and R1 = %d (R1/Rs = %.4f without the trim's segments). M4 is %d units of M3's unit [dict get $result choices nunit w]/[dict get $result choices nunit l] um." \
+            [dict get $result solved_rs] [dict get $result ratio] [dict get $result ratio_drift] [dict get $result rs] [dict get $result r1] \
             [expr {double([dict get $result r1]) / [dict get $result rs]}] [dict get $result beta]] ""
     lappend lines "| Corner | I1 (nA) | I2 (nA) | Vgs3 (V) | M3 density (nA/um) |" "|---|---|---|---|---|"
     dict for {name values} $b {
         lappend lines [format "| %s | %.1f | %.1f | %.3f | %.2f |" $name [expr {[dict get $values i1] * 1e9}] \
             [expr {[dict get $values i2] * 1e9}] [dict get $values vgs3] [expr {[dict get $values i1] * 1e9 / [dict get $result choices nunit w]}]]
     }
-    lappend lines "" [format "R2 = %d segments sets VREF near 0.6 V at tt, 27 C. alpha1 = alpha2 = 1: Mp and Mc are single copies of M2 and M5." [dict get $result r2]] ""
+    lappend lines "" [format "R2 = %d segments sets VREF near 0.6 V at tt, 27 C, in the tune's simulation at the measuring code. alpha1 = alpha2 = 1: Mp and Mc are single copies of M2 and M5." [dict get $result r2]] ""
+
+    set trim [dict get $result trim]
+    set rule [dict get $trim rule]
+    set search [dict get $result search]
+    set ok [lsearch -all -inline -index 1 [lmap row $search {list $row [dict get $row status]}] ok]
+    lappend lines "## Drift search" "" \
+        [format "Every M3 unit of the design file and every Rs from %s segments was judged on the tables with an ideal mirror: for each resistor corner the best R1/Rs over the processes and both resistor cases, the one ratio for all, and the worst drift once the trim gives each resistor corner its best code. R1 puts the trim's middle on the nominal ratio. %d of %d candidates are whole numbers that can be built; the best ten:" \
+            [join [dict get [aroset::dictfile::need [aroset::dictfile::load [dict get $options --design] design] drift_search] rs] { to }] [llength $ok] [llength $search]] "" \
+        "| M3 unit (um) | Rs | R1 | alpha2/alpha1 | R1/Rs low, nom, high | One ratio (ppm/C) | Trimmed (ppm/C) | Worst |" "|---|---|---|---|---|---|---|---|"
+    foreach row [lrange $search 0 9] {
+        lappend lines [format "| %g/%g | %d | %d | %.4g | %.3f, %.3f, %.3f | %.1f | %.1f | %s |" [dict get $row unit_w] [dict get $row unit_l] \
+            [dict get $row rs] [dict get $row r1] [expr {[dict get $row alpha2] / [dict get $row alpha1]}] [dict get $row ratio_low] \
+            [dict get $row ratio_nom] [dict get $row ratio_high] [dict get $row one_ratio_ppm] [dict get $row trimmed_ppm] [dict get $row worst]]
+    }
+    lappend lines "" "Copies with other ratios than one would need a source resistor for each unit, which is not built; those rows are listed in the search file as refused." ""
+
+    lappend lines "## Temperature trim" "" \
+        [format "The schematic of each tuned candidate was simulated at every corner in both resistor cases at codes %s, the other codes interpolated (aroset tune, [dict get $options --tune]). Chosen: M3 unit %g/%g um, Rs %d, R1 %d and R2 %d segments. The rule reads the supply current at 27 C at code %d: code = %d + round(%.1f ln(I / %.4f uA)), between 0 and %d, so that tt sits in the middle of its code. Its whole range is %.4f to %.4f uA." \
+            [join [aroset::tune::simulated_codes [dict get $rule bits]] {, }] [dict get $trim sizing unit_w] [dict get $trim sizing unit_l] \
+            [dict get $trim sizing rs] [dict get $trim sizing r1] [dict get $trim sizing r2] [expr {1 << ([dict get $rule bits] - 1)}] \
+            [dict get $rule typical] [dict get $rule gain] [expr {[dict get $rule idd_tt] * 1e6}] [dict get $rule top] \
+            [expr {[dict get $rule low] * 1e6}] [expr {[dict get $rule high] * 1e6}]] "" \
+        "| Corner | Supply current at 27 C (uA) | Code | Flat, trimmed (ppm/C) | Stated, trimmed (ppm/C) | Flat at code [dict get $rule typical] | Stated at code [dict get $rule typical] |" \
+        "|---|---|---|---|---|---|---|"
+    dict for {corner cases} [dict get $trim data] {
+        set code [aroset::tune::rule_code $rule [dict get $cases flat idd]]
+        set stated [aroset::tune::rule_code $rule [dict get $cases stated idd]]
+        lappend lines [format "| %s | %.4f | %d | %.1f | %.1f | %.1f | %.1f |" $corner [expr {[dict get $cases flat idd] * 1e6}] $code \
+            [dict get $cases flat drifts $code] [dict get $cases stated drifts $stated] \
+            [dict get $cases flat drifts [dict get $rule typical]] [dict get $cases stated drifts [dict get $rule typical]]]
+    }
+    lappend lines "" [format "Worst predicted drift with the trim: %.1f ppm/C (%s). Each resistor case reads its own current, so the stated case may take the next code." \
+        [lindex [dict get $trim worst] 1] [join [lindex [dict get $trim worst] 0] {, }]] ""
 
     lappend lines "## Op-amp pair" "" \
         [format "Aim: an offset sigma of %.3f mV (1.5 mV / 1.3) with at least %.0f %% of the variance in the pair, a tail of 4 VT at ss_cold, and a pair of a quarter of the width 20 %% or more over 1.5 mV. Candidates in the design file's order:" \

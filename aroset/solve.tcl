@@ -122,7 +122,7 @@ proc aroset::solve::corner_entries {path} {
         if {$current eq ""} {
             continue
         }
-        if {[regexp {^(name|process|res)\s*=\s*"([^"]*)"$} $line -> key value]} {
+        if {[regexp {^(name|process|res|cap)\s*=\s*"([^"]*)"$} $line -> key value]} {
             dict set current $key $value
         } elseif {[regexp {^(temp|vdd)\s*=\s*(\S+)$} $line -> key value]} {
             if {![aroset::is_number $value]} {

@@ -4,6 +4,10 @@
 set -euo pipefail
 netlist=$PWD/build/netlist/betaref.spice
 [ -f "$netlist" ] || { echo "headroom: no $netlist; run make netlist first" >&2; exit 1; }
+rule=designs/betaref/trim_rule.ctl
+[ -f "$rule" ] || { echo "headroom: no $rule" >&2; exit 1; }
+typical=$(sed -n 's/^[[:space:]]*let trim_typical = \([0-9][0-9]*\)[[:space:]]*$/\1/p' "$rule")
+[ -n "$typical" ] || { echo "headroom: $rule has no line \"let trim_typical = N\"" >&2; exit 1; }
 mkdir -p build/headroom
 cd build/headroom
 echo "set num_threads=1" > .spiceinit
@@ -18,7 +22,11 @@ for corner in "ss -40 2.7" "ss 125 2.7" "ff -40 3.6" "ff 125 3.6" "ff 125 2.7" "
 .temp $2
 Vdd VDD 0 $3
 Vss VSS 0 0
-Xdut VDD VSS betaref
+* TRIM[2:0] tied at the typical code $typical
+Vtrim2 trim2 0 {$3 * $(( typical >> 2 & 1 ))}
+Vtrim1 trim1 0 {$3 * $(( typical >> 1 & 1 ))}
+Vtrim0 trim0 0 {$3 * $(( typical & 1 ))}
+Xdut VDD VSS VREF trim2 trim1 trim0 betaref
 .nodeset v(xdut.vgn)=0.7 v(xdut.vgp)={$3-1.1} v(xdut.vcp)={$3-1.5} v(xdut.vrs)=0.08
 .control
 op

@@ -202,6 +202,16 @@ if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
 }
 file mkdir $folder
 
+# typical trim code
+
+set rule [file join [file dirname [file dirname [file normalize [info script]]]] designs betaref trim_rule.ctl]
+if {![file isfile $rule]} {
+    fail "no trim rule $rule"
+}
+if {![regexp -line {^\s*let\s+trim_typical\s*=\s*(\d+)\s*$} [read_text $rule] -> typical]} {
+    fail "$rule has no line \"let trim_typical = N\""
+}
+
 # the probed copy
 
 set lines [logical_lines [read_text $netlist]]
@@ -245,14 +255,21 @@ close $channel
 # the deck
 
 set ports [dict get $circuits $cell ports]
+set trim {}
+foreach port $ports {
+    if {[regexp -nocase {^TRIM\[(\d+)\]$} $port -> bit]} {
+        lappend trim "Vtrim$bit $port 0 [expr {$typical >> $bit & 1 ? $vdd : 0}]"
+    }
+}
 set high [format %.6g [expr {$vdd - 1.2}]]
 set cascode [format %.6g [expr {$vdd - 1.6}]]
 # Literal values, not {vdd}: ngspice only warns about a nodeset on a net that extraction renamed.
-set deck [string map [list @HEADER@ $header @PORTS@ [join $ports] @VDD@ $vdd @HIGH@ $high @CASCODE@ $cascode] {* betaref CTAT loop gain, Tian probe on vout
+set deck [string map [list @HEADER@ $header @PORTS@ [join $ports] @TRIM@ [join $trim \n] @VDD@ $vdd @HIGH@ $high @CASCODE@ $cascode] {* betaref CTAT loop gain, Tian probe on vout
 @HEADER@
 .include probed.spice
 Vdd VDD 0 @VDD@
 Vss VSS 0 0
+@TRIM@
 Xdut @PORTS@ betaref
 .nodeset v(xdut.vgn)=0.75 v(xdut.vgp)=@HIGH@ v(xdut.vcp)=@CASCODE@ v(xdut.vrs)=0.12
 .nodeset v(xdut.vout)=@HIGH@ v(xdut.vr1)=0.75 v(xdut.vtb)=0.7

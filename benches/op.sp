@@ -1,9 +1,15 @@
 * betaref operating point: VREF, supply current, PTAT current in Rs, Vgs of M3
 .param vdd=3.3
+.param trim_code=0
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
-Xdut VDD VSS VREF betaref
+* TRIM[3:0] from the code, each bit tied to VDD or VSS
+Vtrim3 trim3 0 {vdd * (floor(trim_code / 8) - 2 * floor(trim_code / 16))}
+Vtrim2 trim2 0 {vdd * (floor(trim_code / 4) - 2 * floor(trim_code / 8))}
+Vtrim1 trim1 0 {vdd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
+Vtrim0 trim0 0 {vdd * (trim_code - 2 * floor(trim_code / 2))}
+Xdut VDD VSS VREF trim3 trim2 trim1 trim0 betaref
 
 * Rs replica
 * The current in Rs cannot be probed in the extracted cell, so we copy its voltage onto a replica
@@ -20,9 +26,7 @@ XRR_7 rep_6 rep_7 VSS sky130_fd_pr__res_xhigh_po_0p69 L=35
 XRR_8 rep_7 rep_8 VSS sky130_fd_pr__res_xhigh_po_0p69 L=35
 XRR_9 rep_8 rep_9 VSS sky130_fd_pr__res_xhigh_po_0p69 L=35
 XRR_10 rep_9 rep_10 VSS sky130_fd_pr__res_xhigh_po_0p69 L=35
-XRR_11 rep_10 rep_11 VSS sky130_fd_pr__res_xhigh_po_0p69 L=35
-XRR_12 rep_11 rep_12 VSS sky130_fd_pr__res_xhigh_po_0p69 L=35
-XRR_13 rep_12 VSS VSS sky130_fd_pr__res_xhigh_po_0p69 L=35
+XRR_11 rep_10 VSS VSS sky130_fd_pr__res_xhigh_po_0p69 L=35
 
 * running state
 * A guess on the conducting side keeps the operating point away from the zero-current solution,
@@ -30,6 +34,8 @@ XRR_13 rep_12 VSS VSS sky130_fd_pr__res_xhigh_po_0p69 L=35
 .nodeset v(xdut.vgn)=0.75 v(xdut.vgp)={vdd-1.2} v(xdut.vcp)={vdd-1.6} v(xdut.vrs)=0.12
 + v(xdut.vout)={vdd-1.2} v(xdut.vr1)=0.75 v(xdut.vtb)=0.7
 + v(xdut.vsu)=0 v(xdut.vsc)=0
+
+.include trim_step.ctl
 
 .control
 op

@@ -1,14 +1,30 @@
 * betaref start-up: from a supply ramp and from the forced zero-current state
 .param vdd=3.3
+.param trim_code=0
 
 * Xop holds the operating point for the final values, Xramp sees VDD rise from 0 V with
 * every node at 0 V, and Xzero starts at full supply from the zero-current state.
 Vop vop 0 {vdd}
-Xop vop 0 vref_op betaref
+Xop vop 0 vref_op op_trim3 op_trim2 op_trim1 op_trim0 betaref
 Vramp vramp 0 pwl(0 0 1u {vdd})
-Xramp vramp 0 vref_ramp betaref
+Xramp vramp 0 vref_ramp ramp_trim3 ramp_trim2 ramp_trim1 ramp_trim0 betaref
 Vzero vzero 0 {vdd}
-Xzero vzero 0 vref_zero betaref
+Xzero vzero 0 vref_zero zero_trim3 zero_trim2 zero_trim1 zero_trim0 betaref
+
+* TRIM[3:0] at the typical code
+* Each bit follows its own instance's supply, so the tied-high bits of Xramp ramp with vramp.
+Eop_trim3 op_trim3 0 vop 0 {floor(trim_code / 8) - 2 * floor(trim_code / 16)}
+Eop_trim2 op_trim2 0 vop 0 {floor(trim_code / 4) - 2 * floor(trim_code / 8)}
+Eop_trim1 op_trim1 0 vop 0 {floor(trim_code / 2) - 2 * floor(trim_code / 4)}
+Eop_trim0 op_trim0 0 vop 0 {trim_code - 2 * floor(trim_code / 2)}
+Eramp_trim3 ramp_trim3 0 vramp 0 {floor(trim_code / 8) - 2 * floor(trim_code / 16)}
+Eramp_trim2 ramp_trim2 0 vramp 0 {floor(trim_code / 4) - 2 * floor(trim_code / 8)}
+Eramp_trim1 ramp_trim1 0 vramp 0 {floor(trim_code / 2) - 2 * floor(trim_code / 4)}
+Eramp_trim0 ramp_trim0 0 vramp 0 {trim_code - 2 * floor(trim_code / 2)}
+Ezero_trim3 zero_trim3 0 vzero 0 {floor(trim_code / 8) - 2 * floor(trim_code / 16)}
+Ezero_trim2 zero_trim2 0 vzero 0 {floor(trim_code / 4) - 2 * floor(trim_code / 8)}
+Ezero_trim1 zero_trim1 0 vzero 0 {floor(trim_code / 2) - 2 * floor(trim_code / 4)}
+Ezero_trim0 zero_trim0 0 vzero 0 {trim_code - 2 * floor(trim_code / 2)}
 
 * running state
 .nodeset v(xop.vgn)=0.75 v(xop.vgp)={vdd-1.2} v(xop.vcp)={vdd-1.6} v(xop.vrs)=0.12
@@ -28,8 +44,15 @@ Xzero vzero 0 vref_zero betaref
 * Trapezoidal integration rings on the supply currents and moved idd_ratio by some 5 % with the
 * time step, so we use gear.
 .options method=gear
+* 1e14 Ohm from every node to ground (10 fA at 1 V): without it a start at ss_hot_low_res, -40 C crawled
+* for over 17 minutes, and one at 27 C ended at 351 uA in a state that is no solution
+.options rshunt=1e14
+
+.include ../designs/betaref/trim_rule.ctl
 
 .control
+alterparam trim_code = $&trim_typical
+reset
 tran 2u 200u
 let never_us = 200 * 10
 let vfinal = v(vref_op)[0]

@@ -6,15 +6,15 @@ betaref is an all-MOS voltage reference for 3.3 V on the kit's thick-oxide devic
 Circuit
 -------
 
-**Core.** M3 is one unit of nfet_g5v0d10v5 (10/10 um), diode connected. M4 is 24 units with the same gate, and Rs sits between its source and VSS. The PMOS mirror M1/M2 forces equal currents into both branches, so the drop across Rs is Vgs3 - Vgs4 and I1 is that drop over Rs. Every PMOS copy in the block is a unit of pfet_g5v0d10v5 (4/20 um) with a source resistor of whole res_xhigh_po segments from VDD and a low-voltage cascode (4/4 um) on the common gate vcp. The degeneration is what makes the copies match: a resistor segment matches far better for its area than a PMOS gate. vcp comes from Mbn (two units of the M3 device, so about 2 I1), the diode Mbp and the resistor Rb.
+**Core.** M3 is one unit of nfet_g5v0d10v5 (7/5 um), diode connected. M4 is 24 units with the same gate, and Rs sits between its source and VSS. The PMOS mirror M1/M2 forces equal currents into both branches, so the drop across Rs is Vgs3 - Vgs4 and I1 is that drop over Rs. Every PMOS copy in the block is a unit of pfet_g5v0d10v5 (4/20 um) with a source resistor of whole res_xhigh_po segments from VDD and a low-voltage cascode (4/4 um) on the common gate vcp. The degeneration is what makes the copies match: a resistor segment matches far better for its area than a PMOS gate. vcp comes from Mbn (two units of the M3 device, so about 2 I1), the diode Mbp and the resistor Rb.
 
-**CTAT loop.** The op-amp compares vr1, the top of R1, with vgn and drives vout, the common gate of M5, Mc and Mcb. Its input pair is nfet_g5v0d10v5 (two units of 12/5 um a side, in weak inversion at a much lower density than M3), its load a PMOS mirror in which each side is a series stack of ten 1/20 um devices. The long stack puts the load in strong inversion, so its transconductance is small next to the pair's, and the pair carries over 85 % of the offset variance. M5 feeds R1 through its cascode, so in regulation I2 = Vgs3 / R1. The tail is a copy of the loop current: Mcb copies M5 into the diode Mtd, and Mt mirrors a quarter of it. Mtl, one unit of the M3 device in series below Mt, limits the tail to about I1. Without it, a supply ramp that starts with vout low gave the tail several times its running current, the stacked load could not carry it, vda collapsed onto the tail, and the loop settled in a second state with VREF near 1.5 V (seen at ss, 125 C, 2.7 V). The compensation capacitor is eight pfet_g5v0d10v5 MOS capacitors of 20/20 um from vout to VDD, in the PMOS n-well. Each sees the source-gate voltage of M5 plus the drop across its source resistor, so it is in inversion at every corner, and its channel noise is shorted, since drain and source are both VDD. Tied to VDD, the capacitor lets vout follow a supply ramp, so that a ramp leaves the loop in the same state as the zero-current start. The first design tied it to VSS. That held vout near 0.5 V through a ramp, so M5 was fully on and VREF overshot to 1.3 V (section Start-up).
+**CTAT loop.** The op-amp compares vr1, the top of R1, with vgn and drives vout, the common gate of M5, Mc and Mcb. Its input pair is nfet_g5v0d10v5 (two units of 16/4 um a side, in weak inversion at a much lower density than M3), its load a PMOS mirror in which each side is a series stack of ten 1/20 um devices. The long stack puts the load in strong inversion, so its transconductance is small next to the pair's, and the pair carries over 85 % of the offset variance. M5 feeds R1 through its cascode, so in regulation I2 = Vgs3 / R1. R1 ends in the four sections of the temperature trim (section Drift and the temperature trim). The tail is a copy of the loop current: Mcb copies M5 into the diode Mtd, and Mt mirrors a quarter of it. Mtl, one unit of the M3 device in series below Mt, limits the tail to about I1. Without it, a supply ramp that starts with vout low gave the tail several times its running current, the stacked load could not carry it, vda collapsed onto the tail, and the loop settled in a second state with VREF near 1.5 V (seen at ss, 125 C, 2.7 V). The compensation capacitor is nine pfet_g5v0d10v5 MOS capacitors of 20/20 um from vout to VDD, in the PMOS n-well. Each sees the source-gate voltage of M5 plus the drop across its source resistor, so it is in inversion at every corner, and its channel noise is shorted, since drain and source are both VDD. Tied to VDD, the capacitor lets vout follow a supply ramp, so that a ramp leaves the loop in the same state as the zero-current start. The first design tied it to VSS. That held vout near 0.5 V through a ramp, so M5 was fully on and VREF overshot to 1.3 V (section Start-up).
 
 **Output stage.** Mp copies M2 and Mc copies M5, one unit each (alpha1 = alpha2 = 1), and both drive R2 through their cascodes, so VREF = R2 (I1 + I2).
 
-**Start-up.** Two sense nodes, vsc and vsu, are pulled up by series stacks of forty 0.42/20 um PMOS. The stack gates sit on vgn, so the stacks are fully on in the zero state and weaker once the core runs. Each stack reaches its sense node through a diode-connected PMOS (MDA, MDB, 2/1 um), and each sense node has a 4/4 um PMOS capacitor (CCA, CCB) to VDD. A fast supply ramp therefore lifts both sense nodes at once. The diode stops that charge from draining back into the stack, whose forty gates take tens of microseconds to charge at the few nA the stack carries.
+**Start-up.** Two sense nodes, vsc and vsu, are pulled up by series stacks of thirty 0.42/20 um PMOS. The stack gates sit on vgn, so the stacks are fully on in the zero state and weaker once the core runs. Each stack reaches its sense node through a diode-connected PMOS (MDA, MDB, 2/1 um), and each sense node has a 4/4 um PMOS capacitor (CCA, CCB) to VDD. A fast supply ramp therefore lifts both sense nodes at once. The diode stops that charge from draining back into the stack, whose thirty gates take tens of microseconds to charge at the few nA the stack carries.
 
-vsc falls when Msc (gate vgn) sees the core running. While vsc is high, MK2 (0.42/20 um) pulls vcp down and MK3 (0.42/2 um) pulls vgp down, which opens the cascodes and turns the PMOS mirror on. vsu falls when Msn sees the top of R1 near vgn. Msn is one unit of the M3 device with its gate on vr1, so it releases the loop only when I2 is within some 10 % of its running value. While vsu is high, the pass device Mpass connects vout to four units on vgn (Mrn), which pull vout down with a bounded current. In the same time, Mvd connects the load's diode node vda to one unit on vgn (Mvdn), which keeps the load stack charged near its running level, so that the op-amp can drive vout up at once when it takes over. Once both loops run, the pull-up currents flow to VSS through the diodes, Msc and Msn.
+vsc falls when Msc (gate vgn) sees the core running. While vsc is high, MK2 (0.42/20 um) pulls vcp down and MK3 (0.42/2 um) pulls vgp down, which opens the cascodes and turns the PMOS mirror on. vsu falls when Msn sees the top of R1 near vgn. Msn is one unit of the M3 device with its gate on vr1, so it releases the loop only when I2 is within some 10 % of its running value. While vsu is high, the pass device Mpass connects vout to three units on vgn (Mrn), which pull vout down with a bounded current. In the same time, Mvd connects the load's diode node vda to one unit on vgn (Mvdn), which keeps the load stack charged near its running level, so that the op-amp can drive vout up at once when it takes over. Once both loops run, the pull-up currents flow to VSS through the diodes, Msc and Msn.
 
 .. list-table:: Nets labelled in the top cell
    :header-rows: 1
@@ -23,6 +23,8 @@ vsc falls when Msc (gate vgn) sees the core running. While vsc is high, MK2 (0.4
      - Meaning
    * - VDD, VSS, VREF
      - ports
+   * - TRIM[3], TRIM[2], TRIM[1], TRIM[0]
+     - trim code, each bit the gate of one section's switch
    * - vgn
      - gate and drain of M3, Vgs3, the op-amp's inverting input
    * - vgp, vcp
@@ -33,6 +35,8 @@ vsc falls when Msc (gate vgn) sees the core running. While vsc is high, MK2 (0.4
      - top of R1, op-amp output, load diode, pair source, tail diode
    * - vsu, vsc
      - start-up sense nodes
+   * - tr3, tr2, tr1, tr0
+     - tops of the trim sections (tr3 is the foot of R1)
 
 Benches force and probe these nets, so each is labelled on metal in the top cell.
 
@@ -41,10 +45,10 @@ Sizing
 
 `aroset size betaref` (`make size`) writes designs/betaref/sizing.tcl and the report designs/betaref/sizing.md from the design choices in designs/betaref/design.tcl, the gm/ID and Vgs(T) tables, the mismatch fits and the solve. It runs one ngspice deck a corner with every candidate device biased alone at its current, and takes gm, gate capacitance and vdsat from those operating points. The report gives each figure. In short:
 
-- The solve's R1/Rs for both resistor cases at one ratio is 3.871 (on Rs of 13 segments), so Rs = 13 and R1 = 50 segments, the most R1 segments within 1 % of the ratio. R2 = 25 segments puts VREF near 0.6 V at tt, 27 C.
-- The input pair is the first candidate of the design file that meets an offset of 1.5 mV / 1.3 with 85 % of the variance in the pair, keeps a tail of 4 VT at ss, -40 C, and gives a pair of a quarter of the width 20 % or more over 1.5 mV (so that the shrunk-pair fault is caught). An nfet_03v3_nvt pair was tried first: it met the offset with less load stacking, but it conducts at Vgs = 0, so with vr1 high it pulled vout down to its own source and latched the loop. With the pair of 2 x 12/5 um the estimate is 1.077 mV (pair 1.041 mV, load 0.276 mV), and a quartered pair gives 2.100 mV (designs/betaref/sizing.md).
-- The VREF budget sums every device, the resistors included. The copies take the fewest segments that meet 1 % / 1.3 with 100 mV of headroom in every stack at ss, -40 C, 2.7 V: 10 segments for every copy. The estimate is 0.700 %. Mc against M5 and Mp against M2 take 36 and 27 % of the variance.
-- The capacitor takes the fewest units for which a two-pole model with the mirror's pole and zero reaches the design file's aim at every corner. The aim is 63 degrees, which gives eight units. With the capacitor tied to VDD, the loop bench on the schematic reads 5 to 7 degrees under the model. At 4, 6, 8, 10 and 14 units (probe runs of this landing on copies of the repository, not kept), the bench's worst margin was 42.4, 50.7, 56.8, 61.3 and 67.7 degrees. The worst start-up time was 159, 151, 139, 154 and 183 us, with one case at 14 units not settled (these probes had a weaker pull-down of vda and other kick sizes than the final design). Eight units gave the fastest start and kept some 12 degrees over the row's 45 on the schematic; after extraction the worst margin is 49.6 degrees (section Results after extraction). An earlier design tied the capacitor to VSS, and there the model and the bench agreed within 3 degrees.
+- The core comes from the drift search and the tune (section Drift and the temperature trim): M3's unit is 7/5 um, Rs 11, R1 36 and R2 19 segments, and the four trim sections follow R1. `make size` runs the search, the tune, the solve on the tuned core and then the whole sizing, and `make sizecheck` (in `make test`) writes the sizing, its report and the trim rule again into build/sizecheck from the committed designs/betaref/search.tsv and tune.tsv and compares them with the committed files, so CI redoes no sweep of the search or the tune.
+- The input pair is the first candidate of the design file that meets an offset of 1.5 mV / 1.3 with 85 % of the variance in the pair, keeps a tail of 4 VT at ss, -40 C, and gives a pair of a quarter of the width 20 % or more over 1.5 mV (so that the shrunk-pair fault is caught). An nfet_03v3_nvt pair was tried first: it met the offset with less load stacking, but it conducts at Vgs = 0, so with vr1 high it pulled vout down to its own source and latched the loop. With the smaller M3 of the drift study, Vgs3 fell and no 12/5, 16/5 or 20/5 um pair kept 4 VT of tail with a quartered pair 20 % over the limit, so 16/4 and 20/4 um candidates were added ahead of the native one. With the pair of 2 x 16/4 um the estimate is 1.035 mV (pair 1.008 mV, load 0.234 mV), and a quartered pair gives 2.029 mV (designs/betaref/sizing.md).
+- The VREF budget sums every device, the resistors included. The copies take the fewest segments that meet 1 % / 1.3 with 100 mV of headroom in every stack at ss, -40 C, 2.7 V: 10 segments for every copy. The estimate is 0.747 %. M3, now 35 um2 instead of 100, takes 46 % of the variance, Mc against M5 22 % and Mp against M2 16 %.
+- The capacitor takes the fewest units for which a two-pole model with the mirror's pole and zero reaches the design file's aim at every corner. With the capacitor tied to VDD, the loop bench reads well under the model. At the former aim of 63 degrees the new core took six units, and the extracted margin at ff_cold_high_res was 42.2 degrees (a sign-off run of this landing). The aim is now 65 degrees, which gives nine units and 50.4 degrees after extraction. With the old core, probes at 4, 6, 8, 10 and 14 units (on copies of the repository, not kept) gave a worst margin of 42.4, 50.7, 56.8, 61.3 and 67.7 degrees on the schematic, and more units made the start slower.
 - The op-amp range (tail, output against the pair's source and against the load) is checked at ss, -40 C and ff, 125 C, each at 2.7 and 3.6 V, and refused when a bound fails.
 - Every size is checked against the combined library's model bins, and a size outside them stops the step with the device named.
 
@@ -102,14 +106,14 @@ Layout
 
 layout/betaref.tcl draws the cell in Magic from the sizing file with the kit's device generators, in rows with routing channels between them (metal1 stubs, one metal2 track a net in each channel, metal3 spines for nets that span channels). From bottom to top, all inside one p+ guard ring:
 
-- The resistor array: all 162 segments in two rows facing one channel, each row with a dummy segment at each end. R1 and R2 are interleaved evenly, and Rs, Rb and the degeneration resistors sit between them.
-- The NMOS block: the M3/M4 common-centroid array with its ring of dummy units (beta + 1 sites, M3 at the centre), Mbn, Mtl and the tail beside it with Mt between the Mtd units, and the start-up NMOS at the free ends of the same rows.
+- The resistor array: all 149 segments in rows that face a channel, each row with a dummy segment at each end. The trim sections follow R1's own segments, R1 and R2 are interleaved evenly, and Rs, Rb and the degeneration resistors sit between them.
+- The NMOS block: the M3/M4 common-centroid array with its ring of dummy units (beta + 1 sites, M3 at the centre), Mbn, Mtl and the tail beside it with Mt between the Mtd units, and the start-up NMOS and then the trim switches at the free ends of the same rows.
 - The op-amp block: the input pair as ABBA in one row and BAAB in the next, with end dummies. The capacitor units are rows of whole 20/20 um pfet devices in the PMOS n-well, above the load stacks.
 - The PMOS block in one n-well with an n+ ring tied to VDD: M1, M2, Mp, M5, Mc and Mcb side by side with end dummies, the cascodes, Mbp and both load stacks, the eight capacitor units, and the pull-up stacks on top, with the start-up diodes and coupling capacitors at free row ends.
 
 Wide devices are split into fingers no wider than the NMOS unit, and LVS joins them back. Dummies have every terminal on their rail. The start-up is drawn by one procedure and joined in by one block, which is what the start-up fault removes.
 
-The cell measures 136.1 by 410.0 um in Magic's bounding box, and signoff reports betaref.area_um2 = 56,006, against the stretch row's 30,000 um2. The resistor array and the M3/M4 array take about 12,000 um2 each, and the 60 pull-up devices and the eight capacitor units take much of the PMOS block. The row-and-channel router leaves about a third of the NMOS and pull-up blocks to channels. The stretch row stays open.
+The cell measures 95.5 by 545.3 um in Magic's bounding box, and signoff reports betaref.area_um2 = 52,284 (sign-off run of this landing), against the stretch row's 30,000 um2. The M3/M4 array shrank with the 7/5 um unit, and the cell became narrower and taller. The resistor array and the M3/M4 array take a large share, and the 60 pull-up devices and the nine capacitor units take much of the PMOS block. The row-and-channel router leaves about a third of the NMOS and pull-up blocks to channels. The stretch row stays open.
 
 The guard-ring check (layout/check_ring.py, `make ringcheck`) reads the GDS of the same build and fails with a message containing "guard ring" when the p+ ring is missing or open, does not enclose every transistor gate and resistor body, or is not connected to the VSS label of the top cell. It is the command of the planted fault guard_ring_deleted.
 
@@ -124,13 +128,19 @@ Benches
      - Figures
    * - op
      - benches/op.sp
-     - vref_v, idd_ua; i1_ua, vgs3_v and vrs_mv as records (the current in Rs through a replica of its 13 segments)
+     - vref_v, idd_ua; i1_ua, vgs3_v and vrs_mv as records (the current in Rs through a replica of its 11 segments); the trim step first
    * - startup
      - benches/startup.sp
      - settle_us, idd_ratio
    * - loop
      - benches/loop.tcl (a command bench)
      - phase_margin_deg, unity_gain_khz, dc_gain_db
+   * - drift
+     - benches/drift.sp, with benches/trim_step.ctl and benches/drift_sweep.ctl
+     - tc_ppm (box method, -40 to 125 C in 5 C steps, after the trim step), trim_code, idd_hot_ua, unregulated_steps
+   * - drift_tc
+     - benches/drift_tc.tcl (a command bench)
+     - tc_ppm with the stated coefficient on every segment, idd_ua at 125 C, trim_code
 
 The startup deck holds three copies of the block: one at a constant supply, nodeset to the running state, for the final values, one whose supply ramps from 0 V in 1 us with every node at 0 V, and one at full supply forced by .ic to the zero-current state. It checks the forced state on node voltages at 0.3 us (the drop across Rs under 5 mV, vgp and vout within 0.1 V of VDD) and prints 2000 us, ten times the transient, when the state was not reached or VREF has not settled by the end. The loop bench copies $SIGNOFF_NETLIST, moves every gate on vout to a new net, joins the two through a Tian probe and combines the two AC runs as T = (Ti Tv - 1) / (Ti + Tv + 2).
 
@@ -258,6 +268,129 @@ These were tried, each simulated at the eight corners. Attempts 1 to 3 ran on ne
 A next attempt needs the op-amp to recover faster in large signal than a weak-inversion pair allows, a release that allows for the cascode bias still recovering, and a sense node that rises faster at 2.7 V and 125 C. A tail fed partly from the core would change the architecture, which takes the tail from the loop current, so it needs a design review first.
 
 The start-up fault is built (tests/faults/startup_removed.patch) but cannot count until the row is met.
+
+Drift and the temperature trim
+------------------------------
+
+Both drift rows are met after extraction at every corner, with the trim applied: drift from 59.0 to 84.4 ppm/C (worst ff_cold_high_res) and drift_resistor_tc from 56.8 to 73.8 ppm/C (worst ss_cold), against 100 ppm/C. Before this work the block (M3 unit 10/10 um, Rs 13 and R1 50 segments, no trim) read 64 to 83 ppm/C flat but 185 to 210 ppm/C with the stated coefficient (`signoff sim ... drift_tc --schematic`, with the trim already built and a placeholder rule).
+
+**Benches.** benches/drift.sp sets the trim (next paragraph), then sweeps from 25 C up to 125 C and down to -40 C in 5 C steps, each step continuing from the one before, and takes the box method over the 34 steps. A few things in it are there because ngspice needed them:
+
+* A 1e14 Ohm shunt from every node (`.options rshunt`, 10 fA at 1 V). Without it Newton failed at most steps, and the gmin stepping that followed either overflowed the kit's resistor expression ("out of range for ^") or returned a state with the loop open. We saw that at 75.00 C at ff_hot, but not at 74.75 or 75.25 C.
+* Every step is checked. The loop must be in regulation (vr1 within 10 mV of vgn), the core must run (vrs over 50 mV), and VREF must lie between 0.1 and 2 V and within 10 % of the mean of the regulated steps. A step that fails is reached again from 27 C in steps of 1 C or less, at its own temperature and then 0.05, 0.1 and 0.2 C to either side, six such sweeps at most in a run. A sweep left with an unregulated step prints 10000 ppm/C, as the start-up bench prints ten times its transient for a start that never settles.
+* The checks on VREF came from two runs. In a tune run at ff_hot_low_supply with the stated coefficient, the downward sweep stayed on a branch with the loop regulated but VREF at 0.28 V from 10 C down to 0 C. In a test run on the schematic at tt, one step at 30 C returned VREF = -1066 V with the loop regulated. The tune itself ran before these two checks and the limit of six sweeps were added.
+
+benches/drift_tc.tcl is a command bench. It finds the model file that the corner's header loads, copies the subcircuit sky130_fd_pr__res_xhigh_po under its own name, and multiplies the body's resistance by (1 + tc1 (T - tnom) + tc2 (T - tnom)^2). tc1, tc2 and tnom come from the `.model resbody` line, and tc1 stays the kit's expression of the sheet resistance, so ngspice evaluates it at the corner's res. It then points every segment of a copy of the extracted netlist at the copy and runs the body of benches/drift.sp. It lets pass only one ngspice error, the overflow inside dynamic gmin stepping that ngspice recovers from with true gmin stepping, because every step it keeps is checked as above. tests/drift_tc.test compares one segment with the hand values at -40 and 125 C, at res high (tc1 = -2.62e-3) and res low (-2.32e-3). It also checks the bench's refusals (no segment, no tc1, no TRIM port).
+
+**Trim.** R1 ends in four sections, each with an NMOS switch (nfet_g5v0d10v5, 4/0.5 um) whose gate is a TRIM port:
+
+* TRIM[3]: two segments in series
+* TRIM[2]: one segment
+* TRIM[1]: two segments in parallel
+* TRIM[0]: four segments in parallel
+
+A high bit shorts its section. One code step is a quarter of a segment, 0.66 % of R1 at R1's 36 segments, and the span of 3.75 segments is +-4.9 %. The switches sit where R1's foot is within 0.1 V of VSS, so their gates see the full supply when on. Off, they see under 0.1 V across them.
+
+**Trim rule.** The rule is in designs/betaref/trim_rule.ctl, written by `aroset size` from the tune. benches/trim_step.ctl applies it in drift.sp and op.sp, and benches/trim_pick.ctl is the pick:
+
+1. Set code 8.
+2. Measure the supply current at 27 C with a one-point `dc temp 27 27 1`.
+3. Pick the code, code = 9 + round(21.0 ln(I / 1.1276 uA)), clamped to 0 and 15.
+4. alterparam and reset.
+
+The boundaries lie halfway between codes, so tt (1.1276 uA) sits in the middle of code 9. A current outside 0.564 to 2.255 uA is no running part, and the pick stops the run with an error. The supply current follows the sheet resistance, since I1 is a drop over Rs and I2 is Vgs3 over R1. Process moves it through Vgs3 too, which is why fs and sf take codes 10 and 8. Each resistor case reads its own current. startup.sp and loop.tcl run at the typical code, read from the rule file. tests/trim_rule.test puts a current just inside and just outside each boundary and each end of the range.
+
+**Search.** `aroset search betaref` runs the solve's M3/M4 pair decks for every M3 unit of the design file (5/5, 7/5, 10/5, 14/5, 20/5 and 10/10 um) and every Rs from 5 to 14 segments, at the limits file's process and resistor corners in both resistor cases. For each it judges R1/Rs on the tables:
+
+* the best ratio of each resistor corner, and the one ratio for all;
+* the worst drift once the trim gives each resistor corner its best code, with R1 placed so that the middle of the trim sits on the nominal ratio;
+* the copy ratios alpha2/alpha1 up to 3/1 with their R1.
+
+Copies with a ratio other than one are refused, because each copy has one degeneration chain and a ratio would need a chain for each unit. On the tables the best trimmed figures were 73.8 (5/5 um, Rs 10), 74.5 (7/5 um, Rs 11) and 74.9 ppm/C (7/5 um, Rs 8), and the best single ratio 96.4 ppm/C. This matches the architecture's floor of 73 to 74 ppm/C (designs/betaref/search.tsv, designs/betaref/sizing.md).
+
+**Tune.** `aroset tune betaref` simulated the schematic of the three best buildable candidates at every corner in both cases, at codes 0, 8 and 15. The other codes were interpolated quadratically in the code at each temperature. After that first round it moved R1 by one segment, so that the corners' best codes sit around code 8, and simulated again. The worst drift under the best rule of each, in ppm/C (designs/betaref/tune.tsv):
+
+.. list-table::
+   :header-rows: 1
+
+   * - M3 unit, Rs
+     - R1 37 or 31 or 25
+     - R1 one segment fewer
+   * - 5/5 um, Rs 10
+     - 79.7
+     - 79.4
+   * - 7/5 um, Rs 11
+     - 76.9
+     - 76.7
+   * - 7/5 um, Rs 8
+     - 78.3
+     - 79.2
+
+The chosen design is 7/5 um with Rs 11, R1 36 and R2 19 segments. The tune ran with the former op-amp pair (2 x 12/5 um) and eight capacitor units. The size step then moved both (section Sizing). On the schematic the tt figure is 69.5 against 69.4 predicted, and tests/drift_predict.test holds that within 3 ppm/C.
+
+Both cases side by side, in ppm/C. "Trimmed" is after extraction (the sign-off run of this landing). "At code 9" is the schematic in the tune, with every corner at the typical code, as an untrimmed part would be:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code (flat, stated)
+     - Flat, trimmed
+     - Stated, trimmed
+     - Flat at code 9
+     - Stated at code 9
+   * - tt
+     - 9, 9
+     - 69.6
+     - 66.8
+     - 69.4
+     - 67.0
+   * - ss_cold
+     - 6, 6
+     - 73.7
+     - 73.8
+     - 91.4
+     - 52.6
+   * - ff_hot
+     - 13, 13
+     - 71.3
+     - 56.8
+     - 43.1
+     - 87.0
+   * - ff_hot_low_supply
+     - 12, 12
+     - 65.0
+     - 64.0
+     - 43.9
+     - 86.4
+   * - ss_hot_low_res
+     - 12, 12
+     - 59.0
+     - 66.0
+     - 38.4
+     - 88.2
+   * - ff_cold_high_res
+     - 7, 7
+     - 84.4
+     - 63.2
+     - 97.9
+     - 50.1
+   * - sf
+     - 8, 8
+     - 68.3
+     - 73.8
+     - 73.9
+     - 68.0
+   * - fs
+     - 10, 10
+     - 71.7
+     - 59.1
+     - 64.9
+     - 66.5
+
+Without the trim, the flat case at ff_cold_high_res and the stated case at the low-res corners run close to the limit. With it, the worst case is the flat one at ff_cold_high_res. The tune put that corner at code 6 (76.7 ppm/C), but the extracted part read a supply current of 1.0014 uA, just over the boundary at 1.0010 uA, and took code 7.
+
+**What is left of the margin.** With an ideal mirror the tables leave 74.5 ppm/C for this core, and the block reads up to 84.4. Most of the difference sits at the hot end. Over 110 C, M4's source junction is forward biased by V(Rs), near 0.15 V at 125 C, and draws current that bypasses Rs. Before this work, at 10/10 um and Rs of 13 segments, that was 2.8 nA of 109 nA at tt, 125 C, and it lifted VREF by 5 mV at 125 C. We found it by comparing M1's current with V(Rs)/Rs in an operating point of the schematic; the run was not kept. The junction grows with M4's width and the current with 1/Rs, so the narrower unit (168 um of M4 against 240 um) and the larger I1 (100 nA against 85 nA at tt) of this design cut its share by about 40 %. M4 in an isolated p-well with its body on its source would remove it, but the architecture keeps M4's body at VSS.
 
 Faults
 ------

@@ -34,7 +34,7 @@ Findings of the first review
      - serious
      - ngspice ignores the stated temperature coefficient of res_xhigh_po, so a design tuned on flat resistors drifts 120 to 136 ppm/C in silicon while CI passes.
      - The row drift_resistor_tc on a bench that applies the stated coefficient; tables carry it; the solve centres R1/Rs between both cases.
-     - Tables and solve built: the resistor table carries the simulated resistance and, beside it, the stated tc1 and tc2 evaluated at each corner's sheet resistance (tests/tables.test, tables-resistor-cases, against a hand calculation), and `aroset solve betaref` solves R1/Rs in both cases and at one ratio for both (tests/solve_kit.test; doc/aroset.rst). The drift_tc bench is not built yet.
+     - Tables and solve built: the resistor table carries the simulated resistance and, beside it, the stated tc1 and tc2 evaluated at each corner's sheet resistance (tests/tables.test, tables-resistor-cases, against a hand calculation), and `aroset solve betaref` solves R1/Rs in both cases and at one ratio for both (tests/solve_kit.test; doc/aroset.rst). Built since: benches/drift_tc.tcl applies the model file's coefficient to every segment of the extracted netlist, tests/drift_tc.test checks one segment against the hand values at -40 and 125 C at res high and low, and drift_resistor_tc reads 56.8 to 73.8 ppm/C after extraction with the trim (doc/betaref.rst, section Drift and the temperature trim).
    * - S5
      - serious
      - Halving L of an nfet_03v3_nvt pair leaves every model bin, ngspice stops, and a crash counts as no catch.
@@ -54,17 +54,17 @@ Findings of the first review
      - minor
      - With one Rs segment R1/Rs moves in 8 to 10 % steps.
      - Rs of at least 5 segments.
-     - The core has Rs of 5 segments; the sizing test is not built yet.
+     - The drift search takes Rs from 5 segments up (the design has 11), and aroset::size::check_counts refuses 4 (tests/search.test).
    * - M2
      - minor
      - With about 100 R1 segments a shorted one changes R1 by under 1 %, inside LVS's tolerance.
      - R1 of at most 50 segments. The second review's case 3 questions this cap (below).
-     - Not built yet (R1 and its fault).
+     - R1 has 36 segments and the trim's sections below them; the search refuses more than 50 (tests/search.test), and the fault r1_segment_shorted fails lvs in every sign-off run.
    * - M3
      - minor
      - Cutting M4 to 8 units is no cut when beta is 8 or less.
      - The beta fault cuts M4 to beta/3.
-     - Not built yet (the beta fault needs the drift bench). The array generator already draws any unit count with dummies in the free places.
+     - Built: tests/faults/beta_cut.patch cuts M4 from 24 to 8 units in the sizing file, built by `make views`, and must fail spec:drift; it counts now that drift is met at every corner.
    * - M4
      - minor
      - With the op-amp pair at 2/3 of the offset variance, the shrunk-pair fault is missed about 3 % of the time.
@@ -99,7 +99,7 @@ Findings of the first review
      - minor
      - The paper's 0.087 mV/C is k/q, and Vgs3 - Vgs4 carries body effect.
      - n is applied explicitly and the voltage across Rs is taken from a simulated M3/M4 pair.
-     - tests/solve_paper.test (the recompute with n = 1) and tests/solve_kit.test: the solve takes V(Rs) from a pair with M4's body at VSS, prints n = V(Rs) / (VT ln(beta)), and is compared with the real core and an ideal CTAT converter at tt. The table's slope factor does not match the pair's n (1.15 against 1.49); that test is a listed miss (doc/aroset.rst).
+     - tests/solve_paper.test (the recompute with n = 1) and tests/solve_kit.test: the solve takes V(Rs) from a pair with M4's body at VSS, prints n = V(Rs) / (VT ln(beta)), and is compared with the real core and an ideal CTAT converter at tt. The table's slope factor does not match the pair's n (1.15 against 1.49); that test is a listed miss (doc/aroset.rst). The drift search runs the same pair decks for every candidate unit and Rs (aroset search).
    * - M11
      - minor
      - lambda = 0.01 /V gives 1 %/V, not 0.9.
@@ -159,7 +159,7 @@ Findings of the first review
      - minor
      - With the stated resistor coefficient the PTAT current at 125 C is about 1.28 times the simulated one.
      - Current budget with the coefficient applied.
-     - Not built yet (drift_tc bench printing idd).
+     - Built: drift_tc prints idd_ua at 125 C with the stated coefficient, 1.32 to 1.78 uA after extraction, against 1.01 to 1.42 uA flat; both are far under supply_current's 5 uA.
 
 Findings of the review after the core
 -------------------------------------
@@ -179,7 +179,7 @@ One reviewer read the specification, the architecture and the work that finishes
      - serious
      - At the limits file's process and resistor corners the best single ratio leaves 98 to 101 ppm/C in one of the two drift rows, with an ideal mirror and an ideal copy of Vgs3.
      - A temperature trim of the ratio, chosen at 27 C from the supply current by one fixed rule.
-     - The kit solve repeats the finding: 101.6 ppm/C at R1/Rs = 9.716 for both cases (doc/aroset.rst, `aroset solve betaref`). The trim is not built yet.
+     - Built: a four-bit trim of R1 (quarter-segment steps, +-4.9 %), picked at 27 C from the supply current by designs/betaref/trim_rule.ctl in every bench that trims (tests/trim_rule.test). After extraction drift reads 59.0 to 84.4 and drift_resistor_tc 56.8 to 73.8 ppm/C at every corner (doc/betaref.rst, section Drift and the temperature trim).
    * - S9
      - serious
      - Mirrors sized late for the VREF budget put several pF on the op-amp output and break the loop margin and the start-up after they were met.
@@ -199,12 +199,12 @@ One reviewer read the specification, the architecture and the work that finishes
      - minor
      - The stated tc1 depends on the resistor corner, so one value of -2.47e-3 misjudges res high and low.
      - The coefficient's expression is evaluated at each corner's sheet resistance.
-     - The tables evaluate it at each corner (-2.62e-3 at high, -2.32e-3 at low, read from the model file; doc/aroset.rst), and the solve uses them. The drift_tc bench is not built yet.
+     - The tables evaluate it at each corner (-2.62e-3 at high, -2.32e-3 at low, read from the model file; doc/aroset.rst), and the solve uses them. drift_tc keeps tc1 as the kit's expression of the sheet resistance, so ngspice evaluates it at each corner (tests/drift_tc.test, at res high and low).
    * - M25
      - minor
      - The drift search moves I1, the tail and M3's density.
      - supply_current, startup_time and loop_phase_margin stay constraints of the search.
-     - Not built yet.
+     - The size step after the tune sizes the pair, the capacitor and the start-up for the chosen core; the new core needed a shorter pair (16/4 um) and nine capacitor units. supply_current and loop_phase_margin stay met after extraction (sign-off run of this landing). startup_time was missed before and stays missed, with its own pending row; the search does not judge it.
    * - M26
      - minor
      - A forced-state check on supply current misfires for a start-up that injects current.

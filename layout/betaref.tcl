@@ -4,7 +4,7 @@ set layout_dir [file dirname [file normalize [info script]]]
 source [file join $layout_dir devices.tcl]
 source [file join $layout_dir routing.tcl]
 
-# Ports in pin order, with their use
+# Ports in pin order, with their use; the trim bits follow from the sizing
 set ports {VDD power VSS ground VREF signal}
 
 # Nets that benches probe or force, labelled in the top cell
@@ -429,13 +429,74 @@ proc fill_rows {block entries width} {
     return [layout::settle_rows $block $names]
 }
 
-# Resistor chains: {name segments first_end last_end}
+# Temperature trim at the foot of R1
+
+proc trim_bits {sizing} {
+    set bits [need_count $sizing trim bits]
+    if {$bits < 2} {
+        error "sizing: the trim needs at least two bits"
+    }
+    return $bits
+}
+
+proc trim_ports {sizing} {
+    set ports {}
+    for {set bit [expr {[trim_bits $sizing] - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend ports TRIM\[$bit\] signal
+    }
+    return $ports
+}
+
+proc trim_nets {sizing} {
+    set nets {}
+    for {set bit [expr {[trim_bits $sizing] - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend nets tr$bit
+    }
+    return $nets
+}
+
+# Section K runs from trK to tr(K-1), or to VSS for K = 0. The top section holds two
+# segments in series, the next one segment, and each lower one twice as many in parallel
+# as the one above, as the schematic writer draws them.
+proc trim_chains {sizing} {
+    set bits [trim_bits $sizing]
+    if {$bits < 2} {
+        error "sizing: the trim needs at least two bits"
+    }
+    set chains {}
+    for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
+        set bottom [expr {$bit == 0 ? "VSS" : "tr[expr {$bit - 1}]"}]
+        if {$bit == $bits - 1} {
+            lappend chains [list RT$bit 2 tr$bit $bottom]
+        } else {
+            lappend chains [list RT$bit [expr {1 << ($bits - 2 - $bit)}] tr$bit $bottom parallel]
+        }
+    }
+    return $chains
+}
+
+# Switch K shorts section K while TRIM[K] is high
+proc trim_switches {sizing} {
+    lassign [folded_mos $sizing Mtrim nfet [need $sizing nunit w]] cell count
+    set entries {}
+    for {set bit [expr {[trim_bits $sizing] - 1}]} {$bit >= 0} {incr bit -1} {
+        set source [expr {$bit == 0 ? "VSS" : "tr[expr {$bit - 1}]"}]
+        for {set k 0} {$k < $count} {incr k} {
+            lappend entries [entry $cell MSW$bit [list gate TRIM\[$bit\] drain tr$bit source $source]]
+        }
+    }
+    return $entries
+}
+
+# Resistor chains: {name segments first_end last_end ?parallel?}
 
 proc resistor_chains {sizing} {
     set chains {}
-    foreach {name first last} {Rs vrs VSS R1 vr1 VSS R2 VREF VSS Rb VDD vrb} {
+    set r1_foot tr[expr {[trim_bits $sizing] - 1}]
+    foreach {name first last} [list Rs vrs VSS R1 vr1 $r1_foot R2 VREF VSS Rb VDD vrb] {
         lappend chains [list $name [need_count $sizing $name segments] $first $last]
     }
+    lappend chains {*}[trim_chains $sizing]
     foreach name {M1 M2 Mp M5 Mc Mcb} {
         set segments [need_count $sizing $name degeneration]
         if {$segments > 0} {
@@ -465,9 +526,10 @@ proc interleave {first second} {
 }
 
 # Resistors: every segment in rows no wider than width, a dummy at each end
-# of every row, R1 and R2 interleaved. Segment k of a chain joins node k-1 to
-# node k, top and bottom taking turns so that neighbouring segments of one
-# chain share a strap on one side of the row.
+# of every row, R1 with its trim sections and R2 interleaved. Segment k of a
+# chain joins node k-1 to node k, top and bottom taking turns so that
+# neighbouring segments of one chain share a strap on one side of the row.
+# Segments of a parallel chain all join its two ends.
 
 proc resistor_block {sizing chains width} {
     lassign [need_device $sizing segment res] model w l
@@ -481,24 +543,30 @@ proc resistor_block {sizing chains width} {
     set runs [dict create]
     set ends [dict create]
     foreach chain $chains {
-        lassign $chain name segments first last
+        lassign $chain name segments first last parallel
         if {$segments < 1} {
             error "sizing: $name needs at least one segment"
         }
-        dict set ends $name [list $first $last $segments]
+        dict set ends $name [list $first $last $segments $parallel]
         set run {}
         for {set k 1} {$k <= $segments} {incr k} {
             lappend run [list $name $k]
         }
         dict set runs $name $run
     }
+    # The trim sections carry R1's current, so they follow R1 in its run
     set places {}
     dict for {name run} $runs {
-        if {$name eq "R2" && [dict exists $runs R1]} {
+        if {[dict exists $runs R1] && ($name eq "R2" || [string match RT* $name])} {
             continue
         }
-        if {$name eq "R1" && [dict exists $runs R2]} {
-            set run [interleave $run [dict get $runs R2]]
+        if {$name eq "R1"} {
+            foreach section [dict keys $runs RT*] {
+                lappend run {*}[dict get $runs $section]
+            }
+            if {[dict exists $runs R2]} {
+                set run [interleave $run [dict get $runs R2]]
+            }
         }
         lappend places {*}$run
     }
@@ -517,10 +585,10 @@ proc resistor_block {sizing chains width} {
             if {$name eq "RD"} {
                 set nets {top VSS bottom VSS}
             } else {
-                lassign [dict get $ends $name] first last count
+                lassign [dict get $ends $name] first last count parallel
                 set node [string tolower $name]
-                set from [expr {$k == 1 ? $first : "${node}_[expr {$k - 1}]"}]
-                set to [expr {$k == $count ? $last : "${node}_$k"}]
+                set from [expr {$k == 1 || $parallel ne "" ? $first : "${node}_[expr {$k - 1}]"}]
+                set to [expr {$k == $count || $parallel ne "" ? $last : "${node}_$k"}]
                 if {$k % 2} {
                     set nets [list top $from bottom $to]
                 } else {
@@ -697,6 +765,11 @@ proc plan {sizing width} {
     lset pmos_blocks 0 $pmos
     lappend labelled {*}$startup_nets
 
+    # Trim switches take the row ends that the start-up leaves
+    set nmos [fill_rows $nmos [trim_switches $sizing] $width]
+    lappend labelled {*}[trim_nets $sizing]
+    set pins [concat $ports [trim_ports $sizing]]
+
     # Bottom to top: resistors, NMOS, the op-amp, then the PMOS block in its n-well
     set blocks [concat [list [resistor_block $sizing $chains $width] $nmos $amp] $pmos_blocks]
     set first_well 3
@@ -715,7 +788,7 @@ proc plan {sizing width} {
         lappend settled $block
         lappend all_stubs $stubs
     }
-    set spines [spine_nets $all_stubs [concat [dict keys $ports] $labelled]]
+    set spines [spine_nets $all_stubs [concat [dict keys $pins] $labelled]]
 
     set ring_width [layout::um 0.86]
     set ring_clearance [layout::um 0.6]
@@ -776,7 +849,7 @@ proc plan {sizing width} {
         [expr {$spine_right + [layout::rule spine] / 2}] [lindex $wells end 2 3]]
     set substrate_ring [grow $core [expr {[layout::um 2.0] + $ring_width}]]
 
-    return [dict create placed $placed all_stubs $all_stubs spines $spines labelled $labelled \
+    return [dict create placed $placed all_stubs $all_stubs spines $spines labelled $labelled pins $pins \
         first_well $first_well wells $wells spine_x $spine_x substrate_ring $substrate_ring \
         ring_width $ring_width]
 }
@@ -807,7 +880,6 @@ proc best_plan {sizing} {
 }
 
 proc build {sizing_path out lef_path} {
-    global ports
     set sizing [read_sizing $sizing_path]
     set top [need $sizing block]
 
@@ -853,7 +925,7 @@ proc build {sizing_path out lef_path} {
 
     # Labels: ports and probed nets, each on its spine
     set pin 0
-    dict for {net use} $ports {
+    dict for {net use} $pins {
         layout::add_label $net [dict get $spine_rects $net] metal3 [incr pin] $use
     }
     foreach net $labelled {

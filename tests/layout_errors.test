@@ -91,6 +91,10 @@ test layout-bad-stack {a load stack that is no count} -body {
     run_layout [case_regexp stack {(load \{[^\}]*stack) [0-9]+} {\1 four}]
 } -result {1 {betaref layout: sizing: load stack = four is not a count}}
 
+test layout-no-trim {a trim with no bit} -body {
+    run_layout [case_regexp trim {trim \{bits [0-9]+\}} "trim {bits 0}"]
+} -result {1 {betaref layout: sizing: the trim needs at least two bits}}
+
 test layout-m4-over-beta {more M4 units than the array has sites} -body {
     run_layout [case over {"M4 {units 24}" "M4 {units 25}"}]
 } -result {1 {betaref layout: sizing: M4 units (25) exceed beta (24)}}

@@ -96,13 +96,13 @@ proc without_capacitor {text} {
 # the netlist edit
 
 test loop-bench-no-vout {a cell without the net vout makes the bench exit non-zero} -body {
-    set path [write_case no_vout ".subckt betaref VDD VSS VREF\nXM1 a b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1\n.ends\n"]
+    set path [write_case no_vout ".subckt betaref VDD VSS VREF TRIM\[3\] TRIM\[2\] TRIM\[1\] TRIM\[0\]\nXM1 a b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1\n.ends\n"]
     lassign [loop_bench no_vout $path] code output
     list $code [string match "*no net vout in betaref*" $output]
 } -result {1 1}
 
 test loop-bench-no-gate {a vout that drives no gate makes the bench exit non-zero} -body {
-    set path [write_case no_gate ".subckt betaref VDD VSS VREF\nXM1 vout b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1\nC1 vout VSS 1f\n.ends\n"]
+    set path [write_case no_gate ".subckt betaref VDD VSS VREF TRIM\[3\] TRIM\[2\] TRIM\[1\] TRIM\[0\]\nXM1 vout b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1\nC1 vout VSS 1f\n.ends\n"]
     lassign [loop_bench no_gate $path] code output
     list $code [string match "*no gate on vout in betaref*" $output]
 } -result {1 1}
@@ -114,7 +114,7 @@ test loop-bench-extracted-form {gates on vout move in Magic's form, with continu
         "X0 a_15_n100# a_n60_20# a_n33_n100# w_n200_n300# sky130_fd_pr__pfet_g5v0d10v5 ad=1.16 pd=8.58 w=4 l=20"
         "C0 a_n60_20# w_n200_n300# 1f"
         ".ends"
-        ".subckt betaref VDD VSS VREF"
+        ".subckt betaref VDD VSS VREF TRIM\[3\] TRIM\[2\] TRIM\[1\] TRIM\[0\]"
         "X0 vm5 vout"
         "+ s_m5 VDD sky130_fd_pr__pfet_g5v0d10v5 ad=1.16 pd=8.58"
         "+ as=1.16 ps=8.58 w=4 l=20"
@@ -150,7 +150,7 @@ test loop-bench-step {the loop bench's phase margin at tt lies within the tolera
 
     set folder [file join $scratch step]
     aroset::write_files [dict create [file join $folder stepped.spice] [stepped [aroset::read_text $netlist]]]
-    file copy -force tests/cases/loop_step.sp $folder
+    file copy -force tests/cases/loop_step.sp designs/betaref/trim_rule.ctl $folder
     set overshoot [aroset::spice::figure [aroset::spice::figures [aroset::spice::run $folder loop_step.sp]] step_overshoot]
     set step_margin [overshoot_margin $overshoot]
     puts [outputChannel] [format "loop_bench: phase margin %.2f deg at %.2f kHz; step overshoot %.2f %%, %.2f deg" \

@@ -14,6 +14,7 @@ file mkdir $scratch
 set netlist [file normalize build/netlist/betaref.spice]
 set report [aroset::read_text designs/betaref/sizing.md]
 set jobs [expr {min(2, [aroset::jobs::cores])}]
+source tests/cases/bench_copy.tcl
 
 proc reported {pattern} {
     if {![regexp $pattern $::report -> value]} {
@@ -24,7 +25,7 @@ proc reported {pattern} {
 
 # A bench deck with the corner header, temperature and netlist in front, as signoff supplies them
 proc bench_deck {bench header temp vdd} {
-    set text [aroset::read_text benches/$bench.sp]
+    set text [bench_copy $bench.sp]
     if {![regsub -line {^\.param vdd=\S+$} $text ".param vdd=$vdd" text]} {
         error "benches/$bench.sp sets no .param vdd"
     }

@@ -239,7 +239,7 @@ proc core_drifts {ratios} {
     aroset::write_files [dict create [file join $folder crosscheck.spice] "[join $lines \n]\n"]
     aroset::check::rs_replica [aroset::read_text [file join $folder crosscheck.spice]] $sizing
 
-    file copy -force tests/cases/solve_crosscheck.sp $folder
+    file copy -force tests/cases/solve_crosscheck.sp designs/betaref/trim_rule.ctl $folder
     set output [aroset::spice::run $folder solve_crosscheck.sp]
     set rows {}
     set current ""

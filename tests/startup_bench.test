@@ -11,6 +11,7 @@ set scratch [file join $root build tests startup_bench]
 set netlist build/netlist/betaref.spice
 set never_us 2000
 set not_reached "the zero-current state was not reached"
+source tests/cases/bench_copy.tcl
 
 # A misspelt node with a literal value only draws a warning from ngspice, so the copy renames vsc,
 # whose release lets the start-up kick pull vgp down before 0.3 us.
@@ -42,8 +43,8 @@ proc run_decks {} {
             set netlist [whole_block $::netlist]
             file delete -force $::scratch
             set runs {}
-            foreach {name text} [list committed [aroset::read_text benches/startup.sp] \
-                    missing_ic [missing_ic [aroset::read_text benches/startup.sp]]] {
+            foreach {name text} [list committed [bench_copy startup.sp] \
+                    missing_ic [missing_ic [bench_copy startup.sp]]] {
                 set folder [file join $::scratch $name]
                 file mkdir $folder
                 aroset::write_files [dict create [file join $folder startup.sp] $text]

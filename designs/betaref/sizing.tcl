@@ -3,7 +3,7 @@ set sizing {
     block betaref
     beta 24
 
-    nunit {model nfet_g5v0d10v5 w 10 l 10}
+    nunit {model nfet_g5v0d10v5 w 7 l 5}
     punit {model pfet_g5v0d10v5 w 4 l 20}
     pcascode {model pfet_g5v0d10v5 w 4 l 4}
     segment {model res_xhigh_po_0p69 w 0.69 l 35}
@@ -20,13 +20,13 @@ set sizing {
     Mc {units 1 degeneration 10}
     Mcb {units 1 degeneration 10}
 
-    pair {model nfet_g5v0d10v5 w 12 l 5 units 2}
+    pair {model nfet_g5v0d10v5 w 16 l 4 units 2}
     load {model pfet_g5v0d10v5 w 1 l 20 stack 10}
     tunit {model nfet_g5v0d10v5 w 4 l 10}
     Mtd {units 4}
     Mt {units 1}
     Mtl {units 1}
-    cap {model pfet_g5v0d10v5 w 20 l 20 units 8}
+    cap {model pfet_g5v0d10v5 w 20 l 20 units 9}
 
     pullup {model pfet_g5v0d10v5 w 0.42 l 20 stack 30}
     Md {model pfet_g5v0d10v5 w 2 l 1}
@@ -40,10 +40,12 @@ set sizing {
     Mvd {model nfet_g5v0d10v5 w 2 l 1}
     Mvdn {model nfet_g5v0d10v5 w 10 l 10}
 
-    Rs {segments 13}
-    R1 {segments 50}
-    R2 {segments 25}
+    Rs {segments 11}
+    R1 {segments 36}
+    R2 {segments 19}
     Rb {segments 14}
+    trim {bits 4}
+    Mtrim {model nfet_g5v0d10v5 w 4 l 0.5}
 
     dummy_ring 1
     pmos_end_dummies 1

@@ -1,4 +1,4 @@
-# Netlisted instances of betaref a sizing file implies, by instance name without the X and the [k]
+# Netlisted instances and ports of betaref that a sizing file implies, instances named without the X and the [k]
 
 proc betaref_counts {sizing} {
     set table {
@@ -25,7 +25,23 @@ proc betaref_counts {sizing} {
             dict set counts $name [aroset::dictfile::count $sizing {*}$source]
         }
     }
+
+    # trim sections: two segments in series at the top bit, one below it, then twice as many in parallel each bit down
+    set bits [aroset::dictfile::count $sizing trim bits]
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        dict set counts RT$bit [expr {$bit == $bits - 1 ? 2 : 1 << ($bits - 2 - $bit)}]
+        dict set counts MSW$bit 1
+    }
     return $counts
+}
+
+# Supplies, VREF, then TRIM[N-1] down to TRIM[0]
+proc betaref_ports {sizing} {
+    set ports {VDD VSS VREF}
+    for {set bit [expr {[aroset::dictfile::count $sizing trim bits] - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend ports TRIM\[$bit\]
+    }
+    return $ports
 }
 
 proc betaref_device_count {sizing} {

@@ -1,6 +1,6 @@
 * betaref at the sizing of sizing_small.tcl, hand-written from the circuit of the betaref design note (section Circuit), not generated
 * One line a device after xschem's expansion of vector names; MOS nodes D G S B, resistor nodes M P B.
-.subckt betaref VDD VSS VREF
+.subckt betaref VDD VSS VREF TRIM[3] TRIM[2] TRIM[1] TRIM[0]
 
 * core
 XM3 vgn vgn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1
@@ -39,7 +39,20 @@ XRM5[2] rm5[1] s_m5 VSS sky130_fd_pr__res_xhigh_po_0p69 L=35
 XM5 vm5 vout s_m5 VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=20 nf=1
 XM5C vr1 vcp vm5 VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 nf=1
 XR1[1] vr1 r1[1] VSS sky130_fd_pr__res_xhigh_po_0p69 L=35
-XR1[2] r1[1] VSS VSS sky130_fd_pr__res_xhigh_po_0p69 L=35
+XR1[2] r1[1] tr3 VSS sky130_fd_pr__res_xhigh_po_0p69 L=35
+XRT3[1] tr3 rt3[1] VSS sky130_fd_pr__res_xhigh_po_0p69 L=35
+XRT3[2] rt3[1] tr2 VSS sky130_fd_pr__res_xhigh_po_0p69 L=35
+XMSW3 tr3 TRIM[3] tr2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1
+XRT2 tr2 tr1 VSS sky130_fd_pr__res_xhigh_po_0p69 L=35
+XMSW2 tr2 TRIM[2] tr1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1
+XRT1[2] tr1 tr0 VSS sky130_fd_pr__res_xhigh_po_0p69 L=35
+XRT1[1] tr1 tr0 VSS sky130_fd_pr__res_xhigh_po_0p69 L=35
+XMSW1 tr1 TRIM[1] tr0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1
+XRT0[4] tr0 VSS VSS sky130_fd_pr__res_xhigh_po_0p69 L=35
+XRT0[3] tr0 VSS VSS sky130_fd_pr__res_xhigh_po_0p69 L=35
+XRT0[2] tr0 VSS VSS sky130_fd_pr__res_xhigh_po_0p69 L=35
+XRT0[1] tr0 VSS VSS sky130_fd_pr__res_xhigh_po_0p69 L=35
+XMSW0 tr0 TRIM[0] VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1
 XMCAP VDD vout VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=20 nf=1
 
 * output stage

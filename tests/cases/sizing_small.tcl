@@ -45,6 +45,8 @@ set sizing {
     R1 {segments 2}
     R2 {segments 3}
     Rb {segments 2}
+    trim {bits 4}
+    Mtrim {model nfet_g5v0d10v5 w 4 l 0.5}
 
     dummy_ring 1
     pmos_end_dummies 1

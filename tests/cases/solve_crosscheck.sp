@@ -5,12 +5,20 @@
 
 * betaref.spice is the block from aroset netlist. crosscheck.spice, written by tests/solve_kit.test,
 * holds alpha1, alpha2, R2, R1 at three ratios (r1_low, r1_mid, r1_high) and the Rs replica segments.
+* trim_rule.ctl is the design's trim rule, copied in by the test.
 .include betaref.spice
 .include crosscheck.spice
+.param trim_code=0
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
-Xdut VDD VSS vref_block betaref
+Xdut VDD VSS vref_block trim3 trim2 trim1 trim0 betaref
+
+* TRIM[3:0] at the typical code
+Vtrim3 trim3 0 {vdd * (floor(trim_code / 8) - 2 * floor(trim_code / 16))}
+Vtrim2 trim2 0 {vdd * (floor(trim_code / 4) - 2 * floor(trim_code / 8))}
+Vtrim1 trim1 0 {vdd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
+Vtrim0 trim0 0 {vdd * (trim_code - 2 * floor(trim_code / 2))}
 
 * Rs replica, as in benches/op.sp, for a current that follows I1
 Erep rep VSS xdut.vrs VSS 1
@@ -32,7 +40,11 @@ R2_high vref_high 0 {r2}
 + v(xdut.vout)={vdd-1.2} v(xdut.vr1)=0.75 v(xdut.vtb)=0.7
 + v(xdut.vsu)=0 v(xdut.vsc)=0
 
+.include trim_rule.ctl
+
 .control
+alterparam trim_code = $&trim_typical
+reset
 set numdgt=10
 foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125
   option temp = $t

@@ -1,0 +1,502 @@
+#!/usr/bin/env tclsh
+# betaref drift with the body temperature coefficient that the kit states for res_xhigh_po
+# usage: tclsh benches/drift_tc.tcl ?-flat? ?-subcircuits? ?NETLIST?  (tt, 27 C and 3.3 V where SIGNOFF_HEADER and SIGNOFF_VDD are unset)
+#   -flat         the coefficient set to zero, for comparing with benches/drift.sp
+#   -subcircuits  print the resistor copies for the header and stop
+
+set cell betaref
+set device sky130_fd_pr__res_xhigh_po
+set own drift_tc_res_xhigh_po
+set body_model resbody
+set deck_path [file join [file dirname [file normalize [info script]]] drift.sp]
+
+proc fail {message} {
+    puts stderr "drift_tc: $message"
+    exit 1
+}
+
+proc read_text {path} {
+    if {[catch {open $path} channel]} {
+        fail "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    if {[catch {open $path w} channel]} {
+        fail "cannot write $path"
+    }
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# netlist reading
+
+# Lines with continuations joined and comments dropped
+proc logical_lines {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {[llength $lines]} {
+                lset lines end "[lindex $lines end] [string trimleft [string range $line 1 end]]"
+            }
+            continue
+        }
+        lappend lines $line
+    }
+    return $lines
+}
+
+# A device line split into {name nodes model rest}; REST keeps the parameters as written
+proc device {line} {
+    set positional $line
+    set rest ""
+    if {[regexp -indices {\s[A-Za-z_][A-Za-z0-9_]*\s*=} $line at]} {
+        set positional [string range $line 0 [lindex $at 0]]
+        set rest [string trim [string range $line [lindex $at 0] end]]
+    }
+    set words [regexp -all -inline {\S+} $positional]
+    return [list [lindex $words 0] [lrange $words 1 end-1] [lindex $words end] $rest]
+}
+
+proc subckt_ports {lines name} {
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $words 0] .subckt] && [string equal -nocase [lindex $words 1] $name]} {
+            set ports {}
+            foreach word [lrange $words 2 end] {
+                if {[string match *=* $word]} break
+                lappend ports $word
+            }
+            return $ports
+        }
+    }
+    return ""
+}
+
+# model files
+
+# Physical lines grouped into statements: a line and the "+" lines that continue it
+proc statements {lines} {
+    set result {}
+    foreach line $lines {
+        if {[string index [string trimleft $line] 0] eq "+" && [llength $result]} {
+            lset result end [list {*}[lindex $result end] $line]
+        } else {
+            lappend result [list $line]
+        }
+    }
+    return $result
+}
+
+# One statement as a single line. An inline ";" comment is cut from each line before the join,
+# because the kit puts such comments on continued .param lines.
+proc joined {statement} {
+    set parts {}
+    foreach line $statement {
+        regsub {;.*$} $line "" line
+        set line [string trim $line]
+        if {[string index $line 0] eq "+"} {
+            set line [string trimleft [string range $line 1 end]]
+        }
+        lappend parts $line
+    }
+    return [join $parts " "]
+}
+
+proc unquote {word} {
+    return [string trim $word "\"'"]
+}
+
+# The lines of FILE, or of its section SECTION (a .lib FILE SECTION call)
+proc source_lines {path section} {
+    set lines [split [read_text $path] \n]
+    if {$section eq ""} {
+        return $lines
+    }
+    set inside 0
+    set body {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {!$inside && [llength $words] == 2 && [string equal -nocase [lindex $words 0] .lib]
+                && [string equal -nocase [lindex $words 1] $section]} {
+            set inside 1
+        } elseif {$inside && [regexp -nocase {^\.endl\M} [string trim $line]]} {
+            return $body
+        } elseif {$inside} {
+            lappend body $line
+        }
+    }
+    fail "$path has no whole section $section"
+}
+
+# Every file that LINES load through .include and .lib, in the order ngspice reads them: {PATH LINES ...}
+proc model_sources {lines folder {depth 0}} {
+    variable visited
+    if {$depth > 10} {
+        fail "the includes below $folder nest too deep"
+    }
+    set sources {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} [string trim $line]]
+        set first [string tolower [lindex $words 0]]
+        if {$first in {.include .inc}} {
+            set section ""
+        } elseif {$first eq ".lib" && [llength $words] >= 3} {
+            set section [lindex $words 2]
+        } else {
+            continue
+        }
+        set path [unquote [lindex $words 1]]
+        if {[file pathtype $path] ne "absolute"} {
+            set path [file join $folder $path]
+        }
+        set path [file normalize $path]
+        if {[info exists visited($path,$section)]} {
+            continue
+        }
+        set visited($path,$section) 1
+        set inner [source_lines $path $section]
+        lappend sources $path $inner
+        lappend sources {*}[model_sources $inner [file dirname $path] [expr {$depth + 1}]]
+    }
+    return $sources
+}
+
+# The first definition of every subcircuit of the kit device or its fixed-width wrappers, as
+# NAME -> {path PATH statements {...}}. ngspice keeps the first definition too.
+proc device_subckts {sources device} {
+    set found [dict create]
+    foreach {path lines} $sources {
+        set name ""
+        foreach statement [statements $lines] {
+            set words [regexp -all -inline {\S+} [joined $statement]]
+            set first [string tolower [lindex $words 0]]
+            if {$first eq ".subckt" && [regexp -nocase "^${device}(_\\w+)?\$" [lindex $words 1]]} {
+                set name [string tolower [lindex $words 1]]
+                set body [list $statement]
+            } elseif {$name ne ""} {
+                lappend body $statement
+                if {$first eq ".ends"} {
+                    if {![dict exists $found $name]} {
+                        dict set found $name [dict create path $path statements $body]
+                    }
+                    set name ""
+                }
+            }
+        }
+    }
+    return $found
+}
+
+# The parameters of a .model card as KEY -> VALUE, braces kept
+proc card_parameters {text} {
+    set result [dict create]
+    foreach {all key value} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\{[^\}]*\}|[^\s\{]+)} $text] {
+        dict set result [string tolower $key] $value
+    }
+    return $result
+}
+
+proc bare {value} {
+    return [string trim [string trim $value] "{}"]
+}
+
+# The kit's device renamed, with the body resistance multiplied by the stated polynomial in temper.
+# We drop tc1 and tc2 from the card, so that an ngspice that applies them never counts them twice.
+proc own_device {definition device own model flat} {
+    set path [dict get $definition path]
+    set card ""
+    foreach statement [dict get $definition statements] {
+        if {[regexp -nocase "^\\.model\\s+$model\\s+r\\M" [joined $statement]]} {
+            set card [joined $statement]
+        }
+    }
+    if {$card eq ""} {
+        fail "$path: $device has no .model $model card"
+    }
+    set parameters [card_parameters $card]
+    foreach key {tc1 tnom} {
+        if {![dict exists $parameters $key]} {
+            fail "$path: the .model $model card of $device states no $key"
+        }
+    }
+    set tc1 [bare [dict get $parameters tc1]]
+    set tc2 [expr {[dict exists $parameters tc2] ? [bare [dict get $parameters tc2]] : 0}]
+    set tnom [bare [dict get $parameters tnom]]
+    if {$flat} {
+        set tc1 0
+        set tc2 0
+    }
+    set factor "(1 + ($tc1)*(temper-($tnom)) + ($tc2)*(temper-($tnom))**2)"
+
+    set lines {}
+    set bodies 0
+    foreach statement [dict get $definition statements] {
+        set line [joined $statement]
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            lappend lines [regsub -nocase "^(\\s*\\.subckt\\s+)$device\\M" [lindex $statement 0] "\\1$own"] {*}[lrange $statement 1 end]
+        } elseif {$first eq ".ends"} {
+            lappend lines ".ends $own"
+        } elseif {$first eq ".model" && [string equal -nocase [lindex $words 1] $model]} {
+            lappend lines [string trim [regsub -all -nocase {\mtc[12]\s*=\s*(\{[^\}]*\}|[^\s\{]+)} $line ""]]
+        } elseif {[string match r* $first] && [string equal -nocase [lindex $words 3] $model]} {
+            if {![regexp -nocase -indices {\mr\s*=\s*\{} $line at]} {
+                fail "$path: the body resistor of $device has no r = {...} expression"
+            }
+            set open [lindex $at 1]
+            set close [closing_brace $line $open]
+            if {$close < 0} {
+                fail "$path: the r expression of the body resistor of $device has no closing brace"
+            }
+            set expression [string trim [string range $line [expr {$open + 1}] [expr {$close - 1}]]]
+            lappend lines "[string range $line 0 [expr {$open - 1}]]{($expression) * $factor}[string range $line [expr {$close + 1}] end]"
+            incr bodies
+        } else {
+            lappend lines {*}$statement
+        }
+    }
+    if {$bodies != 1} {
+        fail "$path: $device has $bodies resistors of model $model, not one"
+    }
+    return [list [join $lines \n] $tc1 $tc2 $tnom]
+}
+
+proc closing_brace {text open} {
+    set level 0
+    for {set index $open} {$index < [string length $text]} {incr index} {
+        switch -- [string index $text $index] {
+            "\{" {incr level}
+            "\}" {
+                incr level -1
+                if {$level == 0} {
+                    return $index
+                }
+            }
+        }
+    }
+    return -1
+}
+
+# A fixed-width wrapper of the kit, renamed to call the copy
+proc own_wrapper {definition device own} {
+    set lines {}
+    foreach statement [dict get $definition statements] {
+        foreach line $statement {
+            lappend lines [regsub -all -nocase "\\m${device}(_\\w+)?\\M" $line "${own}\\1"]
+        }
+    }
+    return [join $lines \n]
+}
+
+# settings
+
+set flat 0
+set subcircuits_only 0
+set arguments $argv
+while {[llength $arguments] && [string match -* [lindex $arguments 0]]} {
+    set arguments [lassign $arguments option]
+    switch -- $option {
+        -flat {set flat 1}
+        -subcircuits {set subcircuits_only 1}
+        default {fail "unknown option $option (-flat or -subcircuits)"}
+    }
+}
+if {[llength $arguments] > 1} {
+    fail "usage: tclsh benches/drift_tc.tcl ?-flat? ?-subcircuits? ?NETLIST?"
+}
+
+set vdd [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : 3.3}]
+if {![string is double -strict $vdd]} {
+    fail "SIGNOFF_VDD is \"$vdd\", not a number"
+}
+if {[info exists env(SIGNOFF_HEADER)] && $env(SIGNOFF_HEADER) ne ""} {
+    set header_path [file normalize $env(SIGNOFF_HEADER)]
+    set header ".include $header_path"
+    set header_lines [split [read_text $header_path] \n]
+    set header_folder [file dirname $header_path]
+} elseif {[info exists env(PDK_ROOT)]} {
+    set header ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27"
+    set header_lines [split $header \n]
+    set header_folder [pwd]
+} else {
+    fail "neither SIGNOFF_HEADER nor PDK_ROOT is set"
+}
+
+# resistor copies
+
+set definitions [device_subckts [model_sources $header_lines $header_folder] $device]
+if {![dict exists $definitions $device]} {
+    fail "no model file that the header loads defines .subckt $device"
+}
+lassign [own_device [dict get $definitions $device] $device $own $body_model $flat] device_text tc1 tc2 tnom
+set models [list "* $device with the body coefficient tc1 = $tc1, tc2 = $tc2 about $tnom C" $device_text]
+dict for {name definition} $definitions {
+    if {$name ne $device} {
+        lappend models "" [own_wrapper $definition $device $own]
+    }
+}
+set models "[join $models \n]\n"
+if {$subcircuits_only} {
+    puts -nonewline $models
+    exit 0
+}
+
+if {[llength $arguments]} {
+    set netlist [file normalize [lindex $arguments 0]]
+} elseif {[info exists env(SIGNOFF_NETLIST)]} {
+    set netlist [file normalize $env(SIGNOFF_NETLIST)]
+} else {
+    fail "no netlist: give a path or set SIGNOFF_NETLIST"
+}
+if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
+    set folder $env(SIGNOFF_DIR)
+} else {
+    set folder [file join [pwd] build drift_tc [file rootname [file tail $netlist]]]
+}
+file mkdir $folder
+
+# ports that the deck drives
+
+set deck_text [read_text $deck_path]
+set deck_lines [logical_lines $deck_text]
+set ports [subckt_ports [logical_lines [read_text $netlist]] $cell]
+if {$ports eq ""} {
+    fail "$netlist holds no .subckt $cell"
+}
+set driven ""
+foreach line $deck_lines {
+    lassign [device $line] instance nodes model
+    if {[string match -nocase x* $instance] && [string equal -nocase $model $cell]} {
+        set driven $nodes
+    }
+}
+if {$driven eq ""} {
+    fail "$deck_path instantiates no $cell"
+}
+# The deck names the trim nets trim3 to trim0 for the ports TRIM[3] to TRIM[0].
+set index 0
+foreach node $driven {
+    set port [expr {[regexp -nocase {^trim(\d+)$} $node -> bit] ? "TRIM\[$bit\]" : $node}]
+    set place [lsearch -exact -nocase $ports $port]
+    if {$place < 0} {
+        fail "$cell in $netlist has no port $port"
+    }
+    if {$place != $index} {
+        fail "$cell in $netlist has $port as port [expr {$place + 1}], where $deck_path connects it as port [expr {$index + 1}]"
+    }
+    incr index
+}
+if {[llength $ports] != [llength $driven]} {
+    fail "$cell in $netlist has [llength $ports] ports, where $deck_path connects [llength $driven]"
+}
+
+# segments on the copies
+
+set copy {}
+set segments 0
+foreach line [logical_lines [read_text $netlist]] {
+    if {[string match -nocase x* $line]} {
+        lassign [device $line] instance nodes model rest
+        if {[regexp -nocase "^${device}(_\\w+)?\$" $model -> suffix]} {
+            if {![dict exists $definitions [string tolower $model]]} {
+                fail "$instance in $netlist is a $model, which no model file of the header defines"
+            }
+            set line [string trim "$instance [join $nodes] $own[string tolower $suffix] $rest"]
+            incr segments
+        }
+    }
+    lappend copy $line
+}
+if {!$segments} {
+    fail "no res_xhigh_po segment ($device or a wrapper of it) in $netlist"
+}
+write_text [file join $folder res_xhigh_po_tc.spice] $models
+write_text [file join $folder segments_tc.spice] "* $netlist with every res_xhigh_po segment on $own\n[join $copy \n]\n"
+
+# the deck
+
+set body [lrange [split [string trimright $deck_text] \n] 1 end]
+if {[regexp -nocase {^\.end$} [string trim [lindex $body end]]]} {
+    set body [lrange $body 0 end-1]
+}
+set edited {}
+set vdd_lines 0
+foreach line $body {
+    if {[regexp -nocase {^(\s*\.inc(?:lude)?\s+)(\S+)(.*)$} $line -> start path end]} {
+        set path [unquote $path]
+        if {[file pathtype $path] ne "absolute"} {
+            set line "$start[file join [file dirname $deck_path] $path]$end"
+        }
+    } elseif {[regexp -nocase {^\s*\.param\s+vdd\s*=\s*\S+\s*$} $line]} {
+        set line ".param vdd=$vdd"
+        incr vdd_lines
+    }
+    lappend edited $line
+}
+if {$vdd_lines != 1} {
+    fail "$deck_path holds $vdd_lines lines .param vdd=..., not one"
+}
+write_text [file join $folder drift_tc.sp] [join [list \
+    "* betaref drift with the stated coefficient of res_xhigh_po on every segment" \
+    $header \
+    ".include res_xhigh_po_tc.spice" \
+    ".include segments_tc.spice" \
+    {*}$edited \
+    ".end"] \n]\n
+write_text [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+
+# run and figures
+
+set log [file join $folder drift_tc.log]
+file delete $log
+set status [catch {exec sh -c {cd "$1" && exec ngspice -b drift_tc.sp >drift_tc.log 2>&1} sh $folder} message]
+set output [expr {[file exists $log] ? [read_text $log] : ""}]
+
+# ngspice names the line of a parse error first and the error itself two lines further on
+regsub -all -line {^Error on line (\d+).*\n.*\n\s*(.*)$} $output {\2 (deck line \1)} scanned
+
+# Inside dynamic gmin stepping the kit's voltage term of a segment can overflow; ngspice then drops that
+# attempt and true gmin stepping converges. Only that sequence is let pass, and the sweep checks every
+# step it keeps for a regulated loop.
+regsub -all {\nError: [^\n]* out of range for \^\n\s+in line [^\n]*\n\s*\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\n} \
+    $scanned "\nNote: gmin stepping recovered from an overflow\n" scanned
+foreach pattern {
+    {^\s*(error|fatal)\M.*$}
+    {^.*simulation\(s\) aborted.*$}
+    {^.*undefined parameter.*$}
+    {^.*unable to open.*$}
+    {^.*no such command.*$}
+    {^.*is not a valid .* line, ignored.*$}
+    {^.*too (few|many) parameters for subcircuit.*$}
+    {^warning from checkvalid:.*$}
+} {
+    if {[regexp -line -nocase $pattern $scanned line]} {
+        fail "ngspice: [string trim $line] (see $log)"
+    }
+}
+if {$status} {
+    fail "ngspice failed on [file join $folder drift_tc.sp] ($message, see $log)"
+}
+set figures [dict create]
+foreach {all name value} [regexp -all -inline -line {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $output] {
+    dict set figures $name $value
+}
+foreach name {trim_code tc_ppm idd_hot_ua} {
+    if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
+        fail "ngspice printed no number for $name (see $log)"
+    }
+}
+
+puts "drift_tc: $segments segments of res_xhigh_po on $own, tc1 = $tc1"
+puts "trim_code = [expr {round([dict get $figures trim_code])}]"
+puts "tc_ppm = [dict get $figures tc_ppm]"
+puts "idd_ua = [dict get $figures idd_hot_ua]"

@@ -2,7 +2,7 @@
 
 Aroset is a sizing tool for low-power analog blocks on SKY130, written in Tcl. It turns design equations and the kit's own device data into sized xschem schematics and Magic layouts. It is being proved on betaref, an all-MOS beta-multiplier voltage reference for 3.3 V on thick-oxide devices, and later on bridgefe, a resistive-bridge front end fed from it.
 
-At present the build carries the whole of betaref (the beta-multiplier core, the op-amp loop with M5 and R1, the output copies into R2 and the VREF port, and the start-up) through schematic, layout and sign-off, sized by `aroset size`. Aroset's measuring half is built too: gm/ID, Vgs(T) and resistor tables from ngspice sweeps of the kit's combined library, Pelgrom coefficients fitted from the kit's mismatch models, and the zero-drift solve of R1/Rs. The design notes are in doc/betaref.rst and doc/aroset.rst.
+At present the build carries the whole of betaref (the beta-multiplier core, the op-amp loop with M5 and R1, the output copies into R2 and the VREF port, the start-up and a four-bit temperature trim of R1) through schematic, layout and sign-off, sized by `aroset search`, `aroset tune` and `aroset size`. Aroset's measuring half is built too: gm/ID, Vgs(T) and resistor tables from ngspice sweeps of the kit's combined library, Pelgrom coefficients fitted from the kit's mismatch models, and the zero-drift solve of R1/Rs. The design notes are in doc/betaref.rst and doc/aroset.rst.
 
 ## Commands
 
@@ -11,11 +11,11 @@ Both commands set up and run everything on a fresh machine of the project's kind
 | Command | Does |
 |---|---|
 | `make` | builds the kit tables, the mismatch fits and the solve, then betaref from the committed sizing file: schematic, netlist, layout and the guard-ring check |
-| `make test` | the views, the kit tables, the solve and the mismatch fits, the Tcl tests and `signoff run` of both blocks, then prints signoff/pending |
+| `make test` | the views, the kit tables, the solve and the mismatch fits, the Tcl tests, the sizing written again into build/sizecheck from the committed search and tune results and compared with the committed files, and `signoff run` of both blocks, then prints signoff/pending |
 
 CI runs `bash .ci/run`, which installs the Debian packages it uses and calls `make test`.
 
-Other targets: `make tables`, `make mismatch` and `make solve` run one of Aroset's steps each, `make size` rewrites designs/betaref/sizing.tcl and sizing.md from them (`JOBS=N` sets how many ngspice runs go at once; the default is the number of cores), `make views` writes the schematic, netlist and layout from the committed sizing only (every planted fault is built this way), `make ringcheck` runs the guard-ring check on the GDS of the last build, and `make headroom` prints the drain-source spans of the core stacks at the supply and temperature extremes.
+Other targets: `make tables`, `make mismatch` and `make solve` run one of Aroset's steps each, `make size` reruns the drift search on the tables, the tune on the schematic (both slow) and the sizing, and rewrites designs/betaref/search.tsv, tune.tsv, sizing.tcl, sizing.md and trim_rule.ctl (`JOBS=N` sets how many ngspice runs go at once; the default is the number of cores), `make views` writes the schematic, netlist and layout from the committed sizing only (every planted fault is built this way), `make ringcheck` runs the guard-ring check on the GDS of the last build, and `make headroom` prints the drain-source spans of the core stacks at the supply and temperature extremes.
 
 `tclsh bin/aroset solve --paper` prints the zero-drift ratio R1/Rs = 3.255 of the beta-multiplier reference paper, recomputed from the paper's own inputs, and `tclsh bin/aroset` lists every step.
 
@@ -30,7 +30,7 @@ The specifications are signoff/betaref.limits.toml and signoff/bridgefe.limits.t
 | Folder | Holds |
 |---|---|
 | aroset/, bin/ | the tool (`tclsh bin/aroset` lists its steps) |
-| designs/ | sweep_plan.tcl (what the tables and mismatch steps sweep), and for betaref design.tcl (targets and choices), sizing.tcl (every size) and sizing.md (the sizing report), the last two written by `aroset size` |
+| designs/ | sweep_plan.tcl (what the tables and mismatch steps sweep), and for betaref design.tcl (targets and choices), search.tsv and tune.tsv (written by `aroset search` and `aroset tune`), and sizing.tcl (every size), sizing.md (the sizing report) and trim_rule.ctl (the trim rule), written by `aroset size` |
 | xschem/ | the generated schematic and symbol |
 | layout/ | the Magic layout generator and the guard-ring check |
 | benches/ | ngspice decks that signoff runs |
