@@ -2,12 +2,12 @@
 * Two sweeps leave 25 C, up and down, each step starting from the one before. In narrow bands of
 * temperature ngspice can still return a state with the loop open (the top of R1 far from the gate of
 * M3) or a VREF that is no running state (outside 0.1 to 2 V, or more than 10 % from the mean of the
-* regulated steps), so every step is checked. Such a step is reached again from 27 C, where the trim
-* step found the running state and no step lies, in steps of 1 C or less, at its own temperature and
-* then 0.05, 0.1 and 0.2 C to either side (VREF moves by microvolts over that), six sweeps at most in
-* one run, so that a part with no running state ends in minutes. A step that finds no regulated state
-* is counted, and the sweep then prints 10000 ppm/C, as the start-up bench prints ten times its
-* transient for a start that never settles.
+* regulated steps), so every step is checked. Such a step is reached again by a sweep from 25 C (27 C
+* for the steps near 25 C) in steps of 0.5 C or less, at its own temperature and then 0.05, 0.1 and
+* 0.2 C to either side (VREF moves by microvolts over that), six such sweeps at most in one run, so
+* that a part with no running state ends in minutes. A step that finds no regulated state is counted,
+* and the sweep then prints 10000 ppm/C, as the start-up bench prints ten times its transient for a
+* start that never settles.
 .control
 setplot const
 let drift_temps = vector(34) * 5 - 40
@@ -25,6 +25,7 @@ let drift_last = 0
 let drift_mean = 0
 let unregulated_steps = 0
 let drift_retries = 0
+let drift_start = 25
 
 dc temp 25 125 5
 let const.drift_index = 0
@@ -64,9 +65,13 @@ while const.drift_step lt 34
   let const.drift_try = 0
   while const.done_t[const.drift_step] eq 0 and const.drift_try lt length(const.drift_nudges) and const.drift_retries lt 6
     let const.drift_temp = const.drift_temps[const.drift_step] + const.drift_nudges[const.drift_try]
-    let const.drift_points = ceil(abs(const.drift_temp - 27) + 1e-9)
-    let const.drift_by = (const.drift_temp - 27) / const.drift_points
-    dc temp 27 $&const.drift_temp $&const.drift_by
+    let const.drift_start = 25
+    if abs(const.drift_temp - 25) lt 1
+      let const.drift_start = 27
+    end
+    let const.drift_points = ceil(abs(const.drift_temp - const.drift_start) / 0.5 + 1e-9)
+    let const.drift_by = (const.drift_temp - const.drift_start) / const.drift_points
+    dc temp $&const.drift_start $&const.drift_temp $&const.drift_by
     let const.drift_last = length(v(vref)) - 1
     if abs(v(xdut.vr1)[const.drift_last] - v(xdut.vgn)[const.drift_last]) lt 0.01 and v(xdut.vrs)[const.drift_last] gt 0.05 and abs(v(vref)[const.drift_last] - const.drift_mean) lt 0.1 * const.drift_mean
       let const.vref_t[const.drift_step] = v(vref)[const.drift_last]

@@ -147,7 +147,7 @@ The startup deck holds three copies of the block: one at a constant supply, node
 Results after extraction
 ------------------------
 
-From `signoff run signoff/betaref.toml -j 6` on the final build of this landing (its spec table and values; drc, lvs, pex, lef, rebuilt and lock passed, and 3 of the 4 faults were caught):
+From `signoff run signoff/betaref.toml -j 6` on the final build of this landing (its report and run logs). drc, lvs, pex, lef, rebuilt and lock passed, and 4 of the 5 faults were caught. That run used the drift sweep before its last change (the check that VREF lies between 0.1 and 2 V, and at most six retry sweeps); the CI run of this landing runs the final one, and doc/ci_time.md gives its verdict.
 
 .. list-table::
    :header-rows: 1
@@ -156,36 +156,44 @@ From `signoff run signoff/betaref.toml -j 6` on the final build of this landing 
      - Limit
      - Measured
      - State
+   * - drift
+     - at most 100 ppm/C
+     - 59.0 to 84.4 ppm/C (worst ff_cold_high_res), trimmed
+     - met
+   * - drift_resistor_tc
+     - at most 100 ppm/C
+     - 56.8 to 73.8 ppm/C (worst ss_cold), trimmed
+     - met
    * - vref_sigma
      - at most 1 %
-     - 0.721 % over 30 samples at tt
+     - 0.763 % over 30 samples at tt, each trimmed
      - met
    * - supply_current
      - at most 5 uA
-     - 0.768 to 1.133 uA (worst ss_hot_low_res, 125 C)
+     - 0.942 to 1.423 uA (worst ss_hot_low_res, 125 C)
      - met
    * - loop_phase_margin
      - at least 45 degrees
-     - 49.6 (ff_cold_high_res) to 58.9 degrees
+     - 50.4 (ff_cold_high_res) to 64.3 degrees
      - met
    * - startup_time
      - at most 100 us
-     - 75.9 to 136.5 us (worst ss_cold, 125 C); 15 of 24 over 100 us
+     - 76.3 to 120.8 us (worst ss_cold, 125 C); 10 of 24 over 100 us
      - missed
    * - startup_current
      - at least 0.9
-     - 0.965 (ss_cold, 125 C) to 1.003
+     - 0.987 (worst) to 1.003
      - met
    * - area (stretch)
      - at most 30,000 um2
-     - 56,006 um2
+     - 52,284 um2
      - missed
-   * - drift, drift_resistor_tc, line_sensitivity, offset_sigma, noise
+   * - line_sensitivity, offset_sigma, noise
      -
      - no bench yet
      - open
 
-The loop margin, VREF and the start-up time at each corner, after extraction (VREF at the corner's own temperature and supply; start-up at -40, 27 and 125 C):
+The loop margin, VREF and the start-up time at each corner, after extraction (VREF at the corner's own temperature and supply, with the trim; start-up at -40, 27 and 125 C, at the typical code):
 
 .. list-table::
    :header-rows: 1
@@ -195,44 +203,46 @@ The loop margin, VREF and the start-up time at each corner, after extraction (VR
      - VREF (V)
      - Start-up (us)
    * - tt
-     - 55.8
-     - 0.612
-     - 75.9, 95.7, 115.1
+     - 62.0
+     - 0.591
+     - 100.5, 89.4, 101.6
    * - ss_cold
-     - 53.5
-     - 0.616
-     - 117.2, 123.7, 136.5
+     - 60.9
+     - 0.592
+     - 103.1, 113.4, 120.8
    * - ff_hot
-     - 58.7
-     - 0.609
-     - 83.5, 82.2, 102.8
+     - 64.1
+     - 0.591
+     - 84.6, 76.3, 90.6
    * - ff_hot_low_supply
-     - 58.9
-     - 0.608
-     - 90.6, 96.1, 109.0
+     - 64.3
+     - 0.588
+     - 76.9, 87.6, 95.8
    * - ss_hot_low_res
-     - 58.0
-     - 0.628
-     - 102.8, 106.7, 117.3
+     - 63.4
+     - 0.610
+     - 86.8, 97.5, 102.9
    * - ff_cold_high_res
-     - 49.6
-     - 0.597
-     - 112.7, 102.7, 126.2
+     - 50.4
+     - 0.574
+     - 115.1, 85.1, 100.0
    * - sf
-     - 56.2
-     - 0.590
-     - 78.9, 100.2, 118.0
+     - 62.4
+     - 0.564
+     - 102.3, 93.5, 105.6
    * - fs
-     - 55.3
-     - 0.634
-     - 77.2, 93.5, 113.4
+     - 61.6
+     - 0.618
+     - 99.6, 84.9, 97.2
 
-The supply current at 3.3 V runs from 0.768 uA (ff_cold_high_res, -40 C) to 1.133 uA (ss_hot_low_res, 125 C), and at tt from 0.877 uA at -40 C to 0.958 uA at 125 C. VREF is recorded by the stretch row vref of signoff/betaref.toml. Once the reference runs, the start-up carries the two pull-up currents, at most 89 nA at ff, -40 C, 3.6 V and 20 nA at ss, 125 C, 2.7 V (an operating point of the schematic, not kept). The kick device MK3 leaks 15 pA into vgp at ff, 125 C, 3.6 V, 0.012 % of I1.
+The supply current at 3.3 V runs from 0.942 uA (ff_cold_high_res, -40 C) to 1.423 uA (ss_hot_low_res, 125 C), and at tt from 1.094 uA at -40 C to 1.186 uA at 125 C. The op bench trims the part first, so the code follows the supply: ff_hot takes code 13 at its own 3.6 V and 12 at 3.3 V. VREF is recorded by the stretch row vref of signoff/betaref.toml.
+
+The startup deck needed the same 1e14 Ohm shunt as the drift deck. Without it the start at ss_hot_low_res, -40 C ran for over 17 minutes, and the start at 27 C ended with the supply at 351 uA in a state that the same deck with the shunt does not reach (it settles in 97.5 us). The other 22 starts moved by at most 2.2 us (ff_cold_high_res, -40 C).
 
 Start-up
 --------
 
-The start-up row is missed after extraction, by up to 37 %, but every start now settles inside the transient and startup_current is met. The first start-up of this block (attempts 1 to 5 below) settled nowhere within 200 us after extraction, and its startup_current was 0.503 at worst. The present one (attempt 6) is the circuit of section Circuit. Its three changes are a sense that a fast ramp sets, a capacitor to VDD, and a pull-down of vout that releases on vr1. The extracted figures above are from its final build. On the schematic (a `signoff sim ... startup --schematic` run of a copy at the final sizing but with four Mrn units and stacks of forty, not kept), it settled in 67 to 111 us.
+The start-up row is missed after extraction, by up to 21 % (it was 37 % before the drift study changed the core), but every start settles inside the transient and startup_current is met. The first start-up of this block (attempts 1 to 5 below) settled nowhere within 200 us after extraction, and its startup_current was 0.503 at worst. The present one (attempt 6) is the circuit of section Circuit. Its three changes are a sense that a fast ramp sets, a capacitor to VDD, and a pull-down of vout that releases on vr1. The extracted figures above are from the final build of this landing, with the core of the drift study, which carries more current in I1 and I2. The attempts below were made on the former core (M3 10/10 um, Rs 13 segments). On the schematic (a `signoff sim ... startup --schematic` run of a copy at the final sizing but with four Mrn units and stacks of forty, not kept), it settled in 67 to 111 us.
 
 What holds it back, from waveforms of the extracted netlist (startup decks of the sign-off runs, rerun with 0.5 us steps and the nets written out; not kept):
 
@@ -277,7 +287,7 @@ Both drift rows are met after extraction at every corner, with the trim applied:
 **Benches.** benches/drift.sp sets the trim (next paragraph), then sweeps from 25 C up to 125 C and down to -40 C in 5 C steps, each step continuing from the one before, and takes the box method over the 34 steps. A few things in it are there because ngspice needed them:
 
 * A 1e14 Ohm shunt from every node (`.options rshunt`, 10 fA at 1 V). Without it Newton failed at most steps, and the gmin stepping that followed either overflowed the kit's resistor expression ("out of range for ^") or returned a state with the loop open. We saw that at 75.00 C at ff_hot, but not at 74.75 or 75.25 C.
-* Every step is checked. The loop must be in regulation (vr1 within 10 mV of vgn), the core must run (vrs over 50 mV), and VREF must lie between 0.1 and 2 V and within 10 % of the mean of the regulated steps. A step that fails is reached again from 27 C in steps of 1 C or less, at its own temperature and then 0.05, 0.1 and 0.2 C to either side, six such sweeps at most in a run. A sweep left with an unregulated step prints 10000 ppm/C, as the start-up bench prints ten times its transient for a start that never settles.
+* Every step is checked. The loop must be in regulation (vr1 within 10 mV of vgn), the core must run (vrs over 50 mV), and VREF must lie between 0.1 and 2 V and within 10 % of the mean of the regulated steps. A step that fails is reached again by a sweep from 25 C (27 C for the steps near 25 C) in steps of 0.5 C or less, at its own temperature and then 0.05, 0.1 and 0.2 C to either side, six such sweeps at most in a run. With the coefficient applied, Newton falls back on gmin stepping at almost every step, so one such sweep can take a minute or two. A sweep left with an unregulated step prints 10000 ppm/C, as the start-up bench prints ten times its transient for a start that never settles.
 * The checks on VREF came from two runs. In a tune run at ff_hot_low_supply with the stated coefficient, the downward sweep stayed on a branch with the loop regulated but VREF at 0.28 V from 10 C down to 0 C. In a test run on the schematic at tt, one step at 30 C returned VREF = -1066 V with the loop regulated. The tune itself ran before these two checks and the limit of six sweeps were added.
 
 benches/drift_tc.tcl is a command bench. It finds the model file that the corner's header loads, copies the subcircuit sky130_fd_pr__res_xhigh_po under its own name, and multiplies the body's resistance by (1 + tc1 (T - tnom) + tc2 (T - tnom)^2). tc1, tc2 and tnom come from the `.model resbody` line, and tc1 stays the kit's expression of the sheet resistance, so ngspice evaluates it at the corner's res. It then points every segment of a copy of the extracted netlist at the copy and runs the body of benches/drift.sp. It lets pass only one ngspice error, the overflow inside dynamic gmin stepping that ngspice recovers from with true gmin stepping, because every step it keeps is checked as above. tests/drift_tc.test compares one segment with the hand values at -40 and 125 C, at res high (tc1 = -2.62e-3) and res low (-2.32e-3). It also checks the bench's refusals (no segment, no tc1, no TRIM port).
@@ -289,7 +299,7 @@ benches/drift_tc.tcl is a command bench. It finds the model file that the corner
 * TRIM[1]: two segments in parallel
 * TRIM[0]: four segments in parallel
 
-A high bit shorts its section. One code step is a quarter of a segment, 0.66 % of R1 at R1's 36 segments, and the span of 3.75 segments is +-4.9 %. The switches sit where R1's foot is within 0.1 V of VSS, so their gates see the full supply when on. Off, they see under 0.1 V across them.
+A high bit shorts its section. One code step is a quarter of a segment, 0.66 % of R1 at R1's 36 segments, and the span of 3.75 segments is +-4.9 %. The switches sit where R1's foot is within 0.1 V of VSS, so their gates see the full supply when on. Off, they see under 0.1 V across them. A switch that is on is a fully-on nfet_g5v0d10v5 in R1's path, which the kit gives negative thermal noise, so the noise bench of the accuracy work must allow for it.
 
 **Trim rule.** The rule is in designs/betaref/trim_rule.ctl, written by `aroset size` from the tune. benches/trim_step.ctl applies it in drift.sp and op.sp, and benches/trim_pick.ctl is the pick:
 
@@ -413,5 +423,8 @@ Faults
    * - startup_removed
      - the start-up left out of schematic and layout
      - open: startup_time is missed without it
+   * - beta_cut
+     - M4 from 24 to 8 units in the sizing file, the resistors unchanged, built by `make views`
+     - spec:drift: 552 to 602 ppm/C at seven corners, and 10000 ppm/C (a step with no regulated state) at ff_cold_high_res
 
 In the CI run of this landing, signoff ran startup_time on the startup_removed copy, and all 24 runs gave no value. ngspice reported "IC on non-existent node - xzero.vsu, ignored" (and the same for vsc), because the deck's .ic forces the start-up's sense nodes low and the fault removes those nets. The deck's own check of the forced state reads only vrs, vgp and vout, which exist in both circuits. Whether signoff counts a run without a value as the fault caught is open until startup_time is met without the fault; the deck may then have to force the sense nodes in another way.
