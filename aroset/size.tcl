@@ -5,7 +5,6 @@ namespace eval aroset::size {
     variable degeneration_choices {5 10 15 20 25 30 35 40}
     variable pair_unit_choices {1 2 3 4}
     variable cap_unit_limit 16
-    variable ratio_tolerance 0.01
     variable gm_step 0.01
     variable boltzmann_over_q 8.617333e-5
 }
@@ -25,31 +24,6 @@ proc aroset::size::limit_corners {path} {
         aroset::fail "$path: no \[\[corner\]\]"
     }
     return $corners
-}
-
-# Whole segment counts {Rs R1} for RATIO, with Rs at least RS_MIN and R1 at most R1_MAX: the most R1
-# segments within 1 % of the ratio, or else the nearest counts. Many segments match better and keep Rs,
-# and with it M3's density, from jumping between nearly equal ratios from one solve to the next.
-proc aroset::size::segments_for {ratio rs_min r1_max} {
-    variable ratio_tolerance
-    set best ""
-    for {set r1 $r1_max} {$r1 >= 1} {incr r1 -1} {
-        set rs [expr {int(round($r1 / double($ratio)))}]
-        if {$rs < $rs_min} {
-            continue
-        }
-        set error [expr {abs(double($r1) / $rs / $ratio - 1)}]
-        if {$error <= $ratio_tolerance} {
-            return [list $rs $r1]
-        }
-        if {$best eq "" || $error < [lindex $best 2] - 1e-12} {
-            set best [list $rs $r1 $error]
-        }
-    }
-    if {$best eq ""} {
-        aroset::fail "no whole segments for R1/Rs = $ratio with Rs of $rs_min or more and R1 of $r1_max or fewer"
-    }
-    return [lrange $best 0 1]
 }
 
 proc aroset::size::check_counts {rs r1 rs_min r1_max} {

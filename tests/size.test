@@ -27,14 +27,6 @@ proc write {name text} {
 }
 
 # segment counts
-test size-segments-nearest {the counts nearest to the solved ratio within the limits} -body {
-    aroset::size::segments_for 4.0545 5 50
-} -result {12 49}
-
-test size-segments-low-ratio {a small ratio still keeps Rs at 5 or more} -body {
-    lindex [aroset::size::segments_for 1.02 5 50] 0
-} -match regexp -result {^([5-9]|[1-4][0-9])$}
-
 test size-rs-four {Rs of 4 segments is refused} -body {
     aroset::size::check_counts 4 20 5 50
 } -returnCodes error -match glob -result {Rs of 4 segments is refused*}
@@ -46,10 +38,6 @@ test size-r1-fifty-one {R1 of 51 segments is refused} -body {
 test size-counts-at-limits {Rs of 5 and R1 of 50 are taken} -body {
     aroset::size::check_counts 5 50 5 50
 } -result {}
-
-test size-no-counts {a ratio that no counts reach fails} -body {
-    aroset::size::segments_for 20 5 50
-} -returnCodes error -match glob -result {no whole segments*}
 
 # limits corners
 test size-corners {the eight corners of the limits file with their temperature and supply} -body {
