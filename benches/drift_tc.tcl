@@ -4,66 +4,16 @@
 #   -flat         the coefficient set to zero, for comparing with benches/drift.sp
 #   -subcircuits  print the resistor copies for the header and stop
 
+set bench drift_tc
 set cell betaref
 set device sky130_fd_pr__res_xhigh_po
 set own drift_tc_res_xhigh_po
 set body_model resbody
 set deck_path [file join [file dirname [file normalize [info script]]] drift.sp]
 
-proc fail {message} {
-    puts stderr "drift_tc: $message"
-    exit 1
-}
-
-proc read_text {path} {
-    if {[catch {open $path} channel]} {
-        fail "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    if {[catch {open $path w} channel]} {
-        fail "cannot write $path"
-    }
-    puts -nonewline $channel $text
-    close $channel
-}
+source [file join [file dirname [file normalize [info script]]] command_bench.tcl]
 
 # netlist reading
-
-# Lines with continuations joined and comments dropped
-proc logical_lines {text} {
-    set lines {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {[llength $lines]} {
-                lset lines end "[lindex $lines end] [string trimleft [string range $line 1 end]]"
-            }
-            continue
-        }
-        lappend lines $line
-    }
-    return $lines
-}
-
-# A device line split into {name nodes model rest}; REST keeps the parameters as written
-proc device {line} {
-    set positional $line
-    set rest ""
-    if {[regexp -indices {\s[A-Za-z_][A-Za-z0-9_]*\s*=} $line at]} {
-        set positional [string range $line 0 [lindex $at 0]]
-        set rest [string trim [string range $line [lindex $at 0] end]]
-    }
-    set words [regexp -all -inline {\S+} $positional]
-    return [list [lindex $words 0] [lrange $words 1 end-1] [lindex $words end] $rest]
-}
 
 proc subckt_ports {lines name} {
     foreach line $lines {
@@ -314,21 +264,14 @@ if {[llength $arguments] > 1} {
     fail "usage: tclsh benches/drift_tc.tcl ?-flat? ?-subcircuits? ?NETLIST?"
 }
 
-set vdd [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : 3.3}]
-if {![string is double -strict $vdd]} {
-    fail "SIGNOFF_VDD is \"$vdd\", not a number"
-}
-if {[info exists env(SIGNOFF_HEADER)] && $env(SIGNOFF_HEADER) ne ""} {
-    set header_path [file normalize $env(SIGNOFF_HEADER)]
-    set header ".include $header_path"
+set options [supply_and_header]
+dict with options {}
+if {$header_path ne ""} {
     set header_lines [split [read_text $header_path] \n]
     set header_folder [file dirname $header_path]
-} elseif {[info exists env(PDK_ROOT)]} {
-    set header ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27"
+} else {
     set header_lines [split $header \n]
     set header_folder [pwd]
-} else {
-    fail "neither SIGNOFF_HEADER nor PDK_ROOT is set"
 }
 
 # resistor copies
@@ -350,19 +293,8 @@ if {$subcircuits_only} {
     exit 0
 }
 
-if {[llength $arguments]} {
-    set netlist [file normalize [lindex $arguments 0]]
-} elseif {[info exists env(SIGNOFF_NETLIST)]} {
-    set netlist [file normalize $env(SIGNOFF_NETLIST)]
-} else {
-    fail "no netlist: give a path or set SIGNOFF_NETLIST"
-}
-if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
-    set folder $env(SIGNOFF_DIR)
-} else {
-    set folder [file join [pwd] build drift_tc [file rootname [file tail $netlist]]]
-}
-file mkdir $folder
+set options [netlist_and_folder $arguments]
+dict with options {}
 
 # ports that the deck drives
 
@@ -424,77 +356,28 @@ write_text [file join $folder segments_tc.spice] "* $netlist with every res_xhig
 
 # the deck
 
-set body [lrange [split [string trimright $deck_text] \n] 1 end]
-if {[regexp -nocase {^\.end$} [string trim [lindex $body end]]]} {
-    set body [lrange $body 0 end-1]
-}
-set edited {}
-set vdd_lines 0
-foreach line $body {
-    if {[regexp -nocase {^(\s*\.inc(?:lude)?\s+)(\S+)(.*)$} $line -> start path end]} {
-        set path [unquote $path]
-        if {[file pathtype $path] ne "absolute"} {
-            set line "$start[file join [file dirname $deck_path] $path]$end"
-        }
-    } elseif {[regexp -nocase {^\s*\.param\s+vdd\s*=\s*\S+\s*$} $line]} {
-        set line ".param vdd=$vdd"
-        incr vdd_lines
-    }
-    lappend edited $line
-}
-if {$vdd_lines != 1} {
-    fail "$deck_path holds $vdd_lines lines .param vdd=..., not one"
-}
 write_text [file join $folder drift_tc.sp] [join [list \
     "* betaref drift with the stated coefficient of res_xhigh_po on every segment" \
     $header \
     ".include res_xhigh_po_tc.spice" \
     ".include segments_tc.spice" \
-    {*}$edited \
+    {*}[deck_body $deck_path $vdd] \
     ".end"] \n]\n
 write_text [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 # run and figures
 
-set log [file join $folder drift_tc.log]
-file delete $log
-set status [catch {exec sh -c {cd "$1" && exec ngspice -b drift_tc.sp >drift_tc.log 2>&1} sh $folder} message]
-set output [expr {[file exists $log] ? [read_text $log] : ""}]
-
-# ngspice names the line of a parse error first and the error itself two lines further on
-regsub -all -line {^Error on line (\d+).*\n.*\n\s*(.*)$} $output {\2 (deck line \1)} scanned
-
 # Inside dynamic gmin stepping the kit's voltage term of a segment can overflow; ngspice then drops that
 # attempt and true gmin stepping converges. Only that sequence is let pass, and the sweep checks every
 # step it keeps for a regulated loop.
-regsub -all {\nError: [^\n]* out of range for \^\n\s+in line [^\n]*\n\s*\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\n} \
-    $scanned "\nNote: gmin stepping recovered from an overflow\n" scanned
-foreach pattern {
-    {^\s*(error|fatal)\M.*$}
-    {^.*simulation\(s\) aborted.*$}
-    {^.*undefined parameter.*$}
-    {^.*unable to open.*$}
-    {^.*no such command.*$}
-    {^.*is not a valid .* line, ignored.*$}
-    {^.*too (few|many) parameters for subcircuit.*$}
-    {^warning from checkvalid:.*$}
-} {
-    if {[regexp -line -nocase $pattern $scanned line]} {
-        fail "ngspice: [string trim $line] (see $log)"
-    }
+proc gmin_recovered {text} {
+    regsub -all {\nError: [^\n]* out of range for \^\n\s+in line [^\n]*\n\s*\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\n} \
+        $text "\nNote: gmin stepping recovered from an overflow\n" text
+    return $text
 }
-if {$status} {
-    fail "ngspice failed on [file join $folder drift_tc.sp] ($message, see $log)"
-}
-set figures [dict create]
-foreach {all name value} [regexp -all -inline -line {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $output] {
-    dict set figures $name $value
-}
-foreach name {trim_code tc_ppm idd_hot_ua} {
-    if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
-        fail "ngspice printed no number for $name (see $log)"
-    }
-}
+
+set output [run_ngspice $folder drift_tc.sp drift_tc.log gmin_recovered]
+set figures [printed_figures $output {trim_code tc_ppm idd_hot_ua} [file join $folder drift_tc.log]]
 
 puts "drift_tc: $segments segments of res_xhigh_po on $own, tc1 = $tc1"
 puts "trim_code = [expr {round([dict get $figures trim_code])}]"

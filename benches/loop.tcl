@@ -2,57 +2,12 @@
 # CTAT loop phase margin, from a Tian probe between the op-amp output vout and the gates it drives
 # usage: tclsh benches/loop.tcl ?NETLIST?  (tt, 27 C and 3.3 V where SIGNOFF_HEADER and SIGNOFF_VDD are unset)
 
+set bench loop
 set cell betaref
 set driver vout
 set gates vout_gates
 
-proc fail {message} {
-    puts stderr "loop: $message"
-    exit 1
-}
-
-# netlist reading
-
-proc read_text {path} {
-    if {[catch {open $path} channel]} {
-        fail "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Lines with continuations joined and comments dropped
-proc logical_lines {text} {
-    set lines {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {[llength $lines]} {
-                lset lines end "[lindex $lines end] [string trimleft [string range $line 1 end]]"
-            }
-            continue
-        }
-        lappend lines $line
-    }
-    return $lines
-}
-
-# A device line split into {name nodes model rest}: the words before the first KEY=VALUE are the
-# name, the nodes and the model, and REST keeps the parameters as written (they may hold spaces).
-proc device {line} {
-    set positional $line
-    set rest ""
-    if {[regexp -indices {\s[A-Za-z_][A-Za-z0-9_]*\s*=} $line at]} {
-        set positional [string range $line 0 [lindex $at 0]]
-        set rest [string trim [string range $line [lindex $at 0] end]]
-    }
-    set words [regexp -all -inline {\S+} $positional]
-    return [list [lindex $words 0] [lrange $words 1 end-1] [lindex $words end] $rest]
-}
+source [file join [file dirname [file normalize [info script]]] command_bench.tcl]
 
 proc lsequence {count} {
     set result {}
@@ -177,30 +132,8 @@ proc break_loop {circuits cell driver gates} {
 
 # settings
 
-if {[llength $argv]} {
-    set netlist [file normalize [lindex $argv 0]]
-} elseif {[info exists env(SIGNOFF_NETLIST)]} {
-    set netlist [file normalize $env(SIGNOFF_NETLIST)]
-} else {
-    fail "no netlist: give a path or set SIGNOFF_NETLIST"
-}
-set vdd [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : 3.3}]
-if {![string is double -strict $vdd]} {
-    fail "SIGNOFF_VDD is \"$vdd\", not a number"
-}
-if {[info exists env(SIGNOFF_HEADER)] && $env(SIGNOFF_HEADER) ne ""} {
-    set header ".include [file normalize $env(SIGNOFF_HEADER)]"
-} elseif {[info exists env(PDK_ROOT)]} {
-    set header ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27"
-} else {
-    fail "neither SIGNOFF_HEADER nor PDK_ROOT is set"
-}
-if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
-    set folder $env(SIGNOFF_DIR)
-} else {
-    set folder [file join [pwd] build loop [file rootname [file tail $netlist]]]
-}
-file mkdir $folder
+set options [settings $argv]
+dict with options {}
 
 # typical trim code
 
@@ -247,10 +180,7 @@ foreach line $lines {
     }
     lappend copy $line
 }
-set channel [open [file join $folder probed.spice] w]
-puts $channel "* $netlist with a Tian probe between $driver and $gates"
-puts $channel [join $copy \n]
-close $channel
+write_text [file join $folder probed.spice] "* $netlist with a Tian probe between $driver and $gates\n[join $copy \n]\n"
 
 # the deck
 
@@ -300,9 +230,7 @@ print dc_gain_db phase_margin_deg unity_gain_khz
 .endc
 .end
 }]
-set channel [open [file join $folder loop.sp] w]
-puts -nonewline $channel $deck
-close $channel
+write_text [file join $folder loop.sp] $deck
 set spiceinit [file join $folder .spiceinit]
 if {![file exists $spiceinit] || ![regexp {num_threads} [read_text $spiceinit]]} {
     set channel [open $spiceinit a]
@@ -312,22 +240,8 @@ if {![file exists $spiceinit] || ![regexp {num_threads} [read_text $spiceinit]]}
 
 # run and figures
 
-if {[catch {exec sh -c {cd "$1" && exec ngspice -b loop.sp >loop.log 2>&1} sh $folder} message]} {
-    fail "ngspice failed on [file join $folder loop.sp] ($message)"
-}
-set output [read_text [file join $folder loop.log]]
-if {[regexp -line -nocase {^\s*(error|fatal).*$} $output line]} {
-    fail "ngspice: [string trim $line] (see [file join $folder loop.log])"
-}
-set figures [dict create]
-foreach {all name value} [regexp -all -inline -line {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $output] {
-    dict set figures $name $value
-}
-foreach name {running_vrs_mv dc_gain_db phase_margin_deg unity_gain_khz} {
-    if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
-        fail "ngspice printed no number for $name (see [file join $folder loop.log])"
-    }
-}
+set output [run_ngspice $folder loop.sp loop.log]
+set figures [printed_figures $output {running_vrs_mv dc_gain_db phase_margin_deg unity_gain_khz} [file join $folder loop.log]]
 
 # A block left at zero current has no loop to measure, so its margin would mean nothing.
 if {abs([dict get $figures running_vrs_mv]) < 20} {
