@@ -100,6 +100,161 @@ proc aroset::size::budget {terms} {
     return [dict create total [expr {sqrt($total)}] shares $shares]
 }
 
+# Input-referred offset of the op-amp from {NAME {model M area A weight W} ...} and the mismatch fits:
+# {total V shares {NAME FRACTION ...} largest NAME}, each part weight sqrt(2) a_fit / sqrt(area)
+proc aroset::size::offset_budget {terms fits} {
+    if {[catch {dict size $terms} count] || !$count} {
+        aroset::fail "offset budget: no terms"
+    }
+    set parts {}
+    set total 0.0
+    dict for {name term} $terms {
+        if {[catch {dict size $term}] || ![dict exists $term model]} {
+            aroset::fail "offset budget: $name names no model"
+        }
+        set model [dict get $term model]
+        foreach key {area weight} {
+            if {![dict exists $term $key] || ![aroset::is_number [dict get $term $key]] || [dict get $term $key] <= 0} {
+                aroset::fail "offset budget: $name has no $key above zero"
+            }
+        }
+        if {![dict exists $fits $model a_fit]} {
+            aroset::fail "offset budget: $name is a $model, which has no mismatch coefficient"
+        }
+        set sigma [expr {[dict get $term weight] * sqrt(2) * [dict get $fits $model a_fit] / sqrt([dict get $term area])}]
+        dict set parts $name [expr {$sigma * $sigma}]
+        set total [expr {$total + $sigma * $sigma}]
+    }
+    set shares [dict map {name part} $parts {expr {$part / $total}}]
+    return [dict create total [expr {sqrt($total)}] shares $shares largest [lindex [aroset::solve::worst $shares] 0]]
+}
+
+# Line sensitivity of VREF from {NAME SENSITIVITY ...}, signed and per volt:
+# {total T shares {NAME FRACTION ...} largest NAME}, the shares of the summed magnitudes
+proc aroset::size::line_budget {terms} {
+    if {[catch {dict size $terms} count]} {
+        aroset::fail "line budget: the terms are not NAME SENSITIVITY pairs: $terms"
+    }
+    if {!$count} {
+        aroset::fail "line budget: no terms"
+    }
+    set total 0.0
+    set magnitude 0.0
+    dict for {name sensitivity} $terms {
+        if {![aroset::is_number $sensitivity]} {
+            aroset::fail "line budget: $name has no number for its sensitivity: \"$sensitivity\""
+        }
+        set total [expr {$total + $sensitivity}]
+        set magnitude [expr {$magnitude + abs($sensitivity)}]
+    }
+    if {$magnitude <= 0} {
+        aroset::fail "line budget: no contribution"
+    }
+    set shares [dict map {name sensitivity} $terms {expr {abs($sensitivity) / $magnitude}}]
+    return [dict create total $total shares $shares largest [lindex [aroset::solve::worst $shares] 0]]
+}
+
+# A line estimate must lie below the aim in magnitude; both per volt
+proc aroset::size::check_line {corner estimate largest aim} {
+    if {abs($estimate) >= $aim} {
+        aroset::fail [format "line sensitivity at %s: the estimate of %+.4f %%/V is not below the aim of %.4f %%/V (largest contributor %s)" \
+            $corner [expr {$estimate * 100}] [expr {$aim * 100}] $largest]
+    }
+}
+
+# Signed sensitivities of VREF to the supply (per volt) at one corner, from the loop V(Rs) = Vgs3 - Vgs4:
+# {terms {NAME S ...} figures {...}}
+proc aroset::size::line_terms {tables choices bias op beta d1 d5 process where} {
+    set nunit [dict get $choices nunit]
+    set punit [dict get $choices punit]
+    foreach key {i1 i2 vgs3 vrs temp segment_ohms} {
+        set $key [dict get $bias $key]
+    }
+
+    # core: M4's drain follows the supply
+    set nmodel [dict get $nunit model]
+    set g3 [aroset::tables::sweep_value_at $tables $nmodel $process $temp [dict get $nunit l] $vgs3 \
+        [expr {$i1 / [dict get $nunit w]}] gm_id_per_v]
+    set span4 [expr {[figure $op v_one_${d1}_a $where] - $vrs}]
+    set density4 [expr {$i1 / ($beta * [dict get $nunit w])}]
+    set g4 [aroset::tables::sweep_value_at $tables $nmodel $process $temp [dict get $nunit l] $span4 $density4 gm_id_per_v]
+    set k4 [aroset::tables::gds_id_at $tables $nmodel $process $temp [dict get $nunit l] $span4 $density4]
+
+    # M4's source rises with I1 and its body stays on VSS, so gmbs/gm of M4 adds to V(Rs) in the loop
+    set body [expr {[figure $op gmbs_m4 $where] / [figure $op gm_m4 $where]}]
+    set loop [expr {$vrs * (1 + $body) - 1 / $g3 + 1 / $g4}]
+    if {$loop <= 0} {
+        aroset::fail [format "%s: the core loop has no gain against the supply (V(Rs) %.4f V, 1/(gm/ID) %.4f V for M3 and %.4f V for M4)" \
+            $where $vrs [expr {1 / $g3}] [expr {1 / $g4}]]
+    }
+    set core [expr {$k4 / $g4 / $loop}]
+
+    # cascoded copies: the cascode's span follows the supply, the main device's only through the cascode
+    set figures [dict create g3 $g3 g4 $g4 k4 $k4 span4 $span4 body $body loop $loop core $core]
+    set pmodel [dict get $punit model]
+    foreach {copy cell current segments} [list m1 one $i1 $d1 mp one $i1 $d1 m5 two $i2 $d5 mc two $i2 $d5] {
+        set span [expr {[figure $op s_${cell}_${segments}_a $where] - [figure $op vcs_$copy $where]}]
+        set main [aroset::tables::gds_id_at $tables $pmodel $process $temp [dict get $punit l] $span [expr {$current / [dict get $punit w]}]]
+        set degeneration [expr {1 - [cell_gm $op $cell $segments $current] * $current * $segments * $segment_ohms}]
+        set cascode [expr {[figure $op gds_cs_$copy $where] / [figure $op gm_cs_$copy $where]}]
+        dict set figures $copy [dict create span $span main $main degeneration $degeneration cascode $cascode \
+            sensitivity [expr {$main * $degeneration * $cascode}]]
+    }
+    set a1 [dict get $figures m1 sensitivity]
+
+    # VREF = R2 (Ip + Ic); I2 = Vgs3 / R1 moves with M3's current through Vgs3. M5 sets I2 through the
+    # loop, so the op-amp takes its rise back and Mc keeps only the difference.
+    set f1 [expr {$i1 / ($i1 + $i2)}]
+    set f2 [expr {1 - $f1}]
+    set through_vgs3 [expr {$f2 / ($g3 * $vgs3)}]
+    set terms [dict create \
+        M4 [expr {($f1 + $through_vgs3) * $core}] \
+        M1/M2 [expr {($f1 + $through_vgs3) * $a1 / ($g3 * $loop) + $through_vgs3 * $a1}] \
+        Mp/M2 [expr {$f1 * [dict get $figures mp sensitivity]}] \
+        Mc/M5 [expr {$f2 * ([dict get $figures mc sensitivity] - [dict get $figures m5 sensitivity])}]]
+    return [dict create terms $terms figures $figures]
+}
+
+# The max of the [[spec]] row NAME of a limits file, with the unit it must have
+proc aroset::size::limit_max {path name unit} {
+    if {![file isfile $path]} {
+        aroset::fail "$path: no such limits file"
+    }
+    set row ""
+    set number 0
+    set lines [split [aroset::read_text $path] \n]
+    lappend lines {[end]}
+    foreach line $lines {
+        incr number
+        set line [string trim [regsub {\s#.*$|^#.*$} $line ""]]
+        if {[string match {\[*} $line]} {
+            if {$row ne "" && [dict exists $row name] && [dict get $row name] eq $name} {
+                break
+            }
+            set row [expr {$line eq {[[spec]]} ? [dict create line $number] : ""}]
+        } elseif {$row ne "" && [regexp {^(name|unit)\s*=\s*"([^"]*)"$} $line -> key value]} {
+            dict set row $key $value
+        } elseif {$row ne "" && [regexp {^max\s*=\s*(\S+)$} $line -> value]} {
+            if {![aroset::is_number $value]} {
+                aroset::fail "$path:$number: max is not a number: $value"
+            }
+            dict set row max $value
+        }
+    }
+    if {$row eq "" || ![dict exists $row name] || [dict get $row name] ne $name} {
+        aroset::fail "$path: no \[\[spec\]\] row $name"
+    }
+    foreach key {max unit} {
+        if {![dict exists $row $key]} {
+            aroset::fail "$path:[dict get $row line]: the row $name has no $key"
+        }
+    }
+    if {[dict get $row unit] ne $unit} {
+        aroset::fail "$path:[dict get $row line]: the row $name is in [dict get $row unit], not $unit"
+    }
+    return [dict get $row max]
+}
+
 # Range checks of one corner; returns the failed bounds as text, empty when all hold
 proc aroset::size::range_failures {corner figures} {
     set failures {}
@@ -204,6 +359,20 @@ proc aroset::size::device_deck {kit corner bias choices} {
             "I_c_$cell c_$cell 0 $current"
         lappend printed "vc_$cell = v(c_$cell)" "vdsat_c_$cell = @m.xc_$cell.m$cmodel\[vdsat\]"
     }
+
+    # each copy's cascode at its current, its gate on vcp and its drain at VREF or Vgs3 as in the block
+    foreach {copy current drain} {m1 i1 vgs3 mp i1 vref m5 i2 vgs3 mc i2 vref} {
+        lappend lines "XCS_$copy cd_$copy vcp cs_$copy vdd $cmodel W=[dict get $cascode w] L=[dict get $cascode l] nf=1" \
+            "I_cs_$copy vdd cs_$copy [dict get $bias $current]" "Vcd_$copy cd_$copy 0 [dict get $bias $drain]"
+        lappend printed "vcs_$copy = v(cs_$copy)" "gm_cs_$copy = @m.xcs_$copy.m$cmodel\[gm\]" "gds_cs_$copy = @m.xcs_$copy.m$cmodel\[gds\]"
+    }
+
+    # one M4 unit at its current with its source on V(Rs), for its body effect
+    set nunit [dict get $choices nunit]
+    set nmodel sky130_fd_pr__[dict get $nunit model]
+    lappend lines "XN4 n4 n4 s4 0 $nmodel W=[dict get $nunit w] L=[dict get $nunit l] nf=1" \
+        "Vs4 s4 0 [dict get $bias vrs]" "I_n4 vdd n4 [dict get $bias m4_unit_current]"
+    lappend printed "gm_m4 = @m.xn4.m$nmodel\[gm\]" "gmbs_m4 = @m.xn4.m$nmodel\[gmbs\]"
     set mbp [dict get $choices Mbp]
     lappend lines {*}[series rb [dict get $choices Rb] vdd vrb "@NAME @UPPER @LOWER 0 $rmodel L=$rlength"] \
         "XMBP vcp vcp vrb vdd sky130_fd_pr__[dict get $mbp model] W=[dict get $mbp w] L=[dict get $mbp l] nf=1" \
@@ -492,7 +661,7 @@ proc aroset::size::size {block options} {
         set i2 [expr {$vgs3 / ($r1 * $segment_ohms)}]
         set side [expr {$i2 * [dict get $choices Mt] / [dict get $choices Mtd] / 2.0}]
         dict set bias $name [dict create i1 $i1 i2 $i2 vgs3 $vgs3 vrs [dict get $pair vrs] segment_ohms $segment_ohms \
-            ibias [expr {$mbn * $i1}] side $side vdd $vdd temp $temp]
+            ibias [expr {$mbn * $i1}] side $side vdd $vdd temp $temp m4_unit_current [expr {$i1 / $beta}] vref $vref_target]
     }
 
     # device operating points
@@ -553,6 +722,10 @@ proc aroset::size::size {block options} {
         aroset::fail "no pair candidate meets an offset of [format %.3g [expr {$aim * 1e3}]] mV with [expr {$pair_share_min * 100}] % in the pair and a tail of 4 VT at ss_cold"
     }
     lassign $pair_choice pair_index pair_units pair offset_estimate
+    set offset_split [offset_budget [dict create \
+        pair [dict create model [dict get $pair model] area [expr {[dict get $pair w] * [dict get $pair l] * $pair_units}] weight 1] \
+        load [dict create model [dict get $load model] area $load_area \
+            weight [expr {$gm_load / ($pair_units * [figure $tt gm_pair_${pair_index}_$pair_units tt])}]]] $fits]
     set quarter [offset [dict get $fits [dict get $pair model] a_fit] \
         [expr {[dict get $pair w] * [dict get $pair l] * $pair_units / 4.0}] $a_p $load_area \
         [expr {$gm_load / ($pair_units * [figure $tt gm_pair_${pair_index}_$pair_units tt])}]]
@@ -610,6 +783,17 @@ proc aroset::size::size {block options} {
     set d1 [dict get $best d1]
     set d5 [dict get $best d5]
 
+    # line sensitivity at every corner, below half the limit
+    set line_aim [expr {[limit_max [dict get $options --limits] line_sensitivity %/V] / 100.0 / 2}]
+    set line {}
+    foreach corner $corners {
+        lassign $corner name process
+        set estimate [line_terms $tables $choices [dict get $bias $name] [dict get $ops $name] $beta $d1 $d5 $process $name]
+        set budget [line_budget [dict get $estimate terms]]
+        check_line $name [dict get $budget total] [dict get $budget largest] $line_aim
+        dict set line $name [dict merge $estimate $budget]
+    }
+
     # compensation: the fewest capacitor units with the aimed margin at every corner
     set cap_units ""
     set margins {}
@@ -651,7 +835,8 @@ proc aroset::size::size {block options} {
 
     return [dict create choices $choices rs $rs r1 $r1 r2 $r2 ratio $ratio ratio_drift $ratio_drift solved_rs $solved_rs \
         search $search trim $trim \
-        beta $beta pair $pair offset $offset_estimate quarter $quarter pair_trials $pair_trials d1 $d1 d5 $d5 \
+        beta $beta pair $pair offset $offset_estimate offset_split $offset_split quarter $quarter pair_trials $pair_trials d1 $d1 d5 $d5 \
+        line $line line_aim $line_aim \
         budget [dict get $best budget] terms [dict get $best terms] headroom [dict get $best headroom] budget_trials $budget_trials \
         cap_units $cap_units margins $margins ranges $ranges idd $idd startup $startup bias $bias \
         aims [dict create offset $aim vref [expr {$vref_sigma_max / $margin}] share $pair_share_min pm $phase_margin_aim \
@@ -810,6 +995,12 @@ proc aroset::size::report_text {result options} {
         [dict get $pair model] [dict get $pair units] [dict get $pair w] [dict get $pair l] [expr {[dict get $offset sigma] * 1e3}] \
         [expr {[dict get $offset pair] * 1e3}] [expr {[dict get $offset load] * 1e3}] [expr {[dict get $result quarter sigma] * 1e3}] \
         [expr {([dict get $result quarter sigma] / 1.5e-3 - 1) * 100}]] ""
+    set split [dict get $result offset_split]
+    lappend lines "Shares of the chosen pair's offset variance:" "" "| Part | Share of the variance |" "|---|---|"
+    dict for {name share} [dict get $split shares] {
+        lappend lines [format "| %s | %.1f %% |" $name [expr {$share * 100}]]
+    }
+    lappend lines ""
 
     lappend lines "## VREF variance budget" "" \
         [format "Aim: %.3f %% (1 %% / 1.3). The PMOS copies M1, M2 and Mp have %d source segments each, M5, Mc and Mcb %d, the fewest that meet the aim with %.0f mV of headroom in every stack at ss_cold. Estimate: %.3f %%." \
@@ -826,6 +1017,25 @@ proc aroset::size::report_text {result options} {
     dict for {name value} [dict get $result headroom] {
         lappend lines [format "| %s | %.0f |" $name [expr {$value * 1e3}]]
     }
+
+    set line [dict get $result line]
+    set tt [dict get $line tt]
+    set aim [expr {[dict get $result line_aim] * 100}]
+    lappend lines "" "## Line sensitivity" "" \
+        [format "Aim: below %.2f %%/V at every corner, half the line sensitivity limit of %g %%/V. M4's drain follows the supply, so I1 rises with it, and VREF = R2 (Ip + Ic) follows I1 directly and through Vgs3 = R1 I2. Each cascoded copy sees its cascode's span grow with the supply and passes that on through the cascode's gds/gm and its own degenerated gds/ID, against M2, whose spans stay put. M5 sets I2 through the loop, so the op-amp takes its rise back, and Mc keeps only the difference of the two. Signed sensitivities at tt, the local slope at the corner's supply:" $aim [expr {2 * $aim}]] "" \
+        "| Contributor | Sensitivity (%/V) | Share |" "|---|---|---|"
+    dict for {name sensitivity} [dict get $tt terms] {
+        lappend lines [format "| %s | %+.4f | %.3f |" $name [expr {$sensitivity * 100}] [dict get $tt shares $name]]
+    }
+    set figures [dict get $tt figures]
+    lappend lines "" [format "M3's and M4's gm/ID and M4's gds/ID come from the tables at L = %g um at each device's own span, Vgs3 for M3 and %.2f V from the PMOS gate line to V(Rs) for M4 at tt. M4's body effect, gmbs/gm = %.3f at tt, comes from one M4 unit on V(Rs) in the device run. The main PMOS's gds/ID comes from the tables at L = %g um at its span in the device run, %.3f V for M1 at tt. The %g/%g um cascode is not in the tables, so its gm and gds come from the device run, one cascode for each copy at its current with its drain at VREF or Vgs3." \
+        [dict get $result choices nunit l] [dict get $figures span4] [dict get $figures body] [dict get $result choices punit l] \
+        [dict get $figures m1 span] [dict get $result choices pcascode w] [dict get $result choices pcascode l]] "" \
+        "| Corner | Supply (V) | Estimate (%/V) | Largest contributor |" "|---|---|---|---|"
+    dict for {name value} $line {
+        lappend lines [format "| %s | %g | %+.3f | %s |" $name [dict get $result bias $name vdd] [expr {[dict get $value total] * 100}] [dict get $value largest]]
+    }
+    lappend lines "" "At the 2.7 V corners the slope is taken at the bottom of the supply range, where M4's span is shortest, so it lies above the row's figure, the mean slope from 2.7 to 3.6 V. Where a main PMOS's span falls between the sweep's 0.1 and 0.5 V, the straight line between the two overstates its gds/ID, so the copies' terms at the cold corners are upper bounds."
 
     lappend lines "" "## Compensation and start-up" "" \
         [format "%d units of the capacitor ([dict get $result choices cap w]/[dict get $result choices cap l] um) are the fewest with the two-pole estimate at %.0f degrees or more at every corner (gate capacitance from the devices' operating points):" \

@@ -826,6 +826,15 @@ proc aroset::tables::slope_factor {handle device process temperature length vds}
 # sweep points around it, below the first point where the density stops rising
 proc aroset::tables::gm_id_at {handle device process temperature length vds density} {
     set rows [sweep_rows_at $handle $device $process $temperature $length $vds]
+    set value [density_value $rows $density 8]
+    if {$value eq ""} {
+        aroset::fail "tables [dict get $handle dir]: $device at $process, $temperature C, L = $length um, VDS = $vds V never reaches $density A/um"
+    }
+    return $value
+}
+
+# Column COLUMN of sweep ROWS at a density, as gm_id_at takes it; empty when the sweep never reaches it
+proc aroset::tables::density_value {rows density column} {
     set previous ""
     foreach row $rows {
         if {$previous ne "" && [lindex $row 7] <= [lindex $previous 7]} {
@@ -833,11 +842,69 @@ proc aroset::tables::gm_id_at {handle device process temperature length vds dens
         }
         if {$previous ne "" && [lindex $previous 7] <= $density && $density <= [lindex $row 7]} {
             set fraction [expr {log($density / [lindex $previous 7]) / log([lindex $row 7] / [lindex $previous 7])}]
-            return [expr {[lindex $previous 8] + $fraction * ([lindex $row 8] - [lindex $previous 8])}]
+            return [expr {[lindex $previous $column] + $fraction * ([lindex $row $column] - [lindex $previous $column])}]
         }
         set previous $row
     }
-    aroset::fail "tables [dict get $handle dir]: $device at $process, $temperature C, L = $length um, VDS = $vds V never reaches $density A/um"
+    return ""
+}
+
+# gds/ID at a current density (A/um) and a drain-source span VDS
+proc aroset::tables::gds_id_at {handle device process temperature length vds density} {
+    return [sweep_value_at $handle $device $process $temperature $length $vds $density gds_id_per_v]
+}
+
+# A sweep column (gm_id_per_v or gds_id_per_v) at a density, linear in ln(density) as gm_id_at, and
+# linear in VDS between the two sweep spans around VDS. A length or VDS off the grid fails.
+proc aroset::tables::sweep_value_at {handle device process temperature length vds density column} {
+    variable sweep_columns
+    set where "tables [dict get $handle dir]: $device at $process"
+    foreach {label value} [list temperature $temperature L $length VDS $vds density $density] {
+        if {![aroset::is_number $value]} {
+            aroset::fail "$where: $label \"$value\" is not a number"
+        }
+    }
+    if {$density <= 0} {
+        aroset::fail "$where: a density of $density A/um is not above zero"
+    }
+    set index [lsearch -exact [lrange $sweep_columns 8 9] $column]
+    if {$index < 0} {
+        aroset::fail "$where: no sweep column $column (gm_id_per_v or gds_id_per_v)"
+    }
+    incr index 8
+
+    # the VDS grid of this temperature and length, from the sweep's own rows
+    set names [dict keys [sweep_index $handle $device $process]]
+    if {![llength [lsearch -all -glob $names "[key $temperature],*"]]} {
+        aroset::fail "$where: no sweep at $temperature C"
+    }
+    set grid [lsort -real [lmap name [lsearch -all -inline -glob $names "[key $temperature $length],*"] {lindex [split $name ,] 2}]]
+    if {![llength $grid]} {
+        aroset::fail "$where: L = $length um is not a length of the sweep (lengths [lengths_of $handle $device])"
+    }
+    if {$vds < [lindex $grid 0] || $vds > [lindex $grid end]} {
+        aroset::fail "$where: VDS = $vds V at L = $length um and $temperature C is outside the sweep's spans ([join $grid {, }] V)"
+    }
+    set below [lsearch -real -sorted -increasing -bisect $grid $vds]
+    set spans [lrange $grid $below [expr {$below + 1}]]
+    if {[lindex $spans 0] == $vds} {
+        set spans [lrange $spans 0 0]
+    }
+
+    set values {}
+    foreach span $spans {
+        set value [density_value [sweep_rows_at $handle $device $process $temperature $length $span] $density $index]
+        if {$value eq ""} {
+            aroset::fail "$where, $temperature C, L = $length um, VDS = $span V never reaches $density A/um"
+        }
+        lappend values $value
+    }
+    if {[llength $values] == 1} {
+        return [lindex $values 0]
+    }
+    lassign $spans low high
+    lassign $values low_value high_value
+    return [expr {$low_value + ($vds - $low) / ($high - $low) * ($high_value - $low_value)}]
 }
 
 # Resistance of one segment W x L at a resistor corner (nom, high, low) and temperature on the grid,

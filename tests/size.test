@@ -72,6 +72,104 @@ test size-budget-garbled {a term without a sigma fails} -body {
     aroset::size::budget {M3 {weight 4}}
 } -returnCodes error -match glob -result {budget: M3 has no number for sigma}
 
+# line budget: signed sum, shares of the magnitudes, the largest in both orders
+test size-line-largest-both-orders {the largest line contributor by magnitude in both orders} -body {
+    set one [aroset::size::line_budget {M4 0.0015 Mp/M2 -0.003}]
+    set two [aroset::size::line_budget {Mp/M2 -0.003 M4 0.0015}]
+    list [dict get $one largest] [dict get $two largest] [format %.4f [dict get $one total]] \
+        [format %.4f [dict get $two shares M4]]
+} -result {Mp/M2 Mp/M2 -0.0015 0.3333}
+
+test size-line-garbled {a sensitivity that is no number fails and names its term} -body {
+    aroset::size::line_budget {M4 0.0015 M1/M2 high}
+} -returnCodes error -match glob -result {line budget: M1/M2 has no number for its sensitivity*}
+
+test size-line-missing {a term without a sensitivity fails} -body {
+    aroset::size::line_budget {M4 0.0015 M1/M2}
+} -returnCodes error -match glob -result {line budget: the terms are not NAME SENSITIVITY pairs*}
+
+test size-line-empty {no terms fail} -body {
+    aroset::size::line_budget {}
+} -returnCodes error -result {line budget: no terms}
+
+test size-line-past-aim {an estimate just past the aim of 0.5 %/V is refused with its corner and largest contributor} -body {
+    aroset::size::check_line ss_cold 0.005001 M4 0.005
+} -returnCodes error -result {line sensitivity at ss_cold: the estimate of +0.5001 %/V is not below the aim of 0.5000 %/V (largest contributor M4)}
+
+test size-line-past-aim-negative {a negative estimate just past the aim is refused too} -body {
+    aroset::size::check_line tt -0.005001 Mc/M5 0.005
+} -returnCodes error -match glob -result {*estimate of -0.5001 %/V is not below*}
+
+test size-line-inside-aim {an estimate just inside the aim is taken} -body {
+    aroset::size::check_line tt 0.004999 M4 0.005
+} -result {}
+
+test size-line-limit {the aim's limit is the max of the line sensitivity row, in %/V} -body {
+    aroset::size::limit_max signoff/betaref.limits.toml line_sensitivity %/V
+} -result 1
+
+test size-line-limit-missing {a limits file without the row fails} -body {
+    aroset::size::limit_max [write no_line.toml "\[\[spec\]\]\nname = \"drift\"\nmax = 100\nunit = \"ppm/C\"\n"] line_sensitivity %/V
+} -returnCodes error -match glob -result {*no_line.toml: no \[\[spec\]\] row line_sensitivity}
+
+test size-line-limit-garbled {a max that is no number fails with its line} -body {
+    aroset::size::limit_max [write bad_line.toml "\[\[spec\]\]\nname = \"line_sensitivity\"\nmax = one\nunit = \"%/V\"\n"] line_sensitivity %/V
+} -returnCodes error -match glob -result {*bad_line.toml:3: max is not a number: one}
+
+test size-line-limit-unit {a row in another unit fails} -body {
+    aroset::size::limit_max [write unit_line.toml "\[\[spec\]\]\nname = \"line_sensitivity\"\nmax = 10\nunit = \"mV/V\"\n"] line_sensitivity %/V
+} -returnCodes error -match glob -result {*unit_line.toml:1: the row line_sensitivity is in mV/V, not %/V}
+
+# offset budget from the mismatch fits
+set offset_fits {nfet_g5v0d10v5 {a_fit 8e-3} pfet_g5v0d10v5 {a_fit 12e-3}}
+
+test size-offset-budget-both-orders {the larger of two unequal offset parts in both orders} -body {
+    set pair {model nfet_g5v0d10v5 area 128 weight 1}
+    set load {model pfet_g5v0d10v5 area 72 weight 0.25}
+    set one [aroset::size::offset_budget [dict create pair $pair load $load] $offset_fits]
+    set two [aroset::size::offset_budget [dict create load $load pair $pair] $offset_fits]
+    list [dict get $one largest] [dict get $two largest] [format %.4f [expr {[dict get $one total] * 1e3}]] \
+        [format %.2f [dict get $two shares pair]]
+} -result {pair pair 1.1180 0.80}
+
+test size-offset-budget-load-largest {a load with the larger part is picked in both orders} -body {
+    set pair {model nfet_g5v0d10v5 area 128 weight 1}
+    set load {model pfet_g5v0d10v5 area 72 weight 2}
+    list [dict get [aroset::size::offset_budget [dict create pair $pair load $load] $offset_fits] largest] \
+        [dict get [aroset::size::offset_budget [dict create load $load pair $pair] $offset_fits] largest]
+} -result {load load}
+
+test size-offset-budget-no-fit {a device whose model has no mismatch coefficient fails with the device and model} -body {
+    aroset::size::offset_budget {pair {model nfet_03v3_nvt area 60 weight 1}} $offset_fits
+} -returnCodes error -result {offset budget: pair is a nfet_03v3_nvt, which has no mismatch coefficient}
+
+test size-offset-budget-garbled {an area that is no number fails} -body {
+    aroset::size::offset_budget {pair {model nfet_g5v0d10v5 area big weight 1}} $offset_fits
+} -returnCodes error -result {offset budget: pair has no area above zero}
+
+test size-offset-budget-empty {no terms fail} -body {
+    aroset::size::offset_budget {} $offset_fits
+} -returnCodes error -result {offset budget: no terms}
+
+test size-committed-line {the committed report's line estimate at every corner is below half the limit} -body {
+    set text [aroset::read_text designs/betaref/sizing.md]
+    if {![regexp {\n## Line sensitivity\n(.*?)(?:\n## |$)} $text -> section]} {
+        error "no line sensitivity section in designs/betaref/sizing.md"
+    }
+    set values {}
+    foreach {all corner value} [regexp -all -inline -line {^\| (\S+) \| [0-9.]+ \| ([-+][0-9.]+) \| \S+ \|$} $section] {
+        dict set values $corner $value
+    }
+    set failed {}
+    foreach corner [aroset::size::limit_corners signoff/betaref.limits.toml] {
+        set name [lindex $corner 0]
+        if {![dict exists $values $name] || abs([dict get $values $name]) >= 0.5} {
+            lappend failed $name
+        }
+    }
+    set failed
+} -result {}
+
 # range check, a case just past each bound
 set inside {tail 0.100 tail_min 0.080 out 1.000 vdd 2.7 headroom 0.1 pair_vdsat 0.05 load_vdsat 0.2}
 test size-range-inside {a corner inside every bound passes} -body {

@@ -353,4 +353,55 @@ test tables-point-op {a table point matches a separate ngspice op within 0.1 %} 
         [expr {abs([dict get $point gm_id_per_v] / ($gm / $id) - 1) < 1e-3}]
 } -result {1 1}
 
+# gds/ID between sweep spans, on the small plan with a second VDS
+set spans [file join $scratch spans]
+set spans_built [catch {aroset::tables::build [aroset::tables::load_plan [variant spans {"vds {1.65}" "vds {0.5 1.65}"}]] $spans 3} spans_message]
+
+proc spans_handle {} {
+    if {$::spans_built} {
+        error $::spans_message
+    }
+    return [aroset::tables::open $::spans]
+}
+
+test tables-gds-between {gds/ID at 1 V lies between its unequal values at the sweep's 0.5 and 1.65 V} -body {
+    set handle [spans_handle]
+    lassign [lmap vds {0.5 1 1.65} {aroset::tables::gds_id_at $handle nfet_g5v0d10v5 tt 27 5 $vds 1e-8}] low middle high
+    puts [outputChannel] [format "tables: gds/ID at 1e-8 A/um %.5f /V at 0.5 V, %.5f /V at 1 V, %.5f /V at 1.65 V" $low $middle $high]
+    list [expr {$low != $high}] [expr {$middle > min($low, $high) && $middle < max($low, $high)}]
+} -result {1 1}
+
+test tables-gds-grid-point {at a sweep span and a row's own density, gds/ID is that row's value} -body {
+    set handle [spans_handle]
+    set row [lindex [aroset::tables::sweep_rows_at $handle nfet_g5v0d10v5 tt 27 5 0.5] 30]
+    set value [aroset::tables::gds_id_at $handle nfet_g5v0d10v5 tt 27 5 0.5 [lindex $row 7]]
+    expr {abs($value / [lindex $row 9] - 1) < 1e-9}
+} -result 1
+
+test tables-gm-id-same {at a sweep span the interpolated gm/ID equals gm_id_at} -body {
+    set handle [spans_handle]
+    expr {[aroset::tables::sweep_value_at $handle nfet_g5v0d10v5 tt 27 5 1.65 3e-8 gm_id_per_v]
+        == [aroset::tables::gm_id_at $handle nfet_g5v0d10v5 tt 27 5 1.65 3e-8]}
+} -result 1
+
+test tables-gds-above-grid {a span just above the sweep's highest VDS fails and names it} -body {
+    aroset::tables::gds_id_at [spans_handle] nfet_g5v0d10v5 tt 27 5 1.651 1e-8
+} -returnCodes error -match glob -result {*VDS = 1.651 V at L = 5 um and 27 C is outside the sweep's spans (0.5, 1.65 V)}
+
+test tables-gds-below-grid {a span just below the sweep's lowest VDS fails and names it} -body {
+    aroset::tables::gds_id_at [spans_handle] nfet_g5v0d10v5 tt 27 5 0.499 1e-8
+} -returnCodes error -match glob -result {*VDS = 0.499 V at L = 5 um and 27 C is outside the sweep's spans (0.5, 1.65 V)}
+
+test tables-gds-length {a length off the grid fails and names it} -body {
+    aroset::tables::gds_id_at [spans_handle] nfet_g5v0d10v5 tt 27 6 1 1e-8
+} -returnCodes error -match glob -result {*L = 6 um is not a length of the sweep (lengths *}
+
+test tables-gds-density {a density the sweep never reaches fails} -body {
+    aroset::tables::gds_id_at [spans_handle] nfet_g5v0d10v5 tt 27 5 1 1e-3
+} -returnCodes error -match glob -result {*VDS = 0.5 V never reaches 1e-3 A/um}
+
+test tables-gds-garbled {a span that is no number fails} -body {
+    aroset::tables::gds_id_at [spans_handle] nfet_g5v0d10v5 tt 27 5 one 1e-8
+} -returnCodes error -match glob -result {*VDS "one" is not a number}
+
 cleanupTests

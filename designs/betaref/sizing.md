@@ -81,6 +81,13 @@ Aim: an offset sigma of 1.154 mV (1.5 mV / 1.3) with at least 85 % of the varian
 
 Chosen: nfet_g5v0d10v5, 2 units of 16/4 um a side, 1.035 mV (pair 1.008 mV, load 0.234 mV). With the pair's width quartered the estimate is 2.029 mV, 35 % over 1.5 mV.
 
+Shares of the chosen pair's offset variance:
+
+| Part | Share of the variance |
+|---|---|
+| pair | 94.9 % |
+| load | 5.1 % |
+
 ## VREF variance budget
 
 Aim: 0.769 % (1 % / 1.3). The PMOS copies M1, M2 and Mp have 10 source segments each, M5, Mc and Mcb 10, the fewest that meet the aim with 100 mV of headroom in every stack at ss_cold. Estimate: 0.747 %.
@@ -113,6 +120,33 @@ Headroom (span less vdsat) at ss_cold, 2.7 V:
 | M5c | 1195 |
 | Mc | 145 |
 | Mcc | 1451 |
+
+## Line sensitivity
+
+Aim: below 0.50 %/V at every corner, half the line sensitivity limit of 1 %/V. M4's drain follows the supply, so I1 rises with it, and VREF = R2 (Ip + Ic) follows I1 directly and through Vgs3 = R1 I2. Each cascoded copy sees its cascode's span grow with the supply and passes that on through the cascode's gds/gm and its own degenerated gds/ID, against M2, whose spans stay put. M5 sets I2 through the loop, so the op-amp takes its rise back, and Mc keeps only the difference of the two. Signed sensitivities at tt, the local slope at the corner's supply:
+
+| Contributor | Sensitivity (%/V) | Share |
+|---|---|---|
+| M4 | +0.1530 | 0.983 |
+| M1/M2 | +0.0005 | 0.003 |
+| Mp/M2 | +0.0011 | 0.007 |
+| Mc/M5 | -0.0010 | 0.006 |
+
+M3's and M4's gm/ID and M4's gds/ID come from the tables at L = 5 um at each device's own span, Vgs3 for M3 and 1.86 V from the PMOS gate line to V(Rs) for M4 at tt. M4's body effect, gmbs/gm = 0.446 at tt, comes from one M4 unit on V(Rs) in the device run. The main PMOS's gds/ID comes from the tables at L = 20 um at its span in the device run, 0.524 V for M1 at tt. The 4/4 um cascode is not in the tables, so its gm and gds come from the device run, one cascode for each copy at its current with its drain at VREF or Vgs3.
+
+| Corner | Supply (V) | Estimate (%/V) | Largest contributor |
+|---|---|---|---|
+| tt | 3.3 | +0.154 | M4 |
+| ss_cold | 2.7 | +0.257 | M4 |
+| ff_hot | 3.6 | +0.157 | M4 |
+| ff_hot_low_supply | 2.7 | +0.270 | M4 |
+| ss_hot_low_res | 2.7 | +0.284 | M4 |
+| ff_cold_high_res | 3.6 | +0.187 | M4 |
+| sf | 3.3 | +0.162 | M4 |
+| fs | 3.3 | +0.145 | M4 |
+| ss_cold_high_supply | 3.6 | +0.179 | M4 |
+
+At the 2.7 V corners the slope is taken at the bottom of the supply range, where M4's span is shortest, so it lies above the row's figure, the mean slope from 2.7 to 3.6 V. Where a main PMOS's span falls between the sweep's 0.1 and 0.5 V, the straight line between the two overstates its gds/ID, so the copies' terms at the cold corners are upper bounds.
 
 ## Compensation and start-up
 
