@@ -1,5 +1,5 @@
 Aroset: tables, mismatch fits and the zero-drift solve
-=====================================================
+======================================================
 
 Aroset sizes from the kit's own data. Three steps measure that data with ngspice on the combined library (libs.tech/combined, the one signoff simulates with), and a fourth turns it into the ratio R1/Rs of betaref:
 

@@ -49,6 +49,7 @@ Sizing
 - The input pair is the first candidate of the design file that meets an offset of 1.5 mV / 1.3 with 85 % of the variance in the pair, keeps a tail of 4 VT at ss, -40 C, and gives a pair of a quarter of the width 20 % or more over 1.5 mV (so that the shrunk-pair fault is caught). An nfet_03v3_nvt pair was tried first: it met the offset with less load stacking, but it conducts at Vgs = 0, so with vr1 high it pulled vout down to its own source and latched the loop. With the smaller M3 of the drift study, Vgs3 fell and no 12/5, 16/5 or 20/5 um pair kept 4 VT of tail with a quartered pair 20 % over the limit, so 16/4 and 20/4 um candidates were added ahead of the native one. With the pair of 2 x 16/4 um the estimate is 1.035 mV (pair 1.008 mV, load 0.234 mV), and a quartered pair gives 2.029 mV (designs/betaref/sizing.md).
 - The VREF budget sums every device, the resistors included. The copies take the fewest segments that meet 1 % / 1.3 with 100 mV of headroom in every stack at ss, -40 C, 2.7 V: 10 segments for every copy. The estimate is 0.747 %. M3, now 35 um2 instead of 100, takes 46 % of the variance, Mc against M5 22 % and Mp against M2 16 %.
 - The capacitor takes the fewest units for which a two-pole model with the mirror's pole and zero reaches the design file's aim at every corner. With the capacitor tied to VDD, the loop bench reads well under the model. At the former aim of 63 degrees the new core took six units, and the extracted margin at ff_cold_high_res was 42.2 degrees (a sign-off run of this landing). The aim is now 65 degrees, which gives nine units and 50.4 degrees after extraction. With the old core, probes at 4, 6, 8, 10 and 14 units (on copies of the repository, not kept) gave a worst margin of 42.4, 50.7, 56.8, 61.3 and 67.7 degrees on the schematic, and more units made the start slower.
+- The line estimate is the slope of VREF against the supply at each corner's own supply. It must stay below half the line_sensitivity limit, 0.5 %/V, at every corner, or the step stops and names the largest contributor. The estimate is +0.145 to +0.284 %/V, and M4 takes 98 % of it at tt (section Line sensitivity, offset and noise). No resize was needed.
 - The op-amp range (tail, output against the pair's source and against the load) is checked at ss, -40 C and ff, 125 C, each at 2.7 and 3.6 V, and refused when a bound fails.
 - Every size is checked against the combined library's model bins, and a size outside them stops the step with the device named.
 
@@ -141,57 +142,160 @@ Benches
    * - drift_tc
      - benches/drift_tc.tcl (a command bench)
      - tc_ppm with the stated coefficient on every segment, idd_ua at 125 C, trim_code
+   * - line
+     - benches/line.sp
+     - sensitivity_pct_per_v, the magnitude of VREF(3.6 V) - VREF(2.7 V) over VREF(3.3 V) and 0.9 V; line_slope_mv_per_v with its sign, and VREF at each supply as records; the trim step first, at the corner's supply
+   * - offset
+     - benches/offset.sp
+     - vos_mv, the top of R1 (vr1) less the gate of M3 (vgn) with the loop closed, after the trim step; signoff takes the sigma over 30 seeds
+   * - noise
+     - benches/noise.tcl (a command bench) on benches/noise.sp
+     - vn_uv, VREF noise integrated from 0.1 to 10 kHz with the thermal noise of every resistor body added; vn_kit_uv without it, vn_1k_nv and vn_min_nv as records; the trim step first
 
 The startup deck holds three copies of the block: one at a constant supply, nodeset to the running state, for the final values, one whose supply ramps from 0 V in 1 us with every node at 0 V, and one at full supply forced by .ic to the zero-current state. It checks the forced state on node voltages at 0.3 us (the drop across Rs under 5 mV, vgp and vout within 0.1 V of VDD) and prints 2000 us, ten times the transient, when the state was not reached or VREF has not settled by the end. The loop bench copies $SIGNOFF_NETLIST, moves every gate on vout to a new net, joins the two through a Tian probe and combines the two AC runs as T = (Ti Tv - 1) / (Ti + Tv + 2).
 
 Results after extraction
 ------------------------
 
-From `signoff run signoff/betaref.toml -j 6` on the final build of this landing (its report and run logs). drc, lvs, pex, lef, rebuilt and lock passed, and 4 of the 5 faults were caught. That run used the drift sweep before its last change (the check that VREF lies between 0.1 and 2 V, and at most six retry sweeps); the CI run of this landing runs the final one, and doc/ci_time.md gives its verdict.
+From `signoff run signoff/betaref.toml -j 4` on the final build of the accuracy landing (its spec/table.md and spec/values.csv). drc, lvs, pex, lef, rebuilt and lock passed, and 5 of the 6 faults were caught. Every row is measured at every corner on the extracted netlist. Each cell is the worst figure at that corner over the row's temperatures (-40, 27 and 125 C where the row names them, else the corner's own), and the margin is that of the worst cell, as a share of the limit. vref_sigma and offset_sigma are taken over 30 seeds at tt only, as the specification asks, and area is the cell's bounding box.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Measured
-     - State
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_low_supply
+     - ss_hot_low_res
+     - ff_cold_high_res
+     - sf
+     - fs
+     - Margin
    * - drift
      - at most 100 ppm/C
-     - 59.0 to 84.4 ppm/C (worst ff_cold_high_res), trimmed
-     - met
+     - 69.5
+     - 73.6
+     - 71.3
+     - 65.0
+     - 59.0
+     - 84.4
+     - 68.3
+     - 71.7
+     - 15.6 (16 %)
    * - drift_resistor_tc
      - at most 100 ppm/C
-     - 56.8 to 73.8 ppm/C (worst ss_cold), trimmed
-     - met
+     - 66.8
+     - 73.8
+     - 56.8
+     - 64.0
+     - 66.0
+     - 63.2
+     - 73.7
+     - 59.1
+     - 26.2 (26 %)
    * - vref_sigma
      - at most 1 %
-     - 0.763 % over 30 samples at tt, each trimmed
-     - met
+     - 0.750
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - 0.250 (25 %)
    * - supply_current
      - at most 5 uA
-     - 0.942 to 1.423 uA (worst ss_hot_low_res, 125 C)
-     - met
+     - 1.186
+     - 1.032
+     - 1.395
+     - 1.395
+     - 1.423
+     - 1.018
+     - 1.146
+     - 1.227
+     - 3.577 (72 %)
+   * - line_sensitivity
+     - at most 1 %/V
+     - 0.189
+     - 0.191
+     - 0.190
+     - 0.188
+     - 0.179
+     - 0.196
+     - 0.199
+     - 0.181
+     - 0.801 (80 %)
+   * - offset_sigma
+     - at most 1.5 mV
+     - 1.053
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - 0.447 (30 %)
    * - loop_phase_margin
-     - at least 45 degrees
-     - 50.4 (ff_cold_high_res) to 64.3 degrees
-     - met
+     - at least 45 deg
+     - 62.0
+     - 60.9
+     - 64.1
+     - 64.3
+     - 63.4
+     - 50.4
+     - 62.4
+     - 61.6
+     - 5.369 (12 %)
    * - startup_time
      - at most 100 us
-     - 76.3 to 120.8 us (worst ss_cold, 125 C); 10 of 24 over 100 us
-     - missed
+     - 101.6
+     - 120.8
+     - 90.6
+     - 95.8
+     - 102.9
+     - 115.1
+     - 105.6
+     - 99.6
+     - -20.8 (-21 %)
    * - startup_current
      - at least 0.9
-     - 0.987 (worst) to 1.003
-     - met
+     - 0.992
+     - 0.987
+     - 0.994
+     - 0.994
+     - 0.991
+     - 0.993
+     - 0.992
+     - 0.993
+     - 0.087 (10 %)
+   * - noise (stretch)
+     - at most 100 uV rms
+     - 64.0
+     - 61.7
+     - 68.2
+     - 68.0
+     - 68.2
+     - 63.4
+     - 63.6
+     - 64.4
+     - 31.8 (32 %)
    * - area (stretch)
-     - at most 30,000 um2
-     - 52,284 um2
-     - missed
-   * - line_sensitivity, offset_sigma, noise
+     - at most 30000 um2
+     - 52,284
      -
-     - no bench yet
-     - open
+     -
+     -
+     -
+     -
+     -
+     -
+     - -22,284 (-74 %)
+
+startup_time is missed by 20.8 us at ss_cold and 125 C, and 10 of its 24 cases lie over 100 us; it stays on signoff/pending for the start-up work (section Start-up). The stretch row area is missed. Every other row is met.
 
 The loop margin, VREF and the start-up time at each corner, after extraction (VREF at the corner's own temperature and supply, with the trim; start-up at -40, 27 and 125 C, at the typical code):
 
@@ -238,6 +342,61 @@ The loop margin, VREF and the start-up time at each corner, after extraction (VR
 The supply current at 3.3 V runs from 0.942 uA (ff_cold_high_res, -40 C) to 1.423 uA (ss_hot_low_res, 125 C), and at tt from 1.094 uA at -40 C to 1.186 uA at 125 C. The op bench trims the part first, so the code follows the supply: ff_hot takes code 13 at its own 3.6 V and 12 at 3.3 V. VREF is recorded by the stretch row vref of signoff/betaref.toml.
 
 The startup deck needed the same 1e14 Ohm shunt as the drift deck. Without it the start at ss_hot_low_res, -40 C ran for over 17 minutes, and the start at 27 C ended with the supply at 351 uA in a state that the same deck with the shunt does not reach (it settles in 97.5 us). The other 22 starts moved by at most 2.2 us (ff_cold_high_res, -40 C).
+
+Line sensitivity, offset and noise
+----------------------------------
+
+**Line sensitivity.** The copies see the supply only through their cascodes, so they move VREF by about 0.001 %/V each. What is left is the core. M4's drain sits on the PMOS gate line, about VDD - Vsg2, so its drain-source span grows one for one with the supply and its gds raises I1. Around the loop V(Rs) = Vgs3 - Vgs4 this gives::
+
+    dI1/I1 per volt = ((gds/ID)4 / (gm/ID)4) / (V(Rs) (1 + gmbs4/gm4) - 1/(gm/ID)3 + 1/(gm/ID)4)
+
+where the body term appears because M4's source rides on V(Rs) with its body on VSS. VREF = R2 (I1 + I2) follows I1 with the PTAT share f1 = I1 / (I1 + I2), and through Vgs3 = R1 I2 with the CTAT share f2 / ((gm/ID)3 Vgs3). `aroset size` takes gm/ID and gds/ID from the tables at each device's own span, gmbs/gm and the cascodes' gm and gds from its device run, and writes each contributor's share to designs/betaref/sizing.md. At tt the estimate is +0.154 %/V, of which M4 gives +0.153 %/V. The line bench on the schematic at tt and 27 C reads +0.184 %/V (VREF rises by 1.085 mV/V), and tests/line_estimate.test holds the ratio between 0.67 and 1.5 with the sign kept. After extraction the row reads 0.141 to 0.199 %/V, a fifth of the limit.
+
+**Offset.** The offset bench closes the loop and reads vr1 - vgn, which is all that the op-amp leaves between its inputs. Over 30 seeds at tt after extraction the sigma is 1.053 mV against the limit of 1.5 mV, and the sizing's estimate is 1.035 mV (pair 1.008 mV, load 0.234 mV, 94.9 % of the variance in the pair). tests/offset_bench.test takes every other device's mismatch away (the kit scales its mismatch terms as 1/sqrt(mult), so a mult of 1e20 leaves a device with none) and reads 0.959 mV with only the pair mismatched, 5 % under the pair's term. With the pair's width quartered (the fault opamp_pair_shrunk) the estimate is 2.029 mV, and the schematic gave 1.95 mV.
+
+**Noise.** The kit's res_xhigh_po body is a resistor whose value is an expression of its terminal voltages. ngspice gives such a resistor no thermal noise, so only the two heads of each segment are noisy, and a plain noise run leaves out most of the resistor noise. benches/noise.tcl therefore adds a Norton source of 4kT/R across every body of the netlist it is given: a resistor of the body's value alone on a node of its own drives a transconductance of 1/R across the segment. Nothing of it flows at DC. The bench runs benches/noise.sp twice, on the netlist as it is (vn_kit_uv) and with the sources (vn_uv, the row's figure). After extraction, with the trim step first:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vn_uv (uV rms)
+     - vn_kit_uv (uV rms)
+     - Density at 1 kHz (nV/rtHz)
+   * - tt
+     - 64.0
+     - 38.4
+     - 689
+   * - ss_cold
+     - 61.7
+     - 35.7
+     - 641
+   * - ff_hot
+     - 68.2
+     - 43.3
+     - 752
+   * - ff_hot_low_supply
+     - 68.0
+     - 43.2
+     - 751
+   * - ss_hot_low_res
+     - 68.2
+     - 43.3
+     - 749
+   * - ff_cold_high_res
+     - 63.4
+     - 37.2
+     - 644
+   * - sf
+     - 63.6
+     - 38.3
+     - 687
+   * - fs
+     - 64.4
+     - 38.5
+     - 691
+
+At tt and 1 kHz on the schematic (the run of tests/noise_bench.test), the resistor bodies give 521 nV/rtHz of the 689 nV/rtHz. Rs gives the most, 274 nV/rtHz, because its noise moves V(Rs) and so I1 through the same loop gain as M3's gate noise. The degeneration of M2 follows with 231 nV/rtHz, then R2 with 187 nV/rtHz. Of the devices, M3 gives 337 nV/rtHz, most of it flicker noise. tests/noise_bench.test checks the bodies of R2, R1, Rs and the degeneration of Mp and Mc against a hand calculation from the sizing's currents, Vgs3, the segment resistance and gm/ID of the tables, within 30 %. The same run shows that the trim switches that are on at code 9 (XMSW0 and XMSW3) get negative thermal noise from the kit, as the design review found, but they take only 0.005 % of the power at 1 kHz, so the density stays positive. The bench fails a run in which the density is not above zero at some frequency.
 
 Start-up
 --------
@@ -426,5 +585,8 @@ Faults
    * - beta_cut
      - M4 from 24 to 8 units in the sizing file, the resistors unchanged, built by `make views`
      - spec:drift: 552 to 602 ppm/C at seven corners, and 10000 ppm/C (a step with no regulated state) at ff_cold_high_res
+   * - opamp_pair_shrunk
+     - the pair's width from 16 to 4 um at L = 4 um (two units a side, inside the bin), in the sizing file, built by `make views`
+     - spec:offset_sigma: 1.815 mV over 30 seeds at tt after extraction
 
 In the CI run of this landing, signoff ran startup_time on the startup_removed copy, and all 24 runs gave no value. ngspice reported "IC on non-existent node - xzero.vsu, ignored" (and the same for vsc), because the deck's .ic forces the start-up's sense nodes low and the fault removes those nets. The deck's own check of the forced state reads only vrs, vgp and vout, which exist in both circuits. Whether signoff counts a run without a value as the fault caught is open until startup_time is met without the fault; the deck may then have to force the sense nodes in another way.

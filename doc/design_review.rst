@@ -19,12 +19,12 @@ Findings of the first review
      - serious
      - A one-stage op-amp with a PMOS input pair cannot drive the gate of M5 up to VDD - Vsg5 (2.0 to 2.8 V over the corners), so the CTAT loop saturates at tt and at ff_hot.
      - NMOS input pair with a PMOS mirror load; Aroset checks input and output range at ss_cold and ff_hot, at 2.7 V and 3.6 V.
-     - Built: the op-amp has an NMOS pair (nfet_g5v0d10v5) with a PMOS mirror load, and `aroset size` checks the tail and the output against the pair's source and the load at ss, -40 C and ff, 125 C, each at 2.7 and 3.6 V, and refuses a failed bound (tests/size.test, size-range-*, a case just past each bound). The op and loop rows are measured after extraction at every corner.
+     - Built: the op-amp has an NMOS pair (nfet_g5v0d10v5) with a PMOS mirror load, and `aroset size` checks the tail and the output against the pair's source and the load at ss, -40 C and ff, 125 C, each at 2.7 and 3.6 V, and refuses a failed bound (tests/size.test, the size-range tests, a case just past each bound). The op and loop rows are measured after extraction at every corner.
    * - S2
      - serious
      - pfet_g5v0d10v5 mirrors near 50 nA move 1.7 to 3 %/V even at L = 20 um, so plain mirrors miss the 1 %/V line row.
      - Low-voltage cascodes on every PMOS copy. The core has them now: M1c and M2c, biased from Mbp and Rb so that M2 keeps its drain-source span near Rb times the bias current.
-     - Built: M1, M2, Mp, M5 and Mc each have a cascode on vcp, and `aroset size` checks 100 mV of span over vdsat in every stack at ss, -40 C, 2.7 V (designs/betaref/sizing.md). The line bench and the estimate against it come with the accuracy work.
+     - Built: M1, M2, Mp, M5 and Mc each have a cascode on vcp, and `aroset size` checks 100 mV of span over vdsat in every stack at ss, -40 C, 2.7 V (designs/betaref/sizing.md). line_sensitivity reads 0.141 to 0.199 %/V after extraction at every corner at -40, 27 and 125 C (benches/line.sp, sign-off run of the accuracy landing). `aroset size` estimates the line sensitivity at each device's own span and refuses 0.5 %/V or more (tests/size.test, the size-line tests), and tests/line_estimate.test compares the tt estimate, +0.154 %/V, with the line bench on the schematic, +0.184 %/V. The headroom check reads 145 mV for M5 and Mc, but the schematic has 24 mV, because the sizing's device run leaves out the cascode's body effect; tests/headroom.test holds both cases as listed misses.
    * - S3
      - serious
      - The VREF sigma budget left out the resistors, which alone take 0.72 to 0.77 % of VREF with few wide segments.
@@ -39,7 +39,7 @@ Findings of the first review
      - serious
      - Halving L of an nfet_03v3_nvt pair leaves every model bin, ngspice stops, and a crash counts as no catch.
      - The offset fault quarters the pair's width at the same L; bins are read from the model file and sizes outside them are refused.
-     - Built: the bins are read from the model file (tests/tables.test, tables-bin-*), `aroset size` refuses a size outside them with the device named (tests/size.test, size-outside-bin and size-inside-bin), and it only takes a pair whose quarter width stays inside a bin and reads 20 % over 1.5 mV. The offset fault comes with the offset bench.
+     - Built: the bins are read from the model file (tests/tables.test, the tables-bin tests), `aroset size` refuses a size outside them with the device named (tests/size.test, size-outside-bin and size-inside-bin), and it only takes a pair whose quarter width stays inside a bin and reads 20 % over 1.5 mV. The fault opamp_pair_shrunk (tests/faults/opamp_pair_shrunk.patch) quarters the pair's width from 16 to 4 um at L = 4 um, inside the bin, in the sizing file, is built by `make views` and must fail spec:offset_sigma; signoff counts it in every run.
    * - S6
      - serious
      - The start-up fault can be masked: ngspice ignores an .ic on a missing net, and under a layout fault only nets labelled in the top cell keep their names.
@@ -69,7 +69,7 @@ Findings of the first review
      - minor
      - With the op-amp pair at 2/3 of the offset variance, the shrunk-pair fault is missed about 3 % of the time.
      - The pair carries at least 85 % of the offset variance; a test on the ratio.
-     - Not built yet.
+     - Built: the pair takes 94.9 % of the offset variance (designs/betaref/sizing.md), tests/offset_bench.test compares the pair's term (1.008 mV) with the offset bench on the schematic with only the pair mismatched (0.959 mV over 30 seeds), and the fault opamp_pair_shrunk is counted by signoff.
    * - M5
      - minor
      - No DC bench sees an oscillating CTAT loop.
@@ -84,17 +84,17 @@ Findings of the first review
      - minor
      - A fully-on nfet_g5v0d10v5 gets negative thermal noise from the kit.
      - No such switch in the noise path.
-     - Not built yet (noise bench).
+     - The trim switches stay in R1, the noise path, because the trim needs them. tests/noise_bench.test shows the two that are on at code 9 with a not-a-number part and measures what they take: 0.005 % of the power at 1 kHz. The noise bench fails a run whose density is not above zero at some frequency (tests/noise_bench.test, noise-bench-negative), and the noise row reads 61.7 to 68.2 uV after extraction.
    * - M8
      - minor
      - MC_MM_SWITCH=1 set before the tt section gives no spread.
      - Own decks use the tt_mm section.
-     - `aroset mismatch` loads the tt_mm section; tests/mismatch.test checks the fitted spread of every device against the kit's coefficient.
+     - tests/offset_bench.test runs the offset bench on the tt_mm section, and `aroset mismatch` loads it; tests/mismatch.test checks the fitted spread of every device against the kit's coefficient.
    * - M9
      - minor
      - A pair's sigma is sqrt(2) times a device's.
      - Fits are compared like with like.
-     - tests/mismatch.test: each fit lies within four standard errors of the kit's device coefficient, and sqrt(2), 1/sqrt(2), 2 and 1/2 times that coefficient fail.
+     - tests/mismatch.test: each fit lies within four standard errors of the kit's device coefficient, and sqrt(2), 1/sqrt(2), 2 and 1/2 times that coefficient fail. The offset budget takes sqrt(2) times the device's coefficient for a pair, and tests/offset_bench.test compares that pair term with the bench.
    * - M10
      - minor
      - The paper's 0.087 mV/C is k/q, and Vgs3 - Vgs4 carries body effect.
@@ -194,7 +194,7 @@ One reviewer read the specification, the architecture and the work that finishes
      - minor
      - The core's own line dependence (0.11 to 0.17 %/V on VREF) is left out of a line estimate of the PMOS copies alone.
      - The line estimate includes it.
-     - Not built yet.
+     - Built: the core term is M4's gds/ID at its span over the loop's V(Rs) with M4's body effect, 0.153 of the +0.154 %/V at tt (designs/betaref/sizing.md); tests/line_estimate.test against the line bench.
    * - M24
      - minor
      - The stated tc1 depends on the resistor corner, so one value of -2.47e-3 misjudges res high and low.
@@ -214,7 +214,7 @@ One reviewer read the specification, the architecture and the work that finishes
      - minor
      - No work item built the noise bench.
      - The noise bench comes with the accuracy work.
-     - Not built yet.
+     - Built: benches/noise.tcl on benches/noise.sp, with the thermal noise of every resistor body added because ngspice gives the kit's body none; the noise row reads 61.7 to 68.2 uV after extraction (sign-off run of the accuracy landing), and tests/noise_bench.test checks the integral and the bodies of R2, R1, Rs, and the degeneration of Mp and Mc against a hand calculation at 1 kHz.
    * - M28
      - minor
      - libs.tech/ngspice and libs.tech/combined bin the same devices differently, so a probe on the wrong library gives wrong bins.
