@@ -4,19 +4,19 @@ CI must end within 60 minutes, also on a machine with 2 cores. Each landing that
 
 ## Last timed run
 
-A fresh clone of main at commit "Drift sweep: retries from 25 C in 0.5 C steps, ..." (the last code change of the drift landing) ran this command on this project's 8-core machine, pinned to 2 cores: `env -i PATH=... PDK_ROOT=/opt/pdk HOME=<empty> CI=true taskset -c 0,1 bash .ci/run`. A read-only copy of the shared folder sat beside the clone, and HOME was an empty folder.
+A fresh clone of main at commit "Design notes of the accuracy landing: ..." (the last commit of the accuracy landing before this page) ran this command on this project's 8-core machine, pinned to 2 cores: `env -i PATH=... PDK_ROOT=/opt/pdk HOME=<empty> CI=true taskset -c 0,1 bash .ci/run`. A read-only copy of the shared folder sat beside the clone, and HOME was an empty folder.
 
 | Figure | Value |
 |---|---|
-| wall time | 31 min 14 s |
-| user time | 44 min 40 s |
-| of which signoff spec of betaref | 530 s (62 op runs, 24 startup runs, 8 loop runs, 8 drift runs, 8 drift_tc runs, 2 at once) |
-| of which signoff faults of betaref | 691 s (beta_cut's 8 drift runs take most of it; at ff_cold_high_res its sweep uses all six retries) |
-| last test line | 378 passed, 0 failed (one listed miss) |
+| wall time | 33 min 34 s |
+| user time | 50 min 18 s |
+| of which signoff spec of betaref | 574 s (62 op runs, 24 startup runs, 24 line runs, 30 offset runs, 8 noise runs, 8 loop runs, 8 drift runs, 8 drift_tc runs, 2 at once) |
+| of which signoff faults of betaref | 642 s (beta_cut's 8 drift runs take most of it; opamp_pair_shrunk builds a copy and runs the 30 offset runs) |
+| last test line | 418 passed, 0 failed (five listed misses) |
 | sizecheck | sizing.tcl, sizing.md and trim_rule.ctl equal the committed files |
-| verdicts | SIGNOFF OPEN for betaref and for bridgefe; faults 4 of 5 caught, startup_removed pending |
+| verdicts | SIGNOFF OPEN for betaref and for bridgefe; faults 5 of 6 caught, startup_removed pending |
 
-The run before it in this landing, at commit "betaref drift: the drift and drift_tc benches ...", failed at drift_tc fs (10000 ppm/C: the earlier retry sweeps from 27 C in 1 C steps found no regulated state at -25 C). The issue before this one timed 20 min 39 s.
+The drift landing before it timed 31 min 14 s.
 
 ## The tables step alone
 
@@ -39,9 +39,10 @@ The last 10 s of each are Tcl reading the data files and writing 36 MB of tables
 | signoff spec, betaref | 62 op runs (24 for supply_current at 8 corners and 3 temperatures, 30 mismatch samples for vref_sigma, 8 for the corner records, each with the trim step), 24 startup runs (8 corners at -40, 27 and 125 C, three copies of the block each), 8 loop runs (a command bench, two AC analyses each), 8 drift and 8 drift_tc runs (the trim step and two sweeps, and retry sweeps where a step fails) |
 | signoff spec, bridgefe | none (no bench yet) |
 | signoff drc, lvs, pex, lef | one Magic extraction, Magic's DRC and KLayout's DRC deck, one netgen match |
-| signoff faults | guard_ring_deleted and r1_segment_shorted: one copy each built with `make views`, then the ring check or lvs; dvgs_sign_flipped: tests/solve_paper.test on a patched copy; beta_cut: one copy built with `make views`, then the 8 drift runs; startup_removed: not run, its row is missed |
-| Tcl tests | about 90 ngspice runs: tests/size_crosscheck.test 32 (30 Monte Carlo samples of the op bench, one op bench, one startup bench), tests/solve_paper.test 9 (the device decks of `aroset size`), tests/loop_bench.test 5, tests/startup_bench.test 2, and the earlier 28 (tables, mismatch, solve, core hand check, traps, rs_drop, netlist, jobs); 10 Magic layout runs; the ring check on 34 small GDS cases |
+| signoff spec, betaref, accuracy rows | 24 line runs (8 corners at -40, 27 and 125 C, three operating points each after the trim step), 30 offset runs (seeds at tt), 8 noise runs (a command bench, two noise analyses each, with and without the resistor bodies' noise) |
+| signoff faults | guard_ring_deleted and r1_segment_shorted: one copy each built with `make views`, then the ring check or lvs; dvgs_sign_flipped: tests/solve_paper.test on a patched copy; beta_cut: one copy built with `make views`, then the 8 drift runs; opamp_pair_shrunk: one copy built with `make views`, then the 30 offset runs; startup_removed: its 24 startup runs, which give no value |
+| Tcl tests | about 135 ngspice runs: tests/offset_bench.test 32 (two quiet seeds and 30 seeds with the pair alone), tests/headroom.test 6 (benches/headroom.sh), tests/noise_bench.test 5, tests/line_estimate.test 1, tests/size_crosscheck.test 32 (30 Monte Carlo samples of the op bench, one op bench, one startup bench), tests/solve_paper.test 9 (the device decks of `aroset size`), tests/loop_bench.test 5, tests/startup_bench.test 2, and the earlier 28 (tables, mismatch, solve, core hand check, traps, rs_drop, netlist, jobs); 10 Magic layout runs; the ring check on 34 small GDS cases |
 | sizecheck | `aroset size` once more into build/sizecheck: 9 ngspice runs of device decks, no search or tune run |
 | build | one xschem netlist, one Magic layout run |
 
-The architecture's budget of about 370 runs for both blocks with their faults stays the planning figure. This landing adds about 150 runs, most of them the startup and Monte Carlo runs, and the CI run above took 23 of its 60 minutes on 2 cores.
+The architecture's budget of about 370 runs for both blocks with their faults stays the planning figure. The drift landing added about 150 runs, most of them the startup and Monte Carlo runs, and the accuracy landing about 160 more (the offset samples of the bench, the fault and the test, the line and noise runs), and the CI run above took 34 of its 60 minutes on 2 cores.
