@@ -50,18 +50,13 @@ proc aroset::size::least {values} {
     return $best
 }
 
-# Offset of the op-amp in V: the pair and the mirror load referred to the input.
-# {sigma V pair V load V share FRACTION}
-proc aroset::size::offset {a_pair pair_area a_load load_area gm_ratio} {
-    foreach {name value} [list pair $a_pair "pair area" $pair_area load $a_load "load area" $load_area "gm ratio" $gm_ratio] {
-        if {![aroset::is_number $value] || $value <= 0} {
-            aroset::fail "offset: $name must be a number above 0, not \"$value\""
-        }
-    }
-    set pair [expr {sqrt(2) * $a_pair / sqrt($pair_area)}]
-    set load [expr {$gm_ratio * sqrt(2) * $a_load / sqrt($load_area)}]
-    set sigma [expr {hypot($pair, $load)}]
-    return [dict create sigma $sigma pair $pair load $load share [expr {$pair * $pair / ($sigma * $sigma)}]]
+# Offset of the op-amp in V: the pair and the mirror load, whose part is scaled by GM_RATIO, referred
+# to the input. {sigma V pair V load V share FRACTION shares {pair F load F}}
+proc aroset::size::offset {fits pair_model pair_area load_model load_area gm_ratio} {
+    set budget [offset_budget [dict create pair [dict create model $pair_model area $pair_area weight 1] \
+        load [dict create model $load_model area $load_area weight $gm_ratio]] $fits]
+    return [dict create sigma [dict get $budget total] pair [dict get $budget sigmas pair] load [dict get $budget sigmas load] \
+        share [dict get $budget shares pair] shares [dict get $budget shares]]
 }
 
 # Relative current error of two degenerated PMOS copies (each of AREA, source resistor of SEGMENTS),
@@ -101,11 +96,12 @@ proc aroset::size::budget {terms} {
 }
 
 # Input-referred offset of the op-amp from {NAME {model M area A weight W} ...} and the mismatch fits:
-# {total V shares {NAME FRACTION ...} largest NAME}, each part weight sqrt(2) a_fit / sqrt(area)
+# {total V sigmas {NAME V ...} shares {NAME FRACTION ...} largest NAME}, each part weight sqrt(2) a_fit / sqrt(area)
 proc aroset::size::offset_budget {terms fits} {
     if {[catch {dict size $terms} count] || !$count} {
         aroset::fail "offset budget: no terms"
     }
+    set sigmas {}
     set parts {}
     set total 0.0
     dict for {name term} $terms {
@@ -122,11 +118,12 @@ proc aroset::size::offset_budget {terms fits} {
             aroset::fail "offset budget: $name is a $model, which has no mismatch coefficient"
         }
         set sigma [expr {[dict get $term weight] * sqrt(2) * [dict get $fits $model a_fit] / sqrt([dict get $term area])}]
+        dict set sigmas $name $sigma
         dict set parts $name [expr {$sigma * $sigma}]
         set total [expr {$total + $sigma * $sigma}]
     }
     set shares [dict map {name part} $parts {expr {$part / $total}}]
-    return [dict create total [expr {sqrt($total)}] shares $shares largest [lindex [aroset::solve::worst $shares] 0]]
+    return [dict create total [expr {sqrt($total)}] sigmas $sigmas shares $shares largest [lindex [aroset::solve::worst $shares] 0]]
 }
 
 # Line sensitivity of VREF from {NAME SENSITIVITY ...}, signed and per volt:
@@ -217,31 +214,14 @@ proc aroset::size::line_terms {tables choices bias op beta d1 d5 process where} 
 
 # The max of the [[spec]] row NAME of a limits file, with the unit it must have
 proc aroset::size::limit_max {path name unit} {
-    if {![file isfile $path]} {
-        aroset::fail "$path: no such limits file"
-    }
     set row ""
-    set number 0
-    set lines [split [aroset::read_text $path] \n]
-    lappend lines {[end]}
-    foreach line $lines {
-        incr number
-        set line [string trim [regsub {\s#.*$|^#.*$} $line ""]]
-        if {[string match {\[*} $line]} {
-            if {$row ne "" && [dict exists $row name] && [dict get $row name] eq $name} {
-                break
-            }
-            set row [expr {$line eq {[[spec]]} ? [dict create line $number] : ""}]
-        } elseif {$row ne "" && [regexp {^(name|unit)\s*=\s*"([^"]*)"$} $line -> key value]} {
-            dict set row $key $value
-        } elseif {$row ne "" && [regexp {^max\s*=\s*(\S+)$} $line -> value]} {
-            if {![aroset::is_number $value]} {
-                aroset::fail "$path:$number: max is not a number: $value"
-            }
-            dict set row max $value
+    foreach entry [aroset::solve::table_entries $path spec {name unit} {max}] {
+        if {[dict exists $entry name] && [dict get $entry name] eq $name} {
+            set row $entry
+            break
         }
     }
-    if {$row eq "" || ![dict exists $row name] || [dict get $row name] ne $name} {
+    if {$row eq ""} {
         aroset::fail "$path: no \[\[spec\]\] row $name"
     }
     foreach key {max unit} {
@@ -684,7 +664,6 @@ proc aroset::size::size {block options} {
     set aim [expr {$offset_sigma_max / $margin}]
     set load [dict get $choices load]
     set load_area [expr {[dict get $load w] * [dict get $load l] * [dict get $load stack]}]
-    set a_p [dict get $fits [dict get $choices punit model] a_fit]
     set tt [dict get $ops tt]
     set cold [dict get $ops ss_cold]
     set side_tt [dict get $bias tt side]
@@ -702,16 +681,16 @@ proc aroset::size::size {block options} {
         foreach units $pair_unit_choices {
             set gm_pair [expr {$units * [figure $tt gm_pair_${index}_$units tt]}]
             set area [expr {[dict get $candidate w] * [dict get $candidate l] * $units}]
-            set estimate [offset [dict get $fits $model a_fit] $area $a_p $load_area [expr {$gm_load / $gm_pair}]]
+            set estimate [offset $fits $model $area [dict get $load model] $load_area [expr {$gm_load / $gm_pair}]]
             set tail [figure $cold tail_pair_${index}_$units ss_cold]
             # the quartered pair must fail the row by 20 % or more, so that the shrunk-pair fault is caught
-            set shrunk [offset [dict get $fits $model a_fit] [expr {$area / 4.0}] $a_p $load_area [expr {$gm_load / $gm_pair}]]
+            set shrunk [offset $fits $model [expr {$area / 4.0}] [dict get $load model] $load_area [expr {$gm_load / $gm_pair}]]
             set ok [expr {[dict get $estimate sigma] <= $aim && [dict get $estimate share] >= $pair_share_min && $tail >= $tail_min
                 && [dict get $shrunk sigma] >= 1.2 * $offset_sigma_max}]
             lappend pair_trials [dict merge $estimate [dict create model $model units $units tail $tail ok $ok quarter [dict get $shrunk sigma] \
                 gm_pair $gm_pair w [dict get $candidate w] l [dict get $candidate l]]]
             if {$ok && $pair_choice eq ""} {
-                set pair_choice [list $index $units [dict merge $candidate [dict create units $units]] $estimate]
+                set pair_choice [list $index $units [dict merge $candidate [dict create units $units]] $estimate $shrunk]
             }
         }
         if {$pair_choice ne ""} {
@@ -721,14 +700,7 @@ proc aroset::size::size {block options} {
     if {$pair_choice eq ""} {
         aroset::fail "no pair candidate meets an offset of [format %.3g [expr {$aim * 1e3}]] mV with [expr {$pair_share_min * 100}] % in the pair and a tail of 4 VT at ss_cold"
     }
-    lassign $pair_choice pair_index pair_units pair offset_estimate
-    set offset_split [offset_budget [dict create \
-        pair [dict create model [dict get $pair model] area [expr {[dict get $pair w] * [dict get $pair l] * $pair_units}] weight 1] \
-        load [dict create model [dict get $load model] area $load_area \
-            weight [expr {$gm_load / ($pair_units * [figure $tt gm_pair_${pair_index}_$pair_units tt])}]]] $fits]
-    set quarter [offset [dict get $fits [dict get $pair model] a_fit] \
-        [expr {[dict get $pair w] * [dict get $pair l] * $pair_units / 4.0}] $a_p $load_area \
-        [expr {$gm_load / ($pair_units * [figure $tt gm_pair_${pair_index}_$pair_units tt])}]]
+    lassign $pair_choice pair_index pair_units pair offset_estimate quarter
 
     # VREF budget and the degeneration of the copies, with the stack headroom at ss_cold
     set punit [dict get $choices punit]
@@ -835,7 +807,7 @@ proc aroset::size::size {block options} {
 
     return [dict create choices $choices rs $rs r1 $r1 r2 $r2 ratio $ratio ratio_drift $ratio_drift solved_rs $solved_rs \
         search $search trim $trim \
-        beta $beta pair $pair offset $offset_estimate offset_split $offset_split quarter $quarter pair_trials $pair_trials d1 $d1 d5 $d5 \
+        beta $beta pair $pair offset $offset_estimate quarter $quarter pair_trials $pair_trials d1 $d1 d5 $d5 \
         line $line line_aim $line_aim \
         budget [dict get $best budget] terms [dict get $best terms] headroom [dict get $best headroom] budget_trials $budget_trials \
         cap_units $cap_units margins $margins ranges $ranges idd $idd startup $startup bias $bias \
@@ -995,9 +967,8 @@ proc aroset::size::report_text {result options} {
         [dict get $pair model] [dict get $pair units] [dict get $pair w] [dict get $pair l] [expr {[dict get $offset sigma] * 1e3}] \
         [expr {[dict get $offset pair] * 1e3}] [expr {[dict get $offset load] * 1e3}] [expr {[dict get $result quarter sigma] * 1e3}] \
         [expr {([dict get $result quarter sigma] / 1.5e-3 - 1) * 100}]] ""
-    set split [dict get $result offset_split]
     lappend lines "Shares of the chosen pair's offset variance:" "" "| Part | Share of the variance |" "|---|---|"
-    dict for {name share} [dict get $split shares] {
+    dict for {name share} [dict get $offset shares] {
         lappend lines [format "| %s | %.1f %% |" $name [expr {$share * 100}]]
     }
     lappend lines ""

@@ -94,14 +94,14 @@ proc aroset::solve::ratio_entry {design key} {
     return [expr {double([lindex $value 0]) / [lindex $value 1]}]
 }
 
-# The [[corner]] entries of a limits file, in file order, as dicts with their line and the keys
-# name, process and res (quoted) and temp and vdd (numbers) where given; res is nom when not given.
-# Only these keys are read, so this is no TOML reader.
-proc aroset::solve::corner_entries {path} {
+# The [[TABLE]] entries of a limits file, in file order, as dicts with their line and, where given,
+# the quoted keys of STRINGS and the number keys of NUMBERS. Only these keys are read, so this is
+# no TOML reader.
+proc aroset::solve::table_entries {path table strings numbers} {
     if {![file isfile $path]} {
         aroset::fail "$path: no such limits file"
     }
-    set corners {}
+    set entries {}
     set current ""
     set number 0
     set lines [split [aroset::read_text $path] \n]
@@ -111,33 +111,42 @@ proc aroset::solve::corner_entries {path} {
         set line [string trim [regsub {\s#.*$|^#.*$} $line ""]]
         if {[string match {\[*} $line]} {
             if {$current ne ""} {
-                if {![dict exists $current process]} {
-                    aroset::fail "$path:[dict get $current line]: a corner without process"
-                }
-                lappend corners $current
+                lappend entries $current
             }
-            set current [expr {$line eq {[[corner]]} ? [dict create line $number res nom] : ""}]
+            set current [expr {$line eq "\[\[$table\]\]" ? [dict create line $number] : ""}]
             continue
         }
-        if {$current eq ""} {
+        if {$current eq "" || ![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
             continue
         }
-        if {[regexp {^(name|process|res|cap)\s*=\s*"([^"]*)"$} $line -> key value]} {
-            dict set current $key $value
-        } elseif {[regexp {^(temp|vdd)\s*=\s*(\S+)$} $line -> key value]} {
+        if {$key in $strings && [regexp {^"([^"]*)"$} $value -> text]} {
+            dict set current $key $text
+        } elseif {$key in $numbers} {
             if {![aroset::is_number $value]} {
                 aroset::fail "$path:$number: $key is not a number: $value"
             }
             dict set current $key $value
         }
     }
-    foreach corner $corners {
+    return $entries
+}
+
+# The [[corner]] entries of a limits file, in file order, as dicts with their line and the keys
+# name, process and res (quoted) and temp and vdd (numbers) where given; res is nom when not given.
+proc aroset::solve::corner_entries {path} {
+    set corners {}
+    foreach entry [table_entries $path corner {name process res cap} {temp vdd}] {
+        if {![dict exists $entry process]} {
+            aroset::fail "$path:[dict get $entry line]: a corner without process"
+        }
+        set corner [dict merge [dict create res nom] $entry]
         if {[dict get $corner process] ni {tt ss ff sf fs}} {
             aroset::fail "$path: unknown process corner \"[dict get $corner process]\" (tt, ss, ff, sf or fs)"
         }
         if {[dict get $corner res] ni {nom high low}} {
             aroset::fail "$path: unknown res corner \"[dict get $corner res]\" (nom, high or low)"
         }
+        lappend corners $corner
     }
     return $corners
 }

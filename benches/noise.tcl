@@ -48,19 +48,16 @@ proc body_noise {text} {
                 fail "[lindex $words 0] ($model) has no number for its $name"
             }
         }
-        set mult 1.0
-        foreach name {mult m} {
-            set value [parameter $line $name]
-            if {$value ne ""} {
-                if {![string is double -strict $value] || $value <= 0} {
-                    fail "[lindex $words 0] ($model) has $name = $value"
-                }
-                set mult [expr {$mult * $value}]
-            }
+        # The kit's mult only scales the body's mismatch; m puts copies in parallel.
+        set copies [parameter $line m]
+        if {$copies eq ""} {
+            set copies 1
+        } elseif {![string is double -strict $copies] || $copies <= 0} {
+            fail "[lindex $words 0] ($model) has m = $copies"
         }
         lassign [lrange $words 1 2] top bottom
         incr count
-        set ohms "sw_sky130_fd_pr__res_xhigh_po_rs * ($length - 0.0592) / ($width - 0.056 + 2 * sw_polycd) / $mult"
+        set ohms "sw_sky130_fd_pr__res_xhigh_po_rs * ($length - 0.0592) / ($width - 0.056 + 2 * sw_polycd) / $copies"
         lappend lines "Rbody_noise$count body_noise$count 0 {$ohms}" \
             "Gbody_noise$count $top $bottom body_noise$count 0 {1 / ($ohms)}"
     }

@@ -189,6 +189,17 @@ test noise-bench-negative {a density that is not above zero voids the run} -body
     noise_bench negative tests/cases/noise_negative.spice
 } -match glob -result {1 {*noise density of VREF is not above zero*}}
 
+test noise-bench-copies {m divides a body's resistance, the kit's mult does not} -body {
+    set text [aroset::read_text tests/cases/noise_negative.spice]
+    if {![regsub {(?n)^(XR .*) mult=1 m=1$} $text {\1 mult=4 m=2} text]} {
+        aroset::fail "tests/cases/noise_negative.spice has no segment XR with mult=1 m=1"
+    }
+    aroset::write_files [dict create [file join $scratch copies.spice] $text]
+    lassign [noise_bench copies [file join $scratch copies.spice]] code output
+    set copy [aroset::read_text [file join $scratch copies body_noise.spice]]
+    regexp -line -inline {^Rbody_noise1 .*$} $copy
+} -match glob -result {{Rbody_noise1 body_noise1 0 {* / 2}}}
+
 test noise-bench-no-netlist {a missing netlist fails} -body {
     noise_bench missing build/tests/noise_bench/none.spice
 } -match glob -result {1 {*cannot read*}}

@@ -190,19 +190,25 @@ test size-range-high-output {an output just over VDD less the load's vdsat and h
 
 # offset and copy sums against hand numbers
 test size-offset-hand {the pair term is sqrt(2) A / sqrt(WL), the load term scaled by the gm ratio} -body {
-    set estimate [aroset::size::offset 8e-3 128 12e-3 72 0.5]
-    list [format %.4f [expr {[dict get $estimate pair] * 1e3}]] [format %.4f [expr {[dict get $estimate load] * 1e3}]]
-} -result {1.0000 1.0000}
+    set estimate [aroset::size::offset {nfet {a_fit 8e-3} pfet {a_fit 12e-3}} nfet 128 pfet 72 0.5]
+    list [format %.4f [expr {[dict get $estimate pair] * 1e3}]] [format %.4f [expr {[dict get $estimate load] * 1e3}]] \
+        [format %.4f [expr {[dict get $estimate sigma] * 1e3}]] [format %.2f [dict get $estimate share]]
+} -result {1.0000 1.0000 1.4142 0.50}
 
 test size-offset-quarter {a pair of a quarter of the area doubles the pair term} -body {
-    set full [aroset::size::offset 8.185e-3 119.7 12.35e-3 67.2 0.16]
-    set quarter [aroset::size::offset 8.185e-3 29.925 12.35e-3 67.2 0.16]
+    set fits {nfet {a_fit 8.185e-3} pfet {a_fit 12.35e-3}}
+    set full [aroset::size::offset $fits nfet 119.7 pfet 67.2 0.16]
+    set quarter [aroset::size::offset $fits nfet 29.925 pfet 67.2 0.16]
     format %.3f [expr {[dict get $quarter pair] / [dict get $full pair]}]
 } -result {2.000}
 
 test size-offset-garbled {an area of zero fails} -body {
-    aroset::size::offset 8e-3 0 12e-3 72 0.5
-} -returnCodes error -match glob -result {offset: pair area must be a number above 0*}
+    aroset::size::offset {nfet {a_fit 8e-3} pfet {a_fit 12e-3}} nfet 0 pfet 72 0.5
+} -returnCodes error -match glob -result {offset budget: pair has no area above zero}
+
+test size-offset-no-fit {a load model without a mismatch coefficient fails} -body {
+    aroset::size::offset {nfet {a_fit 8e-3}} nfet 128 pfet 72 0.5
+} -returnCodes error -match glob -result {offset budget: load is a pfet, which has no mismatch coefficient}
 
 test size-committed-quarter {the committed report's estimate for a quartered pair is at least 20 % over 1.5 mV} -body {
     set text [aroset::read_text designs/betaref/sizing.md]
