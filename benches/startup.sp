@@ -29,15 +29,15 @@ Ezero_trim0 zero_trim0 0 vzero 0 {trim_code - 2 * floor(trim_code / 2)}
 * running state
 .nodeset v(xop.vgn)=0.75 v(xop.vgp)={vdd-1.2} v(xop.vcp)={vdd-1.6} v(xop.vrs)=0.12
 + v(xop.vout)={vdd-1.2} v(xop.vr1)=0.75 v(xop.vtb)=0.7
-+ v(xop.vsu)=0 v(xop.vsc)=0
 
 * zero-current state
-* Without uic, the initial solution holds these nodes and solves the rest consistently. A misspelt
-* node with a literal value only draws a warning, hence the check on the state below; one with {vdd}
-* stops ngspice with a syntax error.
+* Only core and loop nets are forced, since the start-up's own nets go away or change name with the
+* start-up. Without uic the initial solution holds these nets and solves the rest, so the start-up
+* senses come up high at t = 0 and kick the core within nanoseconds. A misspelt net with a literal
+* value only draws a warning, hence the check on the state below, and one with {vdd} stops ngspice
+* with a syntax error.
 .ic v(xzero.vgp)={vdd} v(xzero.vcp)={vdd} v(xzero.vout)={vdd} v(xzero.vda)={vdd}
-.ic v(xzero.vgn)=0 v(xzero.vr1)=0 v(xzero.vtb)=0
-.ic v(xzero.vsu)=0 v(xzero.vsc)=0
+.ic v(xzero.vgn)=0 v(xzero.vr1)=0 v(xzero.vtb)=0 v(xzero.vtail)=0
 
 .option noinit
 
@@ -58,11 +58,14 @@ let never_us = 200 * 10
 let vfinal = v(vref_op)[0]
 let ifinal = abs(i(vop)[0])
 
-* forced state
-meas tran vdd_start find v(vzero) at=0.3u
-meas tran vrs_start find v(xzero.vrs) at=0.3u
-meas tran vgp_start find v(xzero.vgp) at=0.3u
-meas tran vout_start find v(xzero.vout) at=0.3u
+* forced state at t = 0
+* It is read at the first point, the one that .ic sets, because the kick has moved it a few
+* nanoseconds later.
+let vdd_start = v(vzero)[0]
+let vrs_start = v(xzero.vrs)[0]
+let vgp_start = v(xzero.vgp)[0]
+let vout_start = v(xzero.vout)[0]
+print vdd_start vrs_start vgp_start vout_start
 let forced = abs(vrs_start) lt 5e-3 and vgp_start gt vdd_start - 0.1 and vout_start gt vdd_start - 0.1
 
 * settling of both starts
