@@ -22,7 +22,8 @@ proc aroset::jobs::count_option {value} {
 # or asks for a vector that does not exist (ngspice only warns of that) fails, and so the whole call
 # fails once every started run has ended, naming each failed run.
 # The seed goes in each deck as .option seed, because ngspice 45 takes none from .spiceinit.
-proc aroset::jobs::ngspice {runs count} {
+# SETTINGS are further .spiceinit lines for every run, such as the mode signoff runs the kit in.
+proc aroset::jobs::ngspice {runs count {settings {}}} {
     variable pending
     variable finished
     set queue $runs
@@ -33,6 +34,9 @@ proc aroset::jobs::ngspice {runs count} {
         lappend order $folder
         set spiceinit [open [file join $folder .spiceinit] w]
         puts $spiceinit "set num_threads=1"
+        foreach line $settings {
+            puts $spiceinit $line
+        }
         close $spiceinit
     }
     while {[dict size $finished] < [llength $order]} {

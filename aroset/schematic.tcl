@@ -120,15 +120,15 @@ proc aroset::schematic::trim_devices {sizing kit segment bits} {
 
 proc aroset::schematic::startup_devices {sizing kit nunit} {
     set devices {}
-    # two sense nodes, each pulled up by a stack on vgn through a blocking diode and held up
-    # after a fast supply ramp by a capacitor to VDD
+    # two sense nodes, each pulled up by a stack through a blocking diode and held up after a fast
+    # supply ramp by a capacitor to VDD. The loop sense's stack has its gates on the tail diode's gate,
+    # at VSS in the zero-current state, so that its swing at the release stays off the core's vgn.
     set pullup [mos $sizing $kit pullup pmos]
     set stack [count $sizing pullup stack]
     set diode [mos $sizing $kit Md pmos]
-    set couple [mos $sizing $kit Cc pmos]
-    foreach {tag sense} {A vsc B vsu} {
+    foreach {tag sense gate couple} [list A vsc vgn [mos $sizing $kit Cc pmos] B vsu vtb [mos $sizing $kit Cu pmos]] {
         set bottom [string tolower "p${tag}_b"]
-        lappend devices [stack MP$tag $stack $pullup VDD $bottom vgn [string tolower p$tag]]
+        lappend devices [stack MP$tag $stack $pullup VDD $bottom $gate [string tolower p$tag]]
         lappend devices [vector MD$tag 1 $diode [list D $sense G $sense S $bottom B VDD]]
         lappend devices [vector CC$tag 1 $couple [list D VDD G $sense S VDD B VDD]]
     }
@@ -137,9 +137,11 @@ proc aroset::schematic::startup_devices {sizing kit nunit} {
     lappend devices [vector MK2 1 [mos $sizing $kit Mkc nmos] {D vcp G vsc S VSS B VSS}]
     lappend devices [vector MK3 1 [mos $sizing $kit Mkg nmos] {D vgp G vsc S VSS B VSS}]
     # loop sense and pull-down: vsu falls once the top of R1 nears vgn; while it is high, a copy of
-    # I1 pulls the op-amp output down and a smaller one pulls the load's diode node down
+    # I1 pulls the op-amp output down and a smaller one pulls the load's diode node down. MGATE holds
+    # the pull-down off while the kick keeps vgp low.
     lappend devices [vector MSN 1 [mos $sizing $kit Msn nmos] {D vsu G vr1 S VSS B VSS}]
-    lappend devices [vector MPASS 1 [mos $sizing $kit Mpass nmos] {D vout G vsu S vrx B VSS}]
+    lappend devices [vector MPASS 1 [mos $sizing $kit Mpass nmos] {D vout G vsu S vry B VSS}]
+    lappend devices [vector MGATE 1 [mos $sizing $kit Mgate nmos] {D vry G vgp S vrx B VSS}]
     lappend devices [vector MRN [count $sizing Mrn units] $nunit {D vrx G vgn S VSS B VSS}]
     lappend devices [vector MVD 1 [mos $sizing $kit Mvd nmos] {D vda G vsu S vdx B VSS}]
     lappend devices [vector MVDN 1 [mos $sizing $kit Mvdn nmos] {D vdx G vgn S VSS B VSS}]

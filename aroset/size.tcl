@@ -5,6 +5,7 @@ namespace eval aroset::size {
     variable degeneration_choices {5 10 15 20 25 30 35 40}
     variable pair_unit_choices {1 2 3 4}
     variable cap_unit_limit 16
+    variable startup_cases {{ff_cold_high_res 125} {ss_cold -40} {ss_cold 125}}
     variable gm_step 0.01
     variable boltzmann_over_q 8.617333e-5
 }
@@ -385,23 +386,64 @@ proc aroset::size::device_deck {kit corner bias choices} {
     }
     lappend printed "cgg_load = @m.xl_a_1.m$lmodel\[cgg\]" "vdsat_load = @m.xl_a_$stack.m$lmodel\[vdsat\]"
 
-    # compensation capacitor unit from the op-amp output to VDD, its gate on the gate of each M5 copy;
-    # pull-up stack, kick device
+    # each pair candidate's load stack as a diode held 0.3 V above that candidate's tail
+    set index 0
+    foreach candidate [dict get $choices pair_candidates] {
+        incr index
+        foreach units $pair_unit_choices {
+            set node pair_${index}_$units
+            lappend lines "E_ld_$node ld_$node lds_$node $node 0 1" "V_ld_$node lds_$node 0 0.3"
+            lappend lines {*}[series ld_$node $stack vdd ld_$node \
+                "@NAME @LOWER ld_$node @UPPER vdd $lmodel W=[dict get $load w] L=[dict get $load l] nf=1"]
+            lappend printed "i_load_$node = abs(i(v_ld_$node))"
+        }
+    }
+
+    # compensation capacitor unit from the op-amp output to VDD, its gate on the gate of each M5 copy
     set cap [dict get $choices cap]
     set cmodel sky130_fd_pr__[dict get $cap model]
     foreach segments $degeneration_choices {
         lappend lines "XCAP_$segments vdd g_two_${segments}_a vdd vdd $cmodel W=[dict get $cap w] L=[dict get $cap l] nf=1"
         lappend printed "cgg_cap_$segments = @m.xcap_$segments.m$cmodel\[cgg\]"
     }
+
+    # tail diode bias: one tunit at the current of one Mtd unit
+    set tunit [dict get $choices tunit]
+    lappend lines "XTB tb tb 0 0 sky130_fd_pr__[dict get $tunit model] W=[dict get $tunit w] L=[dict get $tunit l] nf=1" \
+        "I_tb vdd tb [expr {[dict get $bias i2] / double([dict get $choices Mtd])}]"
+    lappend printed "vtb = v(tb)"
+
+    # pull-up stacks: the loop sense's on the tail diode bias into VSS for its running current and
+    # through the diode Md into a sense node at mid-supply for the trip, the core sense's on Vgs3
     set pullup [dict get $choices pullup]
-    lappend lines "Vgn gn 0 [dict get $bias vgs3]" "Vsense sense 0 0"
+    set pmodel_pullup sky130_fd_pr__[dict get $pullup model]
+    set middle [expr {$vdd / 2.0}]
+    lappend lines "Vgn gn 0 [dict get $bias vgs3]" "Vsense sense 0 0" "Vmid mid 0 $middle" "Vsense_core sense_core 0 0"
     lappend lines {*}[series pu [dict get $pullup stack] vdd sense \
-        "@NAME @LOWER gn @UPPER vdd sky130_fd_pr__[dict get $pullup model] W=[dict get $pullup w] L=[dict get $pullup l] nf=1"]
-    lappend printed "i_pullup = abs(i(vsense))"
+        "@NAME @LOWER tb @UPPER vdd $pmodel_pullup W=[dict get $pullup w] L=[dict get $pullup l] nf=1"]
+    lappend lines {*}[series pc [dict get $pullup stack] vdd sense_core \
+        "@NAME @LOWER gn @UPPER vdd $pmodel_pullup W=[dict get $pullup w] L=[dict get $pullup l] nf=1"]
+    lappend printed "i_pullup = abs(i(vsense))" "i_pullup_core = abs(i(vsense_core))"
+    set diode [dict get $choices Md]
+    lappend lines {*}[series pt [dict get $pullup stack] vdd pt_bottom \
+        "@NAME @LOWER tb @UPPER vdd $pmodel_pullup W=[dict get $pullup w] L=[dict get $pullup l] nf=1"] \
+        "XMD trip trip pt_bottom vdd sky130_fd_pr__[dict get $diode model] W=[dict get $diode w] L=[dict get $diode l] nf=1" \
+        "Vtrip trip 0 $middle"
+    lappend printed "i_pullup_trip = abs(i(vtrip))"
+
+    # kick device; Msn, Mvdn and Mtl on Vgs3 with their drains at mid-supply
     set kick [dict get $choices Mkg]
     lappend lines "Vkick kick 0 1" \
         "XKICK kick vdd 0 0 sky130_fd_pr__[dict get $kick model] W=[dict get $kick w] L=[dict get $kick l] nf=1"
     lappend printed "i_kick = -i(vkick)"
+    foreach {name device} [list msn [dict get $choices Msn] mvdn [dict get $choices Mvdn] mtl $nunit] {
+        set model sky130_fd_pr__[dict get $device model]
+        lappend lines "V_$name d_$name 0 $middle" \
+            "X$name d_$name gn 0 0 $model W=[dict get $device w] L=[dict get $device l] nf=1"
+        lappend printed "i_$name = -i(v_$name)"
+    }
+    set msn_model sky130_fd_pr__[dict get $choices Msn model]
+    lappend printed "cgg_msn = @m.xmsn.m$msn_model\[cgg\]"
 
     lappend lines ".control" "op"
     foreach line $printed {
@@ -440,7 +482,7 @@ proc aroset::size::choices {design kit} {
     if {[catch {dict size $choices}]} {
         aroset::fail "$where: choices is not a dict"
     }
-    foreach key {nunit punit pcascode segment load tunit cap Mbp pullup Md Cc Msc Mkc Mkg Msn Mpass Mvd Mvdn Mtrim} {
+    foreach key {nunit punit pcascode segment load tunit cap Mbp pullup Md Cc Cu Msc Mkc Mkg Msn Mpass Mgate Mvd Mvdn Mtrim} {
         if {![dict exists $choices $key]} {
             aroset::fail "$where: choices has no $key"
         }
@@ -575,6 +617,7 @@ proc aroset::size::size {block options} {
     variable degeneration_choices
     variable pair_unit_choices
     variable cap_unit_limit
+    variable startup_cases
     variable gm_step
     variable boltzmann_over_q
     set design [aroset::dictfile::load [dict get $options --design] design]
@@ -586,7 +629,7 @@ proc aroset::size::size {block options} {
     aroset::kit::root $kit [aroset::dictfile::where $design kit]
     set choices [choices $design $kit]
     foreach key {beta vref_target rs_segments_min r1_segments_max vref_sigma_max offset_sigma_max margin
-            pair_share_min phase_margin_aim headroom_v startup_us_max} {
+            pair_share_min phase_margin_aim headroom_v startup_us_max release_error_max} {
         set value [aroset::dictfile::need $design $key]
         if {![aroset::is_number $value]} {
             aroset::fail "[aroset::dictfile::where $design $key]: $key must be a number, not \"$value\""
@@ -627,11 +670,31 @@ proc aroset::size::size {block options} {
     set nunit [dict get $choices nunit]
     check_solve $pairs $nunit "$solve_dir/${block}_pairs.tsv"
     set segment [dict get $choices segment]
-    set corners [limit_corners [dict get $options --limits]]
-    lappend corners {ss_cold_high_supply ss high -40 3.6}
+    if {$release_error_max <= 0.01} {
+        aroset::fail "[aroset::dictfile::where $design release_error_max]: release_error_max must lie above the 1 % band"
+    }
+    set limits [limit_corners [dict get $options --limits]]
+    set corners [linsert $limits end {ss_cold_high_supply ss high -40 3.6}]
+
+    # the startup bench's worst cases, each a limits-file corner at a temperature of its own
+    set cases {}
+    set extra {}
+    foreach entry $startup_cases {
+        lassign $entry base temp
+        set found [lsearch -exact -index 0 $limits $base]
+        if {$found < 0} {
+            aroset::fail "the start-up case $base is no corner of [dict get $options --limits]"
+        }
+        lassign [lindex $limits $found] -> process res own vdd
+        set name [expr {$temp == $own ? $base : "${base}_at_$temp"}]
+        dict set cases $name [list $base $temp $process]
+        if {$name ne $base} {
+            lappend extra [list $name $process $res $temp $vdd]
+        }
+    }
     set bias {}
     set mbn [dict get $choices Mbn]
-    foreach corner $corners {
+    foreach corner [concat $corners $extra] {
         lassign $corner name process res temp vdd
         set pair [pair_at $pairs $process $res $temp "$solve_dir/${block}_pairs.tsv"]
         set segment_ohms [expr {[dict get $pair rs] / $solved_rs}]
@@ -648,7 +711,7 @@ proc aroset::size::size {block options} {
     set folder [file join [dict get $options --runs] devices]
     file delete -force $folder
     set runs {}
-    foreach corner $corners {
+    foreach corner [concat $corners $extra] {
         set name [lindex $corner 0]
         set sub [file join $folder $name]
         file mkdir $sub
@@ -769,9 +832,10 @@ proc aroset::size::size {block options} {
     # compensation: the fewest capacitor units with the aimed margin at every corner
     set cap_units ""
     set margins {}
+    set fewer ""
     for {set units 1} {$units <= $cap_unit_limit} {incr units} {
         set margins {}
-        foreach corner [lrange $corners 0 end-1] {
+        foreach corner $limits {
             set name [lindex $corner 0]
             dict set margins $name [loop_margin [dict get $ops $name] [dict get $bias $name] $units $pair_index $pair_units $d5 $r1 [dict get $load stack]]
         }
@@ -780,6 +844,7 @@ proc aroset::size::size {block options} {
             set cap_units $units
             break
         }
+        set fewer $worst
     }
     if {$cap_units eq ""} {
         aroset::fail "no compensation of up to $cap_unit_limit units reaches $phase_margin_aim degrees at every corner"
@@ -801,18 +866,50 @@ proc aroset::size::size {block options} {
     if {[llength $range_failed]} {
         aroset::fail "op-amp range: [join $range_failed {; }]"
     }
-    set idd [expr {3 * $i1 + $mbn * $i1 + 3 * $i2 + 2 * $side_tt + 2 * [figure $tt i_pullup tt]}]
-    set startup [startup_estimate $cold [dict get $bias ss_cold] $cap_units $pair_index $pair_units $d1 $d5 $r1 \
-        [dict get $load stack] [dict get $choices Mrn]]
+    set idd [expr {3 * $i1 + $mbn * $i1 + 3 * $i2 + 2 * $side_tt + [figure $tt i_pullup tt] + [figure $tt i_pullup_core tt]}]
+
+    # load check of the start-up boost at the lowest supply of the limits file
+    set low_supply [tcl::mathfunc::min {*}[lmap corner $limits {lindex $corner 4}]]
+    set checks {}
+    foreach corner $limits {
+        lassign $corner name process res temp vdd
+        if {$vdd == $low_supply} {
+            set op [dict get $ops $name]
+            dict set checks $name [dict create tail [figure $op i_mtl $name] mvdn [figure $op i_mvdn $name] \
+                sink [expr {[dict get $choices Mrn] * [dict get $bias $name i1]}] \
+                load [figure $op i_load_pair_${pair_index}_$pair_units $name] \
+                vda [expr {[figure $op tail_pair_${pair_index}_$pair_units $name] + 0.3}]]
+        }
+    }
+    set load_checks [check_load $checks]
+
+    # start-up at the worst cases, from the bound on the release error, which the sizing's own must meet
+    set startup {}
+    set errors {}
+    dict for {name case} $cases {
+        set op [dict get $ops $name]
+        set values [dict get $bias $name]
+        set loop [loop_margin $op $values $cap_units $pair_index $pair_units $d5 $r1 [dict get $load stack]]
+        set estimate [startup_estimate $op $values $loop $d1 $d5 [dict get $choices Mrn] $release_error_max]
+        lassign $case base temp process
+        set g3 [aroset::tables::sweep_value_at $tables [dict get $nunit model] $process $temp [dict get $nunit l] \
+            [dict get $values vgs3] [expr {[dict get $values i1] / [dict get $nunit w]}] gm_id_per_v]
+        set trip [dict create n_vt [expr {1 / $g3}] i_pullup [figure $op i_pullup_trip $name] i_msn [figure $op i_msn $name] \
+            vgs3 [dict get $values vgs3] i1 [dict get $values i1] i2 [dict get $values i2]]
+        set release [release_error $trip]
+        dict set errors $name [dict get $release vref]
+        dict set startup $name [dict merge $estimate $trip [dict create base $base temp $temp release $release]]
+    }
+    check_release $errors $release_error_max
 
     return [dict create choices $choices rs $rs r1 $r1 r2 $r2 ratio $ratio ratio_drift $ratio_drift solved_rs $solved_rs \
         search $search trim $trim \
         beta $beta pair $pair offset $offset_estimate quarter $quarter pair_trials $pair_trials d1 $d1 d5 $d5 \
         line $line line_aim $line_aim \
         budget [dict get $best budget] terms [dict get $best terms] headroom [dict get $best headroom] budget_trials $budget_trials \
-        cap_units $cap_units margins $margins ranges $ranges idd $idd startup $startup bias $bias \
+        cap_units $cap_units fewer $fewer margins $margins ranges $ranges idd $idd startup $startup load_checks $load_checks bias $bias \
         aims [dict create offset $aim vref [expr {$vref_sigma_max / $margin}] share $pair_share_min pm $phase_margin_aim \
-            startup $startup_us_max headroom $headroom_v]]
+            startup $startup_us_max headroom $headroom_v release $release_error_max]]
 }
 
 # Transconductance over current of a degenerated copy from its two runs
@@ -841,6 +938,8 @@ proc aroset::size::headrooms {op bias d1 d5 vref} {
     return $result
 }
 
+# Elements and poles of the CTAT loop at one corner: the output node vout, the input node vr1 with the
+# pair's and Msn's gates, and the mirror's pole, with the margin and unity-gain frequency
 proc aroset::size::loop_margin {op bias cap_units pair_index pair_units d5 r1 stack} {
     variable gm_step
     set i2 [dict get $bias i2]
@@ -848,22 +947,101 @@ proc aroset::size::loop_margin {op bias cap_units pair_index pair_units d5 r1 st
     set r1_ohms [expr {$r1 * [dict get $bias segment_ohms]}]
     set gm_pair [expr {$pair_units * [figure $op gm_pair_${pair_index}_$pair_units loop]}]
     set c_out [expr {$cap_units * [figure $op cgg_cap_$d5 loop] + 3 * [figure $op cgg_two_$d5 loop]}]
-    set c_in [expr {$pair_units * [figure $op cgg_pair_${pair_index}_$pair_units loop]}]
+    set c_pair [expr {$pair_units * [figure $op cgg_pair_${pair_index}_$pair_units loop]}]
+    set c_msn [figure $op cgg_msn loop]
+    set c_in [expr {$c_pair + $c_msn}]
     set gm_load [expr {$gm_step * [dict get $bias side] / ([figure $op v_load_a loop] - [figure $op v_load_b loop])}]
     set c_load [expr {2 * $stack * [figure $op cgg_load loop]}]
-    return [phase_margin $gm_pair [expr {$gm5 * $r1_ohms}] $c_out $r1_ohms $c_in $gm_load $c_load]
+    set a2 [expr {$gm5 * $r1_ohms}]
+    set two_pi [expr {2 * acos(-1)}]
+    set loop [phase_margin $gm_pair $a2 $c_out $r1_ohms $c_in $gm_load $c_load]
+    return [dict merge $loop [dict create c_out $c_out gm_pair $gm_pair gm5 $gm5 a2 $a2 \
+        integrator_hz [expr {$gm_pair * $a2 / ($two_pi * $c_out)}] \
+        r1 $r1_ohms c_pair $c_pair c_msn $c_msn input_hz [expr {1 / ($two_pi * $r1_ohms * $c_in)}] \
+        gm_load $gm_load c_load $c_load mirror_hz [expr {$gm_load / ($two_pi * $c_load)}] \
+        zero_hz [expr {2 * $gm_load / ($two_pi * $c_load)}]]]
 }
 
-# Start-up time in us: the kick on the PMOS gate line, the pull-down of the op-amp output, then linear settling
-proc aroset::size::startup_estimate {op bias cap_units pair_index pair_units d1 d5 r1 stack mrn} {
+# Error left when the loop sense releases: {offset V ctat FRACTION vref FRACTION}. vsu falls where Msn's
+# current on vr1 equals the pull-up's, so vr1 sits n VT ln(I_pullup / I_msn(Vgs3)) from vgn. I2 is off
+# by that over Vgs3, and VREF by that times I2 / (I1 + I2).
+proc aroset::size::release_error {figures} {
+    foreach key {n_vt i_pullup i_msn vgs3 i1 i2} {
+        if {![dict exists $figures $key] || ![aroset::is_number [dict get $figures $key]] || [dict get $figures $key] <= 0} {
+            aroset::fail "release error: no $key above zero"
+        }
+    }
+    dict with figures {
+        set offset [expr {$n_vt * log($i_pullup / $i_msn)}]
+        set ctat [expr {abs($offset) / $vgs3}]
+        set vref [expr {$ctat * $i2 / ($i1 + $i2)}]
+    }
+    return [dict create offset $offset ctat $ctat vref $vref]
+}
+
+# The largest release error of {CASE FRACTION ...} must not exceed the bound; returns {CASE FRACTION}
+proc aroset::size::check_release {errors bound} {
+    if {[catch {dict size $errors} count] || !$count} {
+        aroset::fail "release error: no case to judge"
+    }
+    dict for {name value} $errors {
+        if {![aroset::is_number $value]} {
+            aroset::fail "release error at $name: \"$value\" is not a number"
+        }
+    }
+    set worst [aroset::solve::worst $errors]
+    if {[lindex $worst 1] > $bound} {
+        aroset::fail [format "the loop sense releases with %.1f %% of VREF left at %s, over the bound of %.1f %% (release_error_max)" \
+            [expr {[lindex $worst 1] * 100}] [lindex $worst 0] [expr {$bound * 100}]]
+    }
+    return $worst
+}
+
+# Load check of the start-up boost at each corner of {CORNER {tail A mvdn A load A} ...}: half the tail's
+# start-up current and the pull-down of vda must stay within the diode-side load stack's current with
+# vda 0.3 V above the tail. Returns the figures with their sum as boost, or refuses every corner past it.
+proc aroset::size::check_load {checks} {
+    if {[catch {dict size $checks} count] || !$count} {
+        aroset::fail "load check: no corner to judge"
+    }
+    set result {}
+    set failed {}
+    dict for {corner figures} $checks {
+        foreach key {tail mvdn sink load} {
+            if {[catch {dict exists $figures $key} found] || !$found} {
+                aroset::fail "load check at $corner: no figure $key"
+            }
+            if {![aroset::is_number [dict get $figures $key]] || [dict get $figures $key] < 0} {
+                aroset::fail "load check at $corner: $key is no current: \"[dict get $figures $key]\""
+            }
+        }
+        # the load's output side mirrors its diode side, so it sources what the diode side is asked for
+        set boost [expr {[dict get $figures tail] / 2.0 + [dict get $figures mvdn]}]
+        set sink [dict get $figures sink]
+        dict set result $corner [dict merge $figures [dict create boost $boost]]
+        if {$boost >= $sink} {
+            lappend failed [format "%s: half the tail %.1f nA and the vda pull-down %.1f nA make %.1f nA, which the load sources into vout against the sink's %.1f nA" \
+                $corner [expr {[dict get $figures tail] / 2 * 1e9}] [expr {[dict get $figures mvdn] * 1e9}] \
+                [expr {$boost * 1e9}] [expr {$sink * 1e9}]]
+        }
+    }
+    if {[llength $failed]} {
+        aroset::fail "load check of the start-up sink: [join $failed {; }]"
+    }
+    return $result
+}
+
+# Start-up time at one case: the kick on the PMOS gate line, the pull-down of the op-amp output, then
+# linear settling from the release error bound to 1 %
+proc aroset::size::startup_estimate {op bias loop d1 d5 mrn release_bound} {
     set vdd [dict get $bias vdd]
     set kick [expr {3 * [figure $op cgg_one_$d1 startup] * 1.0 / [figure $op i_kick startup]}]
-    set c_out [expr {$cap_units * [figure $op cgg_cap_$d5 startup] + 3 * [figure $op cgg_two_$d5 startup]}]
-    set pulldown [expr {$c_out * ($vdd - [figure $op v_two_${d5}_a startup]) / ($mrn * [dict get $bias i1])}]
-    set loop [loop_margin $op $bias $cap_units $pair_index $pair_units $d5 $r1 $stack]
-    set settle [expr {log(100) / (2 * acos(-1) * [dict get $loop ugf_hz])}]
+    set swing [expr {$vdd - [figure $op v_two_${d5}_a startup]}]
+    set pulldown [expr {[dict get $loop c_out] * $swing / ($mrn * [dict get $bias i1])}]
+    set tau [expr {1 / (2 * acos(-1) * [dict get $loop ugf_hz])}]
+    set settle [expr {$tau * log($release_bound / 0.01)}]
     return [dict create kick_us [expr {$kick * 1e6}] pulldown_us [expr {$pulldown * 1e6}] settle_us [expr {$settle * 1e6}] \
-        total_us [expr {($kick + $pulldown + $settle) * 1e6}]]
+        total_us [expr {($kick + $pulldown + $settle) * 1e6}] swing $swing tau_us [expr {$tau * 1e6}] ugf_hz [dict get $loop ugf_hz]]
 }
 
 # Output files
@@ -881,8 +1059,8 @@ proc aroset::size::sizing_text {result options} {
         pair [list model [dict get $pair model] w [dict get $pair w] l [dict get $pair l] units [dict get $pair units]] \
         load [dict get $c load] tunit [dict get $c tunit] Mtd [list units [dict get $c Mtd]] Mt [list units [dict get $c Mt]] Mtl [list units [dict get $c Mtl]] \
         cap [dict merge [dict get $c cap] [dict create units [dict get $result cap_units]]] "" "" \
-        pullup [dict get $c pullup] Md [dict get $c Md] Cc [dict get $c Cc] Msc [dict get $c Msc] \
-        Mkc [dict get $c Mkc] Mkg [dict get $c Mkg] Msn [dict get $c Msn] Mpass [dict get $c Mpass] \
+        pullup [dict get $c pullup] Md [dict get $c Md] Cc [dict get $c Cc] Cu [dict get $c Cu] Msc [dict get $c Msc] \
+        Mkc [dict get $c Mkc] Mkg [dict get $c Mkg] Msn [dict get $c Msn] Mpass [dict get $c Mpass] Mgate [dict get $c Mgate] \
         Mrn [list units [dict get $c Mrn]] Mvd [dict get $c Mvd] Mvdn [dict get $c Mvdn] "" "" \
         Rs [list segments [dict get $result rs]] R1 [list segments [dict get $result r1]] \
         R2 [list segments [dict get $result r2]] Rb [list segments [dict get $c Rb]] \
@@ -1008,20 +1186,79 @@ proc aroset::size::report_text {result options} {
     }
     lappend lines "" "At the 2.7 V corners the slope is taken at the bottom of the supply range, where M4's span is shortest, so it lies above the row's figure, the mean slope from 2.7 to 3.6 V. Where a main PMOS's span falls between the sweep's 0.1 and 0.5 V, the straight line between the two overstates its gds/ID, so the copies' terms at the cold corners are upper bounds."
 
-    lappend lines "" "## Compensation and start-up" "" \
-        [format "%d units of the capacitor ([dict get $result choices cap w]/[dict get $result choices cap l] um) are the fewest with the two-pole estimate at %.0f degrees or more at every corner (gate capacitance from the devices' operating points):" \
-            [dict get $result cap_units] [dict get $aims pm]] "" \
-        "| Corner | Phase margin (deg) | Unity-gain frequency (kHz) |" "|---|---|---|"
-    dict for {name value} [dict get $result margins] {
+    set c [dict get $result choices]
+    set margins [dict get $result margins]
+    set worst [least [dict map {name value} $margins {dict get $value margin}]]
+    set fewer [dict get $result fewer]
+    lappend lines "" "## Compensation" "" \
+        [format "%d units of the capacitor (%g/%g um) are the fewest for which the loop model reaches %g degrees at every corner. The model takes the loop as an integrator at vout, which crosses unity where the pair's gm times gm5 R1 over 2 pi C_out is one, and bends it with the pole at vr1, R1 against the gates of the pair and of Msn, which both sit on vr1, and with the mirror's pole and its zero at twice that frequency. Gate capacitances come from the devices' operating points." \
+            [dict get $result cap_units] [dict get $c cap w] [dict get $c cap l] [dict get $aims pm]]
+    if {$fewer ne ""} {
+        lappend lines "" [format "The aim is set against the loop bench's reading on the schematic, which lies below the model's, and not taken as a margin of its own. It lies between the model's worst margin at %d units (%.1f degrees at %s) and at %d units (%.1f degrees at %s)." \
+            [expr {[dict get $result cap_units] - 1}] [lindex $fewer 1] [lindex $fewer 0] [dict get $result cap_units] [lindex $worst 1] [lindex $worst 0]]
+    }
+    lappend lines "" "| Corner | Phase margin (deg) | Unity-gain frequency (kHz) |" "|---|---|---|"
+    dict for {name value} $margins {
         lappend lines [format "| %s | %.1f | %.1f |" $name [dict get $value margin] [expr {[dict get $value ugf_hz] / 1e3}]]
     }
-    set s [dict get $result startup]
-    lappend lines "" [format "Start-up at ss_cold from the zero-current state: the kick of the PMOS gate line %.1f us, the pull-down of the op-amp output %.1f us and linear settling to 1 %% %.1f us, %.1f us in all." \
-        [dict get $s kick_us] [dict get $s pulldown_us] [dict get $s settle_us] [dict get $s total_us]]
-    if {[dict get $s total_us] > [dict get $aims startup]} {
-        lappend lines "" [format "The estimate is over the aim of %g us, so the start-up row stays open." [dict get $aims startup]]
+    lappend lines "" "The dominant pole sits at vout, at the op-amp's output resistance, which the model leaves out, so the table gives vout's capacitance and the crossing it sets. C_out is the capacitor and the gates of M5, Mc and Mcb." "" \
+        "| Corner | C_out (pF) | Pair gm (nS) | gm5 R1 | Crossing (kHz) | R1 (MOhm) | Pair gates (fF) | Msn gate (fF) | vr1 pole (kHz) |" \
+        "|---|---|---|---|---|---|---|---|---|"
+    dict for {name value} $margins {
+        lappend lines [format "| %s | %.2f | %.0f | %.1f | %.1f | %.2f | %.0f | %.1f | %.1f |" $name [expr {[dict get $value c_out] * 1e12}] \
+            [expr {[dict get $value gm_pair] * 1e9}] [dict get $value a2] [expr {[dict get $value integrator_hz] / 1e3}] \
+            [expr {[dict get $value r1] / 1e6}] [expr {[dict get $value c_pair] * 1e15}] [expr {[dict get $value c_msn] * 1e15}] \
+            [expr {[dict get $value input_hz] / 1e3}]]
     }
-    lappend lines ""
+    lappend lines "" "The mirror's pole is the load's gm over the gates of both stacks, with a zero at twice its frequency:" "" \
+        "| Corner | Load gm (nS) | Load gates (fF) | Mirror pole (kHz) | Mirror zero (kHz) |" "|---|---|---|---|---|"
+    dict for {name value} $margins {
+        lappend lines [format "| %s | %.1f | %.0f | %.1f | %.1f |" $name [expr {[dict get $value gm_load] * 1e9}] \
+            [expr {[dict get $value c_load] * 1e15}] [expr {[dict get $value mirror_hz] / 1e3}] [expr {[dict get $value zero_hz] / 1e3}]]
+    }
+    lappend lines "" [format "The start-up boost is a current sink on vout (Mrn through Mpass and Mgate) and not a transconductor, so it adds no gain to the loop and there is no boosted margin to state. While it acts, the loop keeps its regular margin, at worst %.1f degrees (%s)." \
+        [lindex $worst 1] [lindex $worst 0]]
+
+    set startup [dict get $result startup]
+    set release_bound [dict get $aims release]
+    lappend lines "" "## Start-up" "" \
+        [format "We estimate the start-up from the zero-current state at the startup bench's worst cases, each a corner of the limits file at a temperature of its own with a device run of its own. The estimate is the sum of three terms. The kick pulls the PMOS gate line (the gates of M1, M2 and Mp) down by 1 V with the current of Mkg. Mrn, %d units of M3's device and so %d I1, then pulls vout from VDD to its running level through C_out. The loop settles linearly to 1 %% from the error left when the loop sense releases, which takes tau ln(e / 0.01), with tau = 1 / (2 pi f_u) from the loop model and e the bound release_error_max of %g %%." \
+            [dict get $c Mrn] [dict get $c Mrn] [expr {$release_bound * 100}]] "" \
+        "| Corner | Temperature (C) | Supply (V) | Kick (us) | Pull-down (us) | Swing of vout (V) | tau (us) | Settling (us) | Total (us) |" \
+        "|---|---|---|---|---|---|---|---|---|"
+    dict for {name value} $startup {
+        lappend lines [format "| %s | %g | %g | %.2f | %.1f | %.3f | %.1f | %.1f | %.1f |" [dict get $value base] [dict get $value temp] \
+            [dict get $result bias $name vdd] [dict get $value kick_us] [dict get $value pulldown_us] [dict get $value swing] \
+            [dict get $value tau_us] [dict get $value settle_us] [dict get $value total_us]]
+    }
+    set longest [aroset::solve::worst [dict map {name value} $startup {dict get $value total_us}]]
+    set case [dict get $startup [lindex $longest 0]]
+    lappend lines "" [format "The longest estimate is %.1f us, at %s and %g C, against the start-up limit of %g us." \
+        [lindex $longest 1] [dict get $case base] [dict get $case temp] [dict get $aims startup]]
+    if {[lindex $longest 1] > [dict get $aims startup]} {
+        lappend lines "" "The estimate is over the limit, so the start-up row stays open."
+    }
+    lappend lines "" "vsu falls where Msn's current on vr1 equals the pull-up's, so at the release vr1 sits n VT ln(I_pullup / I_msn) from vgn, with I_msn Msn's current at Vgs3 and n VT from M3's gm/ID in the tables. The pull-up's current is taken through Md into a sense node at mid-supply, where Msn's drain is held too. I2 is then short by that drop over Vgs3, and VREF by that times I2 / (I1 + I2). The sizing's own error must stay within the bound at every case:" "" \
+        "| Corner | Temperature (C) | Pull-up (nA) | Msn at Vgs3 (nA) | n VT (mV) | vr1 - vgn (mV) | I2 error (%) | VREF error (%) |" \
+        "|---|---|---|---|---|---|---|---|"
+    dict for {name value} $startup {
+        set release [dict get $value release]
+        lappend lines [format "| %s | %g | %.2f | %.1f | %.1f | %+.0f | %.1f | %.1f |" [dict get $value base] [dict get $value temp] \
+            [expr {[dict get $value i_pullup] * 1e9}] [expr {[dict get $value i_msn] * 1e9}] [expr {[dict get $value n_vt] * 1e3}] \
+            [expr {[dict get $release offset] * 1e3}] [expr {[dict get $release ctat] * 100}] [expr {[dict get $release vref] * 100}]]
+    }
+
+    lappend lines "" "## Load check of the start-up sink" "" \
+        "The start-up's boost is a sink on vout: while vsu is high, Mrn pulls vout down through Mpass and Mgate. In the same time Mvd connects the load's diode node vda to Mvdn, and the tail may carry what Mtl passes, one M3 unit on vgn. The diode side of the load is then asked for half the tail and the pull-down of vda, and the output side, whose gate is the same vda, sources as much into vout. The sink must win against it, or vr1 never reaches the release, vsu stays high and the loop holds in its second state near VREF = 1.2 to 1.5 V. We check it at every corner of the limits file at the lowest supply, with Mtl and Mvdn at Vgs3 and their drains at mid-supply." "" \
+        "The architecture's check for a boosted tail, half the tail and the vda pull-down within what one load stack carries with vda 0.3 V above the tail, is listed too. It does not hold here, and it does not apply to a sink on vout: the diode node falls below its running level while the sink acts and comes back once vsu falls." "" \
+        "| Corner | Half the tail (nA) | vda pull-down (nA) | Sum (nA) | Sink (nA) | Load at tail + 0.3 V (nA) | vda (V) |" "|---|---|---|---|---|---|---|"
+    dict for {name value} [dict get $result load_checks] {
+        lappend lines [format "| %s | %.1f | %.1f | %.1f | %.1f | %.1f | %.3f |" $name [expr {[dict get $value tail] / 2 * 1e9}] \
+            [expr {[dict get $value mvdn] * 1e9}] [expr {[dict get $value boost] * 1e9}] [expr {[dict get $value sink] * 1e9}] \
+            [expr {[dict get $value load] * 1e9}] [dict get $value vda]]
+    }
+
+    lappend lines "" "## Op-amp range and supply current" ""
     lappend lines "Op-amp range (V):" "" "| Corner | Tail | Output | Pair vdsat | Load vdsat |" "|---|---|---|---|---|"
     dict for {name value} [dict get $result ranges] {
         lappend lines [format "| %s | %.3f | %.3f | %.3f | %.3f |" $name [dict get $value tail] [dict get $value out] \

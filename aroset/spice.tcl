@@ -108,6 +108,6 @@ proc aroset::spice::figure {figures name} {
 
 # Run DECK in batch in FOLDER, single-threaded, and return what ngspice printed.
 # ngspice exits 0 after many errors, so an "Error" line fails the run too.
-proc aroset::spice::run {folder deck} {
-    return [lindex [aroset::jobs::ngspice [list $folder $deck] 1] 1]
+proc aroset::spice::run {folder deck {settings {}}} {
+    return [lindex [aroset::jobs::ngspice [list $folder $deck] 1 $settings] 1]
 }

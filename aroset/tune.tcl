@@ -177,7 +177,7 @@ proc aroset::tune::deck {kit corner includes bits codes measure sweep} {
     foreach path $includes {
         lappend lines ".include $path"
     }
-    lappend lines ".options rshunt=1e14" ".param vdd=$vdd" ".param trim_code=$measure" "Vdd VDD 0 \{vdd\}" "Vss VSS 0 0"
+    lappend lines ".options rshunt=1e12" ".param vdd=$vdd" ".param trim_code=$measure" "Vdd VDD 0 \{vdd\}" "Vss VSS 0 0"
     set ports {}
     for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
         lappend lines "Vtrim$bit trim$bit 0 \{vdd * (floor(trim_code / [expr {1 << $bit}]) - 2 * floor(trim_code / [expr {2 << $bit}]))\}"

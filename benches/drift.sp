@@ -1,10 +1,12 @@
 * betaref drift: the trim step at 27 C, then the box method from -40 to 125 C in 5 C steps
 .param vdd=3.3
 .param trim_code=0
-* 1e14 Ohm from every node to ground (10 fA at 1 V, far below the junction leakage): without it Newton
+* 1e12 Ohm from every node to ground (1 pA at 1 V, below the junction leakage at 125 C): without it Newton
 * fails at many steps of the sweep, and the gmin stepping that follows can overflow the kit's resistor
-* expression or settle in a state with the loop open.
-.options rshunt=1e14
+* expression or settle in a state with the loop open. At 1e14 Ohm the stated-coefficient sweep of the
+* start-up with its pull-up gates on vtb settled at ff_cold_high_res in states with VREF above VDD
+* (-30 and -20 C, every retry), which 1e12 Ohm does not.
+.options rshunt=1e12
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0

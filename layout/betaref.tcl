@@ -622,7 +622,8 @@ proc startup {sizing width} {
         Msn MSN {gate vr1 drain vsu source VSS}
         Mkc MK2 {gate vsc drain vcp source VSS}
         Mkg MK3 {gate vsc drain vgp source VSS}
-        Mpass MPASS {gate vsu drain vout source vrx}
+        Mpass MPASS {gate vsu drain vout source vry}
+        Mgate MGATE {gate vgp drain vry source vrx}
         Mvd MVD {gate vsu drain vda source vdx}
         Mvdn MVDN {gate vgn drain vdx source VSS}
     } {
@@ -637,17 +638,16 @@ proc startup {sizing width} {
     set pullup [entry_mos $sizing pullup pfet]
     set stack [need_count $sizing pullup stack]
     set diode [entry_mos $sizing Md pfet]
-    set couple [entry_mos $sizing Cc pfet]
     set block_rows {}
     set singles {}
-    foreach side {A B} sense {vsc vsu} {
+    foreach side {A B} sense {vsc vsu} gate {vgn vtb} key {Cc Cu} {
         set bottom [string tolower p${side}_b]
-        set chain [stack_entries $pullup MP$side vgn VDD $bottom $stack]
+        set chain [stack_entries $pullup MP$side $gate VDD $bottom $stack]
         foreach chunk [chunks $chain [capacity $pullup $width $gap]] {
             lappend block_rows [lindex [pack $chunk 0 $gap] 0]
         }
         lappend singles [entry $diode MD$side [list gate $sense drain $sense source $bottom]]
-        lappend singles [entry $couple CC$side [list gate $sense drain VDD source VDD]]
+        lappend singles [entry [entry_mos $sizing $key pfet] CC$side [list gate $sense drain VDD source VDD]]
     }
     set pmos [layout::block startup_pmos $block_rows]
 

@@ -34,6 +34,12 @@ test jobs-order {outputs come back in the order given, each from its own folder,
 } -result {{one two three} {1 1 1} {set num_threads=1
 }}
 
+test jobs-settings {further .spiceinit lines reach the run after the thread count} -body {
+    set folder [deck settings "* echo\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho behavior \$ngbehavior\n.endc\n.end"]
+    set output [lindex [aroset::jobs::ngspice [list $folder run.sp] 1 {{set ngbehavior=hsa}}] 1]
+    list [aroset::read_text [file join $folder .spiceinit]] [regexp -line {^behavior hsa$} $output]
+} -result [list "set num_threads=1\nset ngbehavior=hsa\n" 1]
+
 test jobs-error-line {a run that prints an error fails the call, naming that run only} -body {
     set runs [list [deck fine $good] run.sp [deck broken "* broken\nV1 a 0 1\nR1 a 0 nothing\n.op\n.end"] run.sp]
     list [catch {aroset::jobs::ngspice $runs 2} message] [string match "*/broken/run.sp*/broken/run.log*" $message] \

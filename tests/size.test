@@ -14,8 +14,8 @@ file mkdir $scratch
 proc options {args} {
     return [dict merge [dict create --tables build/tables --plan designs/sweep_plan.tcl --solve build/solve \
         --sizing designs/betaref/sizing.tcl --design designs/betaref/design.tcl \
-        --limits signoff/betaref.limits.toml --jobs 2 --out [file join $::scratch out] \
-        --runs [file join $::scratch runs]] $args]
+        --limits signoff/betaref.limits.toml --search designs/betaref/search.tsv --tune designs/betaref/tune.tsv \
+        --jobs 2 --out [file join $::scratch out] --runs [file join $::scratch runs]] $args]
 }
 
 proc write {name text} {
@@ -229,6 +229,84 @@ test size-margin-single-pole {with far poles the margin is 90 degrees, with the 
     list [format %.1f [dict get $far margin]] [format %.0f [dict get $equal margin]]
 } -result {90.0 52}
 
+# loop model: vr1 carries the pair's gates and Msn's
+set loop_op {v_two_10_a 2.0 v_two_10_b 1.99 gm_pair_1_2 1e-7 cgg_cap_10 1e-12 cgg_two_10 1e-13 cgg_pair_1_2 1e-13
+    cgg_msn 5e-14 v_load_a 1.5 v_load_b 1.49 cgg_load 5e-14}
+test size-loop-input-pole {the pole at vr1 is R1 against both pair sides' gates and Msn's gate} -body {
+    set loop [aroset::size::loop_margin $loop_op {i2 1e-7 segment_ohms 1e5 side 2.5e-8} 4 1 2 10 10 10]
+    list [format %.1f [expr {[dict get $loop input_hz] / 1e3}]] [format %.0f [expr {([dict get $loop c_pair] + [dict get $loop c_msn]) * 1e15}]] \
+        [format %.2f [expr {[dict get $loop c_out] * 1e12}]]
+} -result {636.6 250 4.30}
+
+test size-loop-no-msn {a device run without Msn's gate fails} -body {
+    aroset::size::loop_margin [dict remove $loop_op cgg_msn] {i2 1e-7 segment_ohms 1e5 side 2.5e-8} 4 1 2 10 10 10
+} -returnCodes error -result {loop: the device run printed no cgg_msn}
+
+# start-up estimate: 0.1 us kick, 18 us pull-down, 15.9 us ln(12) settling
+test size-startup-hand {the three terms of the start-up estimate against hand numbers} -body {
+    set estimate [aroset::size::startup_estimate {cgg_one_10 1e-13 i_kick 3e-6 v_two_10_a 2.1} {vdd 3.3 i1 1e-7} \
+        {c_out 4.5e-12 ugf_hz 1e4} 10 10 3 0.12]
+    lmap key {kick_us pulldown_us tau_us settle_us total_us} {format %.2f [dict get $estimate $key]}
+} -result {0.10 18.00 15.92 39.55 57.65}
+
+# release error: vr1 two n VT below vgn, 20 % of I2 and, with I1 = I2, 10 % of VREF
+test size-release-hand {the release error from the trip of Msn against hand numbers} -body {
+    set release [aroset::size::release_error [dict create n_vt 0.05 i_pullup [expr {1e-7 * exp(-2)}] i_msn 1e-7 vgs3 0.5 i1 1e-7 i2 1e-7]]
+    lmap key {offset ctat vref} {format %.4f [dict get $release $key]}
+} -result {-0.1000 0.2000 0.1000}
+
+test size-release-missing {a release error without Msn's current fails} -body {
+    aroset::size::release_error {n_vt 0.05 i_pullup 1e-8 vgs3 0.5 i1 1e-7 i2 1e-7}
+} -returnCodes error -result {release error: no i_msn above zero}
+
+test size-release-inside {a release error just inside the bound of 12 % is taken, the worst picked in both orders} -body {
+    list [aroset::size::check_release {ss_cold 0.05 ss_cold_at_125 0.1199} 0.12] \
+        [aroset::size::check_release {ss_cold_at_125 0.1199 ss_cold 0.05} 0.12]
+} -result {{ss_cold_at_125 0.1199} {ss_cold_at_125 0.1199}}
+
+test size-release-past {a release error just past the bound is refused with its case, in both orders} -body {
+    set messages {}
+    foreach errors {{ss_cold 0.05 ss_cold_at_125 0.1201} {ss_cold_at_125 0.1201 ss_cold 0.05}} {
+        catch {aroset::size::check_release $errors 0.12} message
+        lappend messages $message
+    }
+    set messages
+} -result [lrepeat 2 {the loop sense releases with 12.0 % of VREF left at ss_cold_at_125, over the bound of 12.0 % (release_error_max)}]
+
+test size-release-garbled {a release error that is no number fails} -body {
+    aroset::size::check_release {ss_cold low} 0.12
+} -returnCodes error -result {release error at ss_cold: "low" is not a number}
+
+# load check of the start-up sink at ss, 125 C, 2.7 V: half the tail 76.7 nA and Mvdn 116.6 nA against two M3 units
+test size-load-inside {half the tail and the vda pull-down just inside the sink's current are taken} -body {
+    set checked [aroset::size::check_load {ss_hot_low_res {tail 153.4e-9 mvdn 116.6e-9 sink 193.4e-9 load 86.1e-9}}]
+    format %.1f [expr {[dict get $checked ss_hot_low_res boost] * 1e9}]
+} -result 193.3
+
+test size-load-past {half the tail and the vda pull-down just past the sink's current are refused with the figures} -body {
+    aroset::size::check_load {ss_cold {tail 69.6e-9 mvdn 53.9e-9 sink 140.0e-9 load 127.2e-9} ss_hot_low_res {tail 153.4e-9 mvdn 116.6e-9 sink 193.2e-9 load 86.1e-9}}
+} -returnCodes error -result {load check of the start-up sink: ss_hot_low_res: half the tail 76.7 nA and the vda pull-down 116.6 nA make 193.3 nA, which the load sources into vout against the sink's 193.2 nA}
+
+test size-load-order {the failing corner is named whichever comes first} -body {
+    aroset::size::check_load {ss_hot_low_res {tail 153.4e-9 mvdn 116.6e-9 sink 193.2e-9 load 86.1e-9} ss_cold {tail 69.6e-9 mvdn 53.9e-9 sink 140.0e-9 load 127.2e-9}}
+} -returnCodes error -result {load check of the start-up sink: ss_hot_low_res: half the tail 76.7 nA and the vda pull-down 116.6 nA make 193.3 nA, which the load sources into vout against the sink's 193.2 nA}
+
+test size-load-no-sink {a corner without the sink's current fails} -body {
+    aroset::size::check_load {ss_hot_low_res {tail 153.4e-9 mvdn 116.6e-9 load 86.1e-9}}
+} -returnCodes error -result {load check at ss_hot_low_res: no figure sink}
+
+test size-load-missing {a corner without the vda pull-down fails} -body {
+    aroset::size::check_load {ss_hot_low_res {tail 153.4e-9 sink 193.4e-9 load 86.1e-9}}
+} -returnCodes error -result {load check at ss_hot_low_res: no figure mvdn}
+
+test size-load-garbled {a load current that is no number fails} -body {
+    aroset::size::check_load {ss_hot_low_res {tail 153.4e-9 mvdn 116.6e-9 sink 193.4e-9 load high}}
+} -returnCodes error -result {load check at ss_hot_low_res: load is no current: "high"}
+
+test size-load-empty {no corner to check fails} -body {
+    aroset::size::check_load {}
+} -returnCodes error -result {load check: no corner to judge}
+
 # bad inputs
 test size-missing-tables {a folder without tables stops the step} -body {
     file mkdir [file join $scratch empty]
@@ -254,5 +332,21 @@ test size-alpha-refused {alpha1 other than one is refused with its line} -body {
     regsub -line {^    alpha1 \{1 1\}$} $text "    alpha1 {1 3}" text
     aroset::size::size betaref [options --design [write design_alpha.tcl $text]]
 } -returnCodes error -match glob -result {*design_alpha.tcl:*alpha1 and alpha2 must be {1 1}*}
+
+test size-release-bound-band {a release bound at the 1 % band is refused with its line} -body {
+    set text [aroset::read_text designs/betaref/design.tcl]
+    if {![regsub -line {^    release_error_max \S+$} $text "    release_error_max 0.01" text]} {
+        error "designs/betaref/design.tcl has no release_error_max"
+    }
+    aroset::size::size betaref [options --design [write design_release.tcl $text]]
+} -returnCodes error -match glob -result {*design_release.tcl:*release_error_max must lie above the 1 % band}
+
+test size-startup-case-missing {a limits file without a start-up case's corner is refused} -body {
+    set text [aroset::read_text signoff/betaref.limits.toml]
+    if {![regsub {\[\[corner\]\]\nname = "ff_cold_high_res"\n} $text "\[\[corner\]\]\nname = \"ff_cold\"\n" text]} {
+        error "signoff/betaref.limits.toml has no corner ff_cold_high_res"
+    }
+    aroset::size::size betaref [options --limits [write no_case.toml $text]]
+} -returnCodes error -match glob -result {the start-up case ff_cold_high_res is no corner of *no_case.toml}
 
 cleanupTests

@@ -1,5 +1,5 @@
 # aroset size against simulations of the schematic: the VREF budget against a 30-sample Monte Carlo,
-# the supply current against the op bench at tt, the start-up time against the startup bench at ss_cold
+# the supply current against the op bench at tt, the start-up time against the startup bench at its worst case
 package require tcltest
 namespace import tcltest::*
 
@@ -76,15 +76,30 @@ test size-crosscheck-supply {the supply current of the report is within 30 % of 
     list [expr {abs($estimate / $measured - 1) < 0.3}] [format "bench %.3f uA, report %.3f uA" $measured $estimate]
 } -match glob -result {1 *}
 
-test size-crosscheck-startup {the start-up time of the report is within a factor of 1.5 of the startup bench at ss_cold} -body {
-    set estimate [reported {([0-9.]+) us in all}]
-    set folder [file join $::scratch startup_ss_cold]
+# The bench's worst start at the present schematic is ff_cold_high_res at 125 C from the zero state.
+# Held both ways within 1.5, so an estimate off by a factor of 2 either way is caught.
+test size-crosscheck-startup {the start-up estimate at ff_cold_high_res and 125 C is within a factor of 1.5 of the startup bench there} -body {
+    set estimate [reported {\n\| ff_cold_high_res \| 125 \| 3\.6 \|(?: [0-9.]+ \|){5} ([0-9.]+) \|\n}]
+    set corner ""
+    foreach entry [aroset::solve::corner_entries signoff/betaref.limits.toml] {
+        if {[dict get $entry name] eq "ff_cold_high_res"} {
+            set corner $entry
+        }
+    }
+    if {$corner eq ""} {
+        error "signoff/betaref.limits.toml has no corner ff_cold_high_res"
+    }
+    set folder [file join $::scratch startup_ff_cold_high_res_125]
     file mkdir $folder
     aroset::write_files [dict create [file join $folder startup.sp] \
-        [bench_deck startup [aroset::kit::header sky130A ss high high test] -40 2.7]]
-    set output [lindex [aroset::jobs::ngspice [list $folder startup.sp] 1] 1]
+        [bench_deck startup [aroset::kit::header sky130A [dict get $corner process] [dict get $corner res] [dict get $corner cap] test] \
+            125 [dict get $corner vdd]]]
+    # ngspice as signoff runs the bench: in its default mode the start from the zero state ended at
+    # 5.5 mA at 100 us, in a state that is no solution of the circuit
+    set output [lindex [aroset::jobs::ngspice [list $folder startup.sp] 1 {{set ngbehavior=hsa} {set ng_nomodcheck}}] 1]
     set measured [figure $output settle_us]
-    list [expr {$estimate / $measured > 0.67 && $estimate / $measured < 1.5}] [format "bench %.1f us, report %.1f us" $measured $estimate]
+    set ratio [expr {$estimate / $measured}]
+    list [expr {$ratio > 0.67 && $ratio < 1.5}] [format "bench %.1f us, report %.1f us, ratio %.2f" $measured $estimate $ratio]
 } -match glob -result {1 *}
 
 cleanupTests

@@ -240,7 +240,9 @@ proc core_drifts {ratios} {
     aroset::check::rs_replica [aroset::read_text [file join $folder crosscheck.spice]] $sizing
 
     file copy -force tests/cases/solve_crosscheck.sp designs/betaref/trim_rule.ctl $folder
-    set output [aroset::spice::run $folder solve_crosscheck.sp]
+    # ngspice as signoff runs it for this kit: in its default mode the kit's resistor expression
+    # overflowed at -20 C with the start-up of the start-up landing, before gmin stepping recovered
+    set output [aroset::spice::run $folder solve_crosscheck.sp {{set ngbehavior=hsa} {set ng_nomodcheck}}]
     set rows {}
     set current ""
     foreach line [split $output \n] {

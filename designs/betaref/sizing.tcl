@@ -26,17 +26,19 @@ set sizing {
     Mtd {units 4}
     Mt {units 1}
     Mtl {units 1}
-    cap {model pfet_g5v0d10v5 w 20 l 20 units 9}
+    cap {model pfet_g5v0d10v5 w 20 l 20 units 4}
 
     pullup {model pfet_g5v0d10v5 w 0.42 l 20 stack 30}
     Md {model pfet_g5v0d10v5 w 2 l 1}
     Cc {model pfet_g5v0d10v5 w 4 l 4}
+    Cu {model pfet_g5v0d10v5 w 2 l 2}
     Msc {model nfet_g5v0d10v5 w 10 l 2}
     Mkc {model nfet_g5v0d10v5 w 0.42 l 20}
-    Mkg {model nfet_g5v0d10v5 w 0.42 l 2}
-    Msn {model nfet_g5v0d10v5 w 10 l 10}
+    Mkg {model nfet_g5v0d10v5 w 0.42 l 8}
+    Msn {model nfet_g5v0d10v5 w 4 l 1}
     Mpass {model nfet_g5v0d10v5 w 2 l 1}
-    Mrn {units 3}
+    Mgate {model nfet_g5v0d10v5 w 4 l 1}
+    Mrn {units 2}
     Mvd {model nfet_g5v0d10v5 w 2 l 1}
     Mvdn {model nfet_g5v0d10v5 w 10 l 10}
 

@@ -4,7 +4,7 @@
 let trim_bits = 4
 let trim_measure = 8
 let trim_typical = 9
-let trim_low_ua = 0.56378
-let trim_high_ua = 2.25514
-compose trim_bounds_ua values 0.75224 0.78893 0.82741 0.86776 0.91008 0.95447 1.00102 1.04984 1.10104 1.15474 1.21106 1.27012 1.33207 1.39703 1.46517
+let trim_low_ua = 0.56497
+let trim_high_ua = 2.25990
+compose trim_bounds_ua values 0.76096 0.79719 0.83514 0.87490 0.91656 0.96020 1.00591 1.05380 1.10398 1.15654 1.21160 1.26928 1.32971 1.39302 1.45934
 .endc

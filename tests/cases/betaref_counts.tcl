@@ -15,7 +15,7 @@ proc betaref_counts {sizing} {
         R2 {R2 segments}
         MPA {pullup stack}  MPB {pullup stack}
         MDA 1  MDB 1  CCA 1  CCB 1
-        MSC 1  MK2 1  MK3 1  MSN 1  MPASS 1  MRN {Mrn units}  MVD 1  MVDN 1
+        MSC 1  MK2 1  MK3 1  MSN 1  MPASS 1  MGATE 1  MRN {Mrn units}  MVD 1  MVDN 1
     }
     set counts {}
     foreach {name source} $table {

@@ -73,15 +73,16 @@ XMPA[1] pa[1] vgn VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1
 XMPA[2] pa_b vgn pa[1] VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1
 XMDA vsc vsc pa_b VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 nf=1
 XCCA VDD vsc VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 nf=1
-XMPB[1] pb[1] vgn VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1
-XMPB[2] pb_b vgn pb[1] VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1
+XMPB[1] pb[1] vtb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1
+XMPB[2] pb_b vtb pb[1] VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1
 XMDB vsu vsu pb_b VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 nf=1
-XCCB VDD vsu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 nf=1
+XCCB VDD vsu VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 nf=1
 XMSC vsc vgn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 nf=1
 XMK2 vcp vsc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 nf=1
 XMK3 vgp vsc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 nf=1
 XMSN vsu vr1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1
-XMPASS vout vsu vrx VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 nf=1
+XMPASS vout vsu vry VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 nf=1
+XMGATE vry vgp vrx VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 nf=1
 XMRN vrx vgn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1
 XMVD vda vsu vdx VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 nf=1
 XMVDN vdx vgn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1

@@ -32,11 +32,13 @@ set sizing {
     pullup {model pfet_g5v0d10v5 w 0.42 l 20 stack 2}
     Md {model pfet_g5v0d10v5 w 2 l 1}
     Cc {model pfet_g5v0d10v5 w 4 l 4}
+    Cu {model pfet_g5v0d10v5 w 2 l 2}
     Msc {model nfet_g5v0d10v5 w 10 l 2}
     Mkc {model nfet_g5v0d10v5 w 0.42 l 20}
     Mkg {model nfet_g5v0d10v5 w 0.42 l 2}
     Msn {model nfet_g5v0d10v5 w 10 l 10}
     Mpass {model nfet_g5v0d10v5 w 2 l 1}
+    Mgate {model nfet_g5v0d10v5 w 4 l 1}
     Mrn {units 1}
     Mvd {model nfet_g5v0d10v5 w 2 l 1}
     Mvdn {model nfet_g5v0d10v5 w 10 l 10}

@@ -17,6 +17,8 @@ The solve on the committed sizing (Rs of 11 segments) gives R1/Rs = 3.5554 for b
 | sf | 101.1 | 176.3 | 0.701 | 14.44 |
 | fs | 101.0 | 200.0 | 0.795 | 14.43 |
 | ss_cold_high_supply | 69.3 | 187.2 | 0.856 | 9.90 |
+| ff_cold_high_res_at_125 | 112.3 | 127.3 | 0.582 | 16.04 |
+| ss_cold_at_125 | 112.3 | 136.8 | 0.625 | 16.04 |
 
 R2 = 19 segments sets VREF near 0.6 V at tt, 27 C, in the tune's simulation at the measuring code. alpha1 = alpha2 = 1: Mp and Mc are single copies of M2 and M5.
 
@@ -41,20 +43,20 @@ Copies with other ratios than one would need a source resistor for each unit, wh
 
 ## Temperature trim
 
-The schematic of each tuned candidate was simulated at every corner in both resistor cases at codes 0, 8, 15, the other codes interpolated (aroset tune, designs/betaref/tune.tsv). Chosen: M3 unit 7/5 um, Rs 11, R1 36 and R2 19 segments. The rule reads the supply current at 27 C at code 8: code = 9 + round(21.0 ln(I / 1.1276 uA)), between 0 and 15, so that tt sits in the middle of its code. Its whole range is 0.5638 to 2.2551 uA.
+The schematic of each tuned candidate was simulated at every corner in both resistor cases at codes 0, 8, 15, the other codes interpolated (aroset tune, designs/betaref/tune.tsv). Chosen: M3 unit 7/5 um, Rs 11, R1 36 and R2 19 segments. The rule reads the supply current at 27 C at code 8: code = 9 + round(21.5 ln(I / 1.1299 uA)), between 0 and 15, so that tt sits in the middle of its code. Its whole range is 0.5650 to 2.2599 uA.
 
 | Corner | Supply current at 27 C (uA) | Code | Flat, trimmed (ppm/C) | Stated, trimmed (ppm/C) | Flat at code 9 | Stated at code 9 |
 |---|---|---|---|---|---|---|
-| tt | 1.1276 | 9 | 69.4 | 67.0 | 69.4 | 67.0 |
-| ss_cold | 0.9607 | 6 | 71.0 | 74.3 | 91.4 | 52.6 |
-| ff_hot | 1.3358 | 13 | 71.1 | 57.0 | 43.1 | 87.0 |
-| ff_hot_low_supply | 1.2753 | 12 | 65.0 | 63.8 | 43.9 | 86.4 |
-| ss_hot_low_res | 1.3042 | 12 | 58.7 | 66.3 | 38.4 | 88.2 |
-| ff_cold_high_res | 1.0010 | 6 | 76.7 | 64.2 | 97.9 | 50.1 |
-| sf | 1.0901 | 8 | 66.7 | 75.7 | 73.9 | 68.0 |
-| fs | 1.1651 | 10 | 71.5 | 59.4 | 64.9 | 66.5 |
+| tt | 1.1299 | 9 | 69.4 | 66.1 | 69.4 | 66.1 |
+| ss_cold | 0.9628 | 6 | 70.9 | 73.6 | 91.3 | 51.9 |
+| ff_hot | 1.3383 | 13 | 71.2 | 56.0 | 43.2 | 86.0 |
+| ff_hot_low_supply | 1.2774 | 12 | 65.1 | 63.2 | 44.0 | 85.8 |
+| ss_hot_low_res | 1.3065 | 12 | 58.6 | 65.9 | 38.3 | 87.8 |
+| ff_cold_high_res | 1.0034 | 6 | 77.0 | 63.7 | 98.1 | 48.8 |
+| sf | 1.0925 | 8 | 67.2 | 74.2 | 74.4 | 66.5 |
+| fs | 1.1675 | 10 | 71.4 | 58.6 | 64.8 | 65.8 |
 
-Worst predicted drift with the trim: 76.7 ppm/C (ff_cold_high_res, flat). Each resistor case reads its own current, so the stated case may take the next code.
+Worst predicted drift with the trim: 77.0 ppm/C (ff_cold_high_res, flat). Each resistor case reads its own current, so the stated case may take the next code.
 
 ## Op-amp pair
 
@@ -148,24 +150,84 @@ M3's and M4's gm/ID and M4's gds/ID come from the tables at L = 5 um at each dev
 
 At the 2.7 V corners the slope is taken at the bottom of the supply range, where M4's span is shortest, so it lies above the row's figure, the mean slope from 2.7 to 3.6 V. Where a main PMOS's span falls between the sweep's 0.1 and 0.5 V, the straight line between the two overstates its gds/ID, so the copies' terms at the cold corners are upper bounds.
 
-## Compensation and start-up
+## Compensation
 
-9 units of the capacitor (20/20 um) are the fewest with the two-pole estimate at 65 degrees or more at every corner (gate capacitance from the devices' operating points):
+4 units of the capacitor (20/20 um) are the fewest for which the loop model reaches 60.5 degrees at every corner. The model takes the loop as an integrator at vout, which crosses unity where the pair's gm times gm5 R1 over 2 pi C_out is one, and bends it with the pole at vr1, R1 against the gates of the pair and of Msn, which both sit on vr1, and with the mirror's pole and its zero at twice that frequency. Gate capacitances come from the devices' operating points.
+
+The aim is set against the loop bench's reading on the schematic, which lies below the model's, and not taken as a margin of its own. It lies between the model's worst margin at 3 units (59.7 degrees at ff_cold_high_res) and at 4 units (60.9 degrees at ss_cold).
 
 | Corner | Phase margin (deg) | Unity-gain frequency (kHz) |
 |---|---|---|
-| tt | 68.7 | 10.6 |
-| ss_cold | 65.9 | 13.5 |
-| ff_hot | 71.3 | 8.0 |
-| ff_hot_low_supply | 71.3 | 8.0 |
-| ss_hot_low_res | 70.6 | 8.3 |
-| ff_cold_high_res | 66.5 | 13.1 |
-| sf | 69.1 | 10.0 |
-| fs | 68.3 | 11.3 |
+| tt | 64.1 | 18.9 |
+| ss_cold | 60.9 | 23.8 |
+| ff_hot | 66.8 | 14.3 |
+| ff_hot_low_supply | 66.8 | 14.2 |
+| ss_hot_low_res | 66.7 | 14.8 |
+| ff_cold_high_res | 60.9 | 23.2 |
+| sf | 64.5 | 17.7 |
+| fs | 63.8 | 20.0 |
 
-Start-up at ss_cold from the zero-current state: the kick of the PMOS gate line 0.0 us, the pull-down of the op-amp output 80.5 us and linear settling to 1 % 54.3 us, 134.8 us in all.
+The dominant pole sits at vout, at the op-amp's output resistance, which the model leaves out, so the table gives vout's capacitance and the crossing it sets. C_out is the capacitor and the gates of M5, Mc and Mcb.
 
-The estimate is over the aim of 100 us, so the start-up row stays open.
+| Corner | C_out (pF) | Pair gm (nS) | gm5 R1 | Crossing (kHz) | R1 (MOhm) | Pair gates (fF) | Msn gate (fF) | vr1 pole (kHz) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4.51 | 416 | 1.9 | 27.9 | 3.97 | 235 | 7.5 | 165.0 |
+| ss_cold | 4.67 | 528 | 2.0 | 36.7 | 4.57 | 254 | 7.7 | 133.2 |
+| ff_hot | 4.28 | 317 | 1.7 | 20.1 | 3.38 | 208 | 7.3 | 218.7 |
+| ff_hot_low_supply | 4.28 | 317 | 1.7 | 20.1 | 3.38 | 208 | 7.3 | 218.5 |
+| ss_hot_low_res | 4.33 | 339 | 1.7 | 21.3 | 3.38 | 210 | 7.2 | 217.3 |
+| ff_cold_high_res | 4.65 | 502 | 2.0 | 35.1 | 4.57 | 253 | 7.7 | 133.4 |
+| sf | 4.48 | 390 | 1.9 | 26.0 | 3.97 | 234 | 7.6 | 165.5 |
+| fs | 4.55 | 442 | 1.9 | 29.8 | 3.97 | 236 | 7.4 | 164.6 |
+
+The mirror's pole is the load's gm over the gates of both stacks, with a zero at twice its frequency:
+
+| Corner | Load gm (nS) | Load gates (fF) | Mirror pole (kHz) | Mirror zero (kHz) |
+|---|---|---|---|---|
+| tt | 78.7 | 1054 | 11.9 | 23.8 |
+| ss_cold | 90.2 | 1068 | 13.4 | 26.9 |
+| ff_hot | 66.2 | 1032 | 10.2 | 20.4 |
+| ff_hot_low_supply | 66.2 | 1032 | 10.2 | 20.4 |
+| ss_hot_low_res | 64.6 | 1046 | 9.8 | 19.7 |
+| ff_cold_high_res | 93.2 | 1058 | 14.0 | 28.0 |
+| sf | 75.5 | 1051 | 11.4 | 22.9 |
+| fs | 81.9 | 1057 | 12.3 | 24.7 |
+
+The start-up boost is a current sink on vout (Mrn through Mpass and Mgate) and not a transconductor, so it adds no gain to the loop and there is no boosted margin to state. While it acts, the loop keeps its regular margin, at worst 60.9 degrees (ss_cold).
+
+## Start-up
+
+We estimate the start-up from the zero-current state at the startup bench's worst cases, each a corner of the limits file at a temperature of its own with a device run of its own. The estimate is the sum of three terms. The kick pulls the PMOS gate line (the gates of M1, M2 and Mp) down by 1 V with the current of Mkg. Mrn, 2 units of M3's device and so 2 I1, then pulls vout from VDD to its running level through C_out. The loop settles linearly to 1 % from the error left when the loop sense releases, which takes tau ln(e / 0.01), with tau = 1 / (2 pi f_u) from the loop model and e the bound release_error_max of 25 %.
+
+| Corner | Temperature (C) | Supply (V) | Kick (us) | Pull-down (us) | Swing of vout (V) | tau (us) | Settling (us) | Total (us) |
+|---|---|---|---|---|---|---|---|---|
+| ff_cold_high_res | 125 | 3.6 | 0.05 | 22.9 | 1.229 | 14.0 | 45.1 | 68.1 |
+| ss_cold | -40 | 2.7 | 0.05 | 56.5 | 1.675 | 6.7 | 21.6 | 78.1 |
+| ss_cold | 125 | 2.7 | 0.10 | 25.2 | 1.337 | 13.5 | 43.5 | 68.8 |
+
+The longest estimate is 78.1 us, at ss_cold and -40 C, against the start-up limit of 100 us.
+
+vsu falls where Msn's current on vr1 equals the pull-up's, so at the release vr1 sits n VT ln(I_pullup / I_msn) from vgn, with I_msn Msn's current at Vgs3 and n VT from M3's gm/ID in the tables. The pull-up's current is taken through Md into a sense node at mid-supply, where Msn's drain is held too. I2 is then short by that drop over Vgs3, and VREF by that times I2 / (I1 + I2). The sizing's own error must stay within the bound at every case:
+
+| Corner | Temperature (C) | Pull-up (nA) | Msn at Vgs3 (nA) | n VT (mV) | vr1 - vgn (mV) | I2 error (%) | VREF error (%) |
+|---|---|---|---|---|---|---|---|
+| ff_cold_high_res | 125 | 27.39 | 366.8 | 72.1 | -187 | 32.2 | 17.1 |
+| ss_cold | -40 | 4.75 | 142.5 | 42.5 | -145 | 16.9 | 12.3 |
+| ss_cold | 125 | 7.84 | 233.6 | 72.1 | -245 | 39.2 | 21.5 |
+
+## Load check of the start-up sink
+
+The start-up's boost is a sink on vout: while vsu is high, Mrn pulls vout down through Mpass and Mgate. In the same time Mvd connects the load's diode node vda to Mvdn, and the tail may carry what Mtl passes, one M3 unit on vgn. The diode side of the load is then asked for half the tail and the pull-down of vda, and the output side, whose gate is the same vda, sources as much into vout. The sink must win against it, or vr1 never reaches the release, vsu stays high and the loop holds in its second state near VREF = 1.2 to 1.5 V. We check it at every corner of the limits file at the lowest supply, with Mtl and Mvdn at Vgs3 and their drains at mid-supply.
+
+The architecture's check for a boosted tail, half the tail and the vda pull-down within what one load stack carries with vda 0.3 V above the tail, is listed too. It does not hold here, and it does not apply to a sink on vout: the diode node falls below its running level while the sink acts and comes back once vsu falls.
+
+| Corner | Half the tail (nA) | vda pull-down (nA) | Sum (nA) | Sink (nA) | Load at tail + 0.3 V (nA) | vda (V) |
+|---|---|---|---|---|---|---|
+| ss_cold | 34.8 | 53.9 | 88.7 | 138.7 | 127.2 | 0.384 |
+| ff_hot_low_supply | 77.8 | 111.5 | 189.3 | 304.9 | 104.9 | 0.480 |
+| ss_hot_low_res | 76.7 | 116.6 | 193.3 | 304.8 | 86.1 | 0.476 |
+
+## Op-amp range and supply current
 
 Op-amp range (V):
 
@@ -176,4 +238,4 @@ Op-amp range (V):
 | ff_hot | 0.181 | 2.320 | 0.053 | 0.191 |
 | ff_hot_low_supply | 0.180 | 1.420 | 0.053 | 0.191 |
 
-Supply current at tt, 3.3 V, 27 C: 1.167 uA (the core, the copies, the tail and the two pull-ups).
+Supply current at tt, 3.3 V, 27 C: 1.166 uA (the core, the copies, the tail and the two pull-ups).
