@@ -53,10 +53,17 @@ Ezero_trim0 zero_trim0 0 vzero 0 {trim_code - 2 * floor(trim_code / 2)}
 .control
 alterparam trim_code = $&trim_typical
 reset
+* The final values come from an operating point of their own. Taken from the transient's first
+* point, they shared its gmin stepping for the forced state, and at ff_cold_high_res, -40 C on the
+* schematic Xop settled there at 1.9 mA with VREF above VDD.
+op
+let vfinal = v(vref_op)
+let ifinal = abs(i(vop))
+set final_plot = $curplot
 tran 2u 200u
+let vfinal = {$final_plot}.vfinal
+let ifinal = {$final_plot}.ifinal
 let never_us = 200 * 10
-let vfinal = v(vref_op)[0]
-let ifinal = abs(i(vop)[0])
 
 * forced state at t = 0
 * It is read at the first point, the one that .ic sets, because the kick has moved it a few
