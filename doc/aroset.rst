@@ -201,6 +201,6 @@ The solve's operating points use reltol = 1e-6, because at the default tolerance
 Sizing
 ------
 
-`aroset size betaref` (`make size`) turns the tables, the fits and the solve into designs/betaref/sizing.tcl and the report designs/betaref/sizing.md. It takes M3's unit and the segment counts from the committed drift search and tune (`aroset search`, `aroset tune`; Rs at least 5, R1 at most 50) and writes the trim rule, sizes the op-amp pair for offset and the PMOS copies for one VREF variance budget, and the compensation from a two-pole model of the loop. It estimates the line sensitivity at every corner from gm/ID and gds/ID of the tables at each device's own span, and stops when an estimate reaches half the line_sensitivity limit, naming the largest contributor. gds/ID is taken linear in VDS between the sweep's spans, so a span between 0.1 and 0.5 V, where the device leaves saturation, reads high. Gate capacitance, gm and vdsat come from one ngspice deck a limits corner, in which every candidate device sits alone at its current. The choices that it starts from (device units, candidate pairs, the start-up devices) are in designs/betaref/design.tcl. The betaref design note gives the choices and the figures that decided them, and tests/size.test, tests/size_crosscheck.test and tests/line_estimate.test (the estimate against the line bench) test the step.
+`aroset size betaref` (`make size`) turns the tables, the fits and the solve into designs/betaref/sizing.tcl and the report designs/betaref/sizing.md. It takes M3's unit and the segment counts from the committed drift search and tune (`aroset search`, `aroset tune`; Rs at least 5, R1 at most 50) and writes the trim rule, sizes the op-amp pair for offset and the PMOS copies for one VREF variance budget, and the compensation from a two-pole model of the loop. It estimates the line sensitivity at every corner from gm/ID and gds/ID of the tables at each device's own span, and stops when an estimate reaches half the line_sensitivity limit, naming the largest contributor. It lists every pole of the loop with its capacitance (the output, the top of R1 with the pair's and Msn's gates, and the mirror with its zero). It estimates the start-up at the startup bench's worst cases from the kick, the pull-down's slew and linear settling from the error left when the loop sense releases, and refuses a release error over the design file's bound or a start-up sink that the load's output side can hold off. gds/ID is taken linear in VDS between the sweep's spans, so a span between 0.1 and 0.5 V, where the device leaves saturation, reads high. Gate capacitance, gm and vdsat come from one ngspice deck a limits corner, in which every candidate device sits alone at its current. The choices that it starts from (device units, candidate pairs, the start-up devices) are in designs/betaref/design.tcl. The betaref design note gives the choices and the figures that decided them, and tests/size.test, tests/size_crosscheck.test and tests/line_estimate.test (the estimate against the line bench) test the step.
 
 The solve reads the M3 unit and Rs from the committed sizing, and the sizing then moves Rs, so M3's density and the ratio move with it. With the 1 % rule the counts settle: the solve on Rs = 13 gives R1/Rs = 3.871, and 50/13 is within 0.7 % of it. The drift study revisits the ratio with its search and trim.

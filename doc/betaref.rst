@@ -8,11 +8,13 @@ Circuit
 
 **Core.** M3 is one unit of nfet_g5v0d10v5 (7/5 um), diode connected. M4 is 24 units with the same gate, and Rs sits between its source and VSS. The PMOS mirror M1/M2 forces equal currents into both branches, so the drop across Rs is Vgs3 - Vgs4 and I1 is that drop over Rs. Every PMOS copy in the block is a unit of pfet_g5v0d10v5 (4/20 um) with a source resistor of whole res_xhigh_po segments from VDD and a low-voltage cascode (4/4 um) on the common gate vcp. The degeneration is what makes the copies match: a resistor segment matches far better for its area than a PMOS gate. vcp comes from Mbn (two units of the M3 device, so about 2 I1), the diode Mbp and the resistor Rb.
 
-**CTAT loop.** The op-amp compares vr1, the top of R1, with vgn and drives vout, the common gate of M5, Mc and Mcb. Its input pair is nfet_g5v0d10v5 (two units of 16/4 um a side, in weak inversion at a much lower density than M3), its load a PMOS mirror in which each side is a series stack of ten 1/20 um devices. The long stack puts the load in strong inversion, so its transconductance is small next to the pair's, and the pair carries over 85 % of the offset variance. M5 feeds R1 through its cascode, so in regulation I2 = Vgs3 / R1. R1 ends in the four sections of the temperature trim (section Drift and the temperature trim). The tail is a copy of the loop current: Mcb copies M5 into the diode Mtd, and Mt mirrors a quarter of it. Mtl, one unit of the M3 device in series below Mt, limits the tail to about I1. Without it, a supply ramp that starts with vout low gave the tail several times its running current, the stacked load could not carry it, vda collapsed onto the tail, and the loop settled in a second state with VREF near 1.5 V (seen at ss, 125 C, 2.7 V). The compensation capacitor is nine pfet_g5v0d10v5 MOS capacitors of 20/20 um from vout to VDD, in the PMOS n-well. Each sees the source-gate voltage of M5 plus the drop across its source resistor, so it is in inversion at every corner, and its channel noise is shorted, since drain and source are both VDD. Tied to VDD, the capacitor lets vout follow a supply ramp, so that a ramp leaves the loop in the same state as the zero-current start. The first design tied it to VSS. That held vout near 0.5 V through a ramp, so M5 was fully on and VREF overshot to 1.3 V (section Start-up).
+**CTAT loop.** The op-amp compares vr1, the top of R1, with vgn and drives vout, the common gate of M5, Mc and Mcb. Its input pair is nfet_g5v0d10v5 (two units of 16/4 um a side, in weak inversion at a much lower density than M3), its load a PMOS mirror in which each side is a series stack of ten 1/20 um devices. The long stack puts the load in strong inversion, so its transconductance is small next to the pair's, and the pair carries over 85 % of the offset variance. M5 feeds R1 through its cascode, so in regulation I2 = Vgs3 / R1. R1 ends in the four sections of the temperature trim (section Drift and the temperature trim). The tail is a copy of the loop current: Mcb copies M5 into the diode Mtd, and Mt mirrors a quarter of it. Mtl, one unit of the M3 device in series below Mt, limits the tail to about I1. Without it, a supply ramp that starts with vout low gave the tail several times its running current, the stacked load could not carry it, vda collapsed onto the tail, and the loop settled in a second state with VREF near 1.5 V (seen at ss, 125 C, 2.7 V). The compensation capacitor is four pfet_g5v0d10v5 MOS capacitors of 20/20 um from vout to VDD, in the PMOS n-well. Each sees the source-gate voltage of M5 plus the drop across its source resistor, so it is in inversion at every corner, and its channel noise is shorted, since drain and source are both VDD. Tied to VDD, the capacitor lets vout follow a supply ramp, so that a ramp leaves the loop in the same state as the zero-current start. The first design tied it to VSS. That held vout near 0.5 V through a ramp, so M5 was fully on and VREF overshot to 1.3 V (section Start-up).
 
 **Output stage.** Mp copies M2 and Mc copies M5, one unit each (alpha1 = alpha2 = 1), and both drive R2 through their cascodes, so VREF = R2 (I1 + I2).
 
-**Start-up.** Two sense nodes, vsc and vsu, are pulled up by series stacks of thirty 0.42/20 um PMOS. The stack gates sit on vgn, so the stacks are fully on in the zero state and weaker once the core runs. Each stack reaches its sense node through a diode-connected PMOS (MDA, MDB, 2/1 um), and each sense node has a 4/4 um PMOS capacitor (CCA, CCB) to VDD. A fast supply ramp therefore lifts both sense nodes at once. The diode stops that charge from draining back into the stack, whose thirty gates take tens of microseconds to charge at the few nA the stack carries.
+**Start-up.** Two sense nodes, vsc and vsu, are pulled up by series stacks of thirty 0.42/20 um PMOS. The gates of vsc's stack sit on vgn, and those of vsu's stack on vtb, the gate of the tail diode. Both are at VSS in the zero-current state and near 0.7 to 0.9 V once the block runs, so the stacks are fully on at the start and weaker later. Each stack reaches its sense node through a diode-connected PMOS (MDA, MDB, 2/1 um), and each sense node has a PMOS capacitor to VDD (CCA 4/4 um on vsc, CCB 2/2 um on vsu). A fast supply ramp therefore lifts both sense nodes at once, and the diode stops that charge from draining back into the stack, whose thirty gates take tens of microseconds to charge at the few nA the stack carries. In the first build both stacks had their gates on vgn. vsu's stack then coupled its swing at the release, and the supply ripple, into the core's gate line through some 0.7 pF of gate (section Start-up).
+
+vsc falls when Msc (gate vgn) sees the core running. While vsc is high, MK2 (0.42/20 um) pulls vcp down and MK3 (0.42/8 um) pulls vgp down, which opens the cascodes and turns the PMOS mirror on. vsu falls when Msn, a 4/1 um device with its gate on vr1, sees the top of R1 near vgn, so it releases the loop when I2 is near its running value. While vsu is high, the pass device Mpass and Mgate connect vout to three units on vgn (Mrn), which pull vout down with a bounded current. Mgate has its gate on vgp, so the pull-down waits until the kick has let go of vgp and the core has settled. In the same time, Mvd connects the load's diode node vda to one unit on vgn (Mvdn), which keeps the load stack charged near its running level, so that the op-amp can drive vout up at once when it takes over. Once both loops run, the pull-up currents flow to VSS through the diodes, Msc and Msn.
 
 vsc falls when Msc (gate vgn) sees the core running. While vsc is high, MK2 (0.42/20 um) pulls vcp down and MK3 (0.42/2 um) pulls vgp down, which opens the cascodes and turns the PMOS mirror on. vsu falls when Msn sees the top of R1 near vgn. Msn is one unit of the M3 device with its gate on vr1, so it releases the loop only when I2 is within some 10 % of its running value. While vsu is high, the pass device Mpass connects vout to three units on vgn (Mrn), which pull vout down with a bounded current. In the same time, Mvd connects the load's diode node vda to one unit on vgn (Mvdn), which keeps the load stack charged near its running level, so that the op-amp can drive vout up at once when it takes over. Once both loops run, the pull-up currents flow to VSS through the diodes, Msc and Msn.
 
@@ -48,7 +50,7 @@ Sizing
 - The core comes from the drift search and the tune (section Drift and the temperature trim): M3's unit is 7/5 um, Rs 11, R1 36 and R2 19 segments, and the four trim sections follow R1. `make size` runs the search, the tune, the solve on the tuned core and then the whole sizing, and `make sizecheck` (in `make test`) writes the sizing, its report and the trim rule again into build/sizecheck from the committed designs/betaref/search.tsv and tune.tsv and compares them with the committed files, so CI redoes no sweep of the search or the tune.
 - The input pair is the first candidate of the design file that meets an offset of 1.5 mV / 1.3 with 85 % of the variance in the pair, keeps a tail of 4 VT at ss, -40 C, and gives a pair of a quarter of the width 20 % or more over 1.5 mV (so that the shrunk-pair fault is caught). An nfet_03v3_nvt pair was tried first: it met the offset with less load stacking, but it conducts at Vgs = 0, so with vr1 high it pulled vout down to its own source and latched the loop. With the smaller M3 of the drift study, Vgs3 fell and no 12/5, 16/5 or 20/5 um pair kept 4 VT of tail with a quartered pair 20 % over the limit, so 16/4 and 20/4 um candidates were added ahead of the native one. With the pair of 2 x 16/4 um the estimate is 1.035 mV (pair 1.008 mV, load 0.234 mV), and a quartered pair gives 2.029 mV (designs/betaref/sizing.md).
 - The VREF budget sums every device, the resistors included. The copies take the fewest segments that meet 1 % / 1.3 with 100 mV of headroom in every stack at ss, -40 C, 2.7 V: 10 segments for every copy. The estimate is 0.747 %. M3, now 35 um2 instead of 100, takes 46 % of the variance, Mc against M5 22 % and Mp against M2 16 %.
-- The capacitor takes the fewest units for which a two-pole model with the mirror's pole and zero reaches the design file's aim at every corner. With the capacitor tied to VDD, the loop bench reads well under the model. At the former aim of 63 degrees the new core took six units, and the extracted margin at ff_cold_high_res was 42.2 degrees (a sign-off run of this landing). The aim is now 65 degrees, which gives nine units and 50.4 degrees after extraction. With the old core, probes at 4, 6, 8, 10 and 14 units (on copies of the repository, not kept) gave a worst margin of 42.4, 50.7, 56.8, 61.3 and 67.7 degrees on the schematic, and more units made the start slower.
+- The capacitor takes the fewest units for which a two-pole model with the mirror's pole and zero reaches the design file's aim at every corner. The input pole at the top of R1 counts Msn's gate as well as the pair's. The model reads above the loop bench, so the aim, 60.5 degrees, is set between the model's worst margin at three units (59.7 degrees) and at four (60.9 degrees), where the loop bench on the schematic reads 53.9 to 56.5 and 57.2 to 59.7 degrees. That gives four units. The first build needed nine, because Msn, then 10/10 um on vr1, made a pole that the model left out (section Start-up). sizing.md lists every pole with its capacitance.
 - The line estimate is the slope of VREF against the supply at each corner's own supply. It must stay below half the line_sensitivity limit, 0.5 %/V, at every corner, or the step stops and names the largest contributor. The estimate is +0.145 to +0.284 %/V, and M4 takes 98 % of it at tt (section Line sensitivity, offset and noise). No resize was needed.
 - The op-amp range (tail, output against the pair's source and against the load) is checked at ss, -40 C and ff, 125 C, each at 2.7 and 3.6 V, and refused when a bound fails.
 - Every size is checked against the combined library's model bins, and a size outside them stops the step with the device named.
@@ -114,7 +116,7 @@ layout/betaref.tcl draws the cell in Magic from the sizing file with the kit's d
 
 Wide devices are split into fingers no wider than the NMOS unit, and LVS joins them back. Dummies have every terminal on their rail. The start-up is drawn by one procedure and joined in by one block, which is what the start-up fault removes.
 
-The cell measures 95.5 by 545.3 um in Magic's bounding box, and signoff reports betaref.area_um2 = 52,284 (sign-off run of this landing), against the stretch row's 30,000 um2. The M3/M4 array shrank with the 7/5 um unit, and the cell became narrower and taller. The resistor array and the M3/M4 array take a large share, and the 60 pull-up devices and the nine capacitor units take much of the PMOS block. The row-and-channel router leaves about a third of the NMOS and pull-up blocks to channels. The stretch row stays open.
+The cell measures 95.5 by 510.8 um in Magic's bounding box, and signoff reports betaref.area_um2 = 48,978 (sign-off run of the start-up landing), against the stretch row's 30,000 um2. The four capacitor units in place of nine took 3,300 um2 off the accuracy landing's 52,284 um2. The resistor array and the M3/M4 array take a large share, and the 60 pull-up devices take much of the PMOS block. The row-and-channel router leaves about a third of the NMOS and pull-up blocks to channels. The stretch row stays open.
 
 The guard-ring check (layout/check_ring.py, `make ringcheck`) reads the GDS of the same build and fails with a message containing "guard ring" when the p+ ring is missing or open, does not enclose every transistor gate and resistor body, or is not connected to the VSS label of the top cell. It is the command of the planted fault guard_ring_deleted.
 
@@ -133,6 +135,12 @@ Benches
    * - startup
      - benches/startup.sp
      - settle_us, idd_ratio
+   * - recovery
+     - benches/recovery.sp
+     - recovery_us, from the end of the supply's return after 20 us at 1.5 V until VREF stays within 1 % of its operating point
+   * - psrr
+     - benches/psrr.sp
+     - psrr_10_db, psrr_1k_db, psrr_100k_db (VDD ripple over VREF ripple) and psrr_dc_db at 1 Hz; the trim step first
    * - loop
      - benches/loop.tcl (a command bench)
      - phase_margin_deg, unity_gain_khz, dc_gain_db
@@ -152,12 +160,12 @@ Benches
      - benches/noise.tcl (a command bench) on benches/noise.sp
      - vn_uv, VREF noise integrated from 0.1 to 10 kHz with the thermal noise of every resistor body added; vn_kit_uv without it, vn_1k_nv and vn_min_nv as records; the trim step first
 
-The startup deck holds three copies of the block: one at a constant supply, nodeset to the running state, for the final values, one whose supply ramps from 0 V in 1 us with every node at 0 V, and one at full supply forced by .ic to the zero-current state. It checks the forced state on node voltages at 0.3 us (the drop across Rs under 5 mV, vgp and vout within 0.1 V of VDD) and prints 2000 us, ten times the transient, when the state was not reached or VREF has not settled by the end. The loop bench copies $SIGNOFF_NETLIST, moves every gate on vout to a new net, joins the two through a Tian probe and combines the two AC runs as T = (Ti Tv - 1) / (Ti + Tv + 2).
+The startup deck holds three copies of the block: one at a constant supply, nodeset to the running state, for the final values, one whose supply ramps from 0 V in 1 us with every node at 0 V, and one at full supply forced by .ic to the zero-current state. The .ic names only nets that the start-up fault leaves in place (vgp, vcp, vout and vda at VDD, vgn, vr1, vtb and vtail at VSS), and the deck checks the forced state at t = 0, the point that .ic sets (the drop across Rs under 5 mV, vgp and vout within 0.1 V of VDD). The sense nodes are left free, so the initial solution puts them high and the kick acts within nanoseconds; a check at 0.3 us, as in the first build, then reads the state as already left. The final values come from an operating point of their own before the transient. Taken from the transient's first point, as in the first build, they share the gmin stepping that the forced state needs, and at ff_cold_high_res, -40 C on the schematic of this landing that left the copy at 1.9 mA with VREF above VDD. The deck prints 2000 us, ten times the transient, when the state was not reached or VREF has not settled by the end. The recovery deck runs the block at the corner's supply, dips it to 1.5 V in 1 us, holds it there for 20 us and brings it back in 1 us. It checks that the block ran before the dip (vr1 within 10 mV of vgn, over 50 mV across Rs) and prints 2000 us when it did not, or when VREF is still outside the band 200 us after the return. The psrr deck puts 1 V of AC on VDD and on the tied-high trim bits, and prints 0 dB when the loop is not in regulation at the operating point. The loop bench copies $SIGNOFF_NETLIST, moves every gate on vout to a new net, joins the two through a Tian probe and combines the two AC runs as T = (Ti Tv - 1) / (Ti + Tv + 2).
 
 Results after extraction
 ------------------------
 
-From `signoff run signoff/betaref.toml -j 4` on the final build of the accuracy landing (its spec/table.md and spec/values.csv). drc, lvs, pex, lef, rebuilt and lock passed, and 5 of the 6 faults were caught. Every row is measured at every corner on the extracted netlist. Each cell is the worst figure at that corner over the row's temperatures (-40, 27 and 125 C where the row names them, else the corner's own), and the margin is that of the worst cell, as a share of the limit. vref_sigma and offset_sigma are taken over 30 seeds at tt only, as the specification asks, and area is the cell's bounding box.
+From `signoff run signoff/betaref.toml -j 5` on the final build of the start-up landing (its spec/table.md and spec/values.csv), which ended SIGNOFF PASS for betaref: drc, lvs, pex, lef, rebuilt and lock passed, every binding row was met, and all 6 faults were caught. Every row is measured at every corner on the extracted netlist. Each cell is the worst figure at that corner over the row's temperatures (-40, 27 and 125 C where the row names them, else the corner's own), and the margin is that of the worst cell, as a share of the limit. vref_sigma and offset_sigma are taken over 30 seeds at tt only, as the specification asks, psrr_1k at tt and the two extremes, and area is the cell's bounding box.
 
 .. list-table::
    :header-rows: 1
@@ -175,29 +183,29 @@ From `signoff run signoff/betaref.toml -j 4` on the final build of the accuracy 
      - Margin
    * - drift
      - at most 100 ppm/C
-     - 69.5
-     - 73.6
-     - 71.3
-     - 65.0
+     - 69.6
+     - 73.7
+     - 71.5
+     - 65.2
      - 59.0
-     - 84.4
-     - 68.3
+     - 77.6
+     - 68.8
      - 71.7
-     - 15.6 (16 %)
+     - 22.4 (22 %)
    * - drift_resistor_tc
      - at most 100 ppm/C
-     - 66.8
-     - 73.8
-     - 56.8
-     - 64.0
-     - 66.0
+     - 65.7
+     - 72.9
+     - 55.8
      - 63.2
-     - 73.7
-     - 59.1
-     - 26.2 (26 %)
+     - 65.5
+     - 62.5
+     - 72.1
+     - 58.3
+     - 27.1 (27 %)
    * - vref_sigma
      - at most 1 %
-     - 0.750
+     - 0.886
      -
      -
      -
@@ -205,18 +213,18 @@ From `signoff run signoff/betaref.toml -j 4` on the final build of the accuracy 
      -
      -
      -
-     - 0.250 (25 %)
+     - 0.114 (11 %)
    * - supply_current
      - at most 5 uA
      - 1.186
      - 1.032
      - 1.395
      - 1.395
-     - 1.423
+     - 1.422
      - 1.018
      - 1.146
      - 1.227
-     - 3.577 (72 %)
+     - 3.578 (72 %)
    * - line_sensitivity
      - at most 1 %/V
      - 0.189
@@ -224,13 +232,13 @@ From `signoff run signoff/betaref.toml -j 4` on the final build of the accuracy 
      - 0.190
      - 0.188
      - 0.179
-     - 0.196
-     - 0.199
-     - 0.181
-     - 0.801 (80 %)
+     - 0.194
+     - 0.198
+     - 0.180
+     - 0.802 (80 %)
    * - offset_sigma
      - at most 1.5 mV
-     - 1.053
+     - 0.755
      -
      -
      -
@@ -238,54 +246,76 @@ From `signoff run signoff/betaref.toml -j 4` on the final build of the accuracy 
      -
      -
      -
-     - 0.447 (30 %)
+     - 0.745 (50 %)
    * - loop_phase_margin
      - at least 45 deg
-     - 62.0
-     - 60.9
-     - 64.1
-     - 64.3
-     - 63.4
-     - 50.4
-     - 62.4
-     - 61.6
-     - 5.369 (12 %)
+     - 55.4
+     - 54.1
+     - 56.6
+     - 56.7
+     - 56.2
+     - 54.3
+     - 55.6
+     - 55.2
+     - 9.1 (20 %)
    * - startup_time
      - at most 100 us
-     - 101.6
-     - 120.8
-     - 90.6
-     - 95.8
-     - 102.9
-     - 115.1
-     - 105.6
-     - 99.6
-     - -20.8 (-21 %)
+     - 69.4
+     - 90.7
+     - 59.1
+     - 63.5
+     - 72.3
+     - 71.5
+     - 67.1
+     - 72.0
+     - 9.3 (9 %)
    * - startup_current
      - at least 0.9
-     - 0.992
-     - 0.987
-     - 0.994
-     - 0.994
-     - 0.991
-     - 0.993
-     - 0.992
-     - 0.993
-     - 0.087 (10 %)
+     - 1.000
+     - 1.001
+     - 0.999
+     - 0.999
+     - 1.001
+     - 1.000
+     - 1.001
+     - 1.000
+     - 0.099 (11 %)
+   * - recovery_time
+     - at most 100 us
+     - 62.8
+     - 74.9
+     - 53.9
+     - 50.8
+     - 51.4
+     - 58.7
+     - 59.2
+     - 65.2
+     - 25.1 (25 %)
    * - noise (stretch)
-     - at most 100 uV rms
-     - 64.0
-     - 61.7
-     - 68.2
-     - 68.0
-     - 68.2
-     - 63.4
-     - 63.6
-     - 64.4
-     - 31.8 (32 %)
+     - at most 100 uV
+     - 66.2
+     - 61.9
+     - 71.9
+     - 71.8
+     - 71.8
+     - 61.8
+     - 66.1
+     - 66.3
+     - 28.1 (28 %)
+   * - psrr_1k (stretch)
+     - at least 60 dB
+     - 39.4
+     - 38.2
+     - 40.6
+     -
+     -
+     -
+     -
+     -
+     - -21.8 (-36 %)
    * - area (stretch)
-     - at most 30000 um2
-     - 52,284
+     - at most 30,000 um2
+     - 48,978
      -
      -
      -
@@ -293,11 +323,11 @@ From `signoff run signoff/betaref.toml -j 4` on the final build of the accuracy 
      -
      -
      -
-     - -22,284 (-74 %)
+     - -18,978 (-63 %)
 
-startup_time is missed by 20.8 us at ss_cold and 125 C, and 10 of its 24 cases lie over 100 us; it stays on signoff/pending for the start-up work (section Start-up). The stretch row area is missed. Every other row is met.
+Every binding row is met. The stretch rows area and psrr_1k are missed (section Supply rejection, and signoff/pending). Against the accuracy landing, vref_sigma rose from 0.750 to 0.886 % and offset_sigma fell from 1.053 to 0.755 mV. No device that either budget counts changed, but the start-up's devices and their order in the netlist did, so each of the 30 seeds draws a different set of mismatch values; 30 samples leave a sigma about 13 % uncertain (one standard error). The sizing's estimates are unchanged (0.747 % and 1.035 mV).
 
-The loop margin, VREF and the start-up time at each corner, after extraction (VREF at the corner's own temperature and supply, with the trim; start-up at -40, 27 and 125 C, at the typical code):
+The loop margin, VREF, the start-up time and the recovery time at each corner, after extraction (VREF at the corner's own temperature and supply, with the trim; start-up and recovery at -40, 27 and 125 C, at the typical code):
 
 .. list-table::
    :header-rows: 1
@@ -306,40 +336,49 @@ The loop margin, VREF and the start-up time at each corner, after extraction (VR
      - Phase margin (deg)
      - VREF (V)
      - Start-up (us)
+     - Recovery (us)
    * - tt
-     - 62.0
+     - 55.4
      - 0.591
-     - 100.5, 89.4, 101.6
+     - 69.4, 64.4, 65.5
+     - 53.9, 59.3, 62.8
    * - ss_cold
-     - 60.9
+     - 54.1
      - 0.592
-     - 103.1, 113.4, 120.8
+     - 90.7, 81.4, 77.5
+     - 51.2, 60.9, 74.9
    * - ff_hot
-     - 64.1
+     - 56.6
      - 0.591
-     - 84.6, 76.3, 90.6
+     - 55.7, 52.9, 59.1
+     - 48.1, 53.9, 30.5
    * - ff_hot_low_supply
-     - 64.3
+     - 56.7
      - 0.588
-     - 76.9, 87.6, 95.8
+     - 63.5, 59.1, 57.4
+     - 40.9, 50.8, 26.3
    * - ss_hot_low_res
-     - 63.4
+     - 56.2
      - 0.610
-     - 86.8, 97.5, 102.9
+     - 72.3, 65.8, 63.7
+     - 37.9, 51.4, 30.6
    * - ff_cold_high_res
-     - 50.4
-     - 0.574
-     - 115.1, 85.1, 100.0
+     - 54.3
+     - 0.571
+     - 68.4, 64.1, 71.5
+     - 58.7, 54.0, 32.5
    * - sf
-     - 62.4
+     - 55.6
      - 0.564
-     - 102.3, 93.5, 105.6
+     - 66.9, 62.7, 67.1
+     - 54.8, 59.2, 37.3
    * - fs
-     - 61.6
+     - 55.2
      - 0.618
-     - 99.6, 84.9, 97.2
+     - 72.0, 65.9, 63.9
+     - 52.9, 58.4, 65.2
 
-The supply current at 3.3 V runs from 0.942 uA (ff_cold_high_res, -40 C) to 1.423 uA (ss_hot_low_res, 125 C), and at tt from 1.094 uA at -40 C to 1.186 uA at 125 C. The op bench trims the part first, so the code follows the supply: ff_hot takes code 13 at its own 3.6 V and 12 at 3.3 V. VREF is recorded by the stretch row vref of signoff/betaref.toml.
+The supply current at 3.3 V runs from 0.940 uA (ff_cold_high_res, -40 C) to 1.422 uA (ss_hot_low_res, 125 C), and at tt from 1.093 uA at -40 C to 1.186 uA at 125 C. The op bench trims the part first, so the code follows the supply: ff_hot takes code 13 at its own 3.6 V and 12 at 3.3 V. VREF is recorded by the stretch row vref of signoff/betaref.toml.
 
 The startup deck needed the same 1e14 Ohm shunt as the drift deck. Without it the start at ss_hot_low_res, -40 C ran for over 17 minutes, and the start at 27 C ended with the supply at 351 uA in a state that the same deck with the shunt does not reach (it settles in 97.5 us). The other 22 starts moved by at most 2.2 us (ff_cold_high_res, -40 C).
 
@@ -398,18 +437,24 @@ where the body term appears because M4's source rides on V(Rs) with its body on 
 
 At tt and 1 kHz on the schematic (the run of tests/noise_bench.test), the resistor bodies give 521 nV/rtHz of the 689 nV/rtHz. Rs gives the most, 274 nV/rtHz, because its noise moves V(Rs) and so I1 through the same loop gain as M3's gate noise. The degeneration of M2 follows with 231 nV/rtHz, then R2 with 187 nV/rtHz. Of the devices, M3 gives 337 nV/rtHz, most of it flicker noise. tests/noise_bench.test checks the bodies of R2, R1, Rs and the degeneration of Mp and Mc against a hand calculation from the sizing's currents, Vgs3, the segment resistance and gm/ID of the tables, within 30 %. The same run shows that the trim switches that are on at code 9 (XMSW0 and XMSW3) get negative thermal noise from the kit, as the design review found, but they take only 0.005 % of the power at 1 kHz, so the density stays positive. The bench fails a run in which the density is not above zero at some frequency.
 
+Supply rejection
+----------------
+
+benches/psrr.sp puts 1 V of AC on VDD and on the tied-high trim bits, after the trim step, and reads VREF. After extraction psrr_1k reads 39.4 dB at tt, 38.2 dB at ss_cold and 40.6 dB at ff_hot (sign-off run of this landing), against the project's stretch aim of 60 dB; the schematic reads 59.7, 45.0 and 16.0 dB at 10 Hz, 1 kHz and 100 kHz at tt (psrr bench on the schematic netlist). At 1 Hz the bench reads 59.7 dB at tt, and the line bench's slope at the same code gives 59.7 dB (tests/psrr_bench.test holds the two within 1.5 dB). The rejection falls with the loop gain from about 100 Hz.
+
+What limits it at 1 kHz was found by feeding each group of devices' VDD connections through a zero-volt source of its own and putting the ripple on one group at a time, on the schematic netlist at tt, ss_cold and ff_hot (probe runs, not kept); the groups add up to the bench's total within 1e-10. The largest share, 3.1 of 5.6 mV/V at tt, comes from vsc's pull-up stack, whose gates sit on vgn: 0.5 pF of its gate sees the ripple, and vgn is about 1 MOhm to VREF. The next is vgp, the PMOS gate line, at 3.1 MOhm, which the 24 M4 drains load with about 0.1 pF (2.1 mV/V). With both stacks on vtb, where the impedance to VREF is only 5 to 13 kOhm, the schematic read 49.9 to 52.9 dB, but that circuit met the DC fault described in section Start-up. A 60 dB part would need vgn and vgp held far tighter at 1 kHz than the loop can, for instance by a capacitor from each to a quiet node, which is not built.
+
+
 Start-up
 --------
 
-The start-up row is missed after extraction, by up to 21 % (it was 37 % before the drift study changed the core), but every start settles inside the transient and startup_current is met. The first start-up of this block (attempts 1 to 5 below) settled nowhere within 200 us after extraction, and its startup_current was 0.503 at worst. The present one (attempt 6) is the circuit of section Circuit. Its three changes are a sense that a fast ramp sets, a capacitor to VDD, and a pull-down of vout that releases on vr1. The extracted figures above are from the final build of this landing, with the core of the drift study, which carries more current in I1 and I2. The attempts below were made on the former core (M3 10/10 um, Rs 13 segments). On the schematic (a `signoff sim ... startup --schematic` run of a copy at the final sizing but with four Mrn units and stacks of forty, not kept), it settled in 67 to 111 us.
+The start-up row is met after extraction at every corner and temperature, 52.9 to 90.7 us with the worst at ss_cold, -40 C (section Results after extraction). On the schematic the same bench reads 47.6 to 98.5 us, with the worst at ss_cold, 125 C (`signoff sim signoff/betaref.toml startup --schematic`), so the schematic has less margin than the layout there. The first build missed it: 76.3 to 120.8 us after extraction, 10 of 24 cases over 100 us. What held that build back, from waveforms of the extracted netlist:
 
-What holds it back, from waveforms of the extracted netlist (startup decks of the sign-off runs, rerun with 0.5 us steps and the nets written out; not kept):
+* At 2.7 V and 125 C the sense node vsc rose slowly from the forced zero state, and the core started only after some 30 us.
+* The pull-down of vout released on vr1 while the cascode bias vcp was still recovering from the kick, so vout ended up below its running level (0.36 V below at ff_cold_high_res, 125 C) and I2 overshot to twice its value.
+* The op-amp then drove vout back at about 4 mV/us. Its pair runs in weak inversion, so its slew rate is tied to its unity-gain frequency, about 2 pi f_u x 2 n VT.
 
-* At 2.7 V and 125 C, the sense node vsc rises slowly from the forced zero state, because the pull-up stack carries little current at that supply. The core starts only after some 30 us (ss_cold, 125 C, with three Mrn units and stacks of forty).
-* The pull-down releases when vr1 nears vgn. At that moment the cascode bias vcp is still recovering from the kick, so M5's current still grows after the release. vout ends up below its running level (0.36 V below at ff_cold_high_res, 125 C, in the first build of attempt 6), and I2 overshoots to twice its value.
-* The op-amp then drives vout back at about 4 mV/us. Its pair runs in weak inversion, so its slew rate is tied to its unity-gain frequency: about 2 pi f_u x 2 n VT, or some 5 mV/us at 12 kHz. A small undershoot on the starved side follows and creeps back over some 50 us.
-
-These were tried, each simulated at the eight corners. Attempts 1 to 3 ran on netlists of the same circuit written by a probe script (not kept); attempts 4 to 6 ran on the schematic, and attempt 6 also on the layout:
+The attempts on that circuit (the first build's section, kept as it was):
 
 1. A bounded pull-down of vout (a switch in series with a copy of I1), released when the tail diode sees current, with a native input pair and four capacitor units: 57 to 98 us from the zero state, 85 to 123 us from the ramp.
 2. A replica pre-bias: a copy of the M5 cell, fed from the core, driving vout through a pass device toward its running level from either side: 35 to 150 us.
@@ -434,9 +479,21 @@ These were tried, each simulated at the eight corners. Attempts 1 to 3 ran on ne
 
    A stack of thirty raises the start-up's running current to the 89 nA above.
 
-A next attempt needs the op-amp to recover faster in large signal than a weak-inversion pair allows, a release that allows for the cascode bias still recovering, and a sense node that rises faster at 2.7 V and 125 C. A tail fed partly from the core would change the architecture, which takes the tail from the loop current, so it needs a design review first.
+The present start-up (attempt 7) came from probes in three steps. The probes ran the startup bench's two starts (ramp and forced zero state, the zero state checked at t = 0) on netlists of the block rewritten by a script, at 10 to 24 of the bench's cases, first on the schematic and then on the extracted netlist of a sign-off run of this landing with single devices changed or removed (none kept). Figures are the worst of the cases run.
 
-The start-up fault is built (tests/faults/startup_removed.patch) but cannot count until the row is met.
+1. What the waveforms showed on the schematic. The pull-up stacks' gates sat on vgn. When the sense nodes swing, the stacks' channels move under 1.4 pF of gate, and that current came out of vgn: at tt, -40 C the core sat 14 % low with vgn 27 mV under its running value for 20 us while vsu ramped down, and vcp with it, which starved M5's cascode. With the gates of both stacks on vtb, the tail diode's gate (0 V in the zero state, near 0.8 V running), the zero-state starts at -40 C fell from 96 to 107 us to 40 to 55 us. Gates on VSS did the same, but the stacks then carry 179 nA at ff_cold_high_res, -40 C against 90 nA, over the start-up's 100 nA. Stacks of 60 on VSS brought the current back and made the ramp starts slow (up to 106 us at ss_cold, 125 C). Both stacks on vtb had a fault of their own, found after extraction (below), so only vsu's stack moved. After extraction vsc's stack on vgn and vsu's on vtb read 44.4 to 89.4 us, against 45.9 to 84.9 us with both on vtb and 44.5 to 97.4 us with both on vgn (the extracted netlist with the stack gates rewired, 24 cases each).
+2. The non-dominant pole. Msn, 10/10 um with its gate on vr1, was the pole that the loop bench's 50.6 degrees at ff_cold_high_res came from (the other corners read 65 to 68). At 4/1 um the schematic read 69.3 degrees there with nine capacitor units, 57.2 to 59.7 degrees with four and 53.9 to 56.5 with three (`signoff sim ... loop --schematic` on copies). Four units stay, and the loop's unity gain rises from 6.7 to 8.1 kHz to 12.4 to 15.3 kHz on the schematic.
+3. The kick and the release. With MK3 at 0.42/2 um the kick drove the core to several times its current at 125 C (vgn 0.79 V against 0.58 V running at ff_cold_high_res), the pull-down, a copy of I1, ran at that current, and vsu released with vout 0.26 to 0.45 V under its running level. MK3 at 0.42/8 um and Mgate, which holds the pull-down off while vgp is low, took the worst schematic case from 87 to 70 us. After extraction that circuit read 45.2 to 104.5 us (a sign-off run, worst ff_cold_high_res, 125 C from the zero state). There vr1 lags vout by 1 to 2 us while it charges from 0 V, so the pull-down runs on after vout has passed its running level, by the pull-down's slew times that lag. Two Mrn units instead of three took the extracted worst case to 84.9 us (ss_cold, -40 C, ramp), one unit to 190 us. A weaker Mvdn (0.42/10 um) gave 102 to 130 us, and a weaker Msn (1/2 um) 61 to 194 us, so both stay.
+
+Tried on the way and dropped: a pull-down of vout by a second, skewed differential pair (a sink that fades as vr1 nears vgn) gave 66 to 161 us on the schematic; a diode clamp on the vcp kick gave 54 to 196 us with one start that never settled; the load's diode node joined to vout during the start gave 80 to 101 us.
+
+With both stacks on vtb, the drift_tc bench of a sign-off run failed at ff_cold_high_res: at -30 and -20 C ngspice settled, at every retry of the sweep, in states with VREF at 4.8 V, above VDD, and the row read 10000 ppm/C. The same deck with 1e12 Ohm node shunts in place of 1e14 Ohm read 62.5 ppm/C on that netlist, so benches/drift.sp and the tune's decks use 1e12 Ohm now (1 pA at 1 V, under the junction leakage at 125 C). On the next build's netlist it failed again at -20 C. The plain sweep from 25 to -40 C in 5 C steps found the same state at -20 C with both stacks on vtb, and none with either stack moved back to vgn, so vsc's stack went back to vgn. We did not find out why the two stacks on one node make that state reachable.
+
+`aroset size` estimates the start-up at the bench's worst cases and checks the sink against the load (designs/betaref/sizing.md). The boost of the architecture's four parts is here the sink on vout, two M3 units through Mpass and Mgate, and not a boosted tail, so the load check is that the sink wins against what the load's output side sources into vout while the start-up acts (half the tail that Mtl passes and Mvdn's pull-down of vda, mirrored). The architecture's check for a boosted tail, that sum within what one load stack carries with vda 0.3 V above the tail, does not hold: Mvdn alone carries 112 to 117 nA at the hot 2.7 V corners against 86 to 105 nA that the stack carries there. It is listed in the sizing report and not judged, because the diode node may fall while the sink acts and comes back when vsu falls. The release error, where Msn's current meets the pull-up's, is 12 to 22 % of VREF at the worst cases, under the bound of 25 %. The bound follows the loop's time constant, 11.7 to 14.5 us after extraction (unity gain at 11.0 to 13.6 kHz), at which 25 % settles to 1 % in 38 to 47 us. The architecture's 12 % was for the first build's 22 us. The waveforms show that the release comes later than this static figure, with vout already past its running level, which the estimate does not model.
+
+recovery_time, a row of the project's own, holds the block to the same 100 us after a brown-out: the supply at the corner's own value dips to 1.5 V in 1 us, stays there for 20 us and comes back in 1 us, and VREF must stay within 1 % from 100 us after the return. The first build's schematic took 26.1 to 111.0 us (ff_cold_high_res, -40 C; `signoff sim ... recovery --schematic` on a copy with the bench added). After extraction the present block takes 26.3 to 74.9 us (sign-off run of this landing). The case as first asked for has the supply at 3.3 V. The row runs each corner at its own supply, 2.7, 3.3 or 3.6 V, so the tt, sf and fs corners are that case, and the 2.7 V corners, where the start is slowest, are added.
+
+startup_removed is counted now: under the fault the deck's .ic holds, the forced state is reached at t = 0, and the row fails with 2000 us (section Faults).
 
 Drift and the temperature trim
 ------------------------------
@@ -581,12 +638,12 @@ Faults
      - lvs (XR1 L = 1715 um in the schematic, 1680 um in the layout)
    * - startup_removed
      - the start-up left out of schematic and layout
-     - open: startup_time is missed without it
+     - spec:startup_time: 2000 us (never settled) in all 24 cases, with the forced state reached at t = 0
    * - beta_cut
      - M4 from 24 to 8 units in the sizing file, the resistors unchanged, built by `make views`
-     - spec:drift: 552 to 602 ppm/C at seven corners, and 10000 ppm/C (a step with no regulated state) at ff_cold_high_res
+     - spec:drift: 552 to 612 ppm/C at all eight corners
    * - opamp_pair_shrunk
      - the pair's width from 16 to 4 um at L = 4 um (two units a side, inside the bin), in the sizing file, built by `make views`
-     - spec:offset_sigma: 1.815 mV over 30 seeds at tt after extraction
+     - spec:offset_sigma: 2.168 mV over 30 seeds at tt after extraction
 
-In the CI run of this landing, signoff ran startup_time on the startup_removed copy, and all 24 runs gave no value. ngspice reported "IC on non-existent node - xzero.vsu, ignored" (and the same for vsc), because the deck's .ic forces the start-up's sense nodes low and the fault removes those nets. The deck's own check of the forced state reads only vrs, vgp and vout, which exist in both circuits. Whether signoff counts a run without a value as the fault caught is open until startup_time is met without the fault; the deck may then have to force the sense nodes in another way.
+The figures are from the fault runs of the sign-off run of this landing. In the accuracy landing the startup_removed runs gave no value, because the deck's .ic named the sense nodes vsu and vsc, which the fault removes. The deck now forces only nets that the fault leaves in place, so the runs under the fault reach the forced state and print the never-settled time.

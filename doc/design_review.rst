@@ -44,7 +44,7 @@ Findings of the first review
      - serious
      - The start-up fault can be masked: ngspice ignores an .ic on a missing net, and under a layout fault only nets labelled in the top cell keep their names.
      - Every net that a bench forces or probes is labelled on metal in the top cell; the start-up deck checks the forced state.
-     - Built: every net that the benches force or probe is labelled on metal in the top cell, and benches/startup.sp checks the forced state on node voltages at 0.3 us; tests/startup_bench.test renames an .ic net in a copy and the deck reports that the state was not reached. The start-up fault is built and stays pending until startup_time is met.
+     - Built: every net that the benches force or probe is labelled on metal in the top cell, and benches/startup.sp forces only nets that the start-up fault leaves in place and checks the forced state on node voltages at t = 0; tests/startup_bench.test renames an .ic net in a copy and the deck reports that the state was not reached. startup_removed is caught: startup_time reads 2000 us in all 24 cases under it (sign-off run of the start-up landing).
    * - S7
      - serious
      - CI does not close on 2 cores when every fault rebuilds tables and tuning and each Monte Carlo sample is its own deck.
@@ -79,7 +79,7 @@ Findings of the first review
      - minor
      - The gates of M5 and Mc with the compensation capacitor slew for 60 to 84 us of the 100 us at 60 to 100 nA of tail.
      - The op-amp tail is sized for start-up too.
-     - The tail is sized with the start-up in `aroset size`; startup_time after extraction is missed (signoff/pending, with what was tried).
+     - The tail is sized with the start-up in `aroset size`, which checks that the start-up's sink on vout wins against the load; startup_time after extraction reads 52.9 to 90.7 us (sign-off run of the start-up landing).
    * - M7
      - minor
      - A fully-on nfet_g5v0d10v5 gets negative thermal noise from the kit.
@@ -184,7 +184,7 @@ One reviewer read the specification, the architecture and the work that finishes
      - serious
      - Mirrors sized late for the VREF budget put several pF on the op-amp output and break the loop margin and the start-up after they were met.
      - The mirrors, compensation, tail and start-up are sized together in the loop work, with the gate capacitance from the kit.
-     - Built: the mirrors are sized in the same `aroset size` run as the capacitor, the tail and the start-up, with gate capacitance from device operating points; vref_sigma (0.721 %), loop_phase_margin (49.6 degrees worst) and startup_current (0.965 worst) are met after extraction, startup_time is missed (signoff/pending).
+     - Built: the mirrors are sized in the same `aroset size` run as the capacitor, the tail and the start-up, with gate capacitance from device operating points; vref_sigma (0.721 %), loop_phase_margin (49.6 degrees worst) and startup_current (0.965 worst) are met after extraction; startup_time was missed then and is met since the start-up landing (52.9 to 90.7 us).
    * - S10
      - serious
      - A plain loop deck cannot break the op-amp output net inside the extracted cell, so a closed-loop estimate would stand as phase margin.
@@ -204,7 +204,7 @@ One reviewer read the specification, the architecture and the work that finishes
      - minor
      - The drift search moves I1, the tail and M3's density.
      - supply_current, startup_time and loop_phase_margin stay constraints of the search.
-     - The size step after the tune sizes the pair, the capacitor and the start-up for the chosen core; the new core needed a shorter pair (16/4 um) and nine capacitor units. supply_current and loop_phase_margin stay met after extraction (sign-off run of this landing). startup_time was missed before and stays missed, with its own pending row; the search does not judge it.
+     - The size step after the tune sizes the pair, the capacitor and the start-up for the chosen core; the new core needed a shorter pair (16/4 um) and nine capacitor units. supply_current and loop_phase_margin stay met after extraction (sign-off run of this landing). startup_time was missed then and is met since the start-up landing; the search does not judge it.
    * - M26
      - minor
      - A forced-state check on supply current misfires for a start-up that injects current.
@@ -220,6 +220,51 @@ One reviewer read the specification, the architecture and the work that finishes
      - libs.tech/ngspice and libs.tech/combined bin the same devices differently, so a probe on the wrong library gives wrong bins.
      - Every deck, table and probe uses the combined library.
      - Every deck of the project, the size step's device decks and the benches included, uses the combined library.
+
+Findings of the review of the start-up repair
+---------------------------------------------
+
+One reviewer read the specification and the changed plan (the start-up in four parts, the PSRR row, the floorplan, the drawn schematic template, the block files, the datasheet and the hand-over) and ran decks on the schematic netlist of the accuracy landing with the combined library.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - Row
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - S11
+     - serious
+     - A tail boost of four times I1 during start-up: the diode side of the op-amp's load stack carries at most 107 to 144 nA at 2.7 V with vda 0.3 V above the tail, so vda collapses and the loop settles in its second state near VREF = 1.2 to 1.5 V.
+     - No tail boost. The boost is a sink on vout (two M3 units through Mpass and Mgate while vsu is high), and `aroset size` checks at every 2.7 V corner that the sink wins against what the load sources into vout while the start-up acts (half the tail that Mtl passes and Mvdn's pull-down of vda). The architecture's load-stack form of the check does not hold for this circuit (Mvdn 112 to 117 nA against 86 to 105 nA at the hot 2.7 V corners) and is listed in the sizing report, not judged; a weaker Mvdn made the extracted start slower (102 to 130 us). The sink adds no transconductance, so the loop keeps its regular margin while it acts.
+     - tests/size.test (the sink just inside and just past half the tail and the pull-down at ss, 125 C, 2.7 V, both orders, a missing and a garbled figure); startup_time and startup_current after extraction (sign-off run of this landing).
+   * - S12
+     - serious
+     - Without .ic on the sense nodes the initial solution puts them high, the kick acts within nanoseconds, and a forced-state check at 0.3 us fails, so every working start prints 2000 us.
+     - benches/startup.sp forces only nets that the start-up fault leaves in place (vgp, vcp, vout, vda, vgn, vr1, vtb, vtail), checks the state at t = 0 and measures settling from t = 0.
+     - tests/startup_bench.test (a misspelt .ic net reports at t = 0 that the state was not reached; the netlist without the start-up devices prints 2000 us with the state reached); startup_removed caught in the sign-off run of this landing.
+   * - S13
+     - serious
+     - A Verilog-A model of temperature, supply and code alone cannot hold 1 mV of the extracted netlist at three corners.
+     - The model takes the process and resistor corner as parameters.
+     - Not built yet: no Verilog-A model exists; it belongs to the hand-over views.
+   * - M29
+     - minor
+     - The start-up estimate at ss_cold and ff_hot_low_supply misses the worst extracted starts, and settling from a full error takes 103 us alone at the first build's 22 us time constant.
+     - `aroset size` estimates at the bench's worst cases (ff_cold_high_res at 125 C, ss_cold at -40 and 125 C), starts the linear term from the release error, and refuses a release error over release_error_max, now 25 % for the 12 to 14 us time constant of the four-unit loop.
+     - tests/size_crosscheck.test (the estimate against the startup bench at ff_cold_high_res, 125 C); tests/size.test (the release bound just inside and just past).
+   * - M30
+     - minor
+     - The block-file move relocates files that three fault patches edit.
+     - The patches are re-targeted with the move.
+     - Not built yet: the move has not happened; startup_removed.patch was checked against the changed start-up of this landing and applies.
+   * - M31
+     - minor
+     - betaref's sign-off used 20.4 minutes on 2 cores before the offset, pair-fault, line, noise, psrr and start-up fault runs.
+     - psrr_1k runs at tt and two extremes only; CI recounted and timed.
+     - doc/ci_time.md.
 
 Cases of the second review
 --------------------------
