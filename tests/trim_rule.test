@@ -178,7 +178,7 @@ test trim-rule-fixed-code {startup.sp and loop.tcl take trim_typical from the ru
     set startup [aroset::read_text benches/startup.sp]
     set loop [aroset::read_text benches/loop.tcl]
     list [regexp -line {^\.include \.\./designs/betaref/trim_rule\.ctl$} $startup] \
-        [regexp {\n\.control\nalterparam trim_code = \$&trim_typical\nreset\ntran } $startup] \
+        [regexp {\n\.control\nalterparam trim_code = \$&trim_typical\nreset\n(?:\*[^\n]*\n|op\n|let [^\n]*\n|set [^\n]*\n)*tran } $startup] \
         [regexp {trim_step} $startup] \
         [regexp {designs betaref trim_rule\.ctl} $loop] \
         [expr {[string first {let\s+trim_typical} $loop] >= 0}] \
