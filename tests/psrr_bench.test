@@ -13,17 +13,6 @@ set figures_named {psrr_dc_db psrr_10_db psrr_1k_db psrr_100k_db}
 set unregulated "the loop is not in regulation at the operating point"
 source tests/cases/bench_copy.tcl
 
-proc whole_block {path} {
-    if {![file isfile $path]} {
-        aroset::fail "no $path; run make netlist first"
-    }
-    set text [aroset::read_text $path]
-    if {![regexp -line -nocase {^\.subckt\s+betaref\s+.*\mVREF\M} $text]} {
-        aroset::fail "$path holds no betaref with a VREF port; make netlist must write the whole block"
-    }
-    return $text
-}
-
 # Replace FROM by TO in TEXT, which must hold FROM exactly COUNT times
 proc edit {text from to count where} {
     set found [regsub -all -- ***=$from $text [string map {& \\& \\ \\\\} $to] text]
@@ -107,7 +96,7 @@ proc run_decks {decks} {
 proc clean_runs {} {
     if {![info exists ::clean_outcome]} {
         set ::clean_outcome [list [catch {
-            set text [whole_block $::netlist]
+            set text [aroset::read_text [whole_block $::netlist]]
             set outputs [run_decks [list committed [bench_copy psrr.sp] $text \
                 line [narrow_line] $text \
                 no_tail [bench_copy psrr.sp] [without_tail $text]]]
@@ -164,7 +153,7 @@ test psrr-bench-bounds {a regulation bound just past the running state fails eve
     set committed [figures_of committed]
     set error_mv [expr {abs([aroset::spice::figure $committed loop_error_mv])}]
     set rs_mv [aroset::spice::figure $committed vrs_mv]
-    set text [whole_block $::netlist]
+    set text [aroset::read_text [whole_block $::netlist]]
     set outputs [run_decks [list \
         error_past [regulation_bounds [expr {0.9 * $error_mv}] 50] $text \
         rs_past [regulation_bounds 10 [expr {1.01 * $rs_mv}]] $text \
@@ -179,7 +168,7 @@ test psrr-bench-bounds {a regulation bound just past the running state fails eve
 } -result {error_past 1 0 rs_past 1 0 inside 0 1}
 
 test psrr-bench-garbled {a netlist without VREF and a deck probing a missing net both stop ngspice, and neither prints a passing figure} -body {
-    set text [whole_block $::netlist]
+    set text [aroset::read_text [whole_block $::netlist]]
     set missing [edit [bench_copy psrr.sp] "v(xdut.vr1) - v(xdut.vgn)" "v(xdut.vr1_missing) - v(xdut.vgn)" 1 benches/psrr.sp]
     set code [catch {run_decks [list no_vref [bench_copy psrr.sp] [without_vref $text] missing_probe $missing $text]} message]
     set passing {}

@@ -25,16 +25,6 @@ set standin_deck {* recovery bench on a stand-in for betaref
 .end
 }
 
-proc whole_block {path} {
-    if {![file isfile $path]} {
-        aroset::fail "no $path; run make netlist first"
-    }
-    if {![regexp -line -nocase {^\.subckt\s+betaref\s+.*\mVREF\M} [aroset::read_text $path]]} {
-        aroset::fail "$path holds no betaref with a VREF port; make netlist must write the whole block"
-    }
-    return $path
-}
-
 proc never_back {text} {
     set count [regsub -all -- "***=$::return_from" $text [string map {& \\& \\ \\\\} $::return_to] text]
     if {$count != 1} {
@@ -165,7 +155,7 @@ foreach {name entry} $standin_cases {
         set recovery [aroset::spice::figure [aroset::spice::figures $output] recovery_us]
         if {$expected eq "hand"} {
             set hand [hand_us $name]
-            puts [outputChannel] [format "recovery_bench: stand-in %s, recovery_us %s, by hand %.3f" $name $recovery $hand]
+            puts [outputChannel] [format "recovery_bench: stand-in %s, recovery_us %s, from the exponential %.3f" $name $recovery $hand]
             list [regexp -line {^recovery: } $output] [expr {abs($recovery / $hand - 1) < 0.02}]
         } else {
             set reason [expr {$name eq "rest_outside" ? $outside : $not_running}]

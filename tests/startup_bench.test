@@ -22,16 +22,6 @@ set braced_to {v(xzero.vgp_missing)={vdd}}
 # start-up group of the schematic, each name a device or a vector of units
 set startup_devices {MPA MPB MDA MDB CCA CCB MSC MK2 MK3 MSN MPASS MGATE MRN MVD MVDN}
 
-proc whole_block {path} {
-    if {![file isfile $path]} {
-        aroset::fail "no $path; run make netlist first"
-    }
-    if {![regexp -line -nocase {^\.subckt\s+betaref\s+.*\mVREF\M} [aroset::read_text $path]]} {
-        aroset::fail "$path holds no betaref with a VREF port; make netlist must write the whole block"
-    }
-    return $path
-}
-
 proc missing_ic {text {to ""}} {
     if {$to eq ""} {
         set to $::missing_to

@@ -13,3 +13,14 @@ proc bench_copy {name} {
     }
     return [join $lines \n]
 }
+
+# The netlist at PATH, refused unless it holds the whole block with its VREF port
+proc whole_block {path} {
+    if {![file isfile $path]} {
+        aroset::fail "no $path; run make netlist first"
+    }
+    if {![regexp -line -nocase {^\.subckt\s+betaref\s+.*\mVREF\M} [aroset::read_text $path]]} {
+        aroset::fail "$path holds no betaref with a VREF port; make netlist must write the whole block"
+    }
+    return $path
+}
