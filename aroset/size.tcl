@@ -12,15 +12,9 @@ namespace eval aroset::size {
 
 # Limits-file corners as {name process res temp vdd}
 proc aroset::size::limit_corners {path} {
-    set corners {}
-    foreach corner [aroset::solve::corner_entries $path] {
-        foreach key {name temp vdd} {
-            if {![dict exists $corner $key]} {
-                aroset::fail "$path:[dict get $corner line]: a corner without $key"
-            }
-        }
-        lappend corners [lmap key {name process res temp vdd} {dict get $corner $key}]
-    }
+    set corners [lmap corner [aroset::solve::corner_entries $path {name temp vdd}] {
+        lmap key {name process res temp vdd} {dict get $corner $key}
+    }]
     if {![llength $corners]} {
         aroset::fail "$path: no \[\[corner\]\]"
     }
@@ -216,7 +210,7 @@ proc aroset::size::line_terms {tables choices bias op beta d1 d5 process where} 
 # The max of the [[spec]] row NAME of a limits file, with the unit it must have
 proc aroset::size::limit_max {path name unit} {
     set row ""
-    foreach entry [aroset::solve::table_entries $path spec {name unit} {max}] {
+    foreach entry [aroset::toml::tables [aroset::toml::read $path] spec] {
         if {[dict exists $entry name] && [dict get $entry name] eq $name} {
             set row $entry
             break
@@ -227,11 +221,14 @@ proc aroset::size::limit_max {path name unit} {
     }
     foreach key {max unit} {
         if {![dict exists $row $key]} {
-            aroset::fail "$path:[dict get $row line]: the row $name has no $key"
+            aroset::fail "$path: the row $name has no $key"
         }
     }
+    if {![aroset::is_number [dict get $row max]]} {
+        aroset::fail "$path: the row $name: max is not a number: [dict get $row max]"
+    }
     if {[dict get $row unit] ne $unit} {
-        aroset::fail "$path:[dict get $row line]: the row $name is in [dict get $row unit], not $unit"
+        aroset::fail "$path: the row $name is in [dict get $row unit], not $unit"
     }
     return [dict get $row max]
 }

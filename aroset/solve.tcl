@@ -94,52 +94,35 @@ proc aroset::solve::ratio_entry {design key} {
     return [expr {double([lindex $value 0]) / [lindex $value 1]}]
 }
 
-# The [[TABLE]] entries of a limits file, in file order, as dicts with their line and, where given,
-# the quoted keys of STRINGS and the number keys of NUMBERS. Only these keys are read, so this is
-# no TOML reader.
-proc aroset::solve::table_entries {path table strings numbers} {
-    if {![file isfile $path]} {
-        aroset::fail "$path: no such limits file"
-    }
-    set entries {}
-    set current ""
-    set number 0
-    set lines [split [aroset::read_text $path] \n]
-    lappend lines {[end]}
-    foreach line $lines {
-        incr number
-        set line [string trim [regsub {\s#.*$|^#.*$} $line ""]]
-        if {[string match {\[*} $line]} {
-            if {$current ne ""} {
-                lappend entries $current
-            }
-            set current [expr {$line eq "\[\[$table\]\]" ? [dict create line $number] : ""}]
-            continue
-        }
-        if {$current eq "" || ![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
-            continue
-        }
-        if {$key in $strings && [regexp {^"([^"]*)"$} $value -> text]} {
-            dict set current $key $text
-        } elseif {$key in $numbers} {
-            if {![aroset::is_number $value]} {
-                aroset::fail "$path:$number: $key is not a number: $value"
-            }
-            dict set current $key $value
-        }
-    }
-    return $entries
-}
-
-# The [[corner]] entries of a limits file, in file order, as dicts with their line and the keys
-# name, process and res (quoted) and temp and vdd (numbers) where given; res is nom when not given.
-proc aroset::solve::corner_entries {path} {
+# The [[corner]] entries of a limits file, in file order, as dicts of name, process, res and cap (text)
+# and temp and vdd (numbers) where given, and entry, the corner's name or place for messages.
+# res is nom when not given. Every key of NEEDED must be given.
+proc aroset::solve::corner_entries {path {needed {}}} {
     set corners {}
-    foreach entry [table_entries $path corner {name process res cap} {temp vdd}] {
-        if {![dict exists $entry process]} {
-            aroset::fail "$path:[dict get $entry line]: a corner without process"
+    set index 0
+    foreach entry [aroset::toml::tables [aroset::toml::read $path] corner] {
+        incr index
+        set corner [dict create entry "corner $index" res nom]
+        if {[dict exists $entry name]} {
+            dict set corner entry "corner \"[dict get $entry name]\""
         }
-        set corner [dict merge [dict create res nom] $entry]
+        foreach key {name process res cap temp vdd} {
+            if {[dict exists $entry $key]} {
+                dict set corner $key [dict get $entry $key]
+            }
+        }
+        set label [dict get $corner entry]
+
+        foreach key [list process {*}$needed] {
+            if {![dict exists $corner $key]} {
+                aroset::fail "$path: $label has no $key"
+            }
+        }
+        foreach key {temp vdd} {
+            if {[dict exists $corner $key] && ![aroset::is_number [dict get $corner $key]]} {
+                aroset::fail "$path: $label: $key is not a number: [dict get $corner $key]"
+            }
+        }
         if {[dict get $corner process] ni {tt ss ff sf fs}} {
             aroset::fail "$path: unknown process corner \"[dict get $corner process]\" (tt, ss, ff, sf or fs)"
         }

@@ -291,7 +291,7 @@ proc aroset::tune::main {block options} {
     set step [aroset::search::trim_step $bits]
     set rows [aroset::search::read [dict get $options --search]]
     set corners {}
-    foreach corner [aroset::solve::corner_entries [dict get $options --limits]] {
+    foreach corner [aroset::solve::corner_entries [dict get $options --limits] {name temp vdd}] {
         set cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : [dict get $corner res]}]
         lappend corners [list [dict get $corner name] [dict get $corner process] [dict get $corner res] $cap \
             [dict get $corner temp] [dict get $corner vdd]]

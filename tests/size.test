@@ -44,13 +44,21 @@ test size-corners {the eight corners of the limits file with their temperature a
     lrange [aroset::size::limit_corners signoff/betaref.limits.toml] 0 1
 } -result {{tt tt nom 27 3.3} {ss_cold ss high -40 2.7}}
 
-test size-corner-no-vdd {a corner without vdd fails with its line} -body {
+test size-corner-no-vdd {a corner without vdd fails with its name} -body {
     aroset::size::limit_corners [write no_vdd.toml "kind = \"analog\"\n\n\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\ntemp = 27\n"]
-} -returnCodes error -match glob -result {*no_vdd.toml:3: a corner without vdd}
+} -returnCodes error -match glob -result {*no_vdd.toml: corner "tt" has no vdd}
 
-test size-corner-garbled-temp {a temperature that is no number fails with its line} -body {
+test size-corner-garbled-temp {a temperature that is no TOML value fails in the parser with its line} -body {
     aroset::size::limit_corners [write bad_temp.toml "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\ntemp = hot\nvdd = 3.3\n"]
-} -returnCodes error -match glob -result {*bad_temp.toml:4: temp is not a number: hot}
+} -returnCodes error -match glob -result {*bad_temp.toml: *(at line 4, column 8)}
+
+test size-corner-text-temp {a quoted temperature fails with its corner and key} -body {
+    aroset::size::limit_corners [write text_temp.toml "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\ntemp = \"hot\"\nvdd = 3.3\n"]
+} -returnCodes error -match glob -result {*text_temp.toml: corner "tt": temp is not a number: hot}
+
+test size-corner-unnamed {a corner without name is named by its place} -body {
+    aroset::size::limit_corners [write no_name.toml "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\ntemp = 27\nvdd = 3.3\n\n\[\[corner\]\]\nprocess = \"ss\"\ntemp = -40\nvdd = 2.7\n"]
+} -returnCodes error -match glob -result {*no_name.toml: corner 2 has no name}
 
 # worst and largest, in both orders
 test size-least-both-orders {the least of two unequal values in both orders} -body {
@@ -112,13 +120,13 @@ test size-line-limit-missing {a limits file without the row fails} -body {
     aroset::size::limit_max [write no_line.toml "\[\[spec\]\]\nname = \"drift\"\nmax = 100\nunit = \"ppm/C\"\n"] line_sensitivity %/V
 } -returnCodes error -match glob -result {*no_line.toml: no \[\[spec\]\] row line_sensitivity}
 
-test size-line-limit-garbled {a max that is no number fails with its line} -body {
-    aroset::size::limit_max [write bad_line.toml "\[\[spec\]\]\nname = \"line_sensitivity\"\nmax = one\nunit = \"%/V\"\n"] line_sensitivity %/V
-} -returnCodes error -match glob -result {*bad_line.toml:3: max is not a number: one}
+test size-line-limit-garbled {a max that is no number fails with its row} -body {
+    aroset::size::limit_max [write bad_line.toml "\[\[spec\]\]\nname = \"line_sensitivity\"\nmax = \"one\"\nunit = \"%/V\"\n"] line_sensitivity %/V
+} -returnCodes error -match glob -result {*bad_line.toml: the row line_sensitivity: max is not a number: one}
 
 test size-line-limit-unit {a row in another unit fails} -body {
     aroset::size::limit_max [write unit_line.toml "\[\[spec\]\]\nname = \"line_sensitivity\"\nmax = 10\nunit = \"mV/V\"\n"] line_sensitivity %/V
-} -returnCodes error -match glob -result {*unit_line.toml:1: the row line_sensitivity is in mV/V, not %/V}
+} -returnCodes error -match glob -result {*unit_line.toml: the row line_sensitivity is in mV/V, not %/V}
 
 # offset budget from the mismatch fits
 set offset_fits {nfet_g5v0d10v5 {a_fit 8e-3} pfet_g5v0d10v5 {a_fit 12e-3}}

@@ -109,12 +109,12 @@ test solve-kit-corners {the limits file gives seven distinct process and resisto
     aroset::solve::limits_corners signoff/betaref.limits.toml
 } -result {{tt nom} {ss high} {ff low} {ss low} {ff high} {sf nom} {fs nom}}
 
-test solve-kit-corner-no-process {a corner without process fails with its line} -body {
+test solve-kit-corner-no-process {a corner without process fails with its name} -body {
     file mkdir $scratch
     set path [file join $scratch no_process.toml]
     aroset::write_files [dict create $path "kind = \"analog\"\n\n\[\[corner\]\]\nname = \"tt\"\nres = \"low\"\n"]
     aroset::solve::limits_corners $path
-} -returnCodes error -match glob -result {*no_process.toml:3: a corner without process}
+} -returnCodes error -match glob -result {*no_process.toml: corner "tt" has no process}
 
 test solve-kit-missing-manifest {tables without a manifest stop the solve before any run} -body {
     set empty [file join $scratch empty_tables]
