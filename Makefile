@@ -11,18 +11,30 @@ SIZING := designs/betaref/sizing.tcl
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 
-.PHONY: all tables mismatch solve size sizecheck views schematic netlist layout ringcheck headroom test tcltests signoff pending clean
+CACE_VERSION := 2.13.0
+
+.PHONY: all tables mismatch solve size sizecheck views schematic netlist layout ringcheck headroom cace datasheet crossings test tcltests signoff pending clean
 
 all: tables mismatch solve views ringcheck
 
 # kit tables and fits; each step refuses tables whose manifest does not match the kit and the plan
-tables:
+# They are remade only when missing or older than their sources, so that a fault's command can
+# name them and cost nothing where the build already holds them.
+TABLES := build/tables/manifest.tsv
+MISMATCH := build/tables/mismatch.tsv
+SOLVED := build/solve/betaref.tsv
+
+tables: $(TABLES)
+mismatch: $(MISMATCH)
+solve: $(SOLVED)
+
+$(TABLES): designs/sweep_plan.tcl aroset/tables.tcl aroset/kit.tcl
 	tclsh bin/aroset tables --jobs $(JOBS)
 
-mismatch:
+$(MISMATCH): designs/sweep_plan.tcl aroset/mismatch.tcl aroset/kit.tcl
 	tclsh bin/aroset mismatch --jobs $(JOBS)
 
-solve: tables
+$(SOLVED): $(TABLES) aroset/solve.tcl designs/betaref/design.tcl $(SIZING)
 	tclsh bin/aroset solve --paper
 	tclsh bin/aroset solve betaref --jobs $(JOBS)
 
@@ -65,7 +77,23 @@ ringcheck:
 headroom: netlist
 	bash benches/headroom.sh
 
-tcltests:
+# CACE from PyPI in a virtual environment of the build; its matplotlib draws the datasheet's plots
+cace: build/cace/bin/cace
+
+build/cace/bin/cace:
+	rm -rf build/cace
+	python3 -m venv build/cace
+	build/cace/bin/pip install -q --disable-pip-version-check cace==$(CACE_VERSION)
+
+# the long form on the extracted netlist of the last sign-off run (outside CI; an hour or more)
+datasheet: cace
+	tclsh bin/aroset datasheet betaref --form long --plots yes --jobs $(JOBS)
+
+# op and startup at every crossing of process, resistor corner, temperature and supply (outside CI)
+crossings:
+	tclsh bin/aroset datasheet betaref --form crossings --engine fallback --jobs $(JOBS) --work build/datasheet/crossings --out build/datasheet/crossings.rst
+
+tcltests: cace
 	mkdir -p build/tests
 	tclsh tests/all.tcl | tee build/tests/summary.txt; test $${PIPESTATUS[0]} -eq 0
 

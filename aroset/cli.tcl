@@ -26,6 +26,12 @@ commands:
       write DIR/BLOCK.sch and DIR/BLOCK.sym for xschem from the sizing file
   netlist BLOCK --schematic FILE --out DIR|FILE.spice [--design FILE]
       write DIR/BLOCK.spice (or FILE.spice), the subcircuit that xschem netlists from the schematic
+  datasheet BLOCK [--form short|long|crossings] [--engine cace|fallback] [--rows NAME,...] [--jobs N]
+          [--netlist FILE] [--out FILE]
+      every row of signoff/BLOCK.toml with its limit, worst value, corner, margin and engine, on the
+      extracted netlist of the last sign-off run (default doc/datasheets/BLOCK.md); CACE runs the
+      decks first and plain ngspice runs whatever it did not give whole; crossings writes the op and
+      startup figures at every crossing of process, resistor corner, temperature and supply
 
 The design file defaults to designs/BLOCK/design.tcl and names the kit. The plan defaults to
 designs/sweep_plan.tcl, and the job count to the number of cores.}
@@ -117,6 +123,16 @@ proc aroset::cli::dispatch {command arguments} {
                 aroset::fail "--stage is all or core, not \"[dict get $options --stage]\""
             }
             aroset::size::main $block $options
+        }
+        datasheet {
+            set block [block_argument $arguments]
+            set options [parse [lrange $arguments 1 end] \
+                {--config --design --form --engine --cace --python --rows --jobs --netlist --signoff --work --out --images --plots} \
+                [list --config signoff/$block.toml --design designs/$block/design.tcl --form short --engine cace \
+                    --cace build/cace/bin/cace --python build/cace/bin/python --rows all --jobs [aroset::jobs::cores] \
+                    --netlist "" --signoff build/signoff/$block --work build/datasheet/$block \
+                    --out doc/datasheets/$block.md --images doc/datasheets/$block --plots no]]
+            aroset::datasheet::main $block $options
         }
         default {
             aroset::fail "unknown command \"$command\"\n$usage"

@@ -24,46 +24,12 @@ proc aroset::jobs::count_option {value} {
 # The seed goes in each deck as .option seed, because ngspice 45 takes none from .spiceinit.
 # SETTINGS are further .spiceinit lines for every run, such as the mode signoff runs the kit in.
 proc aroset::jobs::ngspice {runs count {settings {}}} {
-    variable pending
-    variable finished
-    set queue $runs
-    set started 0
-    set finished {}
-    set order {}
-    foreach {folder deck} $runs {
-        lappend order $folder
-        set spiceinit [open [file join $folder .spiceinit] w]
-        puts $spiceinit "set num_threads=1"
-        foreach line $settings {
-            puts $spiceinit $line
-        }
-        close $spiceinit
-    }
-    while {[dict size $finished] < [llength $order]} {
-        while {[llength $queue] && $started - [dict size $finished] < $count} {
-            set queue [lassign $queue folder deck]
-            set channel [open |[list sh -c {cd "$1" && exec ngspice -b "$2" >run.log 2>&1} sh $folder $deck] r]
-            fconfigure $channel -blocking 0
-            fileevent $channel readable [list aroset::jobs::ended $channel $folder $deck]
-            incr started
-        }
-        vwait aroset::jobs::finished
-    }
-
     set outputs {}
     set failures {}
-    foreach folder $order {
-        lassign [dict get $finished $folder] deck message
-        set log [file join $folder run.log]
-        set output ""
-        if {[file isfile $log]} {
-            set output [aroset::read_text $log]
-        }
-        if {$message ne ""} {
-            lappend failures "ngspice failed on $folder/$deck ($message); see $log"
-        } elseif {[regexp -line -nocase {^\s*(error|fatal)\M.*$} $output line]
-                || [regexp -line {^Warning from checkvalid:.*$} $output line]} {
-            lappend failures "ngspice: [string trim $line] ($folder/$deck, see $log)"
+    foreach {folder result} [ngspice_each $runs $count $settings] {
+        lassign $result output failure
+        if {$failure ne ""} {
+            lappend failures $failure
         }
         lappend outputs $folder $output
     }
@@ -73,7 +39,81 @@ proc aroset::jobs::ngspice {runs count {settings {}}} {
     return $outputs
 }
 
-proc aroset::jobs::ended {channel folder deck} {
+# As ngspice, but a failed run fails only itself: returns {folder {output failure} ...}, where
+# failure is empty for a run that passed.
+proc aroset::jobs::ngspice_each {runs count {settings {}}} {
+    set commands {}
+    set decks {}
+    foreach {folder deck} $runs {
+        dict set decks $folder $deck
+        set spiceinit [open [file join $folder .spiceinit] w]
+        puts $spiceinit "set num_threads=1"
+        foreach line $settings {
+            puts $spiceinit $line
+        }
+        close $spiceinit
+        lappend commands $folder [list ngspice -b $deck] {} run.log
+    }
+    set results {}
+    foreach {folder result} [commands $commands $count] {
+        lassign $result output message
+        set deck [dict get $decks $folder]
+        set log [file join $folder run.log]
+        set failure ""
+        if {$message ne ""} {
+            set failure "ngspice failed on $folder/$deck ($message); see $log"
+        } elseif {[regexp -line -nocase {^\s*(error|fatal)\M.*$} $output line]
+                || [regexp -line {^Warning from checkvalid:.*$} $output line]} {
+            set failure "ngspice: [string trim $line] ($folder/$deck, see $log)"
+        }
+        lappend results $folder [list $output $failure]
+    }
+    return $results
+}
+
+# Run each COMMAND of RUNS ({folder command environment log ...}) in its FOLDER, with the
+# {NAME VALUE ...} of ENVIRONMENT added and stdout and stderr in LOG there, at most COUNT at once.
+# Returns {folder {output message} ...} in the order given; message is empty for a run that exited 0.
+proc aroset::jobs::commands {runs count} {
+    variable finished
+    set queue $runs
+    set started 0
+    set finished {}
+    set order {}
+    set logs {}
+    foreach {folder command environment log} $runs {
+        if {$folder in $order} {
+            aroset::fail "two runs in one folder: $folder"
+        }
+        lappend order $folder
+        dict set logs $folder $log
+    }
+    while {[dict size $finished] < [llength $order]} {
+        while {[llength $queue] && $started - [dict size $finished] < $count} {
+            set queue [lassign $queue folder command environment log]
+            set assignments [lmap {name value} $environment {string cat $name = $value}]
+            set channel [open |[list sh -c {cd "$1" && log=$2 && shift 2 && exec env "$@" >"$log" 2>&1} \
+                sh $folder $log {*}$assignments {*}$command] r]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list aroset::jobs::ended $channel $folder]
+            incr started
+        }
+        vwait aroset::jobs::finished
+    }
+
+    set results {}
+    foreach folder $order {
+        set log [file join $folder [dict get $logs $folder]]
+        set output ""
+        if {[file isfile $log]} {
+            set output [aroset::read_text $log]
+        }
+        lappend results $folder [list $output [dict get $finished $folder]]
+    }
+    return $results
+}
+
+proc aroset::jobs::ended {channel folder} {
     variable finished
     read $channel
     if {![eof $channel]} {
@@ -87,5 +127,5 @@ proc aroset::jobs::ended {channel folder deck} {
             set message "exit status non-zero"
         }
     }
-    dict set finished $folder [list $deck $message]
+    dict set finished $folder $message
 }

@@ -231,12 +231,8 @@ print dc_gain_db phase_margin_deg unity_gain_khz
 .end
 }]
 write_text [file join $folder loop.sp] $deck
-set spiceinit [file join $folder .spiceinit]
-if {![file exists $spiceinit] || ![regexp {num_threads} [read_text $spiceinit]]} {
-    set channel [open $spiceinit a]
-    puts $channel "set num_threads=1"
-    close $channel
-}
+# ngspice reads this file before the one that signoff names, so it carries signoff's mode for the kit too
+write_text [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 # run and figures
 

@@ -40,6 +40,8 @@ if abs(loop_error_mv) lt 10 and vrs_mv gt 50
   set psrr_vrs = "$&vrs_mv"
   ac dec 20 1 1meg
   let rejection_db = db(v(vdd)) - db(v(vref))
+  * the curve for the datasheet's plot
+  wrdata psrr_curve.txt rejection_db
   meas ac rejection_1_db find rejection_db at=1
   meas ac rejection_10_db find rejection_db at=10
   meas ac rejection_1k_db find rejection_db at=1k

@@ -94,6 +94,10 @@ else
   echo startup: the zero-current state was not reached, so the start from it was not tested
 end
 
+* the waveforms for the datasheet's plot
+set wr_singlescale
+wrdata startup_wave.txt v(vref_ramp) v(vref_zero)
+
 * supply current at 100 us
 meas tran ramp_idd find i(vramp) at=100u
 meas tran zero_idd find i(vzero) at=100u

@@ -204,3 +204,26 @@ Sizing
 `aroset size betaref` (`make size`) turns the tables, the fits and the solve into designs/betaref/sizing.tcl and the report designs/betaref/sizing.md. It takes M3's unit and the segment counts from the committed drift search and tune (`aroset search`, `aroset tune`; Rs at least 5, R1 at most 50) and writes the trim rule, sizes the op-amp pair for offset and the PMOS copies for one VREF variance budget, and the compensation from a two-pole model of the loop. It estimates the line sensitivity at every corner from gm/ID and gds/ID of the tables at each device's own span, and stops when an estimate reaches half the line_sensitivity limit, naming the largest contributor. It lists every pole of the loop with its capacitance (the output, the top of R1 with the pair's and Msn's gates, and the mirror with its zero). It estimates the start-up at the startup bench's worst cases from the kick, the pull-down's slew and linear settling from the error left when the loop sense releases, and refuses a release error over the design file's bound or a start-up sink that the load's output side can hold off. gds/ID is taken linear in VDS between the sweep's spans, so a span between 0.1 and 0.5 V, where the device leaves saturation, reads high. Gate capacitance, gm and vdsat come from one ngspice deck a limits corner, in which every candidate device sits alone at its current. The choices that it starts from (device units, candidate pairs, the start-up devices) are in designs/betaref/design.tcl. The betaref design note gives the choices and the figures that decided them, and tests/size.test, tests/size_crosscheck.test and tests/line_estimate.test (the estimate against the line bench) test the step.
 
 The solve reads the M3 unit and Rs from the committed sizing, and the sizing then moves Rs, so M3's density and the ratio move with it. With the 1 % rule the counts settle: the solve on Rs = 13 gives R1/Rs = 3.871, and 50/13 is within 0.7 % of it. The drift study revisits the ratio with its search and trim.
+
+The limits files are read by Python's tomllib (aroset/toml_json.py prints a file as JSON, and aroset/toml.tcl turns that into a Tcl dict), so the project keeps no TOML reader of its own. A TOML error stops the step with tomllib's line and column, and Aroset's own checks then name the entry and the key (for example `corner "tt": temp is not a number: hot`).
+
+Datasheet
+---------
+
+`aroset datasheet betaref` reads signoff/betaref.toml with the limits file that it includes, so every row of the specification and every row of the project's own part appears, and no limit is typed anywhere else. Each row runs at its points as signoff runs it: every corner, or the corners that the row names, at each combination of its `at` values, and a row with samples draws them at tt with the seeds 1 to N. The short form takes N from the row (30). The long form (`make datasheet`) takes 200 samples and adds an op run at every corner from -40 to 125 C in 5 C steps for the VREF curves. Both run on the extracted netlist of the last sign-off run (build/signoff/betaref/netlists/betaref.spice) and write doc/datasheets/betaref.md with its plots in doc/datasheets/betaref/.
+
+Engines
+~~~~~~~
+
+CACE runs the decks first. `make cace` installs CACE 2.13.0 from PyPI into build/cace, and the datasheet step writes a CACE project in build/datasheet/betaref/cace: the characterisation file betaref.yaml, one template a deck, and one header file a point. CACE 2.13 takes only xschem templates (a .spice template stops with "TODO: Implement substitution for spice templates!"), so each deck goes into the code block of a small schematic, with the project's included files read in, the deck's own supply parameter dropped, and an `echo` of the row figures into CACE's result file before the last `.endc`. Our corners tie process, resistor corner, temperature and supply together, while CACE crosses its conditions, so every parameter has one condition, `point`, whose value picks the header file with the corner's models, seed, temperature and supply. The limits of every row that judges single values go into the parameter's spec, and a row that judges a statistic over samples is named there in a comment and judged by Aroset. CACE runs with `--nofail`, so that a stretch row that misses (psrr_1k) does not count as a failure of CACE.
+
+Aroset takes a deck bench from CACE only when CACE exits with 0, leaves exactly one summary, and leaves a result for every point of the bench with one number for each figure. Otherwise the whole bench goes to the fallback and the datasheet names the reason in the engine column. The fallback prepends the corner header to the deck, runs `ngspice -b` in a folder of its own with the .spiceinit that signoff uses (one thread, `ngbehavior=hsa`, `ng_nomodcheck`), and spreads the runs over the cores by `--jobs`. The noise, drift_tc and loop benches are commands that rewrite the netlist, which CACE cannot do, so their rows always come from the fallback, with the environment that signoff gives a command bench.
+
+Each row gives its worst value, the point where it falls and the margin to its limit. Against a max the worst is the greatest value, against a min the least, and with both limits the value with the least margin. A row with samples first reduces them to its statistic (sigma with N - 1) at each corner. A row without a limit (vref, the core records) gives its range. A point without a figure leaves the row without a worst value, lists the point and its reason under the table, and makes the step exit with an error after the page is written.
+
+`--form crossings` runs the op and startup benches at each of the 40 combinations of process (tt, ss, ff, sf, fs), resistor corner (low, high), temperature (-40, 125 C) and supply (2.7, 3.6 V), and writes their figures with the misses of each row that has a limit as a reStructuredText table (`make crossings`). The betaref design note holds the table.
+
+Second computations
+~~~~~~~~~~~~~~~~~~~
+
+tests/datasheet.test runs the op bench at tt and ff_hot on the schematic netlist through CACE and through the fallback and needs the six figures to agree within 1e-5 of their value, the resolution of CACE's `echo`. The same file forces three failures with stand-in cace commands on a copy of the work (one that exits with 1, one that writes text in place of a figure, and one that deletes the result of a point) and checks that every row then comes from the fallback, with the reason named. The datasheet's last column is the row's figure from the sign-off run's report, which signoff computed over the same points and over 30 samples, and the long form's datasheet compares the two in its notes.

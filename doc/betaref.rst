@@ -327,6 +327,8 @@ From `signoff run signoff/betaref.toml -j 5` on the final build of the start-up 
 
 Every binding row is met. The stretch rows area and psrr_1k are missed (section Supply rejection, and signoff/pending). Against the accuracy landing, vref_sigma rose from 0.750 to 0.886 % and offset_sigma fell from 1.053 to 0.755 mV. No device that either budget counts changed, but the start-up's devices and their order in the netlist did, so each of the 30 seeds draws a different set of mismatch values; 30 samples leave a sigma about 13 % uncertain (one standard error). The sizing's estimates are unchanged (0.747 % and 1.035 mV).
 
+The long-form datasheet (doc/datasheets/betaref.md, `make datasheet` on the same extracted netlist) draws 200 seeds at tt. Its first 30 seeds give 0.886 % and 0.755 mV again, the sign-off's figures, since signoff draws the same seeds. All 200 give vref_sigma 0.827 % and offset_sigma 1.052 mV, close to the sizing's estimates, and successive blocks of 30 seeds range from 0.75 to 1.25 mV in offset. So the sign-off's 30 seeds happened to fall low in offset, and the part's offset sigma is near 1.05 mV, which still meets the limit of 1.5 mV by 0.45 mV.
+
 The loop margin, VREF, the start-up time and the recovery time at each corner, after extraction (VREF at the corner's own temperature and supply, with the trim; start-up and recovery at -40, 27 and 125 C, at the typical code):
 
 .. list-table::
@@ -617,6 +619,58 @@ Both cases side by side, in ppm/C. "Trimmed" is after extraction (the sign-off r
 Without the trim, the flat case at ff_cold_high_res and the stated case at the low-res corners run close to the limit. With it, the worst case is the flat one at ff_cold_high_res. The tune put that corner at code 6 (76.7 ppm/C), but the extracted part read a supply current of 1.0014 uA, just over the boundary at 1.0010 uA, and took code 7.
 
 **What is left of the margin.** With an ideal mirror the tables leave 74.5 ppm/C for this core, and the block reads up to 84.4. Most of the difference sits at the hot end. Over 110 C, M4's source junction is forward biased by V(Rs), near 0.15 V at 125 C, and draws current that bypasses Rs. Before this work, at 10/10 um and Rs of 13 segments, that was 2.8 nA of 109 nA at tt, 125 C, and it lifted VREF by 5 mV at 125 C. We found it by comparing M1's current with V(Rs)/Rs in an operating point of the schematic; the run was not kept. The junction grows with M4's width and the current with 1/Rs, so the narrower unit (168 um of M4 against 240 um) and the larger I1 (100 nA against 85 nA at tt) of this design cut its share by about 40 %. M4 in an isolated p-well with its body on its source would remove it, but the architecture keeps M4's body at VSS.
+
+Crossings
+---------
+
+The limits file names eight corners. To see whether a combination that it leaves out stops the block, the op and startup benches ran once at each of the 40 crossings of process (tt, ss, ff, sf, fs), resistor corner (low, high, with the capacitor corner alike), temperature (-40 and 125 C) and supply (2.7 and 3.6 V), on the extracted netlist of the sign-off run of the start-up landing (`make crossings`, on the 8-core machine). Every crossing starts, runs and meets every row that the two benches measure, judged at the crossing's own supply: supply_current (at most 5 uA, specified at 3.3 V), startup_time (at most 100 us) and startup_current (at least 0.9). The slowest start is 90.7 us at ss, high resistors, -40 C and 2.7 V, which is the corner ss_cold and equals its figure in the sign-off run. The largest supply current is 1.47 uA at fs, low resistors, 125 C and 3.6 V. VREF spans 0.550 to 0.632 V before any trim of its absolute value, which no row limits. No crossing needed a mend, so none was added as a corner.
+
+The table is what `aroset datasheet betaref --form crossings` wrote (build/datasheet/crossings.rst), copied here. Settle is the later of the two starts, and the IDD ratio the smaller supply current at 100 us over the operating point's.
+
+=======  ====  ========  =======  ========  ========  ===========  =========  ======
+Process  Res   Temp (C)  VDD (V)  VREF (V)  IDD (uA)  Settle (us)  IDD ratio  Misses
+=======  ====  ========  =======  ========  ========  ===========  =========  ======
+tt       low   -40       2.7      0.6036    1.257     67.77        0.9997     none
+tt       low   -40       3.6      0.6075    1.326     59.46        0.9993     none
+tt       low   125       2.7      0.5988    1.377     60.43        1.002      none
+tt       low   125       3.6      0.602     1.428     59.14        1.001      none
+tt       high  -40       2.7      0.5783    0.9029    84.29        1.004      none
+tt       high  -40       3.6      0.582     0.969     73.46        1.001      none
+tt       high  125       2.7      0.5739    0.9937    73.98        1.004      none
+tt       high  125       3.6      0.5769    1.042     72.12        1.004      none
+ss       low   -40       2.7      0.6146    1.273     72.34        1.001      none
+ss       low   -40       3.6      0.6186    1.334     63.43        0.9993     none
+ss       low   125       2.7      0.6101    1.392     63.41        1.002      none
+ss       low   125       3.6      0.6131    1.438     59.98        1.002      none
+ss       high  -40       2.7      0.5916    0.9162    90.67        1.001      none
+ss       high  -40       3.6      0.5953    0.9749    78.69        1.002      none
+ss       high  125       2.7      0.5867    1.006     77.47        1.004      none
+ss       high  125       3.6      0.5898    1.05      72.58        1.005      none
+ff       low   -40       2.7      0.5926    1.242     63.52        0.9995     none
+ff       low   -40       3.6      0.5964    1.319     55.72        0.9995     none
+ff       low   125       2.7      0.5875    1.362     57.5         1.001      none
+ff       low   125       3.6      0.5906    1.417     59.13        1.001      none
+ff       high  -40       2.7      0.5678    0.8939    79.08        1.002      none
+ff       high  -40       3.6      0.5713    0.9678    68.6         1.0        none
+ff       high  125       2.7      0.563     0.9844    70.77        1.003      none
+ff       high  125       3.6      0.5659    1.037     72.13        1.003      none
+sf       low   -40       2.7      0.5761    1.208     65.35        0.9995     none
+sf       low   -40       3.6      0.5799    1.275     57.61        0.9995     none
+sf       low   125       2.7      0.5719    1.328     57.78        1.001      none
+sf       low   125       3.6      0.5747    1.378     60.92        1.001      none
+sf       high  -40       2.7      0.5548    0.8715    81.56        1.003      none
+sf       high  -40       3.6      0.5583    0.9357    71.07        1.001      none
+sf       high  125       2.7      0.5502    0.962     71.99        1.003      none
+sf       high  125       3.6      0.553     1.009     74.65        1.003      none
+fs       low   -40       2.7      0.6314    1.307     70.39        1.0        none
+fs       low   -40       3.6      0.6323    1.372     60.78        0.9997     none
+fs       low   125       2.7      0.626     1.426     61.57        1.002      none
+fs       low   125       3.6      0.627     1.473     57.36        1.001      none
+fs       high  -40       2.7      0.6047    0.9382    88.22        1.003      none
+fs       high  -40       3.6      0.6085    1.006     73.52        1.001      none
+fs       high  125       2.7      0.5997    1.028     75.01        1.005      none
+fs       high  125       3.6      0.6028    1.077     69.68        1.005      none
+=======  ====  ========  =======  ========  ========  ===========  =========  ======
 
 Faults
 ------

@@ -114,7 +114,7 @@ Findings of the first review
      - minor
      - A CACE parameter with results for some conditions only looked complete.
      - Count the conditions that the limits imply; not-a-number goes to the fallback.
-     - Not built yet (CACE fallback test).
+     - aroset datasheet counts the points of each row and takes a bench from CACE only with one number a figure at every point (aroset/cace.tcl). tests/datasheet.test: a stand-in cace that deletes the result of one point and one that writes text in place of a figure each send the bench to the fallback, and the datasheet names the reason.
    * - M14
      - minor
      - A GDS left in the fault copy could let the ring check pass.
