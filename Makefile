@@ -18,23 +18,13 @@ CACE_VERSION := 2.13.0
 all: tables mismatch solve views ringcheck
 
 # kit tables and fits; each step refuses tables whose manifest does not match the kit and the plan
-# They are remade only when missing or older than their sources, so that a fault's command can
-# name them and cost nothing where the build already holds them.
-TABLES := build/tables/manifest.tsv
-MISMATCH := build/tables/mismatch.tsv
-SOLVED := build/solve/betaref.tsv
-
-tables: $(TABLES)
-mismatch: $(MISMATCH)
-solve: $(SOLVED)
-
-$(TABLES): designs/sweep_plan.tcl aroset/tables.tcl aroset/kit.tcl
+tables:
 	tclsh bin/aroset tables --jobs $(JOBS)
 
-$(MISMATCH): designs/sweep_plan.tcl aroset/mismatch.tcl aroset/kit.tcl
+mismatch:
 	tclsh bin/aroset mismatch --jobs $(JOBS)
 
-$(SOLVED): $(TABLES) aroset/solve.tcl designs/betaref/design.tcl $(SIZING)
+solve: tables
 	tclsh bin/aroset solve --paper
 	tclsh bin/aroset solve betaref --jobs $(JOBS)
 

@@ -357,4 +357,11 @@ test size-startup-case-missing {a limits file without a start-up case's corner i
     aroset::size::size betaref [options --limits [write no_case.toml $text]]
 } -returnCodes error -match glob -result {the start-up case ff_cold_high_res is no corner of *no_case.toml}
 
+# moved here from solve_paper.test, which must run with nothing built
+test size-runs-after-recompute {aroset size betaref runs when the paper recompute holds} -body {
+    set output [exec [info nameofexecutable] bin/aroset size betaref --out build/tests/size/after_recompute \
+        --runs build/tests/size/after_recompute_runs --jobs 2]
+    regexp {wrote build/tests/size/after_recompute/sizing.tcl} $output
+} -result 1
+
 cleanupTests

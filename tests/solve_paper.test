@@ -68,12 +68,8 @@ test solve-paper-zero-alpha {alpha1 = 0 fails instead of dividing by zero} -body
 } -returnCodes error -result {zero-drift ratio: alpha1 = 0, and it must be above 0}
 
 # the sizing step
-test solve-paper-size-runs {aroset size betaref runs when the recompute holds} -body {
-    set output [exec [info nameofexecutable] bin/aroset size betaref --out build/tests/solve_paper/size \
-        --runs build/tests/solve_paper/runs --jobs 2]
-    regexp {wrote build/tests/solve_paper/size/sizing.tcl} $output
-} -result 1
-
+# These need nothing built: the fault dvgs_sign_flipped runs this file alone on a copy of the project,
+# whatever was built there. The test that the sizing step runs when the recompute holds is in size.test.
 test solve-paper-size-refused-3.255 {aroset size betaref refuses to run when dVgs3/dT has the wrong sign} -body {
     lassign [flipped_copy size betaref] code output
     list $code [regexp {^aroset size: refused: paper recompute: .*-3\.255.*R1/Rs = 3\.255$} $output]

@@ -15,7 +15,7 @@ Both commands set up and run everything on a fresh machine of the project's kind
 
 CI runs `bash .ci/run`, which installs the Debian packages it uses and CACE, and calls `make test`.
 
-Other targets: `make tables`, `make mismatch` and `make solve` run one of Aroset's steps each, and only when its output is missing or older than its sources (`make clean` forces all three), `make size` reruns the drift search on the tables, the tune on the schematic (both slow) and the sizing, and rewrites designs/betaref/search.tsv, tune.tsv, sizing.tcl, sizing.md and trim_rule.ctl (`JOBS=N` sets how many ngspice runs go at once; the default is the number of cores), `make views` writes the schematic, netlist and layout from the committed sizing only (every planted fault is built this way), `make ringcheck` runs the guard-ring check on the GDS of the last build, and `make headroom` prints the drain-source spans of the core stacks at the supply and temperature extremes.
+Other targets: `make tables`, `make mismatch` and `make solve` run one of Aroset's steps each, `make size` reruns the drift search on the tables, the tune on the schematic (both slow) and the sizing, and rewrites designs/betaref/search.tsv, tune.tsv, sizing.tcl, sizing.md and trim_rule.ctl (`JOBS=N` sets how many ngspice runs go at once; the default is the number of cores), `make views` writes the schematic, netlist and layout from the committed sizing only (every planted fault is built this way), `make ringcheck` runs the guard-ring check on the GDS of the last build, and `make headroom` prints the drain-source spans of the core stacks at the supply and temperature extremes.
 
 `make datasheet` writes doc/datasheets/betaref.md, the long-form datasheet: every row of the specification and of signoff/betaref.toml with its limit, worst value, corner, margin and engine, on the extracted netlist of the last `signoff run`, with 200 mismatch samples, VREF from -40 to 125 C in 5 C steps at every corner, and plots. It takes about an hour of ngspice on 8 cores and is not part of CI. `make crossings` runs the op and startup benches at the 40 crossings of process, resistor corner, temperature and supply into build/datasheet/crossings.rst. Both need `make cace`, which installs CACE 2.13.0 (the newest on PyPI when the datasheet was built) from PyPI into build/cace; on Debian its Python needs the package python3-tk, because CACE loads matplotlib's Tk backend. CACE runs the decks, and plain ngspice runs every bench that CACE does not give whole and the command benches; doc/aroset.rst, section Datasheet, says how.
 
