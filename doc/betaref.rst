@@ -160,7 +160,7 @@ Benches
      - benches/noise.tcl (a command bench) on benches/noise.sp
      - vn_uv, VREF noise integrated from 0.1 to 10 kHz with the thermal noise of every resistor body added; vn_kit_uv without it, vn_1k_nv and vn_min_nv as records; the trim step first
 
-The startup deck holds three copies of the block: one at a constant supply, nodeset to the running state, for the final values, one whose supply ramps from 0 V in 1 us with every node at 0 V, and one at full supply forced by .ic to the zero-current state. The .ic names only nets that the start-up fault leaves in place (vgp, vcp, vout and vda at VDD, vgn, vr1, vtb and vtail at VSS), and the deck checks the forced state at t = 0, the point that .ic sets (the drop across Rs under 5 mV, vgp and vout within 0.1 V of VDD). The sense nodes are left free, so the initial solution puts them high and the kick acts within nanoseconds; a check at 0.3 us, as in the first build, then reads the state as already left. The final values come from an operating point of their own before the transient. Taken from the transient's first point, as in the first build, they share the gmin stepping that the forced state needs, and at ff_cold_high_res, -40 C on the schematic of this landing that left the copy at 1.9 mA with VREF above VDD. The deck prints 2000 us, ten times the transient, when the state was not reached or VREF has not settled by the end. The recovery deck runs the block at the corner's supply, dips it to 1.5 V in 1 us, holds it there for 20 us and brings it back in 1 us. It checks that the block ran before the dip (vr1 within 10 mV of vgn, over 50 mV across Rs) and prints 2000 us when it did not, or when VREF is still outside the band 200 us after the return. The psrr deck puts 1 V of AC on VDD and on the tied-high trim bits, and prints 0 dB when the loop is not in regulation at the operating point. The loop bench copies $SIGNOFF_NETLIST, moves every gate on vout to a new net, joins the two through a Tian probe and combines the two AC runs as T = (Ti Tv - 1) / (Ti + Tv + 2).
+The startup deck holds three copies of the block: one at a constant supply, nodeset to the running state, for the final values, one whose supply ramps from 0 V in 1 us with every node at 0 V, and one at full supply forced by .ic to the zero-current state. The .ic names only nets that the start-up fault leaves in place (vgp, vcp, vout and vda at VDD, vgn, vr1, vtb and vtail at VSS), and the deck checks the forced state at t = 0, the point that .ic sets (the drop across Rs under 5 mV, vgp and vout within 0.1 V of VDD). The sense nodes are left free, so the initial solution puts them high and the kick acts within nanoseconds; a check at 0.3 us, as in the first build, then reads the state as already left. The final values come from an operating point of their own before the transient. Taken from the transient's first point, as in the first build, they share the gmin stepping that the forced state needs, and at ff_cold_high_res, -40 C on the schematic of this landing that left the copy at 1.9 mA with VREF above VDD. The deck prints 2000 us, ten times the transient, when the state was not reached or VREF has not settled by the end. The recovery deck runs the block at the corner's supply, dips it to 1.5 V in 1 us, holds it there for 20 us and brings it back in 1 us. It checks that the block ran before the dip (vr1 within 10 mV of vgn, over 50 mV across Rs) and prints 2000 us when it did not, or when VREF is still outside the band 200 us after the return. The psrr deck puts 1 V of AC on VDD and on the tied-high trim bits, and prints 0 dB when the loop is not in regulation at the operating point. The loop bench copies $SIGNOFF_NETLIST, moves every gate on vout to a new net, joins the two through a Tian probe and combines the two AC runs as T = (Ti Tv - 1) / (Ti + Tv + 2). The startup and psrr decks also leave VREF of both starts (startup_wave.txt) and the rejection against frequency (psrr_curve.txt) in their run folders, which the datasheet plots.
 
 Results after extraction
 ------------------------
@@ -328,6 +328,8 @@ From `signoff run signoff/betaref.toml -j 5` on the final build of the start-up 
 Every binding row is met. The stretch rows area and psrr_1k are missed (section Supply rejection, and signoff/pending). Against the accuracy landing, vref_sigma rose from 0.750 to 0.886 % and offset_sigma fell from 1.053 to 0.755 mV. No device that either budget counts changed, but the start-up's devices and their order in the netlist did, so each of the 30 seeds draws a different set of mismatch values; 30 samples leave a sigma about 13 % uncertain (one standard error). The sizing's estimates are unchanged (0.747 % and 1.035 mV).
 
 The long-form datasheet (doc/datasheets/betaref.md, `make datasheet` on the same extracted netlist) draws 200 seeds at tt. Its first 30 seeds give 0.886 % and 0.755 mV again, the sign-off's figures, since signoff draws the same seeds. All 200 give vref_sigma 0.827 % and offset_sigma 1.052 mV, close to the sizing's estimates, and successive blocks of 30 seeds range from 0.75 to 1.25 mV in offset. So the sign-off's 30 seeds happened to fall low in offset, and the part's offset sigma is near 1.05 mV, which still meets the limit of 1.5 mV by 0.45 mV.
+
+The loop bench wrote a .spiceinit of its own with only `set num_threads=1`, and ngspice reads that file ahead of the one that signoff names, so signoff ran the loop outside the kit's hsa mode, unlike every deck and the other two command benches. The datasheet's fallback, which gives a command bench signoff's settings, first read 54.17 deg at ss_cold against the sign-off's 54.13. The bench now writes the kit's mode too. The sign-off run of this landing (`signoff run signoff/betaref.toml -j 5` after `make views` alone on a fresh clone, SIGNOFF PASS) reads 54.17 to 56.67 deg, and the worst value of every other row equals the one in the table above.
 
 The loop margin, VREF, the start-up time and the recovery time at each corner, after extraction (VREF at the corner's own temperature and supply, with the trim; start-up and recovery at -40, 27 and 125 C, at the typical code):
 
