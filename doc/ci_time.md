@@ -4,19 +4,19 @@ CI must end within 60 minutes, also on a machine with 2 cores. Each landing that
 
 ## Last timed run
 
-A fresh clone of main at commit "betaref start-up in four parts: ..." (the start-up landing, one commit before the startup bench took its final values from an operating point of their own, which adds one operating point to each startup run) ran this command on this project's 8-core machine, pinned to 2 cores: `env -i PATH=... PDK_ROOT=/opt/pdk HOME=<empty> CI=true taskset -c 0,1 bash .ci/run`. A read-only copy of the shared folder sat beside the clone, and HOME was an empty folder.
+A fresh clone of main at commit "The recompute fault needs nothing built: ..." (the datasheet landing, before its design notes and the datasheet itself, which change no code) ran this command on this project's 8-core machine, pinned to 2 cores: `env -i PATH=... PDK_ROOT=/opt/pdk HOME=<empty> CI=true taskset -c 0,1 bash .ci/run`. A read-only copy of the shared folder sat beside the clone, and HOME was an empty folder. The machine was not idle: for most of the run the long-form datasheet ran six ngspice runs at a time on the other six cores, and a sign-off run of betaref (five at a time) shared them for the first 15 minutes.
 
 | Figure | Value |
 |---|---|
-| wall time | 33 min 17 s |
-| user time | 55 min 26 s |
-| of which signoff spec of betaref | 784 s (62 op runs, 24 startup runs, 24 recovery runs, 3 psrr runs, 24 line runs, 30 offset runs, 8 noise runs, 8 loop runs, 8 drift runs, 8 drift_tc runs, 2 at once) |
-| of which signoff faults of betaref | 292 s (startup_removed's 24 startup runs now run to the end of the transient; beta_cut's 8 drift runs; opamp_pair_shrunk's 30 offset runs) |
-| last test line | 458 passed, 0 failed (five listed misses) |
+| wall time | 46 min 10 s |
+| user time | 78 min 14 s |
+| of which signoff spec of betaref | 1139 s (the same runs as the start-up landing, 2 at once) |
+| of which signoff faults of betaref | 431 s |
+| last test line | 506 passed, 0 failed (five listed misses) |
 | sizecheck | sizing.tcl, sizing.md and trim_rule.ctl equal the committed files |
 | verdicts | SIGNOFF PASS for betaref, faults 6 of 6 caught; SIGNOFF OPEN for bridgefe |
 
-The accuracy landing before it timed 33 min 34 s, and the drift landing 31 min 14 s. The start-up landing adds about 60 runs, but the four-unit loop and the shorter starts make the startup and recovery transients quicker, and the faults step is quicker than before.
+The start-up landing timed 33 min 17 s on an idle machine, with 784 s of signoff spec. This landing adds only the datasheet tests (18 ngspice runs and four CACE runs) and the CACE install, so most of the 13 minutes more is the load on the other cores: the signoff spec step ran the same decks 45 % slower. The loop bench now runs in the kit's hsa mode; its 8 runs were not timed alone.
 
 ## The tables step alone
 
@@ -41,9 +41,10 @@ The last 10 s of each are Tcl reading the data files and writing 36 MB of tables
 | signoff drc, lvs, pex, lef | one Magic extraction, Magic's DRC and KLayout's DRC deck, one netgen match |
 | signoff spec, betaref, accuracy rows | 24 line runs (8 corners at -40, 27 and 125 C, three operating points each after the trim step), 30 offset runs (seeds at tt), 8 noise runs (a command bench, two noise analyses each, with and without the resistor bodies' noise) |
 | signoff spec, betaref, start-up rows | 24 recovery runs (8 corners at -40, 27 and 125 C, a 242 us transient of two copies each after the trim step), 3 psrr runs (tt, ss_cold and ff_hot, one AC sweep each after the trim step) |
-| signoff faults | guard_ring_deleted and r1_segment_shorted: one copy each built with `make views`, then the ring check or lvs; dvgs_sign_flipped: tests/solve_paper.test on a patched copy; beta_cut: one copy built with `make views`, then the 8 drift runs; opamp_pair_shrunk: one copy built with `make views`, then the 30 offset runs; startup_removed: its 24 startup runs, which now reach the forced state and print the never-settled time |
-| Tcl tests | about 160 ngspice runs: tests/offset_bench.test 32 (two quiet seeds and 30 seeds with the pair alone), tests/headroom.test 6 (benches/headroom.sh), tests/noise_bench.test 5, tests/line_estimate.test 1, tests/size_crosscheck.test 32 (30 Monte Carlo samples of the op bench, one op bench, one startup bench), tests/solve_paper.test 9 (the device decks of `aroset size`), tests/loop_bench.test 5, tests/startup_bench.test 4, tests/recovery_bench.test 8, tests/psrr_bench.test 6, tests/jobs.test one more, and the earlier 28 (tables, mismatch, solve, core hand check, traps, rs_drop, netlist, jobs); 10 Magic layout runs; the ring check on 34 small GDS cases |
+| signoff faults | guard_ring_deleted and r1_segment_shorted: one copy each built with `make views`, then the ring check or lvs; dvgs_sign_flipped: tests/solve_paper.test on a clean and on a patched copy, neither built; beta_cut: one copy built with `make views`, then the 8 drift runs; opamp_pair_shrunk: one copy built with `make views`, then the 30 offset runs; startup_removed: its 24 startup runs, which now reach the forced state and print the never-settled time |
+| CACE | `make cace`: CACE 2.13.0 and its packages from PyPI into build/cace, about 20 s |
+| Tcl tests | about 180 ngspice runs: tests/datasheet.test 18 (the op deck at tt and ff_hot on the schematic netlist: 8 through CACE in four CACE runs, 8 through the fallback, 2 that fail at once), tests/offset_bench.test 32 (two quiet seeds and 30 seeds with the pair alone), tests/headroom.test 6 (benches/headroom.sh), tests/noise_bench.test 5, tests/line_estimate.test 1, tests/size_crosscheck.test 32 (30 Monte Carlo samples of the op bench, one op bench, one startup bench), tests/size.test 9 (the device decks of `aroset size`, in the sizing run after the recompute, which was in solve_paper.test), tests/loop_bench.test 5, tests/startup_bench.test 4, tests/recovery_bench.test 8, tests/psrr_bench.test 6, tests/jobs.test one more, and the earlier 28 (tables, mismatch, solve, core hand check, traps, rs_drop, netlist, jobs); 10 Magic layout runs; the ring check on 34 small GDS cases |
 | sizecheck | `aroset size` once more into build/sizecheck: 12 ngspice runs of device decks (the 9 before and the start-up's three worst cases), no search or tune run |
 | build | one xschem netlist, one Magic layout run |
 
-The architecture's budget of about 370 runs for both blocks with their faults stays the planning figure. The drift landing added about 150 runs, most of them the startup and Monte Carlo runs, and the accuracy landing about 160 more (the offset samples of the bench, the fault and the test, the line and noise runs), and the start-up landing about 60 more (the recovery and psrr runs, the start-up fault's runs and the new tests). The CI run above took 33 of its 60 minutes on 2 cores.
+The architecture's budget of about 370 runs for both blocks with their faults stays the planning figure. The drift landing added about 150 runs, most of them the startup and Monte Carlo runs, and the accuracy landing about 160 more (the offset samples of the bench, the fault and the test, the line and noise runs), and the start-up landing about 60 more (the recovery and psrr runs, the start-up fault's runs and the new tests), and the datasheet landing 18 in its tests. The CI run above took 46 of its 60 minutes on 2 cores of a loaded machine.
