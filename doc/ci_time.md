@@ -4,19 +4,19 @@ CI must end within 60 minutes, also on a machine with 2 cores. Each landing that
 
 ## Last timed run
 
-A fresh clone of main at commit "The recompute fault needs nothing built: ..." (the datasheet landing, before its design notes and the datasheet itself, which change no code) ran this command on this project's 8-core machine, pinned to 2 cores: `env -i PATH=... PDK_ROOT=/opt/pdk HOME=<empty> CI=true taskset -c 0,1 bash .ci/run`. A read-only copy of the shared folder sat beside the clone, and HOME was an empty folder. The machine was not idle: for most of the run the long-form datasheet ran six ngspice runs at a time on the other six cores, and a sign-off run of betaref (five at a time) shared them for the first 15 minutes.
+A fresh clone of main at commit "CI time of the datasheet landing: ..." (the datasheet landing) ran this command on this project's 8-core machine, pinned to 2 cores, with nothing else running: `env -i PATH=... PDK_ROOT=/opt/pdk HOME=<empty> CI=true taskset -c 0,1 bash .ci/run`. A read-only copy of the shared folder sat beside the clone, and HOME was an empty folder.
 
 | Figure | Value |
 |---|---|
-| wall time | 46 min 10 s |
-| user time | 78 min 14 s |
-| of which signoff spec of betaref | 1139 s (the same runs as the start-up landing, 2 at once) |
-| of which signoff faults of betaref | 431 s |
+| wall time | 50 min 38 s |
+| user time | 87 min 11 s |
+| of which signoff spec of betaref | 1363 s (the same runs as the start-up landing, 2 at once) |
+| of which signoff faults of betaref | 472 s |
 | last test line | 506 passed, 0 failed (five listed misses) |
 | sizecheck | sizing.tcl, sizing.md and trim_rule.ctl equal the committed files |
 | verdicts | SIGNOFF PASS for betaref, faults 6 of 6 caught; SIGNOFF OPEN for bridgefe |
 
-The start-up landing timed 33 min 17 s on an idle machine, with 784 s of signoff spec. This landing adds only the datasheet tests (18 ngspice runs and four CACE runs) and the CACE install, so most of the 13 minutes more is the load on the other cores: the signoff spec step ran the same decks 45 % slower. The loop bench now runs in the kit's hsa mode; its 8 runs were not timed alone.
+An earlier run of the same landing, at commit "The recompute fault needs nothing built: ...", took 46 min 10 s with 1139 s of signoff spec, while the long-form datasheet ran on the other six cores. The start-up landing timed 33 min 17 s with 784 s of signoff spec. This landing adds only the datasheet tests (18 ngspice runs and four CACE runs) and the CACE install, so the runs themselves took longer: in the idle run the spec step's runs add up to 2703 s (drift 602 s, startup 857 s, drift_tc 497 s, recovery 403 s, the rest 344 s). The loop bench, which now runs in the kit's hsa mode, took 30 s for its 8 runs, so it is not the cause. One op deck took 2.4 to 3.0 s on each of four cores afterwards, so the two pinned cores are no slower than the rest. We did not find why the same runs took longer than at the start-up landing. The margin to the 60 minutes is now 9 minutes.
 
 ## The tables step alone
 
@@ -47,4 +47,4 @@ The last 10 s of each are Tcl reading the data files and writing 36 MB of tables
 | sizecheck | `aroset size` once more into build/sizecheck: 12 ngspice runs of device decks (the 9 before and the start-up's three worst cases), no search or tune run |
 | build | one xschem netlist, one Magic layout run |
 
-The architecture's budget of about 370 runs for both blocks with their faults stays the planning figure. The drift landing added about 150 runs, most of them the startup and Monte Carlo runs, and the accuracy landing about 160 more (the offset samples of the bench, the fault and the test, the line and noise runs), and the start-up landing about 60 more (the recovery and psrr runs, the start-up fault's runs and the new tests), and the datasheet landing 18 in its tests. The CI run above took 46 of its 60 minutes on 2 cores of a loaded machine.
+The architecture's budget of about 370 runs for both blocks with their faults stays the planning figure. The drift landing added about 150 runs, most of them the startup and Monte Carlo runs, and the accuracy landing about 160 more (the offset samples of the bench, the fault and the test, the line and noise runs), and the start-up landing about 60 more (the recovery and psrr runs, the start-up fault's runs and the new tests), and the datasheet landing 18 in its tests. The CI run above took 51 of its 60 minutes on 2 cores.
