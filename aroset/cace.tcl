@@ -55,14 +55,7 @@ proc aroset::cace::figure_limits {config bench figure} {
 # The template of a deck: the point's header and the netlist included, the deck without its title,
 # .end and own .param vdd, and the figures echoed into CACE's result file before the last .endc.
 proc aroset::cace::template {deck figures headers netlist} {
-    set body {}
-    foreach line [inlined $deck [lrange [split [aroset::read_text $deck] \n] 1 end]] {
-        set trimmed [string trim $line]
-        if {[regexp -nocase {^\.end$} $trimmed] || [regexp -nocase {^\.param\s+vdd\s*=} $trimmed]} {
-            continue
-        }
-        lappend body $line
-    }
+    set body [aroset::datasheet::deck_body $deck]
     set last [lsearch -all -regexp $body {^\s*\.endc\s*$}]
     if {![llength $last]} {
         aroset::fail "$deck: no .control block to write the results from"
@@ -79,32 +72,10 @@ proc aroset::cace::template {deck figures headers netlist} {
     return "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\nC {devices/code.sym} 0 0 0 0 {name=BENCH only_toplevel=false value=\"\n$value\n\"}\n"
 }
 
-# LINES of FILE with the project's files that they include by a relative path read in, since a
-# deck's .control block may lie in such a file and the results must be echoed inside it
-proc aroset::cace::inlined {file lines {depth 0}} {
-    if {$depth > 8} {
-        aroset::fail "$file: includes nested more than eight deep"
-    }
-    set result {}
-    foreach line $lines {
-        if {[regexp -nocase {^\s*\.(include|inc)\s+"?([^"\s]+)"?\s*$} $line -> keyword path]
-                && [file pathtype $path] eq "relative"} {
-            set included [file normalize [file join [file dirname $file] $path]]
-            if {![file isfile $included]} {
-                aroset::fail "$file: the include $included does not exist"
-            }
-            lappend result "* $path" {*}[inlined $included [split [aroset::read_text $included] \n] [expr {$depth + 1}]]
-        } else {
-            lappend result $line
-        }
-    }
-    return $result
-}
-
 # The characterisation file: one parameter a deck bench, its points enumerated, its limits from the rows
 proc aroset::cace::datasheet {config bench_points figures} {
     set cell [dict get $config cell]
-    set lines [list "# written by aroset datasheet from [dict get $config path] and the file it includes; not edited by hand" \
+    set lines [list "# written by aroset datasheet from [dict get $config path] and the file it includes, again on every run" \
         "name: $cell" "description: $cell, the rows of [dict get $config path] on the given netlist" \
         "PDK: sky130A" "cace_format: 5.2" "" "authorship:" "  designer: Aroset" "" \
         "# xschem/ holds only the symbol and netlist/schematic the netlist, so CACE captures nothing itself" \
@@ -169,7 +140,7 @@ proc aroset::cace::run {config kit netlist runs work command count} {
     set work [file normalize $work]
     file delete -force $work
     set files [dict create [file join $work [dict get $config cell].yaml] [datasheet $config $bench_points $figures] \
-        [file join $work spiceinit] [join [concat {{set num_threads=1}} $aroset::datasheet::spiceinit] \n]\n \
+        [file join $work spiceinit] [aroset::datasheet::spiceinit_text] \
         [file join $work netlist schematic [dict get $config cell].spice] [aroset::read_text $netlist] \
         [file join $work xschem [dict get $config cell].sym] [aroset::read_text xschem/[dict get $config cell].sym]]
     dict for {bench points} $bench_points {
@@ -220,9 +191,25 @@ proc aroset::cace::run {config kit netlist runs work command count} {
     return [list $results $reasons]
 }
 
-# The figures of every point of BENCH in RUN, and the folder of its run: {INDEX {{FIGURE VALUE ...} FOLDER} ...}. A point without a result,
-# a result twice, a line with other than one value a figure, or a value that is no number fails.
+# The figures of every point of BENCH in RUN, and the folder of its run: {INDEX {{FIGURE VALUE ...} FOLDER} ...}. A run whose
+# ngspice reported an error, a point without a result, a result twice, a line with other than one value a figure, or a value
+# that is no number fails.
 proc aroset::cace::read_results {run bench points figures} {
+    # CACE runs with --nofail, so a run whose ngspice reported an error is looked for here, as the
+    # fallback does; ngspice goes on after a failed measure and can still echo numbers
+    foreach folder [glob -nocomplain -directory [file join $run parameters $bench] -type d run_*] {
+        set output ""
+        foreach name {ngspice_stdout.out ngspice_stderr.out} {
+            if {[file isfile [file join $folder $name]]} {
+                append output [aroset::read_text [file join $folder $name]] \n
+            } elseif {$name eq "ngspice_stdout.out"} {
+                aroset::fail "[file tail $folder] holds no ngspice_stdout.out to check"
+            }
+        }
+        if {[set line [aroset::jobs::error_line $output]] ne ""} {
+            aroset::fail "[file tail $folder]: ngspice: $line"
+        }
+    }
     set files [glob -nocomplain -directory [file join $run parameters $bench] run_*/${bench}_*.data]
     set found {}
     foreach file $files {

@@ -253,26 +253,50 @@ proc aroset::datasheet::header {kit point} {
     return [join $lines \n]\n
 }
 
-# The deck of a bench for a point, as the fallback runs it: title, corner header, the netlist,
-# then the deck without its title, its .end and its own .param vdd. Relative includes are made whole.
-proc aroset::datasheet::fallback_deck {kit deck netlist point} {
-    set lines [split [aroset::read_text $deck] \n]
+# The body of a deck as both engines run it: without its title, its .end and its own .param vdd, and
+# with the project's files that it includes by a relative path read in, since a deck's .control block
+# may lie in such a file and CACE's results must be echoed inside it
+proc aroset::datasheet::deck_body {deck} {
     set body {}
-    foreach line [lrange $lines 1 end] {
+    foreach line [inlined $deck [lrange [split [aroset::read_text $deck] \n] 1 end]] {
         set trimmed [string trim $line]
         if {[regexp -nocase {^\.end$} $trimmed] || [regexp -nocase {^\.param\s+vdd\s*=} $trimmed]} {
             continue
         }
-        if {[regexp -nocase {^\.(include|inc)\s+"?([^"\s]+)"?\s*$} $trimmed -> keyword path]} {
-            set path [file normalize [file join [file dirname $deck] $path]]
-            if {![file isfile $path]} {
-                aroset::fail "$deck: the include $path does not exist"
-            }
-            set line ".include $path"
-        }
         lappend body $line
     }
-    return "* [file tail $deck] at [label $point]\n[header $kit $point].include [file normalize $netlist]\n[join $body \n]\n.end\n"
+    return $body
+}
+
+proc aroset::datasheet::inlined {file lines {depth 0}} {
+    if {$depth > 8} {
+        aroset::fail "$file: includes nested more than eight deep"
+    }
+    set result {}
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.(include|inc)\s+"?([^"\s]+)"?\s*$} $line -> keyword path]
+                && [file pathtype $path] eq "relative"} {
+            set included [file normalize [file join [file dirname $file] $path]]
+            if {![file isfile $included]} {
+                aroset::fail "$file: the include $included does not exist"
+            }
+            lappend result "* $path" {*}[inlined $included [split [aroset::read_text $included] \n] [expr {$depth + 1}]]
+        } else {
+            lappend result $line
+        }
+    }
+    return $result
+}
+
+# The deck of a bench for a point, as the fallback runs it: title, corner header, the netlist, the body
+proc aroset::datasheet::fallback_deck {kit deck netlist point} {
+    return "* [file tail $deck] at [label $point]\n[header $kit $point].include [file normalize $netlist]\n[join [deck_body $deck] \n]\n.end\n"
+}
+
+# The .spiceinit of every run: one thread, and the mode that signoff runs the kit in
+proc aroset::datasheet::spiceinit_text {} {
+    variable spiceinit
+    return [join [concat {{set num_threads=1}} $spiceinit] \n]\n
 }
 
 # fallback runs
@@ -301,7 +325,7 @@ proc aroset::datasheet::fallback {config kit netlist runs work count} {
         } elseif {[dict exists $settings command]} {
             set header [file join $folder header.spice]
             aroset::write_files [dict create $header [header $kit $point] \
-                [file join $folder .spiceinit] [join [concat {{set num_threads=1}} $spiceinit] \n]\n]
+                [file join $folder .spiceinit] [spiceinit_text]]
             set environment [list SIGNOFF_HEADER $header SIGNOFF_NETLIST [file normalize $netlist] \
                 SIGNOFF_DIR $folder SIGNOFF_CORNER [dict get $point corner] SIGNOFF_PROCESS [dict get $point process] \
                 SIGNOFF_VDD [dict get $point vdd] SIGNOFF_TEMP [dict get $point temp] \

@@ -62,13 +62,22 @@ proc aroset::jobs::ngspice_each {runs count {settings {}}} {
         set failure ""
         if {$message ne ""} {
             set failure "ngspice failed on $folder/$deck ($message); see $log"
-        } elseif {[regexp -line -nocase {^\s*(error|fatal)\M.*$} $output line]
-                || [regexp -line {^Warning from checkvalid:.*$} $output line]} {
-            set failure "ngspice: [string trim $line] ($folder/$deck, see $log)"
+        } elseif {[set line [error_line $output]] ne ""} {
+            set failure "ngspice: $line ($folder/$deck, see $log)"
         }
         lappend results $folder [list $output $failure]
     }
     return $results
+}
+
+# The first line of ngspice's OUTPUT that fails a run, or empty: an error, or a vector asked for that
+# does not exist (ngspice only warns of that)
+proc aroset::jobs::error_line {output} {
+    if {[regexp -line -nocase {^\s*(error|fatal)\M.*$} $output line]
+            || [regexp -line {^Warning from checkvalid:.*$} $output line]} {
+        return [string trim $line]
+    }
+    return ""
 }
 
 # Run each COMMAND of RUNS ({folder command environment log ...}) in its FOLDER, with the

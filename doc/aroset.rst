@@ -215,9 +215,9 @@ Datasheet
 Engines
 ~~~~~~~
 
-CACE runs the decks first. `make cace` installs CACE 2.13.0 from PyPI into build/cace, and the datasheet step writes a CACE project in build/datasheet/betaref/cace: the characterisation file betaref.yaml, one template a deck, and one header file a point. CACE 2.13 takes only xschem templates (a .spice template stops with "TODO: Implement substitution for spice templates!"), so each deck goes into the code block of a small schematic, with the project's included files read in, the deck's own supply parameter dropped, and an `echo` of the row figures into CACE's result file before the last `.endc`. Our corners tie process, resistor corner, temperature and supply together, while CACE crosses its conditions, so every parameter has one condition, `point`, whose value picks the header file with the corner's models, seed, temperature and supply. The limits of every row that judges single values go into the parameter's spec, and a row that judges a statistic over samples is named there in a comment and judged by Aroset. CACE runs with `--nofail`, so that a stretch row that misses (psrr_1k) does not count as a failure of CACE.
+CACE runs the decks first. `make cace` installs CACE 2.13.0 from PyPI into build/cace, and the datasheet step writes a CACE project in build/datasheet/betaref/cace: the characterisation file betaref.yaml, one template a deck, and one header file a point. CACE 2.13 takes only xschem templates (a .spice template stops with "TODO: Implement substitution for spice templates!"), so each deck goes into the code block of a small schematic, with the project's included files read in, the deck's own supply parameter dropped, and an `echo` of the row figures into CACE's result file before the last `.endc`. Our corners tie process, resistor corner, temperature and supply together, while CACE crosses its conditions, so every parameter has one condition, `point`, whose value picks the header file with the corner's models, seed, temperature and supply. The limits of every row that judges single values go into the parameter's spec, and a row that judges a statistic over samples is named there in a comment and judged by Aroset. CACE runs with `--nofail`, so that a stretch row that misses (psrr_1k) does not count as a failure of CACE. That option also lets a run pass whose ngspice reported an error, so Aroset reads ngspice's output in every CACE run folder and treats an error line as the fallback does.
 
-Aroset takes a deck bench from CACE only when CACE exits with 0, leaves exactly one summary, and leaves a result for every point of the bench with one number for each figure. Otherwise the whole bench goes to the fallback and the datasheet names the reason in the engine column. The fallback prepends the corner header to the deck, runs `ngspice -b` in a folder of its own with the .spiceinit that signoff uses (one thread, `ngbehavior=hsa`, `ng_nomodcheck`), and spreads the runs over the cores by `--jobs`. The noise, drift_tc and loop benches are commands that rewrite the netlist, which CACE cannot do, so their rows always come from the fallback, with the environment that signoff gives a command bench.
+Aroset takes a deck bench from CACE only when CACE exits with 0, leaves exactly one summary, leaves no run whose ngspice printed an error, and leaves a result for every point of the bench with one number for each figure. Otherwise the whole bench goes to the fallback and the datasheet names the reason in the engine column. The fallback reads the deck in the same way (included files read in, its own supply parameter dropped), prepends the corner header, runs `ngspice -b` in a folder of its own with the .spiceinit that signoff uses (one thread, `ngbehavior=hsa`, `ng_nomodcheck`), and spreads the runs over the cores by `--jobs`. The noise, drift_tc and loop benches are commands that rewrite the netlist, which CACE cannot do, so their rows always come from the fallback, with the environment that signoff gives a command bench.
 
 Each row gives its worst value, the point where it falls and the margin to its limit. Against a max the worst is the greatest value, against a min the least, and with both limits the value with the least margin. A row with samples first reduces them to its statistic (sigma with N - 1) at each corner. A row without a limit (vref, the core records) gives its range. A point without a figure leaves the row without a worst value, lists the point and its reason under the table, and makes the step exit with an error after the page is written.
 

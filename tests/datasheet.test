@@ -82,7 +82,7 @@ test datasheet-judge-missing {a row with a point missing has no worst, and says 
     list [dict get $judged worst] [dict keys [dict get $judged missing]]
 } -result {{} b}
 
-# sigma/mean of 1, 2, 3 by hand: mean 2, sigma with N - 1 is 1, so 0.5
+# sigma/mean of 1, 2, 3: the mean is 2 and sigma with N - 1 is 1, so 0.5
 test datasheet-statistic-hand {sigma/mean of three samples against a hand calculation} -body {
     set row [dict create samples 3 statistic sigma/mean min "" max 0.6]
     set judged [aroset::datasheet::judge $row {{tt temp=27 vdd=3.3 seed=1} 1 {tt temp=27 vdd=3.3 seed=2} 2 {tt temp=27 vdd=3.3 seed=3} 3} {}]
@@ -154,8 +154,8 @@ test datasheet-fallback-deck {the fallback deck holds the header and netlist, an
         {corner ff_hot process ff res low cap low temp 125 vdd 3.6 seed 0}]
     list [regexp -line {^\.param vdd=3\.6$} $text] [regexp -line {^\.param vdd=3\.3$} $text] \
         [regexp -line "^\\.include [file normalize build/netlist/betaref.spice]\$" $text] \
-        [regexp -line "^\\.include [file normalize benches/trim_step.ctl]\$" $text]
-} -result {1 0 1 1}
+        [regexp -line {^alterparam trim_code = \$&trim_measure$} $text] [regexp -line {^\.include trim_step\.ctl} $text]
+} -result {1 0 1 1 0}
 
 # the CACE characterisation file
 
@@ -215,6 +215,7 @@ test datasheet-cace-template {the template escapes braces and quotes for xschem,
 
 test datasheet-cace-results-short {a CACE parameter with fewer results than points fails with the point named} -body {
     set run [file join $scratch run_short]
+    write run_short/parameters/op/run_0/ngspice_stdout.out "Circuit: op\n"
     write run_short/parameters/op/run_0/op_0.data "1 0.59 1.13\n"
     aroset::cace::read_results $run op {{corner tt process tt res nom cap nom temp 27 vdd 3.3 seed 0}
         {corner ff_hot process ff res low cap low temp 125 vdd 3.6 seed 0}} {vref_v idd_ua}
@@ -222,15 +223,30 @@ test datasheet-cace-results-short {a CACE parameter with fewer results than poin
 
 test datasheet-cace-results-garbled {a CACE result that is no number fails} -body {
     set run [file join $scratch run_garbled]
+    write run_garbled/parameters/op/run_0/ngspice_stdout.out "Circuit: op\n"
     write run_garbled/parameters/op/run_0/op_0.data "1 0.59 nan\n"
     aroset::cace::read_results $run op {{corner tt process tt res nom cap nom temp 27 vdd 3.3 seed 0}} {vref_v idd_ua}
 } -returnCodes error -result {op_0.data: idd_ua is "nan", not a number}
 
 test datasheet-cace-results-shifted {a CACE result with a figure left out fails} -body {
     set run [file join $scratch run_shifted]
+    write run_shifted/parameters/op/run_0/ngspice_stdout.out "Circuit: op\n"
     write run_shifted/parameters/op/run_0/op_0.data "1 0.59\n"
     aroset::cace::read_results $run op {{corner tt process tt res nom cap nom temp 27 vdd 3.3 seed 0}} {vref_v idd_ua}
 } -returnCodes error -result {op_0.data holds "1 0.59", not a point and 2 figures}
+
+test datasheet-cace-results-error {a CACE run whose ngspice reported an error fails, though it echoed numbers} -body {
+    set run [file join $scratch run_error]
+    write run_error/parameters/op/run_0/ngspice_stdout.out "Circuit: op\nError: measure  ramp_settle  (WHEN) : out of interval\n"
+    write run_error/parameters/op/run_0/op_0.data "1 0.59 1.13\n"
+    aroset::cace::read_results $run op {{corner tt process tt res nom cap nom temp 27 vdd 3.3 seed 0}} {vref_v idd_ua}
+} -returnCodes error -result {run_0: ngspice: Error: measure  ramp_settle  (WHEN) : out of interval}
+
+test datasheet-cace-results-no-log {a CACE run without ngspice's output to check fails} -body {
+    set run [file join $scratch run_no_log]
+    write run_no_log/parameters/op/run_0/op_0.data "1 0.59 1.13\n"
+    aroset::cace::read_results $run op {{corner tt process tt res nom cap nom temp 27 vdd 3.3 seed 0}} {vref_v idd_ua}
+} -returnCodes error -result {run_0 holds no ngspice_stdout.out to check}
 
 # the whole step with CACE and stand-ins for it
 # These run the op deck at two corners on the schematic netlist, through CACE and the fallback.
@@ -316,7 +332,7 @@ test datasheet-failed-runs {runs that fail leave their rows without a worst valu
         [regexp -line {^\| supply_current \| at most 5 uA \| missing \|} $text] [regexp {## Points without a figure} $text]
 } -result {1 1 1 1}
 
-# 30 values alternating 1 and 3 by hand: mean 2, sigma sqrt(30/29) = 1.01710, sigma/mean 0.50855
+# 30 values alternating 1 and 3: the mean is 2, sigma sqrt(30/29) = 1.01710, sigma/mean 0.50855
 test datasheet-sample-notes {the long form gives a sampled row's statistic over the sign-off's seeds too} -body {
     set config [aroset::datasheet::config signoff/betaref.toml]
     dict set config rows [list [row_named $config vref_sigma]]
