@@ -13,7 +13,7 @@ JOBS ?= $(shell nproc)
 
 CACE_VERSION := 2.13.0
 
-.PHONY: all tables mismatch solve size sizecheck views schematic netlist layout ringcheck headroom cace datasheet crossings test tcltests signoff pending clean
+.PHONY: all tables mismatch solve size sizecheck views schematic netlist layout pins ringcheck headroom cace datasheet crossings test tcltests signoff pending clean
 
 all: tables mismatch solve views ringcheck
 
@@ -46,7 +46,7 @@ sizecheck: solve mismatch
 	done; echo "sizecheck: sizing.tcl, sizing.md and trim_rule.ctl equal the committed files"
 
 # the faults' build: every view from the committed sizing, never resized
-views: schematic netlist layout
+views: schematic netlist layout pins
 
 schematic:
 	tclsh bin/aroset schematic betaref --sizing $(SIZING) --out build/xschem
@@ -59,6 +59,10 @@ layout:
 	rm -rf build/layout build/lef
 	mkdir -p build/layout build/lef
 	SIZING=$(SIZING) OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/betaref.tcl </dev/null
+
+# a layout that lost a port label has no PIN for it, and the build stops here
+pins: netlist layout
+	tclsh bin/aroset pins betaref --lef build/lef/betaref.lef --netlist build/netlist/betaref.spice
 
 ringcheck:
 	$(PYTHON) layout/check_ring.py build/layout/betaref.gds

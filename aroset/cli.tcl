@@ -26,6 +26,9 @@ commands:
       write DIR/BLOCK.sch and DIR/BLOCK.sym for xschem from the sizing file
   netlist BLOCK --schematic FILE --out DIR|FILE.spice [--design FILE]
       write DIR/BLOCK.spice (or FILE.spice), the subcircuit that xschem netlists from the schematic
+  pins BLOCK [--lef FILE] [--netlist FILE]
+      every port of the block's subcircuit in the netlist is a PIN of its LEF abstract, and the LEF
+      holds no other pin (defaults build/lef/BLOCK.lef and build/netlist/BLOCK.spice)
   datasheet BLOCK [--form short|long|crossings] [--engine cace|fallback] [--rows NAME,...] [--jobs N]
           [--netlist FILE] [--out FILE]
       every row of signoff/BLOCK.toml with its limit, worst value, corner, margin and engine, on the
@@ -73,6 +76,13 @@ proc aroset::cli::dispatch {command arguments} {
                 [list --design designs/$block/design.tcl]]
             puts "wrote [aroset::netlist::run $block [dict get $options --schematic] \
                 [dict get $options --design] [dict get $options --out]]"
+        }
+        pins {
+            set block [block_argument $arguments]
+            set options [parse [lrange $arguments 1 end] {--lef --netlist} \
+                [list --lef build/lef/$block.lef --netlist build/netlist/$block.spice]]
+            set pins [aroset::lef::check_ports $block [dict get $options --lef] [dict get $options --netlist]]
+            puts "[dict get $options --lef]: [llength $pins] pins, the ports of $block in [dict get $options --netlist]"
         }
         tables {
             set options [parse $arguments {--plan --out --jobs} \

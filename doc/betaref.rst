@@ -120,6 +120,8 @@ The cell measures 95.5 by 510.8 um in Magic's bounding box, and signoff reports 
 
 The guard-ring check (layout/check_ring.py, `make ringcheck`) reads the GDS of the same build and fails with a message containing "guard ring" when the p+ ring is missing or open, does not enclose every transistor gate and resistor body, or is not connected to the VSS label of the top cell. It is the command of the planted fault guard_ring_deleted.
 
+The same build writes the LEF abstract build/lef/betaref.lef with Magic's `lef write -hide`, and lef/betaref.lef is its committed copy. It holds the seven pins and one obstruction a layer. Each pin is the met3 rectangle of its port's label. The obstructions are a rectangle over the shapes of each of nwell, li1, met1 and met2, and on met3 the area of the spines with 0.4 um cleared around each pin. The rest of a port's own metal is obstruction too, such as the 3 um of the VSS spine below its label, where it meets the guard ring. SIZE (95.455 by 510.75 um) and ORIGIN are Magic's bounding box. Magic writes the same abstract with `-hide -pinonly`. `aroset pins betaref`, the last step of `make views`, stops the build when a port of the subcircuit in build/netlist/betaref.spice has no PIN in the LEF or the LEF holds a pin that is no port, and names them, so a layout that loses a port label fails before sign-off.
+
 Benches
 -------
 

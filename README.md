@@ -10,12 +10,12 @@ Both commands set up and run everything on a fresh machine of the project's kind
 
 | Command | Does |
 |---|---|
-| `make` | builds the kit tables, the mismatch fits and the solve, then betaref from the committed sizing file: schematic, netlist, layout and the guard-ring check |
+| `make` | builds the kit tables, the mismatch fits and the solve, then betaref from the committed sizing file: schematic, netlist, layout and LEF abstract, the check of the LEF's pins and the guard-ring check |
 | `make test` | the views, the kit tables, the solve and the mismatch fits, CACE in build/cace, the Tcl tests, the sizing written again into build/sizecheck from the committed search and tune results and compared with the committed files, and `signoff run` of both blocks, then prints signoff/pending |
 
 CI runs `bash .ci/run`, which installs the Debian packages it uses and CACE, and calls `make test`.
 
-Other targets: `make tables`, `make mismatch` and `make solve` run one of Aroset's steps each, `make size` reruns the drift search on the tables, the tune on the schematic (both slow) and the sizing, and rewrites designs/betaref/search.tsv, tune.tsv, sizing.tcl, sizing.md and trim_rule.ctl (`JOBS=N` sets how many ngspice runs go at once; the default is the number of cores), `make views` writes the schematic, netlist and layout from the committed sizing only (every planted fault is built this way), `make ringcheck` runs the guard-ring check on the GDS of the last build, and `make headroom` prints the drain-source spans of the core stacks at the supply and temperature extremes.
+Other targets: `make tables`, `make mismatch` and `make solve` run one of Aroset's steps each, `make size` reruns the drift search on the tables, the tune on the schematic (both slow) and the sizing, and rewrites designs/betaref/search.tsv, tune.tsv, sizing.tcl, sizing.md and trim_rule.ctl (`JOBS=N` sets how many ngspice runs go at once; the default is the number of cores), `make views` writes the schematic, netlist, layout and LEF abstract from the committed sizing only and checks that the LEF has a PIN for every port of the netlist's subcircuit and no other (every planted fault is built this way), `make ringcheck` runs the guard-ring check on the GDS of the last build, and `make headroom` prints the drain-source spans of the core stacks at the supply and temperature extremes.
 
 `make datasheet` writes doc/datasheets/betaref.md, the long-form datasheet: every row of the specification and of signoff/betaref.toml with its limit, worst value, corner, margin and engine, on the extracted netlist of the last `signoff run`, with 200 mismatch samples, VREF from -40 to 125 C in 5 C steps at every corner, and plots. It takes about an hour of ngspice on 8 cores and is not part of CI. `make crossings` runs the op and startup benches at the 40 crossings of process, resistor corner, temperature and supply into build/datasheet/crossings.rst. Both need `make cace`, which installs CACE 2.13.0 (the newest on PyPI when the datasheet was built) from PyPI into build/cace; on Debian its Python needs the package python3-tk, because CACE loads matplotlib's Tk backend. CACE runs the decks, and plain ngspice runs every bench that CACE does not give whole and the command benches; doc/aroset.rst, section Datasheet, says how.
 
@@ -35,6 +35,7 @@ The specifications are signoff/betaref.limits.toml and signoff/bridgefe.limits.t
 | designs/ | sweep_plan.tcl (what the tables and mismatch steps sweep), and for betaref design.tcl (targets and choices), search.tsv and tune.tsv (written by `aroset search` and `aroset tune`), and sizing.tcl (every size), sizing.md (the sizing report) and trim_rule.ctl (the trim rule), written by `aroset size` |
 | xschem/ | the generated schematic and symbol |
 | layout/ | the Magic layout generator and the guard-ring check |
+| lef/ | the LEF abstract of betaref, written by `make views`: its seven pins on met3 and one obstruction a layer |
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | the sign-off configuration, the copied limits and the pending list |
 | doc/ | design notes, the design-review table and doc/datasheets (the datasheet of each block with its plots) |
