@@ -101,7 +101,10 @@ proc aroset::jobs::commands {runs count} {
         while {[llength $queue] && $started - [dict size $finished] < $count} {
             set queue [lassign $queue folder command environment log]
             set assignments [lmap {name value} $environment {string cat $name = $value}]
-            set channel [open |[list sh -c {cd "$1" && log=$2 && shift 2 && exec env "$@" >"$log" 2>&1} \
+            # The shell waits for the run and keeps the pipe open until then. Where the run took
+            # the shell's place, its output went to the log and the pipe closed at once, so that
+            # ended blocked on the oldest run while the others had long finished.
+            set channel [open |[list sh -c {cd "$1" && log=$2 && shift 2 && env "$@" >"$log" 2>&1; status=$?; exit $status} \
                 sh $folder $log {*}$assignments {*}$command] r]
             fconfigure $channel -blocking 0
             fileevent $channel readable [list aroset::jobs::ended $channel $folder]

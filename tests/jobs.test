@@ -56,6 +56,20 @@ test jobs-missing-deck {a deck that does not exist fails} -body {
     aroset::jobs::ngspice [list [file join $scratch fine] none.sp] 1
 } -returnCodes error -match glob -result {*fine/none.sp*}
 
+# With two places, the three short runs must all start and end while the long first one still runs.
+# When the runner waited on the oldest run, the second and third short runs started only after it.
+test jobs-free-places {a finished run frees its place while an older run still goes on} -body {
+    set runs {}
+    foreach name {long short1 short2 short3} {
+        set folder [file join $scratch places $name]
+        file delete -force $folder
+        file mkdir $folder
+        set command [expr {$name eq "long" ? {sh -c "sleep 3; touch done"} : {sh -c "test ! -e ../long/done"}}]
+        lappend runs $folder $command {} run.log
+    }
+    lmap {folder result} [aroset::jobs::commands $runs 2] {expr {[lindex $result 1] eq "" ? "ok" : "late"}}
+} -result {ok ok ok ok}
+
 test jobs-count {a job count must be a whole number of 1 or more} -body {
     list [aroset::jobs::count_option 3] [catch {aroset::jobs::count_option 0} message] $message \
         [catch {aroset::jobs::count_option 2.5}]
