@@ -13,9 +13,9 @@ JOBS ?= $(shell nproc)
 
 CACE_VERSION := 2.13.0
 
-.PHONY: all tables mismatch solve size sizecheck views schematic netlist layout pins ringcheck headroom cace datasheet crossings test tcltests signoff pending clean
+.PHONY: all tables mismatch solve size sizecheck views schematic netlist layout pins ringcheck model modeldata modelfit headroom cace datasheet crossings test tcltests signoff pending clean
 
-all: tables mismatch solve views ringcheck
+all: tables mismatch solve views ringcheck model
 
 # kit tables and fits; each step refuses tables whose manifest does not match the kit and the plan
 tables:
@@ -67,6 +67,21 @@ pins: netlist layout
 ringcheck:
 	$(PYTHON) layout/check_ring.py build/layout/betaref.gds
 
+# the Verilog-A model; the coefficient file is the one that the model includes
+model: build/models/betaref.osdi
+
+build/models/betaref.osdi: models/betaref.va models/betaref_coefficients.va
+	mkdir -p build/models
+	openvaf models/betaref.va -o $@
+
+# the model data on the extracted netlist of the last sign-off run, and the coefficients fitted to it
+# (outside CI; about 20 minutes on 6 cores)
+modeldata:
+	tclsh bin/aroset datasheet betaref --form model --jobs $(JOBS)
+
+modelfit:
+	tclsh bin/aroset model betaref
+
 # stack spans at the supply and temperature extremes, a record for the design notes
 headroom: netlist
 	bash benches/headroom.sh
@@ -99,7 +114,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: views solve mismatch tcltests sizecheck signoff pending
+test: views model solve mismatch tcltests sizecheck signoff pending
 	@tail -n 1 build/tests/summary.txt
 
 clean:

@@ -29,12 +29,16 @@ commands:
   pins BLOCK [--lef FILE] [--netlist FILE]
       every port of the block's subcircuit in the netlist is a PIN of its LEF abstract, and the LEF
       holds no other pin (defaults build/lef/BLOCK.lef and build/netlist/BLOCK.spice)
-  datasheet BLOCK [--form short|long|crossings] [--engine cace|fallback] [--rows NAME,...] [--jobs N]
+  datasheet BLOCK [--form short|long|crossings|model] [--engine cace|fallback] [--rows NAME,...] [--jobs N]
           [--netlist FILE] [--out FILE]
       every row of signoff/BLOCK.toml with its limit, worst value, corner, margin and engine, on the
       extracted netlist of the last sign-off run (default doc/datasheets/BLOCK.md); CACE runs the
       decks first and plain ngspice runs whatever it did not give whole; crossings writes the op and
-      startup figures at every crossing of process, resistor corner, temperature and supply
+      startup figures at every crossing of process, resistor corner, temperature and supply; model
+      writes the model data (default doc/datasheets/BLOCK/model.tsv)
+  model BLOCK [--data FILE] [--rule FILE] [--out FILE]
+      the coefficients of models/BLOCK.va at each process and resistor corner, fitted to the model
+      data (default models/BLOCK_coefficients.va)
 
 The design file defaults to designs/BLOCK/design.tcl and names the kit. The plan defaults to
 designs/sweep_plan.tcl, and the job count to the number of cores.}
@@ -136,13 +140,24 @@ proc aroset::cli::dispatch {command arguments} {
         }
         datasheet {
             set block [block_argument $arguments]
-            set options [parse [lrange $arguments 1 end] \
-                {--config --design --form --engine --cace --python --rows --jobs --netlist --signoff --work --out --images --plots} \
-                [list --config signoff/$block.toml --design designs/$block/design.tcl --form short --engine cace \
-                    --cace build/cace/bin/cace --python build/cace/bin/python --rows all --jobs [aroset::jobs::cores] \
-                    --netlist "" --signoff build/signoff/$block --work build/datasheet/$block \
-                    --out doc/datasheets/$block.md --images doc/datasheets/$block --plots no]]
-            aroset::datasheet::main $block $options
+            set names {--config --design --form --engine --cace --python --rows --jobs --netlist --signoff --work --out --images --plots}
+            set defaults [list --config signoff/$block.toml --design designs/$block/design.tcl --form short --engine cace \
+                --cace build/cace/bin/cace --python build/cace/bin/python --rows all --jobs [aroset::jobs::cores] \
+                --netlist "" --signoff build/signoff/$block --work build/datasheet/$block \
+                --out doc/datasheets/$block.md --images doc/datasheets/$block --plots no]
+            if {[dict get [parse [lrange $arguments 1 end] $names $defaults] --form] eq "model"} {
+                dict set defaults --out doc/datasheets/$block/model.tsv
+                aroset::model::characterise $block [parse [lrange $arguments 1 end] $names $defaults]
+                return
+            }
+            aroset::datasheet::main $block [parse [lrange $arguments 1 end] $names $defaults]
+        }
+        model {
+            set block [block_argument $arguments]
+            set options [parse [lrange $arguments 1 end] {--data --rule --out} \
+                [list --data doc/datasheets/$block/model.tsv --rule designs/$block/trim_rule.ctl \
+                    --out models/${block}_coefficients.va]]
+            aroset::model::main $block $options
         }
         default {
             aroset::fail "unknown command \"$command\"\n$usage"
