@@ -29,13 +29,14 @@ commands:
   pins BLOCK [--lef FILE] [--netlist FILE]
       every port of the block's subcircuit in the netlist is a PIN of its LEF abstract, and the LEF
       holds no other pin (defaults build/lef/BLOCK.lef and build/netlist/BLOCK.spice)
-  datasheet BLOCK [--form short|long|crossings|model] [--engine cace|fallback] [--rows NAME,...] [--jobs N]
+  datasheet BLOCK [--form short|long|crossings|model|model-check] [--engine cace|fallback] [--rows NAME,...] [--jobs N]
           [--netlist FILE] [--out FILE]
       every row of signoff/BLOCK.toml with its limit, worst value, corner, margin and engine, on the
       extracted netlist of the last sign-off run (default doc/datasheets/BLOCK.md); CACE runs the
       decks first and plain ngspice runs whatever it did not give whole; crossings writes the op and
       startup figures at every crossing of process, resistor corner, temperature and supply; model
-      writes the model data (default doc/datasheets/BLOCK/model.tsv)
+      writes the model data (default doc/datasheets/BLOCK/model.tsv), and model-check the model against the
+      netlist between the data's points
   model BLOCK [--data FILE] [--rule FILE] [--out FILE]
       the coefficients of models/BLOCK.va at each process and resistor corner, fitted to the model
       data (default models/BLOCK_coefficients.va)
@@ -145,10 +146,17 @@ proc aroset::cli::dispatch {command arguments} {
                 --cace build/cace/bin/cace --python build/cace/bin/python --rows all --jobs [aroset::jobs::cores] \
                 --netlist "" --signoff build/signoff/$block --work build/datasheet/$block \
                 --out doc/datasheets/$block.md --images doc/datasheets/$block --plots no]
-            if {[dict get [parse [lrange $arguments 1 end] $names $defaults] --form] eq "model"} {
-                dict set defaults --out doc/datasheets/$block/model.tsv
-                aroset::model::characterise $block [parse [lrange $arguments 1 end] $names $defaults]
-                return
+            switch -- [dict get [parse [lrange $arguments 1 end] $names $defaults] --form] {
+                model {
+                    dict set defaults --out doc/datasheets/$block/model.tsv
+                    aroset::model::characterise $block [parse [lrange $arguments 1 end] $names $defaults]
+                    return
+                }
+                model-check {
+                    dict set defaults --out build/datasheet/$block/model_check.txt
+                    aroset::model::holdout $block [parse [lrange $arguments 1 end] $names $defaults]
+                    return
+                }
             }
             aroset::datasheet::main $block [parse [lrange $arguments 1 end] $names $defaults]
         }

@@ -11,6 +11,7 @@ namespace eval aroset::model {
     variable dc_deck benches/model_dc.sp
     variable check_deck benches/model_check.sp
     variable nodeset benches/model_nodeset.spice
+    variable holdout_deck benches/model_holdout.sp
 
     # Terms of each fit as powers of x (temperature), u (trim code) and dv (supply), with the model's
     # name of each coefficient. VREF and the supply current take x to the fifth power and u to the
@@ -382,4 +383,98 @@ proc aroset::model::main {block options} {
     set note "aroset model $block from [dict get $options --data]"
     aroset::write_files [dict create [dict get $options --out] [coefficients_text $result $note]]
     puts "wrote [dict get $options --out]"
+}
+
+# the model between the data's points
+
+# VREF and the supply current of the extracted netlist and of the compiled model at points that the
+# model data does not hold, at four corners: a table of the largest differences, written to OUT
+proc aroset::model::holdout {block options} {
+    variable holdout_deck
+    variable nodeset
+    set design [aroset::dictfile::load [dict get $options --design] design]
+    set kit [aroset::dictfile::need $design kit]
+    aroset::kit::root $kit [aroset::dictfile::where $design kit]
+    set netlist [dict get $options --netlist]
+    if {$netlist eq ""} {
+        set netlist [aroset::datasheet::signed_netlist $block [dict get $options --signoff]]
+    }
+    set osdi [file normalize build/models/$block.osdi]
+    if {![file isfile $osdi]} {
+        aroset::fail "$osdi: no compiled model (make model compiles it)"
+    }
+    set work [file normalize [file join [dict get $options --work] holdout]]
+    set count [aroset::jobs::count_option [dict get $options --jobs]]
+    file delete -force $work
+    file mkdir $work
+
+    set wrapper [file join $work model.spice]
+    aroset::write_files [dict create $wrapper [join [list "* the model in place of $block" \
+        ".subckt $block VDD VSS VREF TRIM\[3\] TRIM\[2\] TRIM\[1\] TRIM\[0\]" \
+        "Nmodel VDD VSS VREF TRIM\[3\] TRIM\[2\] TRIM\[1\] TRIM\[0\] ${block}_model process={model_process} res={model_res}" \
+        ".ends" ".model ${block}_model $block"] \n]\n]
+    set corners {{tt nom} {ss high} {ff low} {fs nom}}
+    foreach side {netlist model} {
+        set decks($side) {}
+    }
+    foreach corner $corners {
+        lassign $corner process res
+        lassign [corner_index $process $res] p r
+        set point [dict create corner ${process}_$res process $process res $res cap $res temp 27 vdd 3.15 seed 0]
+        foreach side {netlist model} {
+            set folder [file join $work ${side}_${process}_$res]
+            file mkdir $folder
+            set dut [expr {$side eq "netlist" ? $netlist : $wrapper}]
+            set text [aroset::datasheet::fallback_deck $kit $holdout_deck $dut $point]
+            set extra [expr {$side eq "netlist" ? ".include [file normalize $nodeset]" \
+                : ".param model_process=$p model_res=$r"}]
+            set text [string map [list "\n.include [file normalize $dut]\n" "\n.include [file normalize $dut]\n$extra\n"] $text]
+            aroset::write_files [dict create [file join $folder deck.sp] $text]
+            lappend decks($side) $folder deck.sp
+        }
+    }
+    set settings(netlist) $aroset::datasheet::spiceinit
+    set settings(model) [concat $aroset::datasheet::spiceinit [list "osdi $osdi"]]
+    foreach side {netlist model} {
+        foreach {folder result} [aroset::jobs::ngspice_each $decks($side) $count $settings($side)] {
+            lassign $result output failure
+            if {$failure ne "" && ([string match "ngspice failed*" $failure]
+                    || [aroset::jobs::error_line [gmin_recovered $output]] ne "")} {
+                aroset::fail $failure
+            }
+        }
+    }
+
+    set lines [list "Process  Res   Points  VREF (mV)  IDD (%)  Worst VREF at"]
+    foreach corner $corners {
+        lassign $corner process res
+        foreach side {netlist model} {
+            set path [file join $work ${side}_${process}_$res holdout.txt]
+            set points($side) {}
+            foreach {all temperature vdd code vref idd} [regexp -all -inline -line \
+                    {^model_point\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} [aroset::read_text $path]] {
+                dict set points($side) [list $temperature $vdd $code] [list $vref $idd]
+            }
+        }
+        if {[dict size $points(netlist)] == 0 || [dict keys $points(netlist)] ne [dict keys $points(model)]} {
+            aroset::fail "$process, res $res: the netlist and the model gave different points"
+        }
+        set worst_vref 0.0
+        set worst_idd 0.0
+        set where ""
+        dict for {key values} $points(netlist) {
+            lassign $values vref idd
+            lassign [dict get $points(model) $key] model_vref model_idd
+            set vref_error [expr {abs($model_vref - $vref) * 1e3}]
+            if {$vref_error >= $worst_vref} {
+                set worst_vref $vref_error
+                set where "[lindex $key 0] C, code [lindex $key 2]"
+            }
+            set worst_idd [expr {max($worst_idd, abs($model_idd / $idd - 1) * 100)}]
+        }
+        lappend lines [format "%-8s %-5s %6d  %9.3f  %7.3f  %s" $process $res [dict size $points(netlist)] $worst_vref $worst_idd $where]
+    }
+    set text [join $lines \n]\n
+    aroset::write_files [dict create [dict get $options --out] $text]
+    puts -nonewline $text
 }

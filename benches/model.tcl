@@ -55,7 +55,7 @@ proc run {folder name header dut_lines vdd spiceinit} {
         [join [list "* betaref against its model ($name)" $header {*}$dut_lines {*}[deck_body $deck_path $vdd] ".end"] \n]\n
     write_text [file join $folder .spiceinit] $spiceinit
     set output [run_ngspice $folder $name.sp $name.out]
-    return [printed_figures $output {vref_code0_v vref_code15_v vref_v idd_ua settle_us} [file join $folder $name.out]]
+    return [printed_figures $output {vref_code1_v vref_code14_v vref_v idd_ua settle_us} [file join $folder $name.out]]
 }
 
 # settings
@@ -90,7 +90,7 @@ foreach figure {vref_v idd_ua settle_us} {
     puts "model_$figure = [dict get $model $figure]"
 }
 set vref_error 0.0
-foreach figure {vref_code0_v vref_code15_v vref_v} name {code0 code15 typical} {
+foreach figure {vref_code1_v vref_code14_v vref_v} name {code1 code14 typical} {
     set error [expr {abs([dict get $model $figure] - [dict get $circuit $figure]) * 1e3}]
     puts "vref_error_${name}_mv = $error"
     set vref_error [expr {max($vref_error, $error)}]

@@ -18,17 +18,18 @@ Xdut VDD 0 VREF trim3 trim2 trim1 trim0 betaref
 .include ../designs/betaref/trim_rule.ctl
 
 .control
-* VREF at the lowest and the highest code
-alterparam trim_code = 0
+* VREF near both ends of the code range, at codes whose bits are no palindrome, so that the bits'
+* order counts
+alterparam trim_code = 1
 reset
 op
 let vref_now = v(vref)
-set vref_code0 = $&vref_now
-alterparam trim_code = 15
+set vref_code1 = $&vref_now
+alterparam trim_code = 14
 reset
 op
 let vref_now = v(vref)
-set vref_code15 = $&vref_now
+set vref_code14 = $&vref_now
 
 * the typical code: operating point, then the start
 alterparam trim_code = $&trim_typical
@@ -48,8 +49,8 @@ if error[last] lt 0.01
 end
 let vref_v = vfinal
 let idd_ua = {$final_plot}.ifinal * 1e6
-echo vref_code0_v = $vref_code0
-echo vref_code15_v = $vref_code15
+echo vref_code1_v = $vref_code1
+echo vref_code14_v = $vref_code14
 print vref_v idd_ua settle_us
 .endc
 .end

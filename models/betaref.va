@@ -2,11 +2,11 @@
 // the output resistance and the start from a supply ramp, at each process and resistor corner
 `include "disciplines.vams"
 
-module betaref(VDD, VSS, VREF, TRIM);
-    inout VDD, VSS, VREF;
-    inout [3:0] TRIM;
-    electrical VDD, VSS, VREF;
-    electrical [3:0] TRIM;
+// OpenVAF lists a bus port from index 0 up, whatever its declared range, while the block's subcircuit
+// takes TRIM[3] first. The trim bits are therefore four ports with escaped names, in the block's order.
+module betaref(VDD, VSS, VREF, \TRIM[3] , \TRIM[2] , \TRIM[1] , \TRIM[0] );
+    inout VDD, VSS, VREF, \TRIM[3] , \TRIM[2] , \TRIM[1] , \TRIM[0] ;
+    electrical VDD, VSS, VREF, \TRIM[3] , \TRIM[2] , \TRIM[1] , \TRIM[0] ;
     electrical start;
 
     // process: 0 tt, 1 ss, 2 ff, 3 sf, 4 fs; res: -1 low, 0 nominal, 1 high
@@ -35,10 +35,10 @@ module betaref(VDD, VSS, VREF, TRIM);
         dv = min(max(V(VDD, VSS), 2.7), 3.6) - 3.3;
 
         code = 0.0;
-        if (V(TRIM[3], VSS) > 0.5 * V(VDD, VSS)) code = code + 8.0;
-        if (V(TRIM[2], VSS) > 0.5 * V(VDD, VSS)) code = code + 4.0;
-        if (V(TRIM[1], VSS) > 0.5 * V(VDD, VSS)) code = code + 2.0;
-        if (V(TRIM[0], VSS) > 0.5 * V(VDD, VSS)) code = code + 1.0;
+        if (V(\TRIM[3] , VSS) > 0.5 * V(VDD, VSS)) code = code + 8.0;
+        if (V(\TRIM[2] , VSS) > 0.5 * V(VDD, VSS)) code = code + 4.0;
+        if (V(\TRIM[1] , VSS) > 0.5 * V(VDD, VSS)) code = code + 2.0;
+        if (V(\TRIM[0] , VSS) > 0.5 * V(VDD, VSS)) code = code + 1.0;
         u = (code - 7.5) / 7.5;
 
         vref_dc = (a00 + u * (a01 + u * a02))
