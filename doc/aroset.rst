@@ -227,3 +227,8 @@ Second computations
 ~~~~~~~~~~~~~~~~~~~
 
 tests/datasheet.test runs the op bench at tt and ff_hot on the schematic netlist through CACE and through the fallback and needs the six figures to agree within 1e-5 of their value, the resolution of CACE's `echo`. The same file forces three failures with stand-in cace commands on a copy of the work (one that exits with 1, one that writes text in place of a figure, and one that deletes the result of a point) and checks that every row then comes from the fallback, with the reason named. The datasheet's last column is the row's figure from the sign-off run's report, which signoff computed over the same points and over 30 samples, and the long form's datasheet compares the two in its notes.
+
+Model
+-----
+
+`aroset model betaref` (`make modelfit`) fits the coefficients of the Verilog-A model models/betaref.va at each of the 15 combinations of process and resistor corner and writes them to models/betaref_coefficients.va, which the model includes. It reads the model data doc/datasheets/betaref/model.tsv, which `aroset datasheet betaref --form model` (`make modeldata`) writes from benches/model_dc.sp and benches/model_check.sp on the extracted netlist of the last sign-off run. The fit is linear least squares (tcllib's SVD) in scaled variables, and a fit that misses a point by more than its bound stops the step. `make model` compiles the model with OpenVAF into build/models/betaref.osdi. tests/model.test writes the coefficient file again from the committed data and compares it with the committed one, so the two cannot part. The betaref design note, section Verilog-A model, gives the model's form, its bench and its figures.

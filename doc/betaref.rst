@@ -676,6 +676,58 @@ fs       high  125       2.7      0.5997    1.028     75.01        1.005      no
 fs       high  125       3.6      0.6028    1.077     69.68        1.005      none
 =======  ====  ========  =======  ========  ========  ===========  =========  ======
 
+Verilog-A model
+---------------
+
+models/betaref.va is a behavioural model of betaref for system simulation. It gives VREF as a function of temperature, supply and trim code, the supply current, the output resistance and the start from a supply ramp, with the process and resistor corner as instance parameters. It has the same ports in the same order as the block's subcircuit, so the model can stand in for the netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port or parameter
+     - Meaning
+   * - VDD, VSS, VREF, TRIM[3], TRIM[2], TRIM[1], TRIM[0]
+     - as the block; a trim bit is high above half of V(VDD, VSS)
+   * - process (instance)
+     - 0 tt, 1 ss, 2 ff, 3 sf, 4 fs
+   * - res (instance)
+     - -1 low, 0 nominal, 1 high; the capacitor corner is taken alike
+   * - vdd_on, vdd_step
+     - the supply at which the model starts (2.0 V) and the width of that step (50 mV)
+
+An instance reads, for example, ``Nref VDD VSS VREF T3 T2 T1 T0 betaref_model process=1 res=1`` with ``.model betaref_model betaref``, after `osdi build/models/betaref.osdi` in the .spiceinit. OpenVAF lists a bus port from index 0 up whatever its declared range, so the four trim bits are ports of their own with escaped names (``\TRIM[3]``), in the block's order. A first build with a bus read TRIM[3] as its lowest bit. The bench did not see that, because codes 0, 15 and 9 read the same either way round, and the check between the data's points below showed it as 22 to 26 mV at code 3.
+
+VREF and the supply current are polynomials in x = (T - 27 C) / 100, u = (code - 7.5) / 7.5 and dv = VDD - 3.3 V: x to the fifth power times u to the second, plus dv times a cubic in x and dv squared times a line in x (24 coefficients each). The output resistance is a cubic in x, and the settling time a quadratic in x and in dv. Outside -40 to 125 C and 2.7 to 3.6 V the model holds the value at the end of the range. The start is a first-order lag whose time constant is the fitted settling time over ln(100), so VREF enters its 1 % band at the settling time after the supply crosses vdd_on. The model holds no mismatch, noise or supply rejection, and its start has none of the block's overshoot.
+
+The coefficients come from the model data of the datasheet, doc/datasheets/betaref/model.tsv, which `make modeldata` (`aroset datasheet betaref --form model`) writes from 150 ngspice runs on the extracted netlist, about 9 minutes on 7 cores. At each of the 15 combinations of process and resistor corner, benches/model_dc.sp runs every code at 27 C and codes 0, 4, 8, 12, 15 and the typical code at -40, -20, 0, 50, 75, 100 and 125 C, all at 3.3 V, and the typical code at 2.7, 3.0 and 3.6 V, with 1 nA pushed into VREF at 3.3 V for the output resistance. benches/model_check.sp runs the start from a 1 us supply ramp at -40, 27 and 125 C and at 2.7, 3.3 and 3.6 V. `make modelfit` (`aroset model betaref`) fits each quantity by least squares and writes models/betaref_coefficients.va, which the model includes. The step fails when a fit misses a point by more than 0.25 mV of VREF, 1.25 % of the supply current, 2 % of the output resistance or 1 % of the settling time. The largest misses are 0.09 to 0.18 mV of VREF and 0.02 to 0.04 % of the supply current over the 15 corners, and the file lists them corner by corner.
+
+Inside gmin stepping, the voltage term of a res_xhigh_po segment can overflow ("out of range for ^"), as it does in the drift_tc bench. The model data lets that error pass only where the next gmin stepping of the same point completes, as drift_tc does, and each value must lie in a plausible range (VREF 0.3 to 1 V, 0.1 to 5 uA) and within the fit's bound of its neighbours. Three of the 15 DC runs met it.
+
+The model bench (benches/model.tcl, rows model_vref, model_supply_current and model_startup_time of signoff/betaref.toml) runs benches/model_check.sp on the extracted netlist and on the compiled model at tt, ss_cold and ff_hot. It takes the corner from the header that signoff passes and gives the model the same process and resistor corner. It compares VREF at codes 1, 14 and the typical code, the supply current and the settling time after a 1 us ramp, and the rows hold 1 mV, 5 % and 20 %. The codes 1 and 14 are chosen because their bits are not palindromes. tests/model.test runs the bench on a stand-in that is a second compiled copy of the model, and plants one change at a time in the model under test: the code slope doubled, the supply current's and the settling time's constant terms doubled, 2 mV at one end code only in both orders, the settling time 19 % and 21 % longer, and the trim bits read in reverse order. A missing .osdi stops the bench with a message.
+
+`aroset datasheet betaref --form model-check` runs the model and the extracted netlist at 60 points that the model data does not hold (-30, 10, 37, 90 and 115 C, 3.15 V, codes 3, 6 and 13) at tt, ss with high resistors, ff with low resistors and fs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VREF, largest difference (mV)
+     - Supply current, largest difference (%)
+   * - tt, nominal
+     - 0.241
+     - 0.052
+   * - ss, high
+     - 0.399
+     - 0.084
+   * - ff, low
+     - 0.387
+     - 0.080
+   * - fs, nominal
+     - 0.403
+     - 0.083
+
+In `signoff sim signoff/betaref.toml model` on the extracted netlist, the model differs from the block by at most 0.051 mV of VREF (ff_hot, code 14), 0.021 % of the supply current (ss_cold) and 0.50 % of the settling time (ss_cold, 79.3 us against 78.9 us). These points are points of the model data, so the figures test the fit and the model's code rather than its reach between the points, which the table above gives.
+
 Faults
 ------
 

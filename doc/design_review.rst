@@ -248,8 +248,8 @@ One reviewer read the specification and the changed plan (the start-up in four p
    * - S13
      - serious
      - A Verilog-A model of temperature, supply and code alone cannot hold 1 mV of the extracted netlist at three corners.
-     - The model takes the process and resistor corner as parameters.
-     - Not built yet: no Verilog-A model exists; it belongs to the hand-over views.
+     - models/betaref.va takes the process and the resistor corner as instance parameters, with coefficients fitted at each of the 15 combinations from the datasheet's model data. The model bench passes the corner of the header that signoff gives to both sides. The tolerances stay.
+     - Rows model_vref, model_supply_current and model_startup_time at tt, ss_cold and ff_hot after extraction (sign-off run of this landing); tests/model.test (a coefficient doubled, 2 mV at one end code in both orders, the trim bits reversed, a missing .osdi); the model against the netlist at 60 points between the data's points (betaref design note, section Verilog-A model).
    * - M29
      - minor
      - The start-up estimate at ss_cold and ff_hot_low_supply misses the worst extracted starts, and settling from a full error takes 103 us alone at the first build's 22 us time constant.

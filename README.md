@@ -10,12 +10,12 @@ Both commands set up and run everything on a fresh machine of the project's kind
 
 | Command | Does |
 |---|---|
-| `make` | builds the kit tables, the mismatch fits and the solve, then betaref from the committed sizing file: schematic, netlist, layout and LEF abstract, the check of the LEF's pins and the guard-ring check |
-| `make test` | the views, the kit tables, the solve and the mismatch fits, CACE in build/cace, the Tcl tests, the sizing written again into build/sizecheck from the committed search and tune results and compared with the committed files, and `signoff run` of both blocks, then prints signoff/pending |
+| `make` | builds the kit tables, the mismatch fits and the solve, then betaref from the committed sizing file: schematic, netlist, layout and LEF abstract, the check of the LEF's pins and the guard-ring check, and the Verilog-A model compiled by OpenVAF |
+| `make test` | the views, the compiled model, the kit tables, the solve and the mismatch fits, CACE in build/cace, the Tcl tests, the sizing written again into build/sizecheck from the committed search and tune results and compared with the committed files, and `signoff run` of both blocks, then prints signoff/pending |
 
 CI runs `bash .ci/run`, which installs the Debian packages it uses and CACE, and calls `make test`.
 
-Other targets: `make tables`, `make mismatch` and `make solve` run one of Aroset's steps each, `make size` reruns the drift search on the tables, the tune on the schematic (both slow) and the sizing, and rewrites designs/betaref/search.tsv, tune.tsv, sizing.tcl, sizing.md and trim_rule.ctl (`JOBS=N` sets how many ngspice runs go at once; the default is the number of cores), `make views` writes the schematic, netlist, layout and LEF abstract from the committed sizing only and checks that the LEF has a PIN for every port of the netlist's subcircuit and no other (every planted fault is built this way), `make ringcheck` runs the guard-ring check on the GDS of the last build, and `make headroom` prints the drain-source spans of the core stacks at the supply and temperature extremes.
+Other targets: `make tables`, `make mismatch` and `make solve` run one of Aroset's steps each, `make size` reruns the drift search on the tables, the tune on the schematic (both slow) and the sizing, and rewrites designs/betaref/search.tsv, tune.tsv, sizing.tcl, sizing.md and trim_rule.ctl (`JOBS=N` sets how many ngspice runs go at once; the default is the number of cores), `make views` writes the schematic, netlist, layout and LEF abstract from the committed sizing only and checks that the LEF has a PIN for every port of the netlist's subcircuit and no other (every planted fault is built this way), `make ringcheck` runs the guard-ring check on the GDS of the last build, and `make headroom` prints the drain-source spans of the core stacks at the supply and temperature extremes. `make model` compiles models/betaref.va with OpenVAF into build/models/betaref.osdi. `make modeldata` writes the model data doc/datasheets/betaref/model.tsv on the extracted netlist of the last `signoff run` (about 9 minutes on 7 cores, outside CI), and `make modelfit` fits the model's coefficients to it (models/betaref_coefficients.va); the betaref design note, section Verilog-A model, says how the model is used and how well it holds.
 
 `make datasheet` writes doc/datasheets/betaref.md, the long-form datasheet: every row of the specification and of signoff/betaref.toml with its limit, worst value, corner, margin and engine, on the extracted netlist of the last `signoff run`, with 200 mismatch samples, VREF from -40 to 125 C in 5 C steps at every corner, and plots. It takes about an hour of ngspice on 8 cores and is not part of CI. `make crossings` runs the op and startup benches at the 40 crossings of process, resistor corner, temperature and supply into build/datasheet/crossings.rst. Both need `make cace`, which installs CACE 2.13.0 (the newest on PyPI when the datasheet was built) from PyPI into build/cace; on Debian its Python needs the package python3-tk, because CACE loads matplotlib's Tk backend. CACE runs the decks, and plain ngspice runs every bench that CACE does not give whole and the command benches; doc/aroset.rst, section Datasheet, says how.
 
@@ -38,5 +38,6 @@ The specifications are signoff/betaref.limits.toml and signoff/bridgefe.limits.t
 | lef/ | the LEF abstract of betaref, written by `make views`: its seven pins on met3 and one obstruction a layer |
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | the sign-off configuration, the copied limits and the pending list |
+| models/ | the Verilog-A model of betaref, betaref.va, and its coefficient file, which `aroset model` writes |
 | doc/ | design notes, the design-review table and doc/datasheets (the datasheet of each block with its plots) |
 | tests/ | Tcl tests; tests/cases holds own inputs, tests/faults the planted test bugs, tests/misses the listed misses |
