@@ -288,7 +288,11 @@ proc aroset::model::fit_one {quantity points} {
         lappend matrix [lmap term $terms {term_value $term $variables}]
         lappend values $value
     }
-    set coefficients [math::linearalgebra::leastSquaresSVD $matrix $values]
+    # normal equations; the variables are scaled to about -1 to 1, so their square conditioning leaves
+    # more digits than the coefficient file keeps
+    set normal [math::linearalgebra::matmul [math::linearalgebra::transpose $matrix] $matrix]
+    set right [math::linearalgebra::matmul [math::linearalgebra::transpose $matrix] $values]
+    set coefficients [math::linearalgebra::solveGauss $normal $right]
     set worst 0.0
     foreach row $matrix value $values {
         set fitted 0.0
