@@ -22,10 +22,14 @@ commands:
   size BLOCK [--search FILE] [--tune FILE] [--out DIR]
       the sizing file, its report and the trim rule from the committed search and tune results;
       refuses to run unless the paper recompute holds
-  schematic BLOCK --sizing FILE --out DIR [--design FILE]
-      write DIR/BLOCK.sch and DIR/BLOCK.sym for xschem from the sizing file
+  schematic BLOCK --sizing FILE --out DIR [--design FILE] [--template FILE]
+      write DIR/BLOCK.sch and DIR/BLOCK.sym for xschem: the drawn template (default
+      designs/BLOCK/BLOCK.sch) with its sizes filled in from the sizing file, and the symbol
   netlist BLOCK --schematic FILE --out DIR|FILE.spice [--design FILE]
       write DIR/BLOCK.spice (or FILE.spice), the subcircuit that xschem netlists from the schematic
+  compare A.spice B.spice [--block NAME]
+      compare the subcircuit of two netlists device by device and net by net, and fail on any
+      difference; without --block each file must hold exactly one subcircuit
   datasheet BLOCK [--form short|long|crossings] [--engine cace|fallback] [--rows NAME,...] [--jobs N]
           [--netlist FILE] [--out FILE]
       every row of signoff/BLOCK.toml with its limit, worst value, corner, margin and engine, on the
@@ -60,10 +64,10 @@ proc aroset::cli::dispatch {command arguments} {
     switch -- $command {
         schematic {
             set block [block_argument $arguments]
-            set options [parse [lrange $arguments 1 end] {--sizing --out --design} \
-                [list --design designs/$block/design.tcl]]
+            set options [parse [lrange $arguments 1 end] {--sizing --out --design --template} \
+                [list --design designs/$block/design.tcl --template designs/$block/$block.sch]]
             foreach path [aroset::schematic::run $block [dict get $options --sizing] \
-                    [dict get $options --design] [dict get $options --out]] {
+                    [dict get $options --design] [dict get $options --out] [dict get $options --template]] {
                 puts "wrote $path"
             }
         }
@@ -73,6 +77,14 @@ proc aroset::cli::dispatch {command arguments} {
                 [list --design designs/$block/design.tcl]]
             puts "wrote [aroset::netlist::run $block [dict get $options --schematic] \
                 [dict get $options --design] [dict get $options --out]]"
+        }
+        compare {
+            set files [lrange $arguments 0 1]
+            if {[llength $files] != 2 || [llength [lsearch -all -glob $files -*]]} {
+                aroset::fail "two netlists are needed: aroset compare A.spice B.spice \[--block NAME\]"
+            }
+            set options [parse [lrange $arguments 2 end] {--block} {--block ""}]
+            puts [aroset::netlist::compare {*}$files [dict get $options --block]]
         }
         tables {
             set options [parse $arguments {--plan --out --jobs} \

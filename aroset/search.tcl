@@ -39,7 +39,7 @@ proc aroset::search::space {design kit} {
     if {$high < $low} {
         aroset::fail "$where: rs runs from $low down to $high"
     }
-    # the schematic writer builds no trim of fewer than two bits
+    # the sections of the trim need two bits or more
     if {[dict get $space trim_bits] < 2} {
         aroset::fail "$where: trim_bits is [dict get $space trim_bits], and the trim needs at least two bits"
     }
@@ -70,7 +70,8 @@ proc aroset::search::ratios {count} {
     return $ratios
 }
 
-# Segments of the trim: one code step and the whole span, for BITS bits (the schematic's sections)
+# Segments of the trim: one code step and the whole span, for BITS bits. The top section holds two
+# segments in series, the next one, and each lower one twice as many in parallel as the one above.
 proc aroset::search::trim_step {bits} {
     return [expr {pow(2, 2 - $bits)}]
 }

@@ -171,33 +171,29 @@ test search-ratios-three {up to three units each copy ratio comes once, the plai
     list $ratios [expr {[llength [lsort -unique $values]] == [llength $values]}]
 } -result {{{1 1} {1 2} {2 1} {1 3} {3 1} {2 3} {3 2}} 1}
 
-# The writer's trim sections in segments. RTK[1:N] is N segments in series and RTK[N:1] is N in parallel.
-proc trim_sections {bits} {
-    set sizing [aroset::dictfile::load designs/betaref/sizing.tcl sizing]
-    set segment [aroset::schematic::resistor $sizing sky130A segment]
+# The trim sections of the schematic filled from the drawn template, in segments. RTK[1:N] is N
+# segments in series and RTK[N:1] is N in parallel. The template draws four bits.
+proc trim_sections {} {
+    set out [file join $::scratch trim]
+    aroset::schematic::run betaref designs/betaref/sizing.tcl designs/betaref/design.tcl $out
     set sections {}
-    foreach device [aroset::schematic::trim_devices $sizing sky130A $segment $bits] {
-        set name [dict get $device name]
+    foreach {all name} [regexp -all -inline {name=(RT\d+(?:\[\d+:\d+\])?) } [aroset::read_text $out/betaref.sch]] {
         if {[regexp {^RT\d+\[1:(\d+)\]$} $name -> count]} {
             lappend sections [expr {double($count)}]
         } elseif {[regexp {^RT\d+\[(\d+):1\]$} $name -> count]} {
             lappend sections [expr {1.0 / $count}]
-        } elseif {[regexp {^RT\d+$} $name]} {
+        } else {
             lappend sections 1.0
         }
     }
     return $sections
 }
 
-test search-trim-sections {step and span for 3 and 4 bits are the writer's least section and their sum} -body {
-    set result {}
-    foreach bits {3 4} {
-        set sections [trim_sections $bits]
-        lappend result [aroset::search::trim_step $bits] [aroset::search::trim_span $bits] \
-            [tcl::mathfunc::min {*}$sections] [tcl::mathop::+ {*}$sections]
-    }
-    set result
-} -result {0.5 3.5 0.5 3.5 0.25 3.75 0.25 3.75}
+test search-trim-sections {step and span of the template's four bits are its least section and their sum} -body {
+    set sections [trim_sections]
+    list [llength $sections] [aroset::search::trim_step 4] [aroset::search::trim_span 4] \
+        [tcl::mathfunc::min {*}$sections] [tcl::mathop::+ {*}$sections]
+} -result {4 0.25 3.75 0.25 3.75}
 
 # search file
 set columns [join {unit_w unit_l rs alpha1 alpha2 r1 ratio_low ratio_nom ratio_high one_ratio_ppm trimmed_ppm worst status} \t]
