@@ -13,7 +13,7 @@ JOBS ?= $(shell nproc)
 
 CACE_VERSION := 2.13.0
 
-.PHONY: all tables mismatch solve size sizecheck views schematic netlist layout ringcheck headroom cace datasheet crossings test tcltests signoff pending clean
+.PHONY: all tables mismatch solve size sizecheck views schematic netlist layout ringcheck headroom schematic-image cace datasheet crossings test tcltests signoff pending clean
 
 all: tables mismatch solve views ringcheck
 
@@ -48,6 +48,7 @@ sizecheck: solve mismatch
 # the faults' build: every view from the committed sizing, never resized
 views: schematic netlist layout
 
+# the drawn template designs/betaref/betaref.sch with the sizes of the sizing file
 schematic:
 	tclsh bin/aroset schematic betaref --sizing $(SIZING) --out build/xschem
 
@@ -62,6 +63,15 @@ layout:
 
 ringcheck:
 	$(PYTHON) layout/check_ring.py build/layout/betaref.gds
+
+# the committed schematic as a picture for the design note (outside CI). xschem draws a PNG only on a
+# display, so it runs on a virtual one; the PNG's comment names this target, and dates are left out.
+schematic-image:
+	mkdir -p build/image doc/betaref
+	xvfb-run -a -s "-screen 0 5400x1850x24" xschem -q --rcfile $(KIT)/libs.tech/xschem/xschemrc --tcl 'set dark_colorscheme 0' \
+	    --command 'xschem zoom_full; xschem print png build/image/betaref.png 5200 1650; exit' xschem/betaref.sch
+	convert build/image/betaref.png -define png:exclude-chunks=date,time \
+	    -set comment "written by make schematic-image from xschem/betaref.sch" doc/betaref/schematic.png
 
 # stack spans at the supply and temperature extremes, a record for the design notes
 headroom: netlist

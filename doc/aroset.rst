@@ -207,6 +207,77 @@ The solve reads the M3 unit and Rs from the committed sizing, and the sizing the
 
 The limits files are read by Python's tomllib (aroset/toml_json.py prints a file as JSON, and aroset/toml.tcl turns that into a Tcl dict), so the project keeps no TOML reader of its own. A TOML error stops the step with tomllib's line and column, and Aroset's own checks then name the entry and the key (for example `corner "tt": temp is not a number: hot`).
 
+Schematic
+---------
+
+The topology of betaref is drawn once in xschem, as the template designs/betaref/betaref.sch. `aroset schematic betaref` fills in the sizes from the sizing file and writes xschem/betaref.sch and the symbol xschem/betaref.sym, and `make views` runs it on the committed sizing. A patch of designs/betaref/sizing.tcl therefore changes the schematic and the layout together, and the drawing itself never changes with a size.
+
+Template
+~~~~~~~~
+
+Every size in the template is a placeholder in angle brackets that names a sizing entry and its field. xschem keeps such text as it is, so the template opens, edits and saves in xschem like any schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Placeholder
+     - Filled with
+   * - `<nunit.w>`
+     - the field w of the entry nunit
+   * - `<beta>`
+     - an entry whose value is a plain number
+   * - `<Rs.segments-1>`, `<X.Y+1>`
+     - a count less or more a whole number
+   * - `<trim.bits=4>`
+     - 4, and the step stops when the sizing file gives another value
+
+W and L take lengths, model a model name, and every other attribute a whole number. A unit array is one vector instance whose bound is a placeholder (M4[<M4.units>:1], never a literal 24), and a series chain of resistor segments or PMOS is one instance whose inner nets form a bus, for example RS[1:<Rs.segments>] from vrs,rs[1:<Rs.segments-1>] to rs[1:<Rs.segments-1>],VSS. A count of one gives the plain name (M3, not M3[1:1]), and the slice rs[1:0] of a chain of one segment drops out of its label, so the netlist keeps the instance and net names that the benches and tests use. The trim is drawn for four bits, which `<trim.bits=4>` holds the sizing file to.
+
+The step stops with the template's line, and the sizing file's line where there is one, for:
+
+* an unknown entry or field, or a placeholder that is garbled or left open;
+* a count of 0, such as a copy without degeneration, since the template draws at least one of each;
+* a value other than the one that a placeholder with `=` fixes;
+* a field of a used entry that no placeholder reads (nf, for instance), which the schematic would otherwise drop;
+* a kit device that fails its check. The model must have a kit symbol of the drawn symbol's type, a MOS size must lie in one of the model's bins, and a resistor's w must be the width that its model is named for.
+
+The MOS devices are drawn with the kit's three-terminal symbols, the body given as an attribute. A model other than the drawn one (an nfet_03v3_nvt pair, say) is given its own three-terminal symbol, which must have its pins in the same places.
+
+A chain meets the single nets at its ends through a bus tap. xschem 3.4.7 reports every tap whose wire already carries a name as "Bus tap shorted" and exits with 10, even when that name is a net of the bus. `aroset netlist` lets such a report pass only in that case, and any other error in xschem's log stops the step. xschem's own check of two names on one net stays in force.
+
+Symbol
+~~~~~~
+
+The symbol has VDD on top, VSS at the bottom, VREF on the right and TRIM[3:0] as one bus pin on the left, with the typical code of the trim rule written beside it ("default 1001 (code 9, tt)", read from designs/betaref/trim_rule.ctl). Its pin order is the subcircuit's port order:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Side
+     - Direction
+   * - VDD
+     - top
+     - inout
+   * - VSS
+     - bottom
+     - inout
+   * - VREF
+     - right
+     - out
+   * - TRIM[3], TRIM[2], TRIM[1], TRIM[0]
+     - left, one bus pin TRIM[3:0]
+     - in
+
+`aroset netlist` expands the bus pin and checks the pins against the subcircuit's ports, which signoff/betaref.toml and every bench's Xdut line rely on.
+
+Netlist comparison
+~~~~~~~~~~~~~~~~~~
+
+`aroset compare A.spice B.spice` compares the subcircuits of two netlists. Devices must agree in instance name, model, W, L, nf and mult. Every pin pairs a net of A with a net of B, and the pairs must form a one-to-one map that keeps each name. A net of one netlist that meets two nets of the other is reported with both names, and a net under another name with both names too. Names compare without case, as SPICE reads them. The command prints the count of devices and nets that agree, or fails with every difference.
+
+The template replaced a generator that wrote a grid of devices with a label on every pin. tests/cases/betaref_grid.spice is that grid's netlist of the committed sizing, and tests/compare.test holds the template's netlist equal to it: 300 devices and 247 nets agree. The same test file patches a copy of the template with tests/cases/template_short.patch, one wire drawn from the load's diode link across to the op-amp output. xschem refuses that short itself, and the comparison of what xschem wrote with the grid names vda and vout.
+
 Datasheet
 ---------
 

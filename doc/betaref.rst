@@ -6,6 +6,13 @@ betaref is an all-MOS voltage reference for 3.3 V on the kit's thick-oxide devic
 Circuit
 -------
 
+The schematic is drawn once, as the xschem template designs/betaref/betaref.sch, with the start-up, the core, the CTAT loop and the output stage from left to right between the VDD rail on top and VSS at the bottom. `aroset schematic` fills in the sizes of the sizing file (Aroset: tables, mismatch fits and the zero-drift solve, section Schematic). Unit arrays are single vector instances (M4[24:1]), and the resistor chains and PMOS stacks single instances whose inner nets form a bus (RS[1:11] with rs[1:10]). Nets that run between the groups, such as vgn, vcp, vout and vr1, are joined by label.
+
+.. figure:: betaref/schematic.png
+   :width: 100%
+
+   xschem/betaref.sch, the template filled from the committed sizing (`make schematic-image`).
+
 **Core.** M3 is one unit of nfet_g5v0d10v5 (7/5 um), diode connected. M4 is 24 units with the same gate, and Rs sits between its source and VSS. The PMOS mirror M1/M2 forces equal currents into both branches, so the drop across Rs is Vgs3 - Vgs4 and I1 is that drop over Rs. Every PMOS copy in the block is a unit of pfet_g5v0d10v5 (4/20 um) with a source resistor of whole res_xhigh_po segments from VDD and a low-voltage cascode (4/4 um) on the common gate vcp. The degeneration is what makes the copies match: a resistor segment matches far better for its area than a PMOS gate. vcp comes from Mbn (two units of the M3 device, so about 2 I1), the diode Mbp and the resistor Rb.
 
 **CTAT loop.** The op-amp compares vr1, the top of R1, with vgn and drives vout, the common gate of M5, Mc and Mcb. Its input pair is nfet_g5v0d10v5 (two units of 16/4 um a side, in weak inversion at a much lower density than M3), its load a PMOS mirror in which each side is a series stack of ten 1/20 um devices. The long stack puts the load in strong inversion, so its transconductance is small next to the pair's, and the pair carries over 85 % of the offset variance. M5 feeds R1 through its cascode, so in regulation I2 = Vgs3 / R1. R1 ends in the four sections of the temperature trim (section Drift and the temperature trim). The tail is a copy of the loop current: Mcb copies M5 into the diode Mtd, and Mt mirrors a quarter of it. Mtl, one unit of the M3 device in series below Mt, limits the tail to about I1. Without it, a supply ramp that starts with vout low gave the tail several times its running current, the stacked load could not carry it, vda collapsed onto the tail, and the loop settled in a second state with VREF near 1.5 V (seen at ss, 125 C, 2.7 V). The compensation capacitor is four pfet_g5v0d10v5 MOS capacitors of 20/20 um from vout to VDD, in the PMOS n-well. Each sees the source-gate voltage of M5 plus the drop across its source resistor, so it is in inversion at every corner, and its channel noise is shorted, since drain and source are both VDD. Tied to VDD, the capacitor lets vout follow a supply ramp, so that a ramp leaves the loop in the same state as the zero-current start. The first design tied it to VSS. That held vout near 0.5 V through a ramp, so M5 was fully on and VREF overshot to 1.3 V (section Start-up).

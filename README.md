@@ -15,7 +15,7 @@ Both commands set up and run everything on a fresh machine of the project's kind
 
 CI runs `bash .ci/run`, which installs the Debian packages it uses and CACE, and calls `make test`.
 
-Other targets: `make tables`, `make mismatch` and `make solve` run one of Aroset's steps each, `make size` reruns the drift search on the tables, the tune on the schematic (both slow) and the sizing, and rewrites designs/betaref/search.tsv, tune.tsv, sizing.tcl, sizing.md and trim_rule.ctl (`JOBS=N` sets how many ngspice runs go at once; the default is the number of cores), `make views` writes the schematic, netlist and layout from the committed sizing only (every planted fault is built this way), `make ringcheck` runs the guard-ring check on the GDS of the last build, and `make headroom` prints the drain-source spans of the core stacks at the supply and temperature extremes.
+Other targets: `make tables`, `make mismatch` and `make solve` run one of Aroset's steps each, `make size` reruns the drift search on the tables, the tune on the schematic (both slow) and the sizing, and rewrites designs/betaref/search.tsv, tune.tsv, sizing.tcl, sizing.md and trim_rule.ctl (`JOBS=N` sets how many ngspice runs go at once; the default is the number of cores), `make views` writes the schematic, netlist and layout from the committed sizing only (every planted fault is built this way), `make ringcheck` runs the guard-ring check on the GDS of the last build, `make headroom` prints the drain-source spans of the core stacks at the supply and temperature extremes, and `make schematic-image` draws xschem/betaref.sch into doc/betaref/schematic.png (it needs xvfb-run and ImageMagick, and is not part of CI).
 
 `make datasheet` writes doc/datasheets/betaref.md, the long-form datasheet: every row of the specification and of signoff/betaref.toml with its limit, worst value, corner, margin and engine, on the extracted netlist of the last `signoff run`, with 200 mismatch samples, VREF from -40 to 125 C in 5 C steps at every corner, and plots. It takes about an hour of ngspice on 8 cores and is not part of CI. `make crossings` runs the op and startup benches at the 40 crossings of process, resistor corner, temperature and supply into build/datasheet/crossings.rst. Both need `make cace`, which installs CACE 2.13.0 (the newest on PyPI when the datasheet was built) from PyPI into build/cace; on Debian its Python needs the package python3-tk, because CACE loads matplotlib's Tk backend. CACE runs the decks, and plain ngspice runs every bench that CACE does not give whole and the command benches; doc/aroset.rst, section Datasheet, says how.
 
@@ -32,10 +32,10 @@ The specifications are signoff/betaref.limits.toml and signoff/bridgefe.limits.t
 | Folder | Holds |
 |---|---|
 | aroset/, bin/ | the tool (`tclsh bin/aroset` lists its steps) |
-| designs/ | sweep_plan.tcl (what the tables and mismatch steps sweep), and for betaref design.tcl (targets and choices), search.tsv and tune.tsv (written by `aroset search` and `aroset tune`), and sizing.tcl (every size), sizing.md (the sizing report) and trim_rule.ctl (the trim rule), written by `aroset size` |
-| xschem/ | the generated schematic and symbol |
+| designs/ | sweep_plan.tcl (what the tables and mismatch steps sweep), and for betaref the drawn schematic template betaref.sch, design.tcl (targets and choices), search.tsv and tune.tsv (written by `aroset search` and `aroset tune`), and sizing.tcl (every size), sizing.md (the sizing report) and trim_rule.ctl (the trim rule), written by `aroset size` |
+| xschem/ | the schematic filled from the template and the symbol, both written by `aroset schematic` |
 | layout/ | the Magic layout generator and the guard-ring check |
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | the sign-off configuration, the copied limits and the pending list |
-| doc/ | design notes, the design-review table and doc/datasheets (the datasheet of each block with its plots) |
+| doc/ | design notes, the design-review table, doc/betaref (the picture of the schematic) and doc/datasheets (the datasheet of each block with its plots) |
 | tests/ | Tcl tests; tests/cases holds own inputs, tests/faults the planted test bugs, tests/misses the listed misses |
