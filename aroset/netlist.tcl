@@ -18,7 +18,8 @@ proc aroset::netlist::run {block schematic design_path out} {
 }
 
 # What xschem netlists from SCHEMATIC, in a scratch folder under FOLDER: {TEXT ERRORS}, with the
-# errors of its log that stand. A netlist that xschem does not write at all fails here.
+# errors of its log. xschem writes the netlist even when it reports a short, so the caller decides;
+# a netlist that xschem does not write at all fails here.
 proc aroset::netlist::xschem_text {schematic design_path folder} {
     if {![file isfile $schematic]} {
         aroset::fail "$schematic: no such schematic"
@@ -40,37 +41,29 @@ proc aroset::netlist::xschem_text {schematic design_path folder} {
         set command [list xschem -n -s -q -x -l $log --rcfile $rcfile \
             --tcl {set undo_type memory; set top_is_subckt 1} -o $scratch $schematic]
         set failed [catch {exec {*}$command 2>@1} output]
-        lassign [log_errors [expr {[file isfile $log] ? [aroset::read_text $log] : ""}]] reported standing
-        if {$failed && ![llength $reported]} {
+        set errors [log_errors [expr {[file isfile $log] ? [aroset::read_text $log] : ""}]]
+        if {$failed && ![llength $errors]} {
             aroset::fail "$schematic: xschem failed: $output"
         }
         set written [file join $scratch [file rootname [file tail $schematic]].spice]
         if {![file isfile $written] || [file size $written] == 0} {
             aroset::fail "$schematic: xschem wrote no netlist"
         }
-        return [list [aroset::read_text $written] $standing]
+        return [list [aroset::read_text $written] $errors]
     } finally {
         file delete -force $scratch
     }
 }
 
-# Error lines of xschem's log, all and those that stand: {REPORTED STANDING}. xschem 3.4.7 reports
-# a bus tap whose bit wire already has a name as shorted, even when that name is a bit of the bus,
-# and then exits with 10. The tap only names its wire, so such a report is dropped when the wire's
-# name is a bit of the bus, and kept otherwise.
+# Error lines of xschem's log, such as two names on one net
 proc aroset::netlist::log_errors {text} {
-    set reported {}
-    set standing {}
+    set errors {}
     foreach line [split $text \n] {
-        if {![regexp {^Error:\s*(.*)$} $line -> error]} {
-            continue
-        }
-        lappend reported $error
-        if {![regexp {^Bus tap shorted: (\S+) - (\S+)$} $error -> bus net] || $net ni [expand $bus]} {
-            lappend standing $error
+        if {[regexp {^Error:\s*(.*)$} $line -> error]} {
+            lappend errors $error
         }
     }
-    return [list $reported $standing]
+    return $errors
 }
 
 # The netlist must hold the block as a subcircuit with devices, its symbol's ports and no model lines

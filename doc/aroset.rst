@@ -243,7 +243,7 @@ The step stops with the template's line, and the sizing file's line where there 
 
 The MOS devices are drawn with the kit's three-terminal symbols, the body given as an attribute. A model other than the drawn one (an nfet_03v3_nvt pair, say) is given its own three-terminal symbol, which must have its pins in the same places.
 
-A chain meets the single nets at its ends through a bus tap. xschem 3.4.7 reports every tap whose wire already carries a name as "Bus tap shorted" and exits with 10, even when that name is a net of the bus. `aroset netlist` lets such a report pass only in that case, and any other error in xschem's log stops the step. xschem's own check of two names on one net stays in force.
+A chain meets the single nets at its ends through xschem's bus_connect symbol, which names the wire beside the bus after one of the bus's nets (VDD beside VDD,rm1[1:9]). The connection is made by that name, as a bus tap would make it, but xschem's bus_tap is not used: xschem 3.4.7 reports every second tap on one net as shorted and exits with 10, and a tap with an empty name crashes it. xschem's check of two names on one net holds for these labels as for any other, and `aroset netlist` stops on every error line of xschem's log.
 
 Symbol
 ~~~~~~

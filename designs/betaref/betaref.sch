@@ -285,9 +285,9 @@ N 4160 1340 5010 1340 {lab=VSS}
 N 5010 1340 5240 1340 {lab=VSS}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 90 230 0 0 {name=MPA[1:<pullup.stack>] L=<pullup.l> W=<pullup.w> body=VDD nf=1 mult=1 model=<pullup.model> spiceprefix=X}
 C {lab_pin.sym} 110 180 0 0 {name=l1 sig_type=std_logic lab=VDD,pa[1:<pullup.stack-1>]}
-C {bus_tap.sym} 110 180 0 0 {name=t1 lab=VDD}
+C {bus_connect.sym} 110 180 0 0 {name=t1 lab=VDD}
 C {lab_pin.sym} 110 280 0 0 {name=l2 sig_type=std_logic lab=pa[1:<pullup.stack-1>],pa_b}
-C {bus_tap.sym} 110 280 1 0 {name=t2 lab=pa_b}
+C {bus_connect.sym} 110 280 1 0 {name=t2 lab=pa_b}
 C {lab_pin.sym} 30 230 0 0 {name=l3 sig_type=std_logic lab=vgn}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 100 400 0 0 {name=MDA L=<Md.l> W=<Md.w> body=VDD nf=1 mult=1 model=<Md.model> spiceprefix=X}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 270 110 3 0 {name=CCA L=<Cc.l> W=<Cc.w> body=VDD nf=1 mult=1 model=<Cc.model> spiceprefix=X}
@@ -300,9 +300,9 @@ C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 660 640 0 0 {name=MK3 L=<Mkg.l> W=<Mkg.w> b
 C {lab_pin.sym} 680 560 0 1 {name=l7 sig_type=std_logic lab=vgp}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 850 230 0 0 {name=MPB[1:<pullup.stack>] L=<pullup.l> W=<pullup.w> body=VDD nf=1 mult=1 model=<pullup.model> spiceprefix=X}
 C {lab_pin.sym} 870 180 0 0 {name=l8 sig_type=std_logic lab=VDD,pb[1:<pullup.stack-1>]}
-C {bus_tap.sym} 870 180 0 0 {name=t3 lab=VDD}
+C {bus_connect.sym} 870 180 0 0 {name=t3 lab=VDD}
 C {lab_pin.sym} 870 280 0 0 {name=l9 sig_type=std_logic lab=pb[1:<pullup.stack-1>],pb_b}
-C {bus_tap.sym} 870 280 1 0 {name=t4 lab=pb_b}
+C {bus_connect.sym} 870 280 1 0 {name=t4 lab=pb_b}
 C {lab_pin.sym} 790 230 0 0 {name=l10 sig_type=std_logic lab=vtb}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 860 400 0 0 {name=MDB L=<Md.l> W=<Md.w> body=VDD nf=1 mult=1 model=<Md.model> spiceprefix=X}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1030 110 3 0 {name=CCB L=<Cu.l> W=<Cu.w> body=VDD nf=1 mult=1 model=<Cu.model> spiceprefix=X}
@@ -325,9 +325,9 @@ C {lab_pin.sym} 1380 720 0 0 {name=l20 sig_type=std_logic lab=vgn}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1790 110 2 1 {name=RB[1:<Rb.segments>] L=<segment.l> model=<segment.model> spiceprefix=X mult=1}
 C {lab_pin.sym} 1750 110 0 0 {name=l21 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1790 60 0 0 {name=l22 sig_type=std_logic lab=VDD,rb[1:<Rb.segments-1>]}
-C {bus_tap.sym} 1790 60 0 0 {name=t5 lab=VDD}
+C {bus_connect.sym} 1790 60 0 0 {name=t5 lab=VDD}
 C {lab_pin.sym} 1790 160 0 0 {name=l23 sig_type=std_logic lab=rb[1:<Rb.segments-1>],vrb}
-C {bus_tap.sym} 1790 160 1 0 {name=t6 lab=vrb}
+C {bus_connect.sym} 1790 160 1 0 {name=t6 lab=vrb}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1780 260 0 0 {name=MBP L=<Mbp.l> W=<Mbp.w> body=VDD nf=1 mult=1 model=<Mbp.model> spiceprefix=X}
 C {lab_pin.sym} 1740 330 0 0 {name=l24 sig_type=std_logic lab=vcp}
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1780 760 0 0 {name=MBN[<Mbn.units>:1] L=<nunit.l> W=<nunit.w> body=VSS nf=1 mult=1 model=<nunit.model> spiceprefix=X}
@@ -335,9 +335,9 @@ C {lab_pin.sym} 1720 760 0 0 {name=l25 sig_type=std_logic lab=vgn}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2090 110 2 1 {name=RM1[1:<M1.degeneration>] L=<segment.l> model=<segment.model> spiceprefix=X mult=1}
 C {lab_pin.sym} 2050 110 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2090 60 0 0 {name=l27 sig_type=std_logic lab=VDD,rm1[1:<M1.degeneration-1>]}
-C {bus_tap.sym} 2090 60 0 0 {name=t7 lab=VDD}
+C {bus_connect.sym} 2090 60 0 0 {name=t7 lab=VDD}
 C {lab_pin.sym} 2090 160 0 0 {name=l28 sig_type=std_logic lab=rm1[1:<M1.degeneration-1>],s_m1}
-C {bus_tap.sym} 2090 160 1 0 {name=t8 lab=s_m1}
+C {bus_connect.sym} 2090 160 1 0 {name=t8 lab=s_m1}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 2120 260 0 1 {name=M1[<M1.units>:1] L=<punit.l> W=<punit.w> body=VDD nf=1 mult=1 model=<punit.model> spiceprefix=X}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 2120 400 0 1 {name=M1C[<M1.units>:1] L=<pcascode.l> W=<pcascode.w> body=VDD nf=1 mult=1 model=<pcascode.model> spiceprefix=X}
 C {lab_wire.sym} 2100 320 0 0 {name=l29 sig_type=std_logic lab=vm1}
@@ -345,9 +345,9 @@ C {lab_pin.sym} 2180 400 0 1 {name=l30 sig_type=std_logic lab=vcp}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2390 110 2 1 {name=RM2[1:<M2.degeneration>] L=<segment.l> model=<segment.model> spiceprefix=X mult=1}
 C {lab_pin.sym} 2350 110 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2390 60 0 0 {name=l32 sig_type=std_logic lab=VDD,rm2[1:<M2.degeneration-1>]}
-C {bus_tap.sym} 2390 60 0 0 {name=t9 lab=VDD}
+C {bus_connect.sym} 2390 60 0 0 {name=t9 lab=VDD}
 C {lab_pin.sym} 2390 160 0 0 {name=l33 sig_type=std_logic lab=rm2[1:<M2.degeneration-1>],s_m2}
-C {bus_tap.sym} 2390 160 1 0 {name=t10 lab=s_m2}
+C {bus_connect.sym} 2390 160 1 0 {name=t10 lab=s_m2}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 2380 260 0 0 {name=M2[<M2.units>:1] L=<punit.l> W=<punit.w> body=VDD nf=1 mult=1 model=<punit.model> spiceprefix=X}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 2380 400 0 0 {name=M2C[<M2.units>:1] L=<pcascode.l> W=<pcascode.w> body=VDD nf=1 mult=1 model=<pcascode.model> spiceprefix=X}
 C {lab_wire.sym} 2400 320 0 1 {name=l34 sig_type=std_logic lab=vm2}
@@ -359,29 +359,29 @@ C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 2380 760 0 0 {name=M4[<M4.units>:1] L=<nuni
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2390 890 2 1 {name=RS[1:<Rs.segments>] L=<segment.l> model=<segment.model> spiceprefix=X mult=1}
 C {lab_pin.sym} 2350 890 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2390 840 0 0 {name=l39 sig_type=std_logic lab=vrs,rs[1:<Rs.segments-1>]}
-C {bus_tap.sym} 2390 840 0 0 {name=t11 lab=vrs}
+C {bus_connect.sym} 2390 840 0 0 {name=t11 lab=vrs}
 C {lab_pin.sym} 2390 940 0 0 {name=l40 sig_type=std_logic lab=rs[1:<Rs.segments-1>],VSS}
-C {bus_tap.sym} 2390 940 1 0 {name=t12 lab=VSS}
+C {bus_connect.sym} 2390 940 1 0 {name=t12 lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2790 110 2 1 {name=RMCB[1:<Mcb.degeneration>] L=<segment.l> model=<segment.model> spiceprefix=X mult=1}
 C {lab_pin.sym} 2750 110 0 0 {name=l41 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2790 60 0 0 {name=l42 sig_type=std_logic lab=VDD,rmcb[1:<Mcb.degeneration-1>]}
-C {bus_tap.sym} 2790 60 0 0 {name=t13 lab=VDD}
+C {bus_connect.sym} 2790 60 0 0 {name=t13 lab=VDD}
 C {lab_pin.sym} 2790 160 0 0 {name=l43 sig_type=std_logic lab=rmcb[1:<Mcb.degeneration-1>],s_mcb}
-C {bus_tap.sym} 2790 160 1 0 {name=t14 lab=s_mcb}
+C {bus_connect.sym} 2790 160 1 0 {name=t14 lab=s_mcb}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 2780 260 0 0 {name=MCB[<Mcb.units>:1] L=<punit.l> W=<punit.w> body=VDD nf=1 mult=1 model=<punit.model> spiceprefix=X}
 C {lab_pin.sym} 2720 260 0 0 {name=l44 sig_type=std_logic lab=vout}
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 2820 700 0 1 {name=MTD[<Mtd.units>:1] L=<tunit.l> W=<tunit.w> body=VSS nf=1 mult=1 model=<tunit.model> spiceprefix=X}
 C {lab_wire.sym} 2800 560 0 0 {name=l45 sig_type=std_logic lab=vtb}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 3110 230 0 1 {name=MLA[1:<load.stack>] L=<load.l> W=<load.w> body=VDD nf=1 mult=1 model=<load.model> spiceprefix=X}
 C {lab_pin.sym} 3090 180 0 0 {name=l46 sig_type=std_logic lab=VDD,la[1:<load.stack-1>]}
-C {bus_tap.sym} 3090 180 0 0 {name=t15 lab=VDD}
+C {bus_connect.sym} 3090 180 0 0 {name=t15 lab=VDD}
 C {lab_pin.sym} 3090 280 0 0 {name=l47 sig_type=std_logic lab=la[1:<load.stack-1>],vda}
-C {bus_tap.sym} 3090 280 1 0 {name=t16 lab=vda}
+C {bus_connect.sym} 3090 280 1 0 {name=t16 lab=vda}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 3370 230 0 0 {name=MLB[1:<load.stack>] L=<load.l> W=<load.w> body=VDD nf=1 mult=1 model=<load.model> spiceprefix=X}
 C {lab_pin.sym} 3390 180 0 1 {name=l48 sig_type=std_logic lab=VDD,lb[1:<load.stack-1>]}
-C {bus_tap.sym} 3390 180 0 0 {name=t17 lab=VDD}
+C {bus_connect.sym} 3390 180 0 0 {name=t17 lab=VDD}
 C {lab_pin.sym} 3390 280 0 1 {name=l49 sig_type=std_logic lab=lb[1:<load.stack-1>],vout}
-C {bus_tap.sym} 3390 280 1 0 {name=t18 lab=vout}
+C {bus_connect.sym} 3390 280 1 0 {name=t18 lab=vout}
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 3080 500 0 0 {name=MA[<pair.units>:1] L=<pair.l> W=<pair.w> body=VSS nf=1 mult=1 model=<pair.model> spiceprefix=X}
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 3420 500 0 1 {name=MB[<pair.units>:1] L=<pair.l> W=<pair.w> body=VSS nf=1 mult=1 model=<pair.model> spiceprefix=X}
 C {lab_pin.sym} 3020 500 0 0 {name=l50 sig_type=std_logic lab=vr1}
@@ -396,9 +396,9 @@ C {lab_wire.sym} 3500 430 0 0 {name=l55 sig_type=std_logic lab=vout}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 3890 110 2 1 {name=RM5[1:<M5.degeneration>] L=<segment.l> model=<segment.model> spiceprefix=X mult=1}
 C {lab_pin.sym} 3850 110 0 0 {name=l56 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3890 60 0 0 {name=l57 sig_type=std_logic lab=VDD,rm5[1:<M5.degeneration-1>]}
-C {bus_tap.sym} 3890 60 0 0 {name=t19 lab=VDD}
+C {bus_connect.sym} 3890 60 0 0 {name=t19 lab=VDD}
 C {lab_pin.sym} 3890 160 0 0 {name=l58 sig_type=std_logic lab=rm5[1:<M5.degeneration-1>],s_m5}
-C {bus_tap.sym} 3890 160 1 0 {name=t20 lab=s_m5}
+C {bus_connect.sym} 3890 160 1 0 {name=t20 lab=s_m5}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 3880 430 0 0 {name=M5[<M5.units>:1] L=<punit.l> W=<punit.w> body=VDD nf=1 mult=1 model=<punit.model> spiceprefix=X}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 3880 550 0 0 {name=M5C[<M5.units>:1] L=<pcascode.l> W=<pcascode.w> body=VDD nf=1 mult=1 model=<pcascode.model> spiceprefix=X}
 C {lab_wire.sym} 3900 490 0 1 {name=l59 sig_type=std_logic lab=vm5}
@@ -406,16 +406,16 @@ C {lab_pin.sym} 3820 550 0 0 {name=l60 sig_type=std_logic lab=vcp}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 3890 690 2 1 {name=R1[1:<R1.segments>] L=<segment.l> model=<segment.model> spiceprefix=X mult=1}
 C {lab_pin.sym} 3850 690 0 0 {name=l61 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3890 640 0 0 {name=l62 sig_type=std_logic lab=vr1,r1[1:<R1.segments-1>]}
-C {bus_tap.sym} 3890 640 0 0 {name=t21 lab=vr1}
+C {bus_connect.sym} 3890 640 0 0 {name=t21 lab=vr1}
 C {lab_pin.sym} 3890 740 0 0 {name=l63 sig_type=std_logic lab=r1[1:<R1.segments-1>],tr3}
-C {bus_tap.sym} 3890 740 1 0 {name=t22 lab=tr3}
+C {bus_connect.sym} 3890 740 1 0 {name=t22 lab=tr3}
 C {lab_pin.sym} 3960 600 0 1 {name=l64 sig_type=std_logic lab=vr1}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 3890 870 2 1 {name=RT3[1:2] L=<segment.l> model=<segment.model> spiceprefix=X mult=1}
 C {lab_pin.sym} 3850 870 0 0 {name=l65 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3890 820 0 0 {name=l66 sig_type=std_logic lab=tr3,rt3[1]}
-C {bus_tap.sym} 3890 820 0 0 {name=t23 lab=tr3}
+C {bus_connect.sym} 3890 820 0 0 {name=t23 lab=tr3}
 C {lab_pin.sym} 3890 920 0 0 {name=l67 sig_type=std_logic lab=rt3[1],tr2}
-C {bus_tap.sym} 3890 920 1 0 {name=t24 lab=tr2}
+C {bus_connect.sym} 3890 920 1 0 {name=t24 lab=tr2}
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 4180 870 0 1 {name=MSW3 L=<Mtrim.l> W=<Mtrim.w> body=VSS nf=1 mult=1 model=<Mtrim.model> spiceprefix=X}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 3900 1020 2 1 {name=RT2 L=<segment.l> model=<segment.model> spiceprefix=X mult=1}
 C {lab_pin.sym} 3860 1020 0 0 {name=l68 sig_type=std_logic lab=VSS}
@@ -429,16 +429,16 @@ C {lab_pin.sym} 3860 1260 0 0 {name=l71 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 4180 1260 0 1 {name=MSW0 L=<Mtrim.l> W=<Mtrim.w> body=VSS nf=1 mult=1 model=<Mtrim.model> spiceprefix=X}
 C {lab_wire.sym} 4030 1200 0 0 {name=l72 sig_type=std_logic lab=tr0}
 C {ipin.sym} 4260 780 1 0 {name=p1 lab=TRIM[3:0]}
-C {bus_tap.sym} 4260 880 3 0 {name=t25 lab=TRIM[3]}
-C {bus_tap.sym} 4260 1030 3 0 {name=t26 lab=TRIM[2]}
-C {bus_tap.sym} 4260 1150 3 0 {name=t27 lab=TRIM[1]}
-C {bus_tap.sym} 4260 1270 3 0 {name=t28 lab=TRIM[0]}
+C {bus_connect.sym} 4260 880 3 0 {name=t25 lab=TRIM[3]}
+C {bus_connect.sym} 4260 1030 3 0 {name=t26 lab=TRIM[2]}
+C {bus_connect.sym} 4260 1150 3 0 {name=t27 lab=TRIM[1]}
+C {bus_connect.sym} 4260 1270 3 0 {name=t28 lab=TRIM[0]}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 4590 110 2 1 {name=RMP[1:<Mp.degeneration>] L=<segment.l> model=<segment.model> spiceprefix=X mult=1}
 C {lab_pin.sym} 4550 110 0 0 {name=l73 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4590 60 0 0 {name=l74 sig_type=std_logic lab=VDD,rmp[1:<Mp.degeneration-1>]}
-C {bus_tap.sym} 4590 60 0 0 {name=t29 lab=VDD}
+C {bus_connect.sym} 4590 60 0 0 {name=t29 lab=VDD}
 C {lab_pin.sym} 4590 160 0 0 {name=l75 sig_type=std_logic lab=rmp[1:<Mp.degeneration-1>],s_mp}
-C {bus_tap.sym} 4590 160 1 0 {name=t30 lab=s_mp}
+C {bus_connect.sym} 4590 160 1 0 {name=t30 lab=s_mp}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 4580 430 0 0 {name=MP[<Mp.units>:1] L=<punit.l> W=<punit.w> body=VDD nf=1 mult=1 model=<punit.model> spiceprefix=X}
 C {lab_pin.sym} 4520 430 0 0 {name=l76 sig_type=std_logic lab=vgp}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 4580 550 0 0 {name=MPC[<Mp.units>:1] L=<pcascode.l> W=<pcascode.w> body=VDD nf=1 mult=1 model=<pcascode.model> spiceprefix=X}
@@ -447,9 +447,9 @@ C {lab_pin.sym} 4520 550 0 0 {name=l78 sig_type=std_logic lab=vcp}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 4850 110 2 1 {name=RMC[1:<Mc.degeneration>] L=<segment.l> model=<segment.model> spiceprefix=X mult=1}
 C {lab_pin.sym} 4810 110 0 0 {name=l79 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4850 60 0 0 {name=l80 sig_type=std_logic lab=VDD,rmc[1:<Mc.degeneration-1>]}
-C {bus_tap.sym} 4850 60 0 0 {name=t31 lab=VDD}
+C {bus_connect.sym} 4850 60 0 0 {name=t31 lab=VDD}
 C {lab_pin.sym} 4850 160 0 0 {name=l81 sig_type=std_logic lab=rmc[1:<Mc.degeneration-1>],s_mc}
-C {bus_tap.sym} 4850 160 1 0 {name=t32 lab=s_mc}
+C {bus_connect.sym} 4850 160 1 0 {name=t32 lab=s_mc}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 4840 430 0 0 {name=MC[<Mc.units>:1] L=<punit.l> W=<punit.w> body=VDD nf=1 mult=1 model=<punit.model> spiceprefix=X}
 C {lab_pin.sym} 4780 430 0 0 {name=l82 sig_type=std_logic lab=vout}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 4840 550 0 0 {name=MCC[<Mc.units>:1] L=<pcascode.l> W=<pcascode.w> body=VDD nf=1 mult=1 model=<pcascode.model> spiceprefix=X}
@@ -458,9 +458,9 @@ C {lab_pin.sym} 4780 550 0 0 {name=l84 sig_type=std_logic lab=vcp}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 5000 760 2 1 {name=R2[1:<R2.segments>] L=<segment.l> model=<segment.model> spiceprefix=X mult=1}
 C {lab_pin.sym} 4960 760 0 0 {name=l85 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5000 710 0 0 {name=l86 sig_type=std_logic lab=VREF,r2[1:<R2.segments-1>]}
-C {bus_tap.sym} 5000 710 0 0 {name=t33 lab=VREF}
+C {bus_connect.sym} 5000 710 0 0 {name=t33 lab=VREF}
 C {lab_pin.sym} 5000 810 0 0 {name=l87 sig_type=std_logic lab=r2[1:<R2.segments-1>],VSS}
-C {bus_tap.sym} 5000 810 1 0 {name=t34 lab=VSS}
+C {bus_connect.sym} 5000 810 1 0 {name=t34 lab=VSS}
 C {opin.sym} 5110 640 0 0 {name=p2 lab=VREF}
 C {iopin.sym} -160 0 2 0 {name=p3 lab=VDD}
 C {iopin.sym} -160 1340 2 0 {name=p4 lab=VSS}
