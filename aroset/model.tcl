@@ -102,10 +102,8 @@ proc aroset::model::plan {} {
     return $runs
 }
 
-# The model data of BLOCK on the extracted netlist, written to OUT as a table
-proc aroset::model::characterise {block options} {
-    variable nodeset
-    variable check_deck
+# The kit, the netlist, the words that name it and the job count of a step's OPTIONS
+proc aroset::model::inputs {block options} {
     set design [aroset::dictfile::load [dict get $options --design] design]
     set kit [aroset::dictfile::need $design kit]
     aroset::kit::root $kit [aroset::dictfile::where $design kit]
@@ -115,8 +113,40 @@ proc aroset::model::characterise {block options} {
         set netlist [aroset::datasheet::signed_netlist $block [dict get $options --signoff]]
         set source "the extracted netlist of the last sign-off run"
     }
+    return [list $kit $netlist $source [aroset::jobs::count_option [dict get $options --jobs]]]
+}
+
+# TEXT with LINE put after its include of FILE
+proc aroset::model::after_include {text file line} {
+    set include ".include [file normalize $file]"
+    return [string map [list "\n$include\n" "\n$include\n$line\n"] $text]
+}
+
+# Run DECKS ({folder deck ...}) and return {folder output ...}. Every failed run fails the step, but an
+# overflow that a later gmin stepping got past does not count as a failure.
+proc aroset::model::run_decks {decks count settings} {
+    set outputs {}
+    set failures {}
+    foreach {folder result} [aroset::jobs::ngspice_each $decks $count $settings] {
+        lassign $result output failure
+        if {$failure ne "" && ([string match "ngspice failed*" $failure]
+                || [aroset::jobs::error_line [gmin_recovered $output]] ne "")} {
+            lappend failures $failure
+        }
+        dict set outputs $folder $output
+    }
+    if {[llength $failures]} {
+        aroset::fail [join $failures \n]
+    }
+    return $outputs
+}
+
+# The model data of BLOCK on the extracted netlist, written to OUT as a table
+proc aroset::model::characterise {block options} {
+    variable nodeset
+    variable check_deck
+    lassign [inputs $block $options] kit netlist source count
     set work [file normalize [file join [dict get $options --work] model]]
-    set count [aroset::jobs::count_option [dict get $options --jobs]]
 
     set decks {}
     set runs [plan]
@@ -128,25 +158,12 @@ proc aroset::model::characterise {block options} {
         # The check deck runs on the model too, so the running state of the netlist's nets is added
         # here, after the netlist.
         if {[dict get $run deck] eq $check_deck} {
-            set text [string map [list "\n.include [file normalize $netlist]\n" \
-                "\n.include [file normalize $netlist]\n.include [file normalize $nodeset]\n"] $text]
+            set text [after_include $text $netlist ".include [file normalize $nodeset]"]
         }
         aroset::write_files [dict create [file join $folder deck.sp] $text]
         lappend decks $folder deck.sp
     }
-    set outputs {}
-    set failures {}
-    foreach {folder result} [aroset::jobs::ngspice_each $decks $count $aroset::datasheet::spiceinit] {
-        lassign $result output failure
-        if {$failure ne "" && ([string match "ngspice failed*" $failure]
-                || [set line [aroset::jobs::error_line [gmin_recovered $output]]] ne "")} {
-            lappend failures $failure
-        }
-        dict set outputs $folder $output
-    }
-    if {[llength $failures]} {
-        aroset::fail [join $failures \n]
-    }
+    set outputs [run_decks $decks $count $aroset::datasheet::spiceinit]
 
     set rows {}
     dict for {name run} $runs {
@@ -396,19 +413,12 @@ proc aroset::model::main {block options} {
 proc aroset::model::holdout {block options} {
     variable holdout_deck
     variable nodeset
-    set design [aroset::dictfile::load [dict get $options --design] design]
-    set kit [aroset::dictfile::need $design kit]
-    aroset::kit::root $kit [aroset::dictfile::where $design kit]
-    set netlist [dict get $options --netlist]
-    if {$netlist eq ""} {
-        set netlist [aroset::datasheet::signed_netlist $block [dict get $options --signoff]]
-    }
+    lassign [inputs $block $options] kit netlist source count
     set osdi [file normalize build/models/$block.osdi]
     if {![file isfile $osdi]} {
         aroset::fail "$osdi: no compiled model (make model compiles it)"
     }
     set work [file normalize [file join [dict get $options --work] holdout]]
-    set count [aroset::jobs::count_option [dict get $options --jobs]]
     file delete -force $work
     file mkdir $work
 
@@ -432,7 +442,7 @@ proc aroset::model::holdout {block options} {
             set text [aroset::datasheet::fallback_deck $kit $holdout_deck $dut $point]
             set extra [expr {$side eq "netlist" ? ".include [file normalize $nodeset]" \
                 : ".param model_process=$p model_res=$r"}]
-            set text [string map [list "\n.include [file normalize $dut]\n" "\n.include [file normalize $dut]\n$extra\n"] $text]
+            set text [after_include $text $dut $extra]
             aroset::write_files [dict create [file join $folder deck.sp] $text]
             lappend decks($side) $folder deck.sp
         }
@@ -440,13 +450,7 @@ proc aroset::model::holdout {block options} {
     set settings(netlist) $aroset::datasheet::spiceinit
     set settings(model) [concat $aroset::datasheet::spiceinit [list "osdi $osdi"]]
     foreach side {netlist model} {
-        foreach {folder result} [aroset::jobs::ngspice_each $decks($side) $count $settings($side)] {
-            lassign $result output failure
-            if {$failure ne "" && ([string match "ngspice failed*" $failure]
-                    || [aroset::jobs::error_line [gmin_recovered $output]] ne "")} {
-                aroset::fail $failure
-            }
-        }
+        run_decks $decks($side) $count $settings($side)
     }
 
     set lines [list "Process  Res   Points  VREF (mV)  IDD (%)  Worst VREF at"]
@@ -460,25 +464,32 @@ proc aroset::model::holdout {block options} {
                 dict set points($side) [list $temperature $vdd $code] [list $vref $idd]
             }
         }
-        if {[dict size $points(netlist)] == 0 || [dict keys $points(netlist)] ne [dict keys $points(model)]} {
-            aroset::fail "$process, res $res: the netlist and the model gave different points"
-        }
-        set worst_vref 0.0
-        set worst_idd 0.0
-        set where ""
-        dict for {key values} $points(netlist) {
-            lassign $values vref idd
-            lassign [dict get $points(model) $key] model_vref model_idd
-            set vref_error [expr {abs($model_vref - $vref) * 1e3}]
-            if {$vref_error >= $worst_vref} {
-                set worst_vref $vref_error
-                set where "[lindex $key 0] C, code [lindex $key 2]"
-            }
-            set worst_idd [expr {max($worst_idd, abs($model_idd / $idd - 1) * 100)}]
-        }
-        lappend lines [format "%-8s %-5s %6d  %9.3f  %7.3f  %s" $process $res [dict size $points(netlist)] $worst_vref $worst_idd $where]
+        lassign [differences $points(netlist) $points(model) "$process, res $res"] count worst_vref worst_idd where
+        lappend lines [format "%-8s %-5s %6d  %9.3f  %7.3f  %s" $process $res $count $worst_vref $worst_idd $where]
     }
     set text [join $lines \n]\n
     aroset::write_files [dict create [dict get $options --out] $text]
     puts -nonewline $text
+}
+
+# The largest differences between two sets of points ({{T VDD CODE} {VREF IDD} ...}), the block's and
+# the model's: {count VREF_MV IDD_PERCENT WHERE}, WHERE naming the point of the largest VREF difference
+proc aroset::model::differences {circuit model what} {
+    if {[dict size $circuit] == 0 || [lsort [dict keys $circuit]] ne [lsort [dict keys $model]]} {
+        aroset::fail "$what: the netlist and the model gave different points"
+    }
+    set worst_vref 0.0
+    set worst_idd 0.0
+    set where ""
+    dict for {key values} $circuit {
+        lassign $values vref idd
+        lassign [dict get $model $key] model_vref model_idd
+        set vref_error [expr {abs($model_vref - $vref) * 1e3}]
+        if {$where eq "" || $vref_error > $worst_vref} {
+            set worst_vref $vref_error
+            set where "[lindex $key 0] C, code [lindex $key 2]"
+        }
+        set worst_idd [expr {max($worst_idd, abs($model_idd / $idd - 1) * 100)}]
+    }
+    return [list [dict size $circuit] $worst_vref $worst_idd $where]
 }

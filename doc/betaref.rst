@@ -168,6 +168,9 @@ Benches
    * - noise
      - benches/noise.tcl (a command bench) on benches/noise.sp
      - vn_uv, VREF noise integrated from 0.1 to 10 kHz with the thermal noise of every resistor body added; vn_kit_uv without it, vn_1k_nv and vn_min_nv as records; the trim step first
+   * - model
+     - benches/model.tcl (a command bench) on benches/model_check.sp, run on the netlist and on the compiled Verilog-A model
+     - vref_error_mv (the largest difference of VREF at codes 1, 14 and the typical code), idd_error_pct and settle_error_pct (settling after a 1 us supply ramp), each over the block's value; section Verilog-A model
 
 The startup deck holds three copies of the block: one at a constant supply, nodeset to the running state, for the final values, one whose supply ramps from 0 V in 1 us with every node at 0 V, and one at full supply forced by .ic to the zero-current state. The .ic names only nets that the start-up fault leaves in place (vgp, vcp, vout and vda at VDD, vgn, vr1, vtb and vtail at VSS), and the deck checks the forced state at t = 0, the point that .ic sets (the drop across Rs under 5 mV, vgp and vout within 0.1 V of VDD). The sense nodes are left free, so the initial solution puts them high and the kick acts within nanoseconds; a check at 0.3 us, as in the first build, then reads the state as already left. The final values come from an operating point of their own before the transient. Taken from the transient's first point, as in the first build, they share the gmin stepping that the forced state needs, and at ff_cold_high_res, -40 C on the schematic of this landing that left the copy at 1.9 mA with VREF above VDD. The deck prints 2000 us, ten times the transient, when the state was not reached or VREF has not settled by the end. The recovery deck runs the block at the corner's supply, dips it to 1.5 V in 1 us, holds it there for 20 us and brings it back in 1 us. It checks that the block ran before the dip (vr1 within 10 mV of vgn, over 50 mV across Rs) and prints 2000 us when it did not, or when VREF is still outside the band 200 us after the return. The psrr deck puts 1 V of AC on VDD and on the tied-high trim bits, and prints 0 dB when the loop is not in regulation at the operating point. The loop bench copies $SIGNOFF_NETLIST, moves every gate on vout to a new net, joins the two through a Tian probe and combines the two AC runs as T = (Ti Tv - 1) / (Ti + Tv + 2). The startup and psrr decks also leave VREF of both starts (startup_wave.txt) and the rejection against frequency (psrr_curve.txt) in their run folders, which the datasheet plots.
 
