@@ -258,8 +258,8 @@ One reviewer read the specification and the changed plan (the start-up in four p
    * - M30
      - minor
      - The block-file move relocates files that three fault patches edit.
-     - The patches are re-targeted with the move.
-     - Not built yet: the move has not happened; startup_removed.patch was checked against the changed start-up of this landing and applies.
+     - The patches are re-targeted with the move. The drawn template came first: startup_removed.patch now takes the start-up out of designs/betaref/betaref.sch instead of the generator, and every unit array of the template takes its bound from a sizing key (M4[<M4.units>:1]), so beta_cut changes schematic and layout together. The move of the block files out of aroset/ has not happened yet.
+     - startup_removed, beta_cut and opamp_pair_shrunk caught in the sign-off run of the template's landing (6 of 6 faults); tests/compare.test holds the template's netlist to the former grid's, device by device and net by net.
    * - M31
      - minor
      - betaref's sign-off used 20.4 minutes on 2 cores before the offset, pair-fault, line, noise, psrr and start-up fault runs.
