@@ -2,21 +2,17 @@
 .param vdd=3.3
 .param trim_code=0
 
-* Xop holds the operating point for the final values, Xramp sees VDD rise from 0 V with
-* every node at 0 V, and Xzero starts at full supply from the zero-current state.
-Vop vop 0 {vdd}
-Xop vop 0 vref_op op_trim3 op_trim2 op_trim1 op_trim0 betaref
+* Xramp sees VDD rise from 0 V with every node at 0 V, and Xzero starts at full supply from the
+* zero-current state. VREF of both drives the 1 pF that the block is rated for.
 Vramp vramp 0 pwl(0 0 1u {vdd})
 Xramp vramp 0 vref_ramp ramp_trim3 ramp_trim2 ramp_trim1 ramp_trim0 betaref
-Vzero vzero 0 {vdd}
+Vdd vzero 0 {vdd}
 Xzero vzero 0 vref_zero zero_trim3 zero_trim2 zero_trim1 zero_trim0 betaref
+Cramp vref_ramp 0 1p
+Czero vref_zero 0 1p
 
-* TRIM[3:0] at the typical code
+* TRIM[3:0] at the part's own code, which the trim step picks at 27 C
 * Each bit follows its own instance's supply, so the tied-high bits of Xramp ramp with vramp.
-Eop_trim3 op_trim3 0 vop 0 {floor(trim_code / 8) - 2 * floor(trim_code / 16)}
-Eop_trim2 op_trim2 0 vop 0 {floor(trim_code / 4) - 2 * floor(trim_code / 8)}
-Eop_trim1 op_trim1 0 vop 0 {floor(trim_code / 2) - 2 * floor(trim_code / 4)}
-Eop_trim0 op_trim0 0 vop 0 {trim_code - 2 * floor(trim_code / 2)}
 Eramp_trim3 ramp_trim3 0 vramp 0 {floor(trim_code / 8) - 2 * floor(trim_code / 16)}
 Eramp_trim2 ramp_trim2 0 vramp 0 {floor(trim_code / 4) - 2 * floor(trim_code / 8)}
 Eramp_trim1 ramp_trim1 0 vramp 0 {floor(trim_code / 2) - 2 * floor(trim_code / 4)}
@@ -26,9 +22,11 @@ Ezero_trim2 zero_trim2 0 vzero 0 {floor(trim_code / 4) - 2 * floor(trim_code / 8
 Ezero_trim1 zero_trim1 0 vzero 0 {floor(trim_code / 2) - 2 * floor(trim_code / 4)}
 Ezero_trim0 zero_trim0 0 vzero 0 {trim_code - 2 * floor(trim_code / 2)}
 
-* running state
-.nodeset v(xop.vgn)=0.75 v(xop.vgp)={vdd-1.2} v(xop.vcp)={vdd-1.6} v(xop.vrs)=0.12
-+ v(xop.vout)={vdd-1.2} v(xop.vr1)=0.75 v(xop.vtb)=0.7
+* running state of Xzero, for the trim step and the final values
+* Every net here is forced by .ic too, and .ic wins in the transient's initial solution, so these
+* only steer the operating points before it.
+.nodeset v(xzero.vgn)=0.75 v(xzero.vgp)={vdd-1.2} v(xzero.vcp)={vdd-1.6}
++ v(xzero.vout)={vdd-1.2} v(xzero.vr1)=0.75 v(xzero.vtb)=0.7
 
 * zero-current state
 * Only core and loop nets are forced, since the start-up's own nets go away or change name with the
@@ -48,17 +46,15 @@ Ezero_trim0 zero_trim0 0 vzero 0 {trim_code - 2 * floor(trim_code / 2)}
 * for over 17 minutes, and one at 27 C ended at 351 uA in a state that is no solution
 .options rshunt=1e14
 
-.include ../designs/betaref/trim_rule.ctl
+.include trim_step.ctl
 
 .control
-alterparam trim_code = $&trim_typical
-reset
-* The final values come from an operating point of their own. Taken from the transient's first
-* point, they shared its gmin stepping for the forced state, and at ff_cold_high_res, -40 C on the
-* schematic Xop settled there at 1.9 mA with VREF above VDD.
+* The final values come from an operating point before the transient. Taken from the transient's
+* first point, they shared its gmin stepping for the forced state, and at ff_cold_high_res, -40 C on
+* the schematic a copy held for them settled there at 1.9 mA with VREF above VDD.
 op
-let vfinal = v(vref_op)
-let ifinal = abs(i(vop))
+let vfinal = v(vref_zero)
+let ifinal = abs(i(vdd))
 set final_plot = $curplot
 tran 2u 200u
 let vfinal = {$final_plot}.vfinal
@@ -100,7 +96,7 @@ wrdata startup_wave.txt v(vref_ramp) v(vref_zero)
 
 * supply current at 100 us
 meas tran ramp_idd find i(vramp) at=100u
-meas tran zero_idd find i(vzero) at=100u
+meas tran zero_idd find i(vdd) at=100u
 let idd_ratio = abs(ramp_idd) / ifinal
 if abs(zero_idd) lt abs(ramp_idd)
   let idd_ratio = abs(zero_idd) / ifinal

@@ -1,4 +1,4 @@
-# The temperature trim rule of betaref through ngspice, and the benches that do not trim
+# The temperature trim rule of betaref through ngspice, and which benches trim
 package require tcltest
 namespace import tcltest::*
 
@@ -172,18 +172,18 @@ test trim-rule-three-ports {the drift bench on a betaref without TRIM ports fail
         [regexp -line {^\s*tc_ppm\s*=} $log]
 } -result {1 0}
 
-# benches at a fixed code
+# trim step and fixed code
 
-test trim-rule-fixed-code {startup.sp and loop.tcl take trim_typical from the rule file and do not trim} -body {
+test trim-rule-step-and-typical {startup.sp trims through trim_step.ctl, and loop.tcl takes trim_typical from the rule file and does not trim} -body {
     set startup [aroset::read_text benches/startup.sp]
     set loop [aroset::read_text benches/loop.tcl]
-    list [regexp -line {^\.include \.\./designs/betaref/trim_rule\.ctl$} $startup] \
-        [regexp {\n\.control\nalterparam trim_code = \$&trim_typical\nreset\n(?:\*[^\n]*\n|op\n|let [^\n]*\n|set [^\n]*\n)*tran } $startup] \
-        [regexp {trim_step} $startup] \
+    list [regexp -line {^\.include trim_step\.ctl$} $startup] \
+        [regexp -line {^\.include\s+\S*trim_rule\.ctl} $startup] \
+        [regexp {alterparam\s+trim_code\s*=\s*\$&trim_typical} $startup] \
         [regexp {designs betaref trim_rule\.ctl} $loop] \
         [expr {[string first {let\s+trim_typical} $loop] >= 0}] \
         [regexp {trim_step|trim_pick} $loop]
-} -result {1 1 0 1 1 0}
+} -result {1 0 0 1 1 0}
 
 test trim-rule-loop-deck {the loop bench ties each TRIM port at trim_typical} -body {
     set folder [file join $scratch loop]
