@@ -265,6 +265,11 @@ One reviewer read the specification and the changed plan (the start-up in four p
      - betaref's sign-off used 20.4 minutes on 2 cores before the offset, pair-fault, line, noise, psrr and start-up fault runs.
      - psrr_1k runs at tt and two extremes only; CI recounted and timed.
      - doc/ci_time.md.
+   * - M32
+     - minor
+     - With the stated resistor coefficient, the start at ss_cold, -40 C took 105.3 us.
+     - Three capacitor units on vout instead of four, 89.8 us.
+     - Row startup_time_resistor_tc (benches/startup_tc.tcl); tests/startup_tc.test.
 
 Cases of the second review
 --------------------------

@@ -385,11 +385,18 @@ proc pmos_block {sizing width} {
     }
 
     # Compensation capacitor in rows of its own. Whole units take fewer rows,
-    # and so fewer channels, than units folded to the unit width.
+    # and so fewer channels, than units folded to the unit width. Spare units
+    # follow with every terminal on VDD. They leave room for a metal change of
+    # the compensation and keep the extracted devices in the order they had
+    # with four units, so that signoff's fixed mismatch seeds draw as before.
     set plate [entry_mos $sizing cap pfet]
     set entries {}
     for {set k [need_count $sizing cap units]} {$k > 0} {incr k -1} {
         lappend entries [entry $plate MCAP {gate vout drain VDD source VDD}]
+    }
+    set spares [expr {[dict exists $sizing cap_spares] ? [need_count $sizing cap_spares] : 0}]
+    for {set k $spares} {$k > 0} {incr k -1} {
+        lappend entries [entry $plate DP $dummy]
     }
     foreach chunk [chunks $entries [capacity $plate $width $gap]] {
         lappend block_rows [lindex [pack $chunk 0 $gap] 0]

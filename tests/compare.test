@@ -107,7 +107,7 @@ test compare-template-grid {the template filled from the committed sizing netlis
     aroset::schematic::run betaref designs/betaref/sizing.tcl $design $out
     set netlist [aroset::netlist::run betaref $out/betaref.sch $design $out]
     aroset::netlist::compare $grid $netlist
-} -result {betaref: 300 devices and 247 nets agree}
+} -result {betaref: 299 devices and 247 nets agree}
 
 test compare-template-short {a wire drawn by mistake between vda and vout is named by the comparison} -body {
     set copy [file join $scratch short]

@@ -26,7 +26,7 @@ set sizing {
     Mtd {units 4}
     Mt {units 1}
     Mtl {units 1}
-    cap {model pfet_g5v0d10v5 w 20 l 20 units 4}
+    cap {model pfet_g5v0d10v5 w 20 l 20 units 3}
 
     pullup {model pfet_g5v0d10v5 w 0.42 l 20 stack 30}
     Md {model pfet_g5v0d10v5 w 2 l 1}
@@ -49,6 +49,7 @@ set sizing {
     trim {bits 4}
     Mtrim {model nfet_g5v0d10v5 w 4 l 0.5}
 
+    cap_spares 1
     dummy_ring 1
     pmos_end_dummies 1
     resistor_end_dummies 1

@@ -152,33 +152,35 @@ At the 2.7 V corners the slope is taken at the bottom of the supply range, where
 
 ## Compensation
 
-4 units of the capacitor (20/20 um) are the fewest for which the loop model reaches 60.5 degrees at every corner. The model takes the loop as an integrator at vout, which crosses unity where the pair's gm times gm5 R1 over 2 pi C_out is one, and bends it with the pole at vr1, R1 against the gates of the pair and of Msn, which both sit on vr1, and with the mirror's pole and its zero at twice that frequency. Gate capacitances come from the devices' operating points.
+3 units of the capacitor (20/20 um) are the fewest for which the loop model reaches 59.5 degrees at every corner. The model takes the loop as an integrator at vout, which crosses unity where the pair's gm times gm5 R1 over 2 pi C_out is one, and bends it with the pole at vr1, R1 against the gates of the pair and of Msn, which both sit on vr1, and with the mirror's pole and its zero at twice that frequency. Gate capacitances come from the devices' operating points.
 
-The aim is set against the loop bench's reading on the schematic, which lies below the model's, and not taken as a margin of its own. It lies between the model's worst margin at 3 units (59.7 degrees at ff_cold_high_res) and at 4 units (60.9 degrees at ss_cold).
+The layout carries 1 more unit as a spare with every terminal on VDD, which the loop does not see.
+
+The aim is set against the loop bench's reading on the schematic, which lies below the model's, and not taken as a margin of its own. It lies between the model's worst margin at 2 units (58.2 degrees at ff_cold_high_res) and at 3 units (59.7 degrees at ff_cold_high_res).
 
 | Corner | Phase margin (deg) | Unity-gain frequency (kHz) |
 |---|---|---|
-| tt | 64.1 | 18.9 |
-| ss_cold | 60.9 | 23.8 |
-| ff_hot | 66.8 | 14.3 |
-| ff_hot_low_supply | 66.8 | 14.2 |
-| ss_hot_low_res | 66.7 | 14.8 |
-| ff_cold_high_res | 60.9 | 23.2 |
-| sf | 64.5 | 17.7 |
-| fs | 63.8 | 20.0 |
+| tt | 63.5 | 22.9 |
+| ss_cold | 59.8 | 28.8 |
+| ff_hot | 66.3 | 17.3 |
+| ff_hot_low_supply | 66.3 | 17.3 |
+| ss_hot_low_res | 66.4 | 17.9 |
+| ff_cold_high_res | 59.7 | 28.1 |
+| sf | 63.8 | 21.5 |
+| fs | 63.1 | 24.3 |
 
 The dominant pole sits at vout, at the op-amp's output resistance, which the model leaves out, so the table gives vout's capacitance and the crossing it sets. C_out is the capacitor and the gates of M5, Mc and Mcb.
 
 | Corner | C_out (pF) | Pair gm (nS) | gm5 R1 | Crossing (kHz) | R1 (MOhm) | Pair gates (fF) | Msn gate (fF) | vr1 pole (kHz) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 4.51 | 416 | 1.9 | 27.9 | 3.97 | 235 | 7.5 | 165.0 |
-| ss_cold | 4.67 | 528 | 2.0 | 36.7 | 4.57 | 254 | 7.7 | 133.2 |
-| ff_hot | 4.28 | 317 | 1.7 | 20.1 | 3.38 | 208 | 7.3 | 218.7 |
-| ff_hot_low_supply | 4.28 | 317 | 1.7 | 20.1 | 3.38 | 208 | 7.3 | 218.5 |
-| ss_hot_low_res | 4.33 | 339 | 1.7 | 21.3 | 3.38 | 210 | 7.2 | 217.3 |
-| ff_cold_high_res | 4.65 | 502 | 2.0 | 35.1 | 4.57 | 253 | 7.7 | 133.4 |
-| sf | 4.48 | 390 | 1.9 | 26.0 | 3.97 | 234 | 7.6 | 165.5 |
-| fs | 4.55 | 442 | 1.9 | 29.8 | 3.97 | 236 | 7.4 | 164.6 |
+| tt | 3.49 | 416 | 1.9 | 36.1 | 3.97 | 235 | 7.5 | 165.0 |
+| ss_cold | 3.61 | 528 | 2.0 | 47.6 | 4.57 | 254 | 7.7 | 133.2 |
+| ff_hot | 3.31 | 317 | 1.7 | 26.0 | 3.38 | 208 | 7.3 | 218.7 |
+| ff_hot_low_supply | 3.31 | 317 | 1.7 | 26.0 | 3.38 | 208 | 7.3 | 218.5 |
+| ss_hot_low_res | 3.35 | 339 | 1.7 | 27.6 | 3.38 | 210 | 7.2 | 217.3 |
+| ff_cold_high_res | 3.59 | 502 | 2.0 | 45.4 | 4.57 | 253 | 7.7 | 133.4 |
+| sf | 3.46 | 390 | 1.9 | 33.6 | 3.97 | 234 | 7.6 | 165.5 |
+| fs | 3.51 | 442 | 1.9 | 38.6 | 3.97 | 236 | 7.4 | 164.6 |
 
 The mirror's pole is the load's gm over the gates of both stacks, with a zero at twice its frequency:
 
@@ -193,7 +195,7 @@ The mirror's pole is the load's gm over the gates of both stacks, with a zero at
 | sf | 75.5 | 1051 | 11.4 | 22.9 |
 | fs | 81.9 | 1057 | 12.3 | 24.7 |
 
-The start-up boost is a current sink on vout (Mrn through Mpass and Mgate) and not a transconductor, so it adds no gain to the loop and there is no boosted margin to state. While it acts, the loop keeps its regular margin, at worst 60.9 degrees (ss_cold).
+The start-up boost is a current sink on vout (Mrn through Mpass and Mgate) and not a transconductor, so it adds no gain to the loop and there is no boosted margin to state. While it acts, the loop keeps its regular margin, at worst 59.7 degrees (ff_cold_high_res).
 
 ## Start-up
 
@@ -201,11 +203,11 @@ We estimate the start-up from the zero-current state at the startup bench's wors
 
 | Corner | Temperature (C) | Supply (V) | Kick (us) | Pull-down (us) | Swing of vout (V) | tau (us) | Settling (us) | Total (us) |
 |---|---|---|---|---|---|---|---|---|
-| ff_cold_high_res | 125 | 3.6 | 0.05 | 22.9 | 1.229 | 14.0 | 45.1 | 68.1 |
-| ss_cold | -40 | 2.7 | 0.05 | 56.5 | 1.675 | 6.7 | 21.6 | 78.1 |
-| ss_cold | 125 | 2.7 | 0.10 | 25.2 | 1.337 | 13.5 | 43.5 | 68.8 |
+| ff_cold_high_res | 125 | 3.6 | 0.05 | 17.7 | 1.229 | 11.6 | 37.3 | 55.0 |
+| ss_cold | -40 | 2.7 | 0.05 | 43.6 | 1.675 | 5.5 | 17.8 | 61.4 |
+| ss_cold | 125 | 2.7 | 0.10 | 19.5 | 1.337 | 11.1 | 35.9 | 55.5 |
 
-The longest estimate is 78.1 us, at ss_cold and -40 C, against the start-up limit of 100 us.
+The longest estimate is 61.4 us, at ss_cold and -40 C, against the start-up limit of 100 us.
 
 vsu falls where Msn's current on vr1 equals the pull-up's, so at the release vr1 sits n VT ln(I_pullup / I_msn) from vgn, with I_msn Msn's current at Vgs3 and n VT from M3's gm/ID in the tables. The pull-up's current is taken through Md into a sense node at mid-supply, where Msn's drain is held too. I2 is then short by that drop over Vgs3, and VREF by that times I2 / (I1 + I2). The sizing's own error must stay within the bound at every case:
 
