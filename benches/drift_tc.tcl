@@ -11,9 +11,4 @@ source [file join $here command_bench.tcl]
 source [file join $here stated_tc.tcl]
 
 set run [stated_run [file join $here drift.sp] "betaref drift with the stated coefficient of res_xhigh_po on every segment" $argv]
-set figures [printed_figures [dict get $run output] {trim_code tc_ppm idd_hot_ua} [dict get $run log]]
-
-puts "drift_tc: [dict get $run segments] segments of res_xhigh_po on [dict get $run own], tc1 = [dict get $run tc1]"
-puts "trim_code = [expr {round([dict get $figures trim_code])}]"
-puts "tc_ppm = [dict get $figures tc_ppm]"
-puts "idd_ua = [dict get $figures idd_hot_ua]"
+stated_figures $run {trim_code trim_code tc_ppm tc_ppm idd_ua idd_hot_ua}

@@ -11,9 +11,4 @@ source [file join $here command_bench.tcl]
 source [file join $here stated_tc.tcl]
 
 set run [stated_run [file join $here startup.sp] "betaref start-up with the stated coefficient of res_xhigh_po on every segment" $argv]
-set figures [printed_figures [dict get $run output] {trim_code settle_us idd_ratio} [dict get $run log]]
-
-puts "startup_tc: [dict get $run segments] segments of res_xhigh_po on [dict get $run own], tc1 = [dict get $run tc1]"
-puts "trim_code = [expr {round([dict get $figures trim_code])}]"
-puts "settle_us = [dict get $figures settle_us]"
-puts "idd_ratio = [dict get $figures idd_ratio]"
+stated_figures $run {trim_code trim_code settle_us settle_us idd_ratio idd_ratio}

@@ -388,3 +388,18 @@ proc stated_run {deck_path title arguments} {
     set output [run_ngspice $folder $bench.sp $bench.log gmin_recovered]
     return [dict create output $output log [file join $folder $bench.log] segments $segments tc1 $tc1 own $own]
 }
+
+# The figures that the run printed, each given out under its name in NAMES ({PRINTED NAME ...}),
+# after a line on the segments; the trim code comes out as a whole number
+proc stated_figures {run names} {
+    global bench
+    set figures [printed_figures [dict get $run output] [dict values $names] [dict get $run log]]
+    puts "$bench: [dict get $run segments] segments of res_xhigh_po on [dict get $run own], tc1 = [dict get $run tc1]"
+    dict for {printed name} $names {
+        set value [dict get $figures $name]
+        if {$name eq "trim_code"} {
+            set value [expr {round($value)}]
+        }
+        puts "$printed = $value"
+    }
+}
