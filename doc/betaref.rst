@@ -491,7 +491,9 @@ Start-up
 
 The start-up row is met after extraction at every corner and temperature, 49.5 to 79.3 us with the worst at ss_cold, -40 C (section Results after extraction). On the schematic the same bench reads 40.7 to 67.0 us, with the worst at ss_cold, -40 C too (`signoff sim signoff/betaref.toml startup --schematic`).
 
-With the coefficient that the kit's model file states for res_xhigh_po, which ngspice leaves out, the start takes 49.3 to 90.2 us after extraction, again worst at ss_cold, -40 C (row startup_time_resistor_tc). At -40 C and res high the coefficient makes every segment about 18 % higher than ngspice has it, so I1, and with it the bounded pull-down of vout and the loop's tail current, are some 15 % lower. At ss_cold, -40 C the waveforms show both phases of the start slowed by that much: the pull-down takes vout from VDD to its running level at a slew set by Mrn over the capacitance on vout, and once vsu releases, the loop settles from the error left by the release while the load's diode node vda, pulled some 0.3 V under its running level during the pull-down, recovers at the mirror's pole. Three capacitor units in place of four shorten both, the pull-down by the smaller capacitance and the settling by the higher unity gain (13.1 to 16.2 kHz against 11.0 to 13.6 kHz). A record of mismatch at ss_cold, -40 C with the coefficient, taken on the hand-over landing's extracted netlist with one capacitor unit's line deleted (a probe, not kept): over seeds 1 to 8, each start read against its own final value on the 2 us grid of the waveform, the zero-state start took 85 to 98 us and the ramp 75 to 84 us, where the same reading gives 92 and 80 us without mismatch. The row binds at the corners only. The startup deck cannot take such samples itself, because its two copies are then two different parts. The first build missed it: 76.3 to 120.8 us after extraction, 10 of 24 cases over 100 us. What held that build back, from waveforms of the extracted netlist:
+With the coefficient that the kit's model file states for res_xhigh_po, which ngspice leaves out, the start takes 49.3 to 90.2 us after extraction, again worst at ss_cold, -40 C (row startup_time_resistor_tc). At -40 C and res high the coefficient makes every segment about 18 % higher than ngspice has it, so I1, and with it the bounded pull-down of vout and the loop's tail current, are some 15 % lower. At ss_cold, -40 C the waveforms show both phases of the start slowed by that much: the pull-down takes vout from VDD to its running level at a slew set by Mrn over the capacitance on vout, and once vsu releases, the loop settles from the error left by the release while the load's diode node vda, pulled some 0.3 V under its running level during the pull-down, recovers at the mirror's pole. Three capacitor units in place of four shorten both, the pull-down by the smaller capacitance and the settling by the higher unity gain (13.1 to 16.2 kHz against 11.0 to 13.6 kHz). A record of mismatch at ss_cold, -40 C with the coefficient, taken on the hand-over landing's extracted netlist with one capacitor unit's line deleted (a probe, not kept): over seeds 1 to 8, each start read against its own final value on the 2 us grid of the waveform, the zero-state start took 85 to 98 us and the ramp 75 to 84 us, where the same reading gives 92 and 80 us without mismatch. The row binds at the corners only. The startup deck cannot take such samples itself, because its two copies are then two different parts.
+
+The first build missed the start-up row: 76.3 to 120.8 us after extraction, 10 of 24 cases over 100 us. What held that build back, from waveforms of the extracted netlist:
 
 * At 2.7 V and 125 C the sense node vsc rose slowly from the forced zero state, and the core started only after some 30 us.
 * The pull-down of vout released on vr1 while the cascode bias vcp was still recovering from the kick, so vout ended up below its running level (0.36 V below at ff_cold_high_res, 125 C) and I2 overshot to twice its value.

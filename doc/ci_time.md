@@ -4,25 +4,45 @@ CI must end within 60 minutes, also on a machine with 2 cores. Each landing that
 
 ## Last timed run
 
-A fresh clone of main at commit "Model data written again by make modeldata ..." (the hand-over landing: the drawn schematic template, the LEF abstract and the Verilog-A model) ran `env HOME=<empty> CI=true taskset -c 0,1 bash .ci/run` on this project's 8-core machine, with a read-only shared folder beside it. From minute 39 on, a second fresh clone, of the datasheet landing's last commit, ran the same command on cores 2 and 3 for comparison, so the two shared the machine from then on.
+A fresh clone of main at commit "betaref start-up at cold, high-resistance corners: three capacitor units ..." (the start-up fix with the stated resistor coefficient) ran `env -i PATH=... PDK_ROOT=/opt/pdk PYTHON_EXE=... HOME=<empty> CI=true taskset -c 0,1 bash .ci/run` on this project's 8-core machine. From minute 8 to minute 46 a second fresh clone, one commit later (the two command benches' figures printed by one procedure, nothing else), ran the same command on cores 2 to 7.
 
 | Figure | Value |
 |---|---|
-| wall time | 90 min 7 s (user time 153 min 56 s) |
-| of which the build, tables, mismatch fits and solve | about 8 min (the tables step about 6 min, against 3 min 56 s in the measurement below) |
-| of which the Tcl tests | 27 min |
+| wall time | 62 min 33 s |
+| of which CACE, the views and the model | about 1 min |
+| of which the tables, solve and mismatch fits | about 7 min 40 s (tables 5 min 46 s) |
+| of which the Tcl tests | 20 min 39 s |
 | of which sizecheck | about 1 min |
-| of which signoff spec of betaref | 2194 s (the datasheet landing's runs and the three model runs, 2 at once) |
-| of which signoff faults of betaref | 1022 s |
-| last test line | 591 passed, 0 failed (five listed misses) |
+| of which signoff spec of betaref | 1479 s (2 at once) |
+| of which signoff faults of betaref | 464 s |
+| last test line | 597 passed, 0 failed (five listed misses) |
 | sizecheck | sizing.tcl, sizing.md and trim_rule.ctl equal the committed files |
 | verdicts | SIGNOFF PASS for betaref, faults 6 of 6 caught; SIGNOFF OPEN for bridgefe; rc 0 |
 
-The run is over the 60 minutes. The same steps run slower on this machine than at the datasheet landing: the tables step took about 6 min alone on two cores against 3 min 56 s, and the datasheet landing's own commit, run beside it on cores 2 and 3, reached its sign-off step after 33 min (its Tcl tests took 22 min) and was still in its spec step when this page was written. The spec step's 2194 s against 1363 s at the datasheet landing is about the same factor as the tables step's. The runs that this landing adds are few: three model runs in signoff (the model bench at tt, ss_cold and ff_hot, about 20 s of ngspice each), tests/model.test (7 s), tests/lef.test (17 s, one Magic layout run) and tests/compare.test (14 s).
+The run is over the 60 minutes on this machine, by 2 min 33 s, and 27 min 34 s shorter than the hand-over landing's on the same machine. The second clone on cores 2 to 7 ended rc 0 in 38 min 42 s with the same verdicts and 597 passed.
 
-Earlier timed runs, each on the machine of its own landing: the datasheet landing 50 min 38 s (1363 s of signoff spec, 472 s of faults, pinned and idle), the start-up landing 33 min 17 s (784 s of signoff spec).
+The spec step's runs, as the time from each run's command file to its log (the run time of each bench, two at once):
 
-One change of this landing costs more than its own runs. The drawn template lists its instances in another order than the grid generator did, so the schematic netlist holds the same devices and nets in another order. The DC temperature sweeps on the schematic then converge less often without gmin stepping: tests/drift_tc.test took 355 s against 63 s in the comparison run, with 116 gmin steppings in its whole run against 18. tests/datasheet.test took 118 s against 81 s. The extracted netlist, which signoff simulates, comes from the layout and did not change. Putting the template's instances in the grid's order would give the former netlist line for line; that is left to the work on CI room.
+| Bench | Runs | Run time (s) | Longest run (s) |
+|---|---|---|---|
+| startup | 24 | 414 | 29 |
+| startup_tc | 24 | 503 | 40 |
+| recovery | 24 | 401 | 24 |
+| drift | 8 | 589 | 298 |
+| drift_tc | 8 | 578 | 180 |
+| line | 24 | 147 | 19 |
+| op | 62 | 137 | 6 |
+| offset | 30 | 54 | 2 |
+| noise | 8 | 39 | 9 |
+| loop | 8 | 32 | 11 |
+| model | 3 | 26 | 16 |
+| psrr | 3 | 5 | 2 |
+
+This landing adds the startup_tc bench's 24 runs and takes the third copy out of the startup deck, which carried it through its transient only for the final values. At tt, 27 C on the hand-over landing's extracted netlist one startup run took 33.0 s of CPU time with the third copy and 15.8 s without it, so at that point 72 runs of the new deck cost less CPU time than 48 of the old (1,138 against 1,584 s): the 24 startup runs, the 24 startup_tc runs and the 24 runs of the startup_removed fault, against the 24 startup runs and 24 fault runs before. The faults step took 464 s against 1022 s, the Tcl tests 20 min 39 s against 27 min.
+
+Earlier timed runs, each on the machine of its own landing: the hand-over landing 90 min 7 s (2194 s of signoff spec, 1022 s of faults, pinned, with a second clone beside it from minute 39), the datasheet landing 50 min 38 s (1363 s of signoff spec, 472 s of faults, pinned and idle), the start-up landing 33 min 17 s (784 s of signoff spec).
+
+One change of the hand-over landing costs more than its own runs. The drawn template lists its instances in another order than the grid generator did, so the schematic netlist holds the same devices and nets in another order. The DC temperature sweeps on the schematic then converge less often without gmin stepping: tests/drift_tc.test took 355 s against 63 s in the comparison run, with 116 gmin steppings in its whole run against 18. tests/datasheet.test took 118 s against 81 s. The extracted netlist, which signoff simulates, comes from the layout and did not change. Putting the template's instances in the grid's order would give the former netlist line for line; that is left to the work on CI room.
 
 The job runner waited on the oldest run before this landing: the shell gave its place to ngspice, so the pipe that the runner watches closed at once, and closing it blocked until that run ended. A long run then held every later place idle. The runner now lets the shell wait, and tests/jobs.test holds it. The steps that run jobs in parallel (tables, mismatch fits, solve, sizing) may run faster for it, which this run did not isolate.
 
@@ -44,14 +64,14 @@ The last 10 s of each are Tcl reading the data files and writing 36 MB of tables
 | `make tables` | 33 ngspice runs, as above |
 | `make solve` | 5 ngspice runs, one pair deck for each process corner |
 | `make mismatch` | 12 ngspice runs, one for each device and size, 250 pairs each |
-| signoff spec, betaref | 62 op runs (24 for supply_current at 8 corners and 3 temperatures, 30 mismatch samples for vref_sigma, 8 for the corner records, each with the trim step), 24 startup runs (8 corners at -40, 27 and 125 C, three copies of the block each), 8 loop runs (a command bench, two AC analyses each), 8 drift and 8 drift_tc runs (the trim step and two sweeps, and retry sweeps where a step fails) |
+| signoff spec, betaref | 62 op runs (24 for supply_current at 8 corners and 3 temperatures, 30 mismatch samples for vref_sigma, 8 for the corner records, each with the trim step), 24 startup runs (8 corners at -40, 27 and 125 C, two copies of the block each after the trim step), 24 startup_tc runs (the same deck with the stated resistor coefficient, a command bench), 8 loop runs (a command bench, two AC analyses each), 8 drift and 8 drift_tc runs (the trim step and two sweeps, and retry sweeps where a step fails) |
 | signoff spec, bridgefe | none (no bench yet) |
 | signoff drc, lvs, pex, lef | one Magic extraction, Magic's DRC and KLayout's DRC deck, one netgen match |
 | signoff spec, betaref, accuracy rows | 24 line runs (8 corners at -40, 27 and 125 C, three operating points each after the trim step), 30 offset runs (seeds at tt), 8 noise runs (a command bench, two noise analyses each, with and without the resistor bodies' noise) |
 | signoff spec, betaref, start-up rows | 24 recovery runs (8 corners at -40, 27 and 125 C, a 242 us transient of two copies each after the trim step), 3 psrr runs (tt, ss_cold and ff_hot, one AC sweep each after the trim step) |
-| signoff faults | guard_ring_deleted and r1_segment_shorted: one copy each built with `make views`, then the ring check or lvs; dvgs_sign_flipped: tests/solve_paper.test on a clean and on a patched copy, neither built; beta_cut: one copy built with `make views`, then the 8 drift runs; opamp_pair_shrunk: one copy built with `make views`, then the 30 offset runs; startup_removed: its 24 startup runs, which now reach the forced state and print the never-settled time |
+| signoff faults | guard_ring_deleted and r1_segment_shorted: one copy each built with `make views`, then the ring check or lvs; dvgs_sign_flipped: tests/solve_paper.test on a clean and on a patched copy, neither built; beta_cut: one copy built with `make views`, then the 8 drift runs; opamp_pair_shrunk: one copy built with `make views`, then the 30 offset runs; startup_removed: its 24 startup runs, which reach the forced state and print the never-settled time |
 | CACE | `make cace`: CACE 2.13.0 and its packages from PyPI into build/cace, about 20 s |
-| Tcl tests | about 180 ngspice runs: tests/datasheet.test 18 (the op deck at tt and ff_hot on the schematic netlist: 8 through CACE in four CACE runs, 8 through the fallback, 2 that fail at once), tests/offset_bench.test 32 (two quiet seeds and 30 seeds with the pair alone), tests/headroom.test 6 (benches/headroom.sh), tests/noise_bench.test 5, tests/line_estimate.test 1, tests/size_crosscheck.test 32 (30 Monte Carlo samples of the op bench, one op bench, one startup bench), tests/size.test 9 (the device decks of `aroset size`, in the sizing run after the recompute, which was in solve_paper.test), tests/loop_bench.test 5, tests/startup_bench.test 4, tests/recovery_bench.test 8, tests/psrr_bench.test 6, tests/jobs.test one more, and the earlier 28 (tables, mismatch, solve, core hand check, traps, rs_drop, netlist, jobs); 10 Magic layout runs; the ring check on 34 small GDS cases |
+| Tcl tests | about 180 ngspice runs: tests/datasheet.test 18 (the op deck at tt and ff_hot on the schematic netlist: 8 through CACE in four CACE runs, 8 through the fallback, 2 that fail at once), tests/offset_bench.test 32 (two quiet seeds and 30 seeds with the pair alone), tests/headroom.test 6 (benches/headroom.sh), tests/noise_bench.test 5, tests/line_estimate.test 1, tests/size_crosscheck.test 32 (30 Monte Carlo samples of the op bench, one op bench, one startup bench), tests/size.test 9 (the device decks of `aroset size`, in the sizing run after the recompute, which was in solve_paper.test), tests/loop_bench.test 5, tests/startup_bench.test 4, tests/startup_tc.test 3 (the bench with the coefficient at zero and startup.sp on the schematic, and a small cell that ngspice stops on at once), tests/recovery_bench.test 8, tests/psrr_bench.test 6, tests/jobs.test one more, and the earlier 28 (tables, mismatch, solve, core hand check, traps, rs_drop, netlist, jobs); 10 Magic layout runs; the ring check on 34 small GDS cases |
 | sizecheck | `aroset size` once more into build/sizecheck: 12 ngspice runs of device decks (the 9 before and the start-up's three worst cases), no search or tune run |
 | signoff spec, betaref, model rows | 3 model runs (tt, ss_cold and ff_hot, a command bench: the check deck on the extracted netlist and on the compiled model, three operating points and a 200 us start each) |
 | Tcl tests of the hand-over views | tests/model.test about 30 ngspice runs of the compiled model and stand-in (no transistors) and 12 OpenVAF compiles; tests/lef.test one Magic layout run; tests/compare.test and tests/schematic.test xschem netlists of the template and its patched copy |
