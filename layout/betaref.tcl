@@ -394,8 +394,7 @@ proc pmos_block {sizing width} {
     for {set k [need_count $sizing cap units]} {$k > 0} {incr k -1} {
         lappend entries [entry $plate MCAP {gate vout drain VDD source VDD}]
     }
-    set spares [expr {[dict exists $sizing cap_spares] ? [need_count $sizing cap_spares] : 0}]
-    for {set k $spares} {$k > 0} {incr k -1} {
+    for {set k [need_count $sizing cap_spares]} {$k > 0} {incr k -1} {
         lappend entries [entry $plate DP $dummy]
     }
     foreach chunk [chunks $entries [capacity $plate $width $gap]] {

@@ -327,6 +327,14 @@ test size-garbled-design {a broken entry of the design file is reported with its
     aroset::size::size betaref [options --design [write design_garbled.tcl $text]]
 } -returnCodes error -match glob -result {*design_garbled.tcl:*}
 
+test size-spares-garbled {cap_spares that is no count of units is refused with the design file named} -body {
+    set text [aroset::read_text designs/betaref/design.tcl]
+    if {[regsub {\mcap_spares 1\M} $text {cap_spares -1} text] != 1} {
+        aroset::fail "designs/betaref/design.tcl has no cap_spares 1"
+    }
+    aroset::size::size betaref [options --design [write design_spares.tcl $text]]
+} -returnCodes error -match glob -result {*design_spares.tcl*cap_spares is "-1", not a count of units*}
+
 test size-outside-bin {a size just outside its bin is refused with the device named} -body {
     aroset::size::check_device sky130A pair {model nfet_03v3_nvt w 66.5 l 0.91} choices
 } -returnCodes error -match glob -result {*nfet_03v3_nvt W = 66.5 um, L = 0.91 um is in no model bin*}

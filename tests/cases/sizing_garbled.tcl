@@ -46,6 +46,7 @@ set sizing {
     R2 {segments 15}
     Rb {segments 14}
 
+    cap_spares 0
     dummy_ring 1
     pmos_end_dummies 1
     resistor_end_dummies 1

@@ -21,6 +21,7 @@ set sizing {
     Rb {segments 6}
     resistor_order {Rb Rs Rb Rs Rb Rs Rb Rs Rb Rs Rb}
 
+    cap_spares 0
     dummy_ring 1
     pmos_end_dummies 1
     resistor_end_dummies 1

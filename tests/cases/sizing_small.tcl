@@ -50,6 +50,7 @@ set sizing {
     trim {bits 4}
     Mtrim {model nfet_g5v0d10v5 w 4 l 0.5}
 
+    cap_spares 0
     dummy_ring 1
     pmos_end_dummies 1
     resistor_end_dummies 1
