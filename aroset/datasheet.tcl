@@ -13,6 +13,10 @@ namespace eval aroset::datasheet {
     variable crossing_ranges {process {tt ss ff sf fs} res {low high} temp {-40 125} vdd {2.7 3.6}}
     variable crossing_benches {op startup}
     variable spiceinit {{set ngbehavior=hsa} {set ng_nomodcheck} {set norefvalue} {set numdgt=10}}
+    # Rows whose benches simulate res_xhigh_po as ngspice reads the kit's model, flat over temperature,
+    # each with the figure of a bench that applies the coefficient that the model file states, which the
+    # long form gives below its table: {ROW {BENCH FIGURE WHAT} ...}
+    variable stated_counterparts {supply_current {drift_tc idd_ua "a supply current at 125 C"}}
 }
 
 # configuration
@@ -631,12 +635,16 @@ proc aroset::datasheet::main {block options} {
     dict set options --about [about $block $options $netlist $signed $results $engines]
     dict set options signed_figures $signed_figures
     dict set options sample_notes [sample_notes $config $plan $results $form]
+    dict set options stated_notes [stated_notes $config $plan $results $form]
     set text [page $block $config $judged $options $netlist $data]
     aroset::write_files [dict create [dict get $options --out] $text]
     puts "wrote [dict get $options --out]"
     set missing [lmap {name entry} $judged {expr {[dict size [dict get $entry missing]] ? $name : [continue]}}]
     if {[llength $missing]} {
         aroset::fail "rows without a figure: [join $missing {, }] (the datasheet says why)"
+    }
+    if {[llength [dict get $options stated_notes missing]]} {
+        aroset::fail "figures with the stated coefficient missing: [join [dict get $options stated_notes missing] {; }]"
     }
 }
 
@@ -809,6 +817,59 @@ proc aroset::datasheet::sample_notes {config plan results form} {
     return $notes
 }
 
+# For each row of stated_counterparts in the configuration, a sentence that its figures are on flat
+# resistors, with the least and greatest of the counterpart figure over the points of the first row that
+# runs the counterpart bench: {lines {LINE ...} missing {TEXT ...}}. Without such a row there is no
+# sentence; a point without the figure goes into missing, and one that is no number fails.
+proc aroset::datasheet::stated_notes {config plan results form} {
+    variable stated_counterparts
+    set lines {}
+    set missing {}
+    if {$form ne "long"} {
+        return [dict create lines $lines missing $missing]
+    }
+    set names [lmap row [dict get $config rows] {dict get $row name}]
+    dict for {name counterpart} $stated_counterparts {
+        lassign $counterpart bench figure what
+        if {$name ni $names} {
+            continue
+        }
+        set row [lindex [dict get $config rows] [lsearch -exact $names $name]]
+        set points {}
+        foreach other [dict get $config rows] {
+            if {[dict get $other kind] eq "bench" && [dict get $other bench] eq $bench
+                    && [dict exists [dict get $plan points] [dict get $other name]]} {
+                set points [dict get [dict get $plan points] [dict get $other name]]
+                break
+            }
+        }
+        if {![llength $points]} {
+            continue
+        }
+        lassign [values [dict create bench $bench figure $figure] $points $results] values absent
+        dict for {label reason} $absent {
+            lappend missing "$name, beside it $bench.$figure at $label: $reason"
+        }
+        if {[dict size $absent]} {
+            lappend lines "$name: $bench gave no $figure at [dict size $absent] of [llength $points] points, so the figure with the stated coefficient is missing."
+            continue
+        }
+        set range [dict get [worst $values "" ""] range]
+        set unit [expr {[dict get $row unit] eq "" ? "" : " [dict get $row unit]"}]
+        set ends {}
+        foreach end {least greatest} {
+            lassign [dict get $range $end] label value
+            set point [lindex $points [lsearch -exact [lmap point $points {label $point}] $label]]
+            lappend ends "[format_number $value]$unit ([dict get $point corner], [dict get $point vdd] V)"
+        }
+        lappend lines [join [list "The figures of $name are on the kit's res_xhigh_po as ngspice simulates it, flat over" \
+            "temperature, without the temperature coefficient that the kit's model file states for it, which the chip has." \
+            "With that coefficient on every segment, $bench gives $what of [lindex $ends 0] to [lindex $ends 1]," \
+            "each at the corner's own supply ($figure over [llength $points] points)."] " "]
+    }
+    return [dict create lines $lines missing $missing]
+}
+
 # the page
 
 proc aroset::datasheet::format_number {value} {
@@ -896,6 +957,11 @@ proc aroset::datasheet::page {block config judged options netlist data} {
         "A row with samples gives its statistic over the samples at each corner, and the worst is taken over those."
         "Rows from command benches rewrite the netlist for each run, which CACE cannot do,"
         "so they always come from the ngspice fallback."} " "]
+    if {[dict exists $options stated_notes]} {
+        foreach note [dict get $options stated_notes lines] {
+            lappend lines "" $note
+        }
+    }
     if {[dict exists $options sample_notes] && [llength [dict get $options sample_notes]]} {
         lappend lines "" "The sampled rows draw the seeds 1 to 200 at tt. Signoff draws the seeds 1 to 30, so the first of them give its figures again:" ""
         foreach note [dict get $options sample_notes] {
@@ -906,6 +972,11 @@ proc aroset::datasheet::page {block config judged options netlist data} {
     dict for {name entry} $judged {
         dict for {label reason} [dict get $entry missing] {
             lappend missing "- $name at $label: $reason"
+        }
+    }
+    if {[dict exists $options stated_notes]} {
+        foreach note [dict get $options stated_notes missing] {
+            lappend missing "- $note"
         }
     }
     if {[llength $missing]} {

@@ -345,3 +345,71 @@ test datasheet-sample-notes {the long form gives a sampled row's statistic over 
     }
     aroset::datasheet::sample_notes $config $plan $results long
 } -result {{vref_sigma over the seeds 1 to 30 alone: 0.5085}}
+
+# The sentence beside supply_current: the least and greatest idd_ua of drift_tc over its points, with
+# the corner and its supply. IDD gives the value at each corner by name; a corner left out has no run.
+proc stated_case {form idd {rows {supply_current drift_resistor_tc}}} {
+    set config [aroset::datasheet::config signoff/betaref.toml]
+    dict set config rows [lmap name $rows {row_named $config $name}]
+    set plan [aroset::datasheet::plan $config $form]
+    set results {}
+    if {[dict exists [dict get $plan points] drift_resistor_tc]} {
+        foreach point [dict get $plan points drift_resistor_tc] {
+            set corner [dict get $point corner]
+            if {[dict exists $idd $corner]} {
+                set figures [dict create tc_ppm 50 idd_ua [dict get $idd $corner]]
+                if {[dict get $idd $corner] eq "none"} {
+                    set figures [dict create tc_ppm 50]
+                }
+                dict set results "drift_tc|[aroset::datasheet::label $point]" [dict create figures $figures failure ""]
+            }
+        }
+    }
+    return [aroset::datasheet::stated_notes $config $plan $results $form]
+}
+
+proc stated_idd {pairs} {
+    set idd {}
+    foreach corner {tt ss_cold ff_hot ff_hot_low_supply ss_hot_low_res ff_cold_high_res sf fs} {
+        dict set idd $corner 1.5
+    }
+    return [dict merge $idd $pairs]
+}
+
+test datasheet-stated-ends-first {the least and greatest idd_ua, the least at the first corner} -body {
+    set notes [stated_case long [stated_idd {tt 1.2 ff_hot 1.8}]]
+    list [regexp {of 1\.200 uA \(tt, 3\.3 V\) to 1\.800 uA \(ff_hot, 3\.6 V\), each at the corner's own supply \(idd_ua over 8 points\)} \
+        [lindex [dict get $notes lines] 0]] [llength [dict get $notes lines]] [dict get $notes missing]
+} -result {1 1 {}}
+
+test datasheet-stated-ends-second {the least and greatest idd_ua, the greatest at the first corner} -body {
+    set notes [stated_case long [stated_idd {tt 1.8 ss_hot_low_res 1.2}]]
+    regexp {of 1\.200 uA \(ss_hot_low_res, 2\.7 V\) to 1\.800 uA \(tt, 3\.3 V\)} [lindex [dict get $notes lines] 0]
+} -result 1
+
+test datasheet-stated-flat {the sentence says that the row is on flat resistors} -body {
+    regexp {^The figures of supply_current are on the kit's res_xhigh_po as ngspice simulates it, flat over temperature, without the temperature coefficient} \
+        [lindex [dict get [stated_case long [stated_idd {}]] lines] 0]
+} -result 1
+
+test datasheet-stated-missing-figure {a drift_tc run that printed no idd_ua leaves the figure missing} -body {
+    set notes [stated_case long [stated_idd {sf none}]]
+    list [regexp {drift_tc gave no idd_ua at 1 of 8 points} [lindex [dict get $notes lines] 0]] [dict get $notes missing]
+} -result {1 {{supply_current, beside it drift_tc.idd_ua at sf temp=27 vdd=3.3: no figure idd_ua was printed}}}
+
+test datasheet-stated-missing-run {a corner without a drift_tc run leaves the figure missing} -body {
+    set notes [stated_case long [dict remove [stated_idd {}] fs]]
+    dict get $notes missing
+} -result {{supply_current, beside it drift_tc.idd_ua at fs temp=27 vdd=3.3: no run}}
+
+test datasheet-stated-garbled {an idd_ua that is no number fails with its point named} -body {
+    stated_case long [stated_idd {ss_cold 1.3x}]
+} -returnCodes error -match glob -result {*ss_cold temp=-40 vdd=2.7: "1.3x" is not a number*}
+
+test datasheet-stated-no-bench {without a row that runs drift_tc there is no sentence} -body {
+    stated_case long [stated_idd {}] {supply_current}
+} -result {lines {} missing {}}
+
+test datasheet-stated-short {the short form has no sentence} -body {
+    stated_case short [stated_idd {}]
+} -result {lines {} missing {}}
