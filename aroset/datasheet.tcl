@@ -13,6 +13,12 @@ namespace eval aroset::datasheet {
     variable crossing_ranges {process {tt ss ff sf fs} res {low high} temp {-40 125} vdd {2.7 3.6}}
     variable crossing_benches {op startup}
     variable spiceinit {{set ngbehavior=hsa} {set ng_nomodcheck} {set norefvalue} {set numdgt=10}}
+    # the plots that aroset/plots.py draws into the images folder, with their titles on the page; the
+    # folder also holds files of other steps (the model data), so only these are removed before a run
+    variable plot_files {vref_temperature.png "VREF against temperature at every corner"
+        vref_histogram.png "VREF over the mismatch samples at tt"
+        startup.png "Start-up transients at every corner and temperature"
+        psrr.png "Supply rejection against frequency"}
     # Rows whose benches simulate res_xhigh_po as ngspice reads the kit's model, flat over temperature,
     # each with the figure of a bench that applies the coefficient that the model file states, which the
     # long form gives below its table: {ROW {BENCH FIGURE WHAT} ...}
@@ -544,9 +550,12 @@ proc aroset::datasheet::plan {config form} {
 
 proc aroset::datasheet::main {block options} {
     # A run that stops leaves no page from an earlier run that would pass for its own
+    variable plot_files
     file delete -force [dict get $options --out]
     if {[dict get $options --plots] eq "yes"} {
-        file delete -force [dict get $options --images]
+        foreach file [dict keys $plot_files] {
+            file delete -force [file join [dict get $options --images] $file]
+        }
     }
     set config [config [dict get $options --config]]
     set wanted [dict get $options --rows]
@@ -982,12 +991,10 @@ proc aroset::datasheet::page {block config judged options netlist data} {
     if {[llength $missing]} {
         lappend lines "" "## Points without a figure" "" {*}$missing
     }
+    variable plot_files
     set images [dict get $options --images]
     set plots {}
-    foreach {file title} {vref_temperature.png "VREF against temperature at every corner"
-            vref_histogram.png "VREF over the mismatch samples at tt"
-            startup.png "Start-up transients at every corner and temperature"
-            psrr.png "Supply rejection against frequency"} {
+    foreach {file title} $plot_files {
         set path [file join $images $file]
         if {[file isfile $path]} {
             set relative [file join [file tail $images] $file]

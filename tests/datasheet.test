@@ -322,6 +322,18 @@ test datasheet-stopped-no-page {a run that stops leaves no page of an earlier ru
     list $status [file exists $out] [regexp {absent.toml} $message]
 } -result {1 0 1}
 
+# The images folder also holds the model data of make modeldata: a run with plots removes its own
+# plots from an earlier run and nothing else, though it stops at once
+test datasheet-plots-keep-others {a run with plots removes the earlier plots and keeps the folder's other files} -body {
+    set images [file join $scratch images]
+    set model [write images/model.tsv "corner\tvalue\n"]
+    set plot [write images/startup.png "a plot of an earlier run"]
+    set status [catch {exec tclsh bin/aroset datasheet betaref --config [file join $scratch absent.toml] \
+        --engine fallback --plots yes --images $images --out [file join $scratch plots.md] \
+        --work [file join $scratch plots] 2>@1} message]
+    list $status [file exists $model] [file exists $plot]
+} -result {1 1 0}
+
 test datasheet-failed-runs {runs that fail leave their rows without a worst value, and the step fails} -body {
     set netlist [write other_cell.spice ".subckt other VDD VSS VREF T3 T2 T1 T0\nR1 VDD VSS 1k\n.ends\n"]
     set out [file join $scratch failed.md]
