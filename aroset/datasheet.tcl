@@ -549,8 +549,11 @@ proc aroset::datasheet::plan {config form} {
 }
 
 proc aroset::datasheet::main {block options} {
-    # A run that stops leaves no page from an earlier run that would pass for its own
     variable plot_files
+    # The commit is read before the run removes or writes any file, since the page and its plots are
+    # tracked files and would make every run read as one with uncommitted changes
+    set commit [commit_text]
+    # A run that stops leaves no page from an earlier run that would pass for its own
     file delete -force [dict get $options --out]
     if {[dict get $options --plots] eq "yes"} {
         foreach file [dict keys $plot_files] {
@@ -641,7 +644,7 @@ proc aroset::datasheet::main {block options} {
     } elseif {[dict get $options --plots] ne "no"} {
         aroset::fail "--plots is yes or no, not \"[dict get $options --plots]\""
     }
-    dict set options --about [about $block $options $netlist $signed $results $engines]
+    dict set options --about [about $block $options $netlist $signed $results $engines $commit]
     dict set options signed_figures $signed_figures
     dict set options sample_notes [sample_notes $config $plan $results $form]
     dict set options stated_notes [stated_notes $config $plan $results $form]
@@ -773,17 +776,23 @@ proc aroset::datasheet::plots {options data} {
 }
 
 # The paragraph that names the run
-proc aroset::datasheet::about {block options netlist signed results engines} {
-    set counts {}
-    dict for {key engine} $engines {
-        dict incr counts $engine
-    }
+# The commit of the working tree, "unknown" outside git, with " with uncommitted changes" when a
+# tracked file differs from it
+proc aroset::datasheet::commit_text {} {
     set commit unknown
     if {![catch {exec git rev-parse --short HEAD 2>/dev/null} found]} {
         set commit $found
         if {![catch {exec git status --porcelain --untracked-files=no 2>/dev/null} changes] && $changes ne ""} {
             append commit " with uncommitted changes"
         }
+    }
+    return $commit
+}
+
+proc aroset::datasheet::about {block options netlist signed results engines commit} {
+    set counts {}
+    dict for {key engine} $engines {
+        dict incr counts $engine
     }
     set when [clock format [clock seconds] -format "%Y-%m-%d" -gmt 1]
     set report [file join $signed report.json]

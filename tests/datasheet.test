@@ -334,6 +334,28 @@ test datasheet-plots-keep-others {a run with plots removes the earlier plots and
     list $status [file exists $model] [file exists $plot]
 } -result {1 1 0}
 
+# The commit that the page names, read in a small repository of its own: clean, then with a tracked
+# file changed, as the page and its plots are once a run has written them
+test datasheet-commit-text {the commit reads clean until a tracked file changes} -body {
+    set repository [file join $scratch repository]
+    file mkdir $repository
+    set here [pwd]
+    cd $repository
+    try {
+        exec git init -q .
+        aroset::write_files [dict create page.md "a page\n"]
+        exec git add page.md
+        exec git -c user.name=test -c user.email=test@example.invalid commit -q -m page
+        set clean [aroset::datasheet::commit_text]
+        aroset::write_files [dict create page.md "a page written again\n"]
+        set changed [aroset::datasheet::commit_text]
+        set hash [exec git rev-parse --short HEAD]
+    } finally {
+        cd $here
+    }
+    list [expr {$clean eq $hash}] [expr {$changed eq "$hash with uncommitted changes"}]
+} -result {1 1}
+
 test datasheet-failed-runs {runs that fail leave their rows without a worst value, and the step fails} -body {
     set netlist [write other_cell.spice ".subckt other VDD VSS VREF T3 T2 T1 T0\nR1 VDD VSS 1k\n.ends\n"]
     set out [file join $scratch failed.md]
