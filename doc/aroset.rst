@@ -292,12 +292,14 @@ Aroset takes a deck bench from CACE only when CACE exits with 0, leaves exactly 
 
 Each row gives its worst value, the point where it falls and the margin to its limit. Against a max the worst is the greatest value, against a min the least, and with both limits the value with the least margin. A row with samples first reduces them to its statistic (sigma with N - 1) at each corner. A row without a limit (vref, the core records) gives its range. A point without a figure leaves the row without a worst value, lists the point and its reason under the table, and makes the step exit with an error after the page is written.
 
+The benches simulate res_xhigh_po as ngspice reads the kit's model, flat over temperature, though the kit's model file states a temperature coefficient for it. Below the table the long form says so for supply_current and gives beside it the least and greatest supply current at 125 C that drift_tc reads with that coefficient, each with its corner and supply. The variable stated_counterparts of aroset/datasheet.tcl names such pairs. A drift_tc point without the figure is listed under the table and makes the step exit with an error, and a figure that is no number stops it.
+
 `--form crossings` runs the op and startup benches at each of the 40 combinations of process (tt, ss, ff, sf, fs), resistor corner (low, high), temperature (-40, 125 C) and supply (2.7, 3.6 V), and writes their figures with the misses of each row that has a limit as a reStructuredText table (`make crossings`). The betaref design note holds the table.
 
 Second computations
 ~~~~~~~~~~~~~~~~~~~
 
-tests/datasheet.test runs the op bench at tt and ff_hot on the schematic netlist through CACE and through the fallback and needs the six figures to agree within 1e-5 of their value, the resolution of CACE's `echo`. The same file forces three failures with stand-in cace commands on a copy of the work (one that exits with 1, one that writes text in place of a figure, and one that deletes the result of a point) and checks that every row then comes from the fallback, with the reason named. The datasheet's last column is the row's figure from the sign-off run's report, which signoff computed over the same points and over 30 samples, and the long form's datasheet compares the two in its notes.
+tests/datasheet.test runs the op bench at tt and ff_hot on the schematic netlist through CACE and through the fallback and needs the six figures to agree within 1e-5 of their value, the resolution of CACE's `echo`. The same file forces three failures with stand-in cace commands on a copy of the work (one that exits with 1, one that writes text in place of a figure, and one that deletes the result of a point) and checks that every row then comes from the fallback, with the reason named. The datasheet's last column is the row's figure from the sign-off run's report, which signoff computed over the same points and over 30 samples, and the long form's datasheet compares the two in its notes. The supply current with the stated coefficient below the long form's table is checked by tests/drift_tc.test at tt, 125 C on the schematic: against the flat current over the segments' factor at 125 C (0.780), a hand value, and the flat current against benches/op.sp, each within 1 %.
 
 Model
 -----

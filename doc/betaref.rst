@@ -17,7 +17,7 @@ The schematic is drawn once, as the xschem template designs/betaref/betaref.sch,
 
 **CTAT loop.** The op-amp compares vr1, the top of R1, with vgn and drives vout, the common gate of M5, Mc and Mcb. Its input pair is nfet_g5v0d10v5 (two units of 16/4 um a side, in weak inversion at a much lower density than M3), its load a PMOS mirror in which each side is a series stack of ten 1/20 um devices. The long stack puts the load in strong inversion, so its transconductance is small next to the pair's, and the pair carries over 85 % of the offset variance. M5 feeds R1 through its cascode, so in regulation I2 = Vgs3 / R1. R1 ends in the four sections of the temperature trim (section Drift and the temperature trim). The tail is a copy of the loop current: Mcb copies M5 into the diode Mtd, and Mt mirrors a quarter of it. Mtl, one unit of the M3 device in series below Mt, limits the tail to about I1. Without it, a supply ramp that starts with vout low gave the tail several times its running current, the stacked load could not carry it, vda collapsed onto the tail, and the loop settled in a second state with VREF near 1.5 V (seen at ss, 125 C, 2.7 V). The compensation capacitor is three pfet_g5v0d10v5 MOS capacitors of 20/20 um from vout to VDD, in the PMOS n-well, with a fourth beside them as a spare (section Layout). Each sees the source-gate voltage of M5 plus the drop across its source resistor, so it is in inversion at every corner, and its channel noise is shorted, since drain and source are both VDD. Tied to VDD, the capacitor lets vout follow a supply ramp, so that a ramp leaves the loop in the same state as the zero-current start. The first design tied it to VSS. That held vout near 0.5 V through a ramp, so M5 was fully on and VREF overshot to 1.3 V (section Start-up).
 
-**Output stage.** Mp copies M2 and Mc copies M5, one unit each (alpha1 = alpha2 = 1), and both drive R2 through their cascodes, so VREF = R2 (I1 + I2).
+**Output stage.** Mp copies M2 and Mc copies M5, one unit each (alpha1 = alpha2 = 1), and both drive R2 through their cascodes, so VREF = R2 (I1 + I2). VREF is meant for a high-impedance input of at most 1 pF, such as a buffer's gate and its wire. Its source resistance is that of R2, about 2 MOhm, so a larger capacitance slows the start beyond the start-up row. Both start-up rows are judged with 1 pF on VREF. The recovery bench leaves VREF unloaded.
 
 **Start-up.** Two sense nodes, vsc and vsu, are pulled up by series stacks of thirty 0.42/20 um PMOS. The gates of vsc's stack sit on vgn, and those of vsu's stack on vtb, the gate of the tail diode. Both are at VSS in the zero-current state and near 0.7 to 0.9 V once the block runs, so the stacks are fully on at the start and weaker later. Each stack reaches its sense node through a diode-connected PMOS (MDA, MDB, 2/1 um), and each sense node has a PMOS capacitor to VDD (CCA 4/4 um on vsc, CCB 2/2 um on vsu). A fast supply ramp therefore lifts both sense nodes at once, and the diode stops that charge from draining back into the stack, whose thirty gates take tens of microseconds to charge at the few nA the stack carries. In the first build both stacks had their gates on vgn. vsu's stack then coupled its swing at the release, and the supply ripple, into the core's gate line through some 0.7 pF of gate (section Start-up).
 
@@ -419,9 +419,9 @@ The loop margin, VREF, the start-up time with the resistors as ngspice simulates
      - 69.1, 56.9, 54.4
      - 48.4, 53.2, 60.5
 
-The supply current at 3.3 V runs from 0.940 uA (ff_cold_high_res, -40 C) to 1.422 uA (ss_hot_low_res, 125 C), and at tt from 1.093 uA at -40 C to 1.186 uA at 125 C. The op bench trims the part first, so the code follows the supply: ff_hot takes code 13 at its own 3.6 V and 12 at 3.3 V. VREF is recorded by the stretch row vref of signoff/betaref.toml.
+The supply current at 3.3 V runs from 0.940 uA (ff_cold_high_res, -40 C) to 1.422 uA (ss_hot_low_res, 125 C), and at tt from 1.093 uA at -40 C to 1.186 uA at 125 C. These figures are on the kit's res_xhigh_po as ngspice simulates it, flat over temperature, without the temperature coefficient that the kit's model file states for it, which the chip has. With that coefficient on every segment, the drift_tc bench reads a supply current at 125 C (its idd_ua) of 1.324 uA (ss_cold, 2.7 V) to 1.783 uA (ff_hot, 3.6 V), each at the corner's own supply: 1.764 uA at ss_hot_low_res (2.7 V) and 1.524 uA at tt (3.3 V). These hold about 3 nA in the deck's node shunts (section Drift and the temperature trim). That is 25 to 31 % above the flat drift bench at the same points, and still under the limit of 5 uA. The op bench trims the part first, so the code follows the supply: ff_hot takes code 13 at its own 3.6 V and 12 at 3.3 V. VREF is recorded by the stretch row vref of signoff/betaref.toml.
 
-The startup deck needed the same 1e14 Ohm shunt as the drift deck. Without it the start at ss_hot_low_res, -40 C ran for over 17 minutes, and the start at 27 C ended with the supply at 351 uA in a state that the same deck with the shunt does not reach (it settles in 97.5 us). The other 22 starts moved by at most 2.2 us (ff_cold_high_res, -40 C).
+The startup deck needed a node shunt like the drift deck's, at 1e14 Ohm. Without it the start at ss_hot_low_res, -40 C ran for over 17 minutes, and the start at 27 C ended with the supply at 351 uA in a state that the same deck with the shunt does not reach (it settles in 97.5 us). The other 22 starts moved by at most 2.2 us (ff_cold_high_res, -40 C).
 
 Line sensitivity, offset and noise
 ----------------------------------
@@ -543,15 +543,15 @@ startup_removed is counted now: under the fault the deck's .ic holds, the forced
 Drift and the temperature trim
 ------------------------------
 
-Both drift rows are met after extraction at every corner, with the trim applied: drift from 59.0 to 84.4 ppm/C (worst ff_cold_high_res) and drift_resistor_tc from 56.8 to 73.8 ppm/C (worst ss_cold), against 100 ppm/C. Before this work the block (M3 unit 10/10 um, Rs 13 and R1 50 segments, no trim) read 64 to 83 ppm/C flat but 185 to 210 ppm/C with the stated coefficient (`signoff sim ... drift_tc --schematic`, with the trim already built and a placeholder rule).
+Both drift rows are met after extraction at every corner, with the trim applied: drift from 59.0 to 77.6 ppm/C (worst ff_cold_high_res) and drift_resistor_tc from 55.8 to 72.9 ppm/C (worst ss_cold), against 100 ppm/C. Before this work the block (M3 unit 10/10 um, Rs 13 and R1 50 segments, no trim) read 64 to 83 ppm/C flat but 185 to 210 ppm/C with the stated coefficient (`signoff sim ... drift_tc --schematic`, with the trim already built and a placeholder rule).
 
 **Benches.** benches/drift.sp sets the trim (next paragraph), then sweeps from 25 C up to 125 C and down to -40 C in 5 C steps, each step continuing from the one before, and takes the box method over the 34 steps. A few things in it are there because ngspice needed them:
 
-* A 1e14 Ohm shunt from every node (`.options rshunt`, 10 fA at 1 V). Without it Newton failed at most steps, and the gmin stepping that followed either overflowed the kit's resistor expression ("out of range for ^") or returned a state with the loop open. We saw that at 75.00 C at ff_hot, but not at 74.75 or 75.25 C.
+* A 1e12 Ohm shunt from every node (`.options rshunt`, 1 pA at 1 V; section Start-up says why it is no longer 1e14 Ohm). The shunts add about 3 nA to the supply current that the deck reads: at tt, 125 C on the schematic the flat drift_tc bench reads 1.1888 uA and benches/op.sp 1.1860 uA (tests/drift_tc.test, the whole run). Without a shunt Newton failed at most steps, and the gmin stepping that followed either overflowed the kit's resistor expression ("out of range for ^") or returned a state with the loop open. That happened at 75.00 C at ff_hot, but not at 74.75 or 75.25 C.
 * Every step is checked. The loop must be in regulation (vr1 within 10 mV of vgn), the core must run (vrs over 50 mV), and VREF must lie between 0.1 and 2 V and within 10 % of the mean of the regulated steps. A step that fails is reached again by a sweep from 25 C (27 C for the steps near 25 C) in steps of 0.5 C or less, at its own temperature and then 0.05, 0.1 and 0.2 C to either side, six such sweeps at most in a run. With the coefficient applied, Newton falls back on gmin stepping at almost every step, so one such sweep can take a minute or two. A sweep left with an unregulated step prints 10000 ppm/C, as the start-up bench prints ten times its transient for a start that never settles.
 * The checks on VREF came from two runs. In a tune run at ff_hot_low_supply with the stated coefficient, the downward sweep stayed on a branch with the loop regulated but VREF at 0.28 V from 10 C down to 0 C. In a test run on the schematic at tt, one step at 30 C returned VREF = -1066 V with the loop regulated. The tune itself ran before these two checks and the limit of six sweeps were added.
 
-benches/drift_tc.tcl is a command bench. It finds the model file that the corner's header loads, copies the subcircuit sky130_fd_pr__res_xhigh_po under its own name, and multiplies the body's resistance by (1 + tc1 (T - tnom) + tc2 (T - tnom)^2). tc1, tc2 and tnom come from the `.model resbody` line, and tc1 stays the kit's expression of the sheet resistance, so ngspice evaluates it at the corner's res. It then points every segment of a copy of the extracted netlist at the copy and runs the body of benches/drift.sp. It lets pass only one ngspice error, the overflow inside dynamic gmin stepping that ngspice recovers from with true gmin stepping, because every step it keeps is checked as above. tests/drift_tc.test compares one segment with the hand values at -40 and 125 C, at res high (tc1 = -2.62e-3) and res low (-2.32e-3). It also checks the bench's refusals (no segment, no tc1, no TRIM port).
+benches/drift_tc.tcl is a command bench. It finds the model file that the corner's header loads, copies the subcircuit sky130_fd_pr__res_xhigh_po under its own name, and multiplies the body's resistance by (1 + tc1 (T - tnom) + tc2 (T - tnom)^2). tc1, tc2 and tnom come from the `.model resbody` line, and tc1 stays the kit's expression of the sheet resistance, so ngspice evaluates it at the corner's res. It then points every segment of a copy of the extracted netlist at the copy and runs the body of benches/drift.sp. It lets pass only one ngspice error, the overflow inside dynamic gmin stepping that ngspice recovers from with true gmin stepping, because every step it keeps is checked as above. tests/drift_tc.test compares one segment with the hand values at -40 and 125 C, at res high (tc1 = -2.62e-3) and res low (-2.32e-3). It also checks the bench's refusals (no segment, no tc1, no TRIM port). In its whole run at tt, the supply current at 125 C with the coefficient is compared with the flat one over the segments' factor at 125 C, 1 - 2.47e-3 x 100 + 2.7e-6 x 100^2 = 0.780 (1.5233 against 1.5241 uA), and the flat one with benches/op.sp (1.1888 against 1.1860 uA), each within 1 %.
 
 **Trim.** R1 ends in four sections, each with an NMOS switch (nfet_g5v0d10v5, 4/0.5 um) whose gate is a TRIM port:
 
@@ -566,10 +566,10 @@ A high bit shorts its section. One code step is a quarter of a segment, 0.66 % o
 
 1. Set code 8.
 2. Measure the supply current at 27 C with a one-point `dc temp 27 27 1`.
-3. Pick the code, code = 9 + round(21.0 ln(I / 1.1276 uA)), clamped to 0 and 15.
+3. Pick the code from the boundaries trim_bounds_ua of the rule file, 15 currents from 0.76096 to 1.45934 uA: code K takes the currents from boundary K-1 up to boundary K, and a current on a boundary takes the code above it. Code 0 starts at trim_low_ua (0.56497 uA) and code 15 ends at trim_high_ua (2.25990 uA).
 4. alterparam and reset.
 
-The boundaries lie halfway between codes, so tt (1.1276 uA) sits in the middle of code 9. A current outside 0.564 to 2.255 uA is no running part, and the pick stops the run with an error. The supply current follows the sheet resistance, since I1 is a drop over Rs and I2 is Vgs3 over R1. Process moves it through Vgs3 too, which is why fs and sf take codes 10 and 8. Each resistor case reads its own current. startup.sp and loop.tcl run at the typical code, read from the rule file. tests/trim_rule.test puts a current just inside and just outside each boundary and each end of the range.
+Each boundary is e^(1/21.5) times the one below, 4.8 % higher, and they lie halfway between codes around the tune's tt current of 1.1299 uA, so code 9 runs from 1.10398 to 1.15654 uA. In the sign-off run of this landing the op bench reads 1.1273 uA at tt, near the middle of code 9. The drift bench reads 1.1303 uA there, since its node shunts (section Benches above) add about 3 nA, so a part within 0.3 % of a boundary would take different codes in the two benches. A current under trim_low_ua or at trim_high_ua and above is no running part, and the pick stops the run with an error. The supply current follows the sheet resistance, since I1 is a drop over Rs and I2 is Vgs3 over R1. Process moves it through Vgs3 too, which is why fs and sf take codes 10 and 8. Each resistor case reads its own current. startup.sp and loop.tcl run at the typical code, read from the rule file. tests/trim_rule.test puts a current just inside and just outside each boundary and each end of the range.
 
 **Search.** `aroset search betaref` runs the solve's M3/M4 pair decks for every M3 unit of the design file (5/5, 7/5, 10/5, 14/5, 20/5 and 10/10 um) and every Rs from 5 to 14 segments, at the limits file's process and resistor corners in both resistor cases. For each it judges R1/Rs on the tables:
 
@@ -613,55 +613,55 @@ Both cases side by side, in ppm/C. "Trimmed" is after extraction (the sign-off r
    * - tt
      - 9, 9
      - 69.6
-     - 66.8
+     - 65.7
      - 69.4
      - 67.0
    * - ss_cold
      - 6, 6
      - 73.7
-     - 73.8
+     - 72.9
      - 91.4
      - 52.6
    * - ff_hot
      - 13, 13
-     - 71.3
-     - 56.8
+     - 71.5
+     - 55.8
      - 43.1
      - 87.0
    * - ff_hot_low_supply
      - 12, 12
-     - 65.0
-     - 64.0
+     - 65.2
+     - 63.2
      - 43.9
      - 86.4
    * - ss_hot_low_res
      - 12, 12
      - 59.0
-     - 66.0
+     - 65.5
      - 38.4
      - 88.2
    * - ff_cold_high_res
-     - 7, 7
-     - 84.4
-     - 63.2
+     - 6, 7
+     - 77.6
+     - 62.5
      - 97.9
      - 50.1
    * - sf
      - 8, 8
-     - 68.3
-     - 73.8
+     - 68.8
+     - 72.1
      - 73.9
      - 68.0
    * - fs
      - 10, 10
      - 71.7
-     - 59.1
+     - 58.3
      - 64.9
      - 66.5
 
-Without the trim, the flat case at ff_cold_high_res and the stated case at the low-res corners run close to the limit. With it, the worst case is the flat one at ff_cold_high_res. The tune put that corner at code 6 (76.7 ppm/C), but the extracted part read a supply current of 1.0014 uA, just over the boundary at 1.0010 uA, and took code 7.
+Without the trim, the flat case at ff_cold_high_res and the stated case at the low-res corners run close to the limit. With it, the worst case is the flat one at ff_cold_high_res. There the drift bench reads a supply current of 1.0038 uA at 3.6 V, under the boundary of 1.00591 uA between codes 6 and 7, and the part takes code 6, the code of the sizing report (77.0 ppm/C predicted). The op bench reads 1.0005 uA at the same point and also takes code 6. With the stated coefficient drift_tc reads 1.0088 uA and takes code 7.
 
-**What is left of the margin.** With an ideal mirror the tables leave 74.5 ppm/C for this core, and the block reads up to 84.4. Most of the difference sits at the hot end. Over 110 C, M4's source junction is forward biased by V(Rs), near 0.15 V at 125 C, and draws current that bypasses Rs. Before this work, at 10/10 um and Rs of 13 segments, that was 2.8 nA of 109 nA at tt, 125 C, and it lifted VREF by 5 mV at 125 C. We found it by comparing M1's current with V(Rs)/Rs in an operating point of the schematic; the run was not kept. The junction grows with M4's width and the current with 1/Rs, so the narrower unit (168 um of M4 against 240 um) and the larger I1 (100 nA against 85 nA at tt) of this design cut its share by about 40 %. M4 in an isolated p-well with its body on its source would remove it, but the architecture keeps M4's body at VSS.
+**What is left of the margin.** With an ideal mirror the tables leave 74.5 ppm/C for this core, and the block reads up to 77.6. Most of the difference sits at the hot end. Over 110 C, M4's source junction is forward biased by V(Rs), near 0.15 V at 125 C, and draws current that bypasses Rs. Before this work, at 10/10 um and Rs of 13 segments, that was 2.8 nA of 109 nA at tt, 125 C, and it lifted VREF by 5 mV at 125 C. It was found by comparing M1's current with V(Rs)/Rs in an operating point of the schematic; the run was not kept. The junction grows with M4's width and the current with 1/Rs, so the narrower unit (168 um of M4 against 240 um) and the larger I1 (100 nA against 85 nA at tt) of this design cut its share by about 40 %. M4 in an isolated p-well with its body on its source would remove it, but the architecture keeps M4's body at VSS.
 
 Crossings
 ---------

@@ -179,7 +179,7 @@ One reviewer read the specification, the architecture and the work that finishes
      - serious
      - At the limits file's process and resistor corners the best single ratio leaves 98 to 101 ppm/C in one of the two drift rows, with an ideal mirror and an ideal copy of Vgs3.
      - A temperature trim of the ratio, chosen at 27 C from the supply current by one fixed rule.
-     - Built: a four-bit trim of R1 (quarter-segment steps, +-4.9 %), picked at 27 C from the supply current by designs/betaref/trim_rule.ctl in every bench that trims (tests/trim_rule.test). After extraction drift reads 59.0 to 84.4 and drift_resistor_tc 56.8 to 73.8 ppm/C at every corner (doc/betaref.rst, section Drift and the temperature trim).
+     - Built: a four-bit trim of R1 (quarter-segment steps, +-4.9 %), picked at 27 C from the supply current by designs/betaref/trim_rule.ctl in every bench that trims (tests/trim_rule.test). After extraction drift reads 59.0 to 77.6 and drift_resistor_tc 55.8 to 72.9 ppm/C at every corner (the betaref design note, section Drift and the temperature trim).
    * - S9
      - serious
      - Mirrors sized late for the VREF budget put several pF on the op-amp output and break the loop margin and the start-up after they were met.
@@ -270,6 +270,11 @@ One reviewer read the specification and the changed plan (the start-up in four p
      - With the stated resistor coefficient, the start at ss_cold, -40 C took 105.3 us.
      - Three capacitor units on vout instead of four, 89.8 us.
      - Row startup_time_resistor_tc (benches/startup_tc.tcl); tests/startup_tc.test.
+   * - M33
+     - minor
+     - The design note's trim formula gave code 7 for 1.0014 uA, where the rule file picks code 6.
+     - The note's step 3 is the lookup in the rule file's boundaries.
+     - tests/trim_rule.test checks the pick; no test reads the note.
 
 Cases of the second review
 --------------------------

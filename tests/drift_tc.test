@@ -161,6 +161,15 @@ test drift-tc-unreadable {a netlist that cannot be read makes the bench exit non
 
 # whole runs on the schematic
 
+# The supply current at 125 C against two other figures. Flat, against benches/op.sp at tt, 125 C on the
+# same netlist, a second deck. With the coefficient, against a hand value: at res nom the sheet is
+# 2000 ohm, so tc1 = -1.47e-3 - 5e-7 * 2000 = -2.47e-3 and the segments at 125 C are
+# 1 - 2.47e-3 * 100 + 2.7e-6 * 100^2 = 0.780 of their flat value (tnom 25 C). Every current of the block
+# is a voltage over a resistor of these segments, with the drop over Rs nearly PTAT, so the current
+# with the coefficient is the flat one over 0.780 to within a few tenths of a percent.
+set hot_factor [expr {1 - 2.47e-3 * 100 + 2.7e-6 * 100 ** 2}]
+set idd_tolerance 0.01
+
 test drift-tc-whole {at tt the bench prints tc_ppm, and with the factor at 1 it gives the tc_ppm of benches/drift.sp} -body {
     set netlist [file normalize [whole_block $netlist]]
     set header [header header_tt nom]
@@ -178,8 +187,24 @@ test drift-tc-whole {at tt the bench prints tc_ppm, and with the factor at 1 it 
     aroset::write_files [dict create [file join $folder drift.sp] \
         "* benches/drift.sp on the schematic\n.include $header\n.include $netlist\n[join [lrange [split $text \n] 1 end] \n]"]
     set plain_pipe [start_ngspice $folder drift.sp]
+
+    # benches/op.sp at tt, 125 C, for the supply current of the flat case
+    set op_folder [file join $scratch op_hot]
+    set op_header [write_case op_hot/header.spice "[aroset::kit::header sky130A tt nom nom op]\n.temp 125\n.param vdd=3.3\n"]
+    set text [aroset::read_text benches/op.sp]
+    if {[regsub -line {^\.include trim_step\.ctl$} $text ".include $include" text] != 1} {
+        aroset::fail "benches/op.sp has no line .include trim_step.ctl"
+    }
+    if {[regsub -line {^\.param vdd=.*$} $text "" text] != 1} {
+        aroset::fail "benches/op.sp has no line .param vdd="
+    }
+    aroset::write_files [dict create [file join $op_folder op.sp] \
+        "* benches/op.sp on the schematic\n.include $op_header\n.include $netlist\n[join [lrange [split $text \n] 1 end] \n]"]
+    set op_pipe [start_ngspice $op_folder op.sp]
+
     lassign [finish_pipe $flat_pipe] flat_code flat_output
     set plain [ngspice_figures [finish_pipe $plain_pipe] "benches/drift.sp"]
+    set op [ngspice_figures [finish_pipe $op_pipe] "benches/op.sp at 125 C"]
 
     foreach code [list $stated_code $flat_code] output [list $stated_output $flat_output] {
         if {$code} {
@@ -192,8 +217,15 @@ test drift-tc-whole {at tt the bench prints tc_ppm, and with the factor at 1 it 
     puts [outputChannel] [format "drift_tc: tt, tc_ppm %.2f with the stated coefficient, %.2f flat, %.2f from drift.sp; idd_ua %.3f, trim code %d" \
         [aroset::spice::figure $stated tc_ppm] [aroset::spice::figure $flat tc_ppm] $plain_tc \
         [aroset::spice::figure $stated idd_ua] [aroset::spice::figure $stated trim_code]]
+    set flat_idd [aroset::spice::figure $flat idd_ua]
+    set stated_idd [aroset::spice::figure $stated idd_ua]
+    set op_idd [aroset::spice::figure $op idd_ua]
+    puts [outputChannel] [format "drift_tc: tt, 125 C, idd_ua %.4f flat, %.4f from op.sp; %.4f stated, %.4f by hand" \
+        $flat_idd $op_idd $stated_idd [expr {$flat_idd / $hot_factor}]]
     list [aroset::is_number [aroset::spice::figure $stated tc_ppm]] \
-        [expr {abs([aroset::spice::figure $flat tc_ppm] - $plain_tc) <= $tc_tolerance_ppm}]
-} -result {1 1}
+        [expr {abs([aroset::spice::figure $flat tc_ppm] - $plain_tc) <= $tc_tolerance_ppm}] \
+        [expr {abs($flat_idd - $op_idd) <= $idd_tolerance * $op_idd}] \
+        [expr {abs($stated_idd - $flat_idd / $hot_factor) <= $idd_tolerance * $stated_idd}]
+} -result {1 1 1 1}
 
 cleanupTests
