@@ -281,7 +281,7 @@ The template replaced a generator that wrote a grid of devices with a label on e
 Datasheet
 ---------
 
-`aroset datasheet betaref` reads signoff/betaref.toml with the limits file that it includes, so every row of the specification and every row of the project's own part appears, and no limit is typed anywhere else. Each row runs at its points as signoff runs it: every corner, or the corners that the row names, at each combination of its `at` values, and a row with samples draws them at tt with the seeds 1 to N. The short form takes N from the row (30). The long form (`make datasheet`) takes 200 samples and adds an op run at every corner from -40 to 125 C in 5 C steps for the VREF curves. Both run on the extracted netlist of the last sign-off run (build/signoff/betaref/netlists/betaref.spice) and write doc/datasheets/betaref.md with its plots in doc/datasheets/betaref/.
+`aroset datasheet betaref` reads signoff/betaref.toml with the limits file that it includes, so every row of the specification and every row of the project's own part appears, and no limit is typed anywhere else. Each row runs at its points as signoff runs it: every corner, or the corners that the row names, at each combination of its `at` values, and a row with samples draws them at tt with the seeds 1 to N. The short form takes N from the row (30). The long form (`make datasheet`) takes 200 samples and adds an op run at every corner from -40 to 125 C in 5 C steps for the VREF curves. Both run on the extracted netlist of the last sign-off run (build/signoff/betaref/netlists/betaref.spice) and write doc/datasheets/betaref.md with its plots in doc/datasheets/betaref/. A run removes the page and its own four plots first, so that none from an earlier run stands in, and leaves the folder's other file, the model data, in place.
 
 Engines
 ~~~~~~~

@@ -355,7 +355,7 @@ From `signoff run signoff/betaref.toml -j 5` on the build of this landing (its s
 
 Every binding row is met. The stretch rows area and psrr_1k are missed (section Supply rejection, and signoff/pending). Against the accuracy landing, vref_sigma rose from 0.750 to 0.886 % and offset_sigma fell from 1.053 to 0.755 mV. No device that either budget counts changed, but the start-up's devices and their order in the netlist did, so each of the 30 seeds draws a different set of mismatch values; 30 samples leave a sigma about 13 % uncertain (one standard error). The sizing's estimates are unchanged (0.747 % and 1.035 mV).
 
-The long-form datasheet (doc/datasheets/betaref.md, `make datasheet` on the extracted netlist of the datasheet landing, not run again since) draws 200 seeds at tt. Its first 30 seeds give 0.886 % and 0.755 mV again, the sign-off's figures, since signoff draws the same seeds. All 200 give vref_sigma 0.827 % and offset_sigma 1.052 mV, close to the sizing's estimates, and successive blocks of 30 seeds range from 0.75 to 1.25 mV in offset. So the sign-off's 30 seeds happened to fall low in offset, and the part's offset sigma is near 1.05 mV, which still meets the limit of 1.5 mV by 0.45 mV.
+The long-form datasheet (doc/datasheets/betaref.md, `make datasheet` on the extracted netlist of the sign-off run of this landing) draws 200 seeds at tt. Its first 30 seeds give 0.886 % and 0.755 mV again, the sign-off's figures, since signoff draws the same seeds. All 200 give vref_sigma 0.827 % and offset_sigma 1.052 mV, close to the sizing's estimates, and successive blocks of 30 seeds range from 0.75 to 1.25 mV in offset. So the sign-off's 30 seeds happened to fall low in offset, and the part's offset sigma is near 1.05 mV, which still meets the limit of 1.5 mV by 0.45 mV.
 
 The loop bench wrote a .spiceinit of its own with only `set num_threads=1`, and ngspice reads that file ahead of the one that signoff names, so signoff ran the loop outside the kit's hsa mode, unlike every deck and the other two command benches. The datasheet's fallback, which gives a command bench signoff's settings, first read 54.17 deg at ss_cold against the sign-off's 54.13. The bench now writes the kit's mode too. The sign-off run of the datasheet landing (`signoff run signoff/betaref.toml -j 5` after `make views` alone on a fresh clone, SIGNOFF PASS) read 54.17 to 56.67 deg with four capacitor units.
 
