@@ -419,7 +419,7 @@ The loop margin, VREF, the start-up time with the resistors as ngspice simulates
      - 69.1, 56.9, 54.4
      - 48.4, 53.2, 60.5
 
-The supply current at 3.3 V runs from 0.940 uA (ff_cold_high_res, -40 C) to 1.422 uA (ss_hot_low_res, 125 C), and at tt from 1.093 uA at -40 C to 1.186 uA at 125 C. These figures are on the kit's res_xhigh_po as ngspice simulates it, flat over temperature, without the temperature coefficient that the kit's model file states for it, which the chip has. With that coefficient on every segment, the drift_tc bench reads a supply current at 125 C (its idd_ua) of 1.324 uA (ss_cold, 2.7 V) to 1.783 uA (ff_hot, 3.6 V), each at the corner's own supply: 1.764 uA at ss_hot_low_res (2.7 V) and 1.524 uA at tt (3.3 V). These hold about 3 nA in the deck's node shunts (section Drift and the temperature trim). That is 25 to 31 % above the flat drift bench at the same points, and still under the limit of 5 uA. The op bench trims the part first, so the code follows the supply: ff_hot takes code 13 at its own 3.6 V and 12 at 3.3 V. VREF is recorded by the stretch row vref of signoff/betaref.toml.
+The supply current at 3.3 V runs from 0.940 uA (ff_cold_high_res, -40 C) to 1.422 uA (ss_hot_low_res, 125 C), and at tt from 1.093 uA at -40 C to 1.186 uA at 125 C. These figures are on the kit's res_xhigh_po as ngspice simulates it, flat over temperature, without the temperature coefficient that the kit's model file states for it, which the chip has. With that coefficient on every segment, the drift_tc bench reads a supply current at 125 C (its idd_ua) of 1.324 uA (ss_cold, 2.7 V) to 1.783 uA (ff_hot, 3.6 V), each at the corner's own supply: 1.764 uA at ss_hot_low_res (2.7 V) and 1.524 uA at tt (3.3 V). That is 25 to 31 % above the flat drift bench at the same points, and still under the limit of 5 uA. Both drift decks' figures hold about 3 nA in their node shunts (section Drift and the temperature trim). The op bench trims the part first, so the code follows the supply: ff_hot takes code 13 at its own 3.6 V and 12 at 3.3 V. VREF is recorded by the stretch row vref of signoff/betaref.toml.
 
 The startup deck needed a node shunt like the drift deck's, at 1e14 Ohm. Without it the start at ss_hot_low_res, -40 C ran for over 17 minutes, and the start at 27 C ended with the supply at 351 uA in a state that the same deck with the shunt does not reach (it settles in 97.5 us). The other 22 starts moved by at most 2.2 us (ff_cold_high_res, -40 C).
 
@@ -566,10 +566,10 @@ A high bit shorts its section. One code step is a quarter of a segment, 0.66 % o
 
 1. Set code 8.
 2. Measure the supply current at 27 C with a one-point `dc temp 27 27 1`.
-3. Pick the code from the boundaries trim_bounds_ua of the rule file, 15 currents from 0.76096 to 1.45934 uA: code K takes the currents from boundary K-1 up to boundary K, and a current on a boundary takes the code above it. Code 0 starts at trim_low_ua (0.56497 uA) and code 15 ends at trim_high_ua (2.25990 uA).
+3. Pick the code from the boundaries trim_bounds_ua of the rule file, 15 currents from 0.76096 to 1.45934 uA: code K takes the currents from trim_bounds_ua[K-1] up to trim_bounds_ua[K] (the file counts from 0), and a current equal to a boundary takes the higher code. Code 0 starts at trim_low_ua (0.56497 uA) and code 15 ends at trim_high_ua (2.25990 uA).
 4. alterparam and reset.
 
-Each boundary is e^(1/21.5) times the one below, 4.8 % higher, and they lie halfway between codes around the tune's tt current of 1.1299 uA, so code 9 runs from 1.10398 to 1.15654 uA. In the sign-off run of this landing the op bench reads 1.1273 uA at tt, near the middle of code 9. The drift bench reads 1.1303 uA there, since its node shunts (section Benches above) add about 3 nA, so a part within 0.3 % of a boundary would take different codes in the two benches. A current under trim_low_ua or at trim_high_ua and above is no running part, and the pick stops the run with an error. The supply current follows the sheet resistance, since I1 is a drop over Rs and I2 is Vgs3 over R1. Process moves it through Vgs3 too, which is why fs and sf take codes 10 and 8. Each resistor case reads its own current. startup.sp and loop.tcl run at the typical code, read from the rule file. tests/trim_rule.test puts a current just inside and just outside each boundary and each end of the range.
+Each boundary is e^(1/21.5) times the one below, 4.8 % higher, and they lie halfway between codes around the tune's tt current of 1.1299 uA, so code 9 runs from 1.10398 to 1.15654 uA and code 6 from 0.96020 to 1.00591 uA. In the sign-off run of this landing the op bench reads 1.1273 uA at tt, near the middle of code 9. The drift bench reads 1.1303 uA there, since its node shunts (section Benches above) add about 3 nA, so a part within 0.3 % of a boundary would take different codes in the two benches. A current under trim_low_ua or at trim_high_ua and above is no running part, and the pick stops the run with an error. The supply current follows the sheet resistance, since I1 is a drop over Rs and I2 is Vgs3 over R1. Process moves it through Vgs3 too, which is why fs and sf take codes 10 and 8. Each resistor case reads its own current. startup.sp and loop.tcl run at the typical code, read from the rule file. tests/trim_rule.test puts a current just inside and just outside each boundary and each end of the range.
 
 **Search.** `aroset search betaref` runs the solve's M3/M4 pair decks for every M3 unit of the design file (5/5, 7/5, 10/5, 14/5, 20/5 and 10/10 um) and every Rs from 5 to 14 segments, at the limits file's process and resistor corners in both resistor cases. For each it judges R1/Rs on the tables:
 
