@@ -4,47 +4,49 @@ CI must end within 60 minutes, also on a machine with 2 cores. Each landing that
 
 ## Last timed run
 
-A fresh clone of main at commit "betaref start-up at cold, high-resistance corners: three capacitor units ..." (the start-up fix with the stated resistor coefficient) ran `env -i PATH=... PDK_ROOT=/opt/pdk PYTHON_EXE=... HOME=<empty> CI=true taskset -c 0,1 bash .ci/run` on this project's 8-core machine. From minute 8 to minute 46 a second fresh clone, one commit later (the two command benches' figures printed by one procedure, nothing else), ran the same command on cores 2 to 7.
+A fresh clone of main at commit "Design note: the trim lookup names the rule file's vector ..." (the betaref documents landing) ran `env -i PATH=... PDK_ROOT=/opt/pdk PYTHON_EXE=... HOME=<empty> CI=true taskset -c 0,1 bash .ci/run` on this project's 8-core machine. From minute 1 to minute 33 a second fresh clone of the same commit ran the same command on cores 2 to 7.
 
 | Figure | Value |
 |---|---|
-| wall time | 62 min 33 s |
-| of which CACE, the views and the model | about 1 min |
-| of which the tables, solve and mismatch fits | about 7 min 40 s (tables 5 min 46 s) |
-| of which the Tcl tests | 20 min 39 s |
+| wall time | 52 min 1 s |
+| of which CACE, the views and the model | under 1 min |
+| of which the tables, solve and mismatch fits | about 4 min 45 s |
+| of which the Tcl tests | 14 min 55 s |
 | of which sizecheck | about 1 min |
-| of which signoff spec of betaref | 1479 s (2 at once) |
-| of which signoff faults of betaref | 464 s |
-| last test line | 597 passed, 0 failed (five listed misses) |
+| of which signoff spec of betaref | 1404 s (2 at once) |
+| of which signoff faults of betaref | 449 s |
+| last test line | 608 passed, 0 failed (five listed misses) |
 | sizecheck | sizing.tcl, sizing.md and trim_rule.ctl equal the committed files |
 | verdicts | SIGNOFF PASS for betaref, faults 6 of 6 caught; SIGNOFF OPEN for bridgefe; rc 0 |
 
-The run is over the 60 minutes on this machine, by 2 min 33 s, and 27 min 34 s shorter than the hand-over landing's on the same machine. The second clone on cores 2 to 7 ended rc 0 in 38 min 42 s with the same verdicts and 597 passed.
+The run is inside the 60 minutes and the 54-minute plan. The second clone on cores 2 to 7 ended rc 0 in 31 min 58 s with the same verdicts and 608 passed.
 
 The spec step's runs, as the time from each run's command file to its log (the run time of each bench, two at once):
 
 | Bench | Runs | Run time (s) | Longest run (s) |
 |---|---|---|---|
-| startup | 24 | 414 | 29 |
-| startup_tc | 24 | 503 | 40 |
-| recovery | 24 | 401 | 24 |
-| drift | 8 | 589 | 298 |
-| drift_tc | 8 | 578 | 180 |
-| line | 24 | 147 | 19 |
-| op | 62 | 137 | 6 |
-| offset | 30 | 54 | 2 |
-| noise | 8 | 39 | 9 |
-| loop | 8 | 32 | 11 |
-| model | 3 | 26 | 16 |
+| drift_tc | 8 | 583 | 184 |
+| drift | 8 | 543 | 245 |
+| startup_tc | 24 | 516 | 47 |
+| startup | 24 | 382 | 26 |
+| recovery | 24 | 367 | 24 |
+| line | 24 | 118 | 16 |
+| op | 62 | 113 | 6 |
+| noise | 8 | 48 | 18 |
+| offset | 30 | 45 | 2 |
+| loop | 8 | 33 | 14 |
+| model | 3 | 27 | 16 |
 | psrr | 3 | 5 | 2 |
 
-This landing adds the startup_tc bench's 24 runs and takes the third copy out of the startup deck, which carried it through its transient only for the final values. At tt, 27 C on the hand-over landing's extracted netlist one startup run took 33.0 s of CPU time with the third copy and 15.8 s without it, so at that point 72 runs of the new deck cost less CPU time than 48 of the old (1,138 against 1,584 s): the 24 startup runs, the 24 startup_tc runs and the 24 runs of the startup_removed fault, against the 24 startup runs and 24 fault runs before. The faults step took 464 s against 1022 s, the Tcl tests 20 min 39 s against 27 min.
+This landing adds one run to the Tcl tests: benches/op.sp at tt, 125 C on the schematic, beside the two drift_tc runs and the drift.sp run of tests/drift_tc.test's whole run, a few seconds of CPU time. It adds no sign-off run. The run before it, of the start-up fix with the stated resistor coefficient, took 62 min 33 s under the same command, with 1479 s of signoff spec, 464 s of faults and 20 min 39 s of Tcl tests, and its second clone ran beside it from minute 8 to minute 46. The two runs differ by far more than the one op run, and what made the Tcl tests 5 min 44 s and the tables step about 3 min shorter here was not isolated.
 
-Earlier timed runs, each on the machine of its own landing: the hand-over landing 90 min 7 s (2194 s of signoff spec, 1022 s of faults, pinned, with a second clone beside it from minute 39), the datasheet landing 50 min 38 s (1363 s of signoff spec, 472 s of faults, pinned and idle), the start-up landing 33 min 17 s (784 s of signoff spec).
+The start-up fix added the startup_tc bench's 24 runs and took the third copy out of the startup deck, which carried it through its transient only for the final values. At tt, 27 C on the hand-over landing's extracted netlist one startup run took 33.0 s of CPU time with the third copy and 15.8 s without it, so at that point 72 runs of the new deck cost less CPU time than 48 of the old (1,138 against 1,584 s): the 24 startup runs, the 24 startup_tc runs and the 24 runs of the startup_removed fault, against the 24 startup runs and 24 fault runs before.
+
+Earlier timed runs, each on the machine of its own landing: the start-up fix with the stated resistor coefficient 62 min 33 s (above), the hand-over landing 90 min 7 s (2194 s of signoff spec, 1022 s of faults, pinned, with a second clone beside it from minute 39), the datasheet landing 50 min 38 s (1363 s of signoff spec, 472 s of faults, pinned and idle), the start-up landing 33 min 17 s (784 s of signoff spec).
 
 One change of the hand-over landing costs more than its own runs. The drawn template lists its instances in another order than the grid generator did, so the schematic netlist holds the same devices and nets in another order. The DC temperature sweeps on the schematic then converge less often without gmin stepping: tests/drift_tc.test took 355 s against 63 s in the comparison run, with 116 gmin steppings in its whole run against 18. tests/datasheet.test took 118 s against 81 s. The extracted netlist, which signoff simulates, comes from the layout and did not change. Putting the template's instances in the grid's order would give the former netlist line for line; that is left to the work on CI room.
 
-The job runner waited on the oldest run before this landing: the shell gave its place to ngspice, so the pipe that the runner watches closed at once, and closing it blocked until that run ended. A long run then held every later place idle. The runner now lets the shell wait, and tests/jobs.test holds it. The steps that run jobs in parallel (tables, mismatch fits, solve, sizing) may run faster for it, which this run did not isolate.
+The job runner waited on the oldest run before the hand-over landing: the shell gave its place to ngspice, so the pipe that the runner watches closed at once, and closing it blocked until that run ended. A long run then held every later place idle. The runner now lets the shell wait, and tests/jobs.test holds it. The steps that run jobs in parallel (tables, mismatch fits, solve, sizing) may run faster for it, which its timed run did not isolate.
 
 ## The tables step alone
 
