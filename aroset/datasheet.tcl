@@ -775,7 +775,6 @@ proc aroset::datasheet::plots {options data} {
     }
 }
 
-# The paragraph that names the run
 # The commit of the working tree, "unknown" outside git, with " with uncommitted changes" when a
 # tracked file differs from it
 proc aroset::datasheet::commit_text {} {
@@ -789,6 +788,7 @@ proc aroset::datasheet::commit_text {} {
     return $commit
 }
 
+# The paragraph that names the run, with the commit that commit_text read at its start
 proc aroset::datasheet::about {block options netlist signed results engines commit} {
     set counts {}
     dict for {key engine} $engines {
