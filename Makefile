@@ -104,7 +104,7 @@ build/cace/bin/cace:
 	python3 -m venv build/cace
 	build/cace/bin/pip install -q --disable-pip-version-check cace==$(CACE_VERSION)
 
-# the long form on the extracted netlist of the last sign-off run (outside CI; an hour or more)
+# the long form on the extracted netlist of the last sign-off run (outside CI; about 16 minutes on 8 cores)
 datasheet: cace
 	tclsh bin/aroset datasheet betaref --form long --plots yes --jobs $(JOBS)
 

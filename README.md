@@ -17,7 +17,7 @@ CI runs `bash .ci/run`, which installs the Debian packages it uses and CACE, and
 
 Other targets: `make tables`, `make mismatch` and `make solve` run one of Aroset's steps each, `make size` reruns the drift search on the tables, the tune on the schematic (both slow) and the sizing, and rewrites designs/betaref/search.tsv, tune.tsv, sizing.tcl, sizing.md and trim_rule.ctl (`JOBS=N` sets how many ngspice runs go at once; the default is the number of cores), `make views` writes the schematic, netlist, layout and LEF abstract from the committed sizing only and checks that the LEF has a PIN for every port of the netlist's subcircuit and no other (every planted fault is built this way), `make ringcheck` runs the guard-ring check on the GDS of the last build, `make headroom` prints the drain-source spans of the core stacks at the supply and temperature extremes, and `make schematic-image` draws xschem/betaref.sch into doc/betaref/schematic.png (it needs xvfb-run and ImageMagick, and is not part of CI). `make model` compiles models/betaref.va with OpenVAF into build/models/betaref.osdi. `make modeldata` writes the model data doc/datasheets/betaref/model.tsv on the extracted netlist of the last `signoff run` (about 9 minutes on 7 cores, outside CI), and `make modelfit` fits the model's coefficients to it (models/betaref_coefficients.va); the betaref design note, section Verilog-A model, says how the model is used and how well it holds.
 
-`make datasheet` writes doc/datasheets/betaref.md, the long-form datasheet: every row of the specification and of signoff/betaref.toml with its limit, worst value, corner, margin and engine, and below the table the supply current at 125 C with the resistors' stated temperature coefficient, on the extracted netlist of the last `signoff run`, with 200 mismatch samples, VREF from -40 to 125 C in 5 C steps at every corner, and plots. It takes about an hour of ngspice on 8 cores and is not part of CI. `make crossings` runs the op and startup benches at the 40 crossings of process, resistor corner, temperature and supply into build/datasheet/crossings.rst. Both need `make cace`, which installs CACE 2.13.0 (the newest on PyPI when the datasheet was built) from PyPI into build/cace; on Debian its Python needs the package python3-tk, because CACE loads matplotlib's Tk backend. CACE runs the decks, and plain ngspice runs every bench that CACE does not give whole and the command benches; doc/aroset.rst, section Datasheet, says how.
+`make datasheet` writes doc/datasheets/betaref.md, the long-form datasheet: every row of the specification and of signoff/betaref.toml with its limit, worst value, corner, margin and engine, and below the table the supply current at 125 C with the resistors' stated temperature coefficient, on the extracted netlist of the last `signoff run`, with 200 mismatch samples, VREF from -40 to 125 C in 5 C steps at every corner, and plots. It took 15 min 51 s on 8 cores on the netlist of the betaref documents landing (about 2 hours of CPU time) and is not part of CI. `make crossings` runs the op and startup benches at the 40 crossings of process, resistor corner, temperature and supply into build/datasheet/crossings.rst. Both need `make cace`, which installs CACE 2.13.0 (the newest on PyPI when the datasheet was built) from PyPI into build/cace; on Debian its Python needs the package python3-tk, because CACE loads matplotlib's Tk backend. CACE runs the decks, and plain ngspice runs every bench that CACE does not give whole and the command benches; doc/aroset.rst, section Datasheet, says how.
 
 `tclsh bin/aroset solve --paper` prints the zero-drift ratio R1/Rs = 3.255 of the beta-multiplier reference paper, recomputed from the paper's own inputs, and `tclsh bin/aroset` lists every step.
 
