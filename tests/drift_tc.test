@@ -188,18 +188,11 @@ test drift-tc-whole {at tt the bench prints tc_ppm, and with the factor at 1 it 
         "* benches/drift.sp on the schematic\n.include $header\n.include $netlist\n[join [lrange [split $text \n] 1 end] \n]"]
     set plain_pipe [start_ngspice $folder drift.sp]
 
-    # benches/op.sp at tt, 125 C, for the supply current of the flat case
+    # benches/op.sp at tt, 125 C, for the supply current of the flat case, as the datasheet's fallback writes it
     set op_folder [file join $scratch op_hot]
-    set op_header [write_case op_hot/header.spice "[aroset::kit::header sky130A tt nom nom op]\n.temp 125\n.param vdd=3.3\n"]
-    set text [aroset::read_text benches/op.sp]
-    if {[regsub -line {^\.include trim_step\.ctl$} $text ".include $include" text] != 1} {
-        aroset::fail "benches/op.sp has no line .include trim_step.ctl"
-    }
-    if {[regsub -line {^\.param vdd=.*$} $text "" text] != 1} {
-        aroset::fail "benches/op.sp has no line .param vdd="
-    }
+    set point [dict create corner tt process tt res nom cap nom temp 125 vdd 3.3 seed 0]
     aroset::write_files [dict create [file join $op_folder op.sp] \
-        "* benches/op.sp on the schematic\n.include $op_header\n.include $netlist\n[join [lrange [split $text \n] 1 end] \n]"]
+        [aroset::datasheet::fallback_deck sky130A benches/op.sp $netlist $point]]
     set op_pipe [start_ngspice $op_folder op.sp]
 
     lassign [finish_pipe $flat_pipe] flat_code flat_output
